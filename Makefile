@@ -1,0 +1,67 @@
+# ==============================================================================
+# Makefile   build, simulate and sign off the phase shifter
+# ==============================================================================
+SHELL   := /bin/bash
+CORNER  ?= typical
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL     := logic/rtl/phase_register.sv logic/rtl/phase_encoder.sv logic/rtl/phase_logic.sv
+export PDK := ihp-sg13g2
+
+.PHONY: all rtl benches sim test pytest signoff pending block clean
+
+all: rtl benches
+
+# ------------------------------------------------------------------------------
+# Logic for d_cosim
+# ------------------------------------------------------------------------------
+rtl: build/logic/phase_logic_cosim.vvp
+
+build/logic/phase_logic_cosim.vvp: $(RTL) logic/tb/phase_logic_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s phase_logic_cosim -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Generated benches
+# ------------------------------------------------------------------------------
+benches:
+	$(PYTHON) -m pewter_steer.function --write benches
+	$(PYTHON) -m pewter_steer.power --write benches
+
+# ------------------------------------------------------------------------------
+# The 16 states at one corner
+# ------------------------------------------------------------------------------
+sim: rtl
+	signoff sim signoff/phase_shifter.toml states --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# What CI runs
+# ------------------------------------------------------------------------------
+test: rtl pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending (unmet rows and parts not built yet)"
+	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Hand run of one block bench: make block DECK=benches/blocks/qaf_ac.sp CORNER=slow
+# ------------------------------------------------------------------------------
+block:
+	@test -n "$(DECK)" || { echo "give DECK=benches/blocks/NAME.sp"; exit 2; }
+	@dir=build/blocks/$$(basename $(DECK) .sp)_$(CORNER); mkdir -p $$dir; \
+	benches/blocks/models.sh $(CORNER) > $$dir/models.spice; \
+	cp $(DECK) $$dir/deck.sp; \
+	cd $$dir && SPICE_USERINIT_DIR=$(CURDIR)/benches/spiceinit ngspice -b deck.sp > run.log 2>&1; \
+	status=$$?; grep -v '^\s*$$' run.log | tail -60; exit $$status
+
+clean:
+	rm -rf build

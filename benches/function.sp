@@ -1,0 +1,62 @@
+* function: phase codes loaded at 100 MHz through the logic
+* Written by python3 -m pewter_steer.function --write; do not edit by hand.
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/phase_shifter.spice
+
+* Supplies and reference
+vdd      vdd      0  {vdd}
+vddd     vddd     0  {vddd}
+virefs   irefs    0  {vdd}
+iiref    irefs    iref  dc 100u
+vpd      pd       0  0
+
+* 24 GHz tone through 100 ohm differential
+vsrcp    srcp     0  sin(0 10m 24g)
+vsrcn    srcn     0  sin(0 -10m 24g)
+rsrcp    srcp     rfin_p  50
+rsrcn    srcn     rfin_n  50
+
+* Clock, reset, load and code through 100 ohm
+vclk     clks     0  pulse(0 {vddd} 5n 50p 50p 4.95n 10n)
+rclk     clks     clk  100
+vrst     rsts     0  pwl(0 0 3n 0 3.1n {vddd})
+rrst     rsts     rst_n  100
+vload    loads    0  pwl(0n 0 17n 0 17.1n {vddd} 22n {vddd} 22.1n 0 27n 0 27.1n {vddd} 32n {vddd} 32.1n 0 37n 0 37.1n {vddd} 42n {vddd} 42.1n 0 47n 0 47.1n {vddd} 52n {vddd} 52.1n 0 57n 0 57.1n {vddd} 62n {vddd} 62.1n 0 67n 0 67.1n {vddd} 72n {vddd} 72.1n 0 77n 0 77.1n {vddd} 82n {vddd} 82.1n 0 87n 0 87.1n {vddd} 92n {vddd} 92.1n 0 97n 0 97.1n {vddd} 102n {vddd} 102.1n 0 107n 0 107.1n {vddd} 112n {vddd} 112.1n 0 117n 0 117.1n {vddd} 122n {vddd} 122.1n 0 127n 0 127.1n {vddd} 132n {vddd} 132.1n 0 137n 0 137.1n {vddd} 142n {vddd} 142.1n 0 147n 0 147.1n {vddd} 152n {vddd} 152.1n 0 157n 0 157.1n {vddd} 162n {vddd} 162.1n 0 167n 0 167.1n {vddd} 172n {vddd} 172.1n 0)
+rload    loads    load  100
+vcodes0  codes0  0  pwl(0n 0 27.5n {0*vddd} 27.6n {1*vddd} 37.5n {1*vddd} 37.6n {0*vddd} 47.5n {0*vddd} 47.6n {1*vddd} 57.5n {1*vddd} 57.6n {0*vddd} 67.5n {0*vddd} 67.6n {1*vddd} 77.5n {1*vddd} 77.6n {0*vddd} 87.5n {0*vddd} 87.6n {1*vddd} 97.5n {1*vddd} 97.6n {0*vddd} 107.5n {0*vddd} 107.6n {1*vddd} 117.5n {1*vddd} 117.6n {0*vddd} 127.5n {0*vddd} 127.6n {1*vddd} 137.5n {1*vddd} 137.6n {0*vddd} 147.5n {0*vddd} 147.6n {1*vddd} 157.5n {1*vddd} 157.6n {0*vddd} 167.5n {0*vddd} 167.6n {1*vddd})
+rcode0   codes0   code0  100
+vcodes1  codes1  0  pwl(0n 0 37.5n {0*vddd} 37.6n {1*vddd} 57.5n {1*vddd} 57.6n {0*vddd} 77.5n {0*vddd} 77.6n {1*vddd} 97.5n {1*vddd} 97.6n {0*vddd} 117.5n {0*vddd} 117.6n {1*vddd} 137.5n {1*vddd} 137.6n {0*vddd} 157.5n {0*vddd} 157.6n {1*vddd})
+rcode1   codes1   code1  100
+vcodes2  codes2  0  pwl(0n 0 57.5n {0*vddd} 57.6n {1*vddd} 97.5n {1*vddd} 97.6n {0*vddd} 137.5n {0*vddd} 137.6n {1*vddd})
+rcode2   codes2   code2  100
+vcodes3  codes3  0  pwl(0n 0 97.5n {0*vddd} 97.6n {1*vddd})
+rcode3   codes3   code3  100
+
+* Logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/phase_logic_cosim.vvp"]
+.model tobits adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=20p fall_delay=20p)
+.model toanalog dac_bridge(out_low=0 out_high={vddd} t_rise=60p t_fall=60p)
+abits [clk rst_n load code3 code2 code1 code0] [dclk drst dload dcode3 dcode2 dcode1 dcode0] tobits
+alogic [dclk drst dload dcode3 dcode2 dcode1 dcode0] [dsteer2 dsteer1 dsteer0 dsign_i dsign_q] logic
+aout [dsteer2 dsteer1 dsteer0 dsign_i dsign_q] [steer2 steer1 steer0 sign_i sign_q] toanalog
+
+* Macro, trim code 0, 50 fF loads
+xdut vdd vddd 0 rfin_p rfin_n rfout_p rfout_n iref pd steer0 steer1 steer2 sign_i sign_q trim0 trim1 trim2 trim3 trim4 phase_shifter
+vtrim0   trim0   0  0
+vtrim1   trim1   0  0
+vtrim2   trim2   0  0
+vtrim3   trim3   0  0
+vtrim4   trim4   0  0
+cloadp   rfout_p  0  50f
+cloadn   rfout_n  0  50f
+
+.control
+save v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+tran 2p 190.5n 0 2p
+linearize v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+set wr_vecnames
+set wr_singlescale
+wrdata tran.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+meas tran stop_time find v(rfout_p) at=190n
+.endc
+.end

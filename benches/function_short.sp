@@ -1,0 +1,62 @@
+* function_short: phase codes loaded at 100 MHz through the logic
+* Written by python3 -m pewter_steer.function --write; do not edit by hand.
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/phase_shifter.spice
+
+* Supplies and reference
+vdd      vdd      0  {vdd}
+vddd     vddd     0  {vddd}
+virefs   irefs    0  {vdd}
+iiref    irefs    iref  dc 100u
+vpd      pd       0  0
+
+* 24 GHz tone through 100 ohm differential
+vsrcp    srcp     0  sin(0 10m 24g)
+vsrcn    srcn     0  sin(0 -10m 24g)
+rsrcp    srcp     rfin_p  50
+rsrcn    srcn     rfin_n  50
+
+* Clock, reset, load and code through 100 ohm
+vclk     clks     0  pulse(0 {vddd} 5n 50p 50p 4.95n 10n)
+rclk     clks     clk  100
+vrst     rsts     0  pwl(0 0 3n 0 3.1n {vddd})
+rrst     rsts     rst_n  100
+vload    loads    0  pwl(0n 0 17n 0 17.1n {vddd} 22n {vddd} 22.1n 0 27n 0 27.1n {vddd} 32n {vddd} 32.1n 0 37n 0 37.1n {vddd} 42n {vddd} 42.1n 0 47n 0 47.1n {vddd} 52n {vddd} 52.1n 0)
+rload    loads    load  100
+vcodes0  codes0  0  pwl(0n 0 27.5n {0*vddd} 27.6n {1*vddd} 47.5n {1*vddd} 47.6n {0*vddd})
+rcode0   codes0   code0  100
+vcodes1  codes1  0  pwl(0n 0 47.5n {0*vddd} 47.6n {1*vddd})
+rcode1   codes1   code1  100
+vcodes2  codes2  0  pwl(0n 0 27.5n {0*vddd} 27.6n {1*vddd} 47.5n {1*vddd} 47.6n {0*vddd})
+rcode2   codes2   code2  100
+vcodes3  codes3  0  pwl(0n 0 37.5n {0*vddd} 37.6n {1*vddd})
+rcode3   codes3   code3  100
+
+* Logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/phase_logic_cosim.vvp"]
+.model tobits adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=20p fall_delay=20p)
+.model toanalog dac_bridge(out_low=0 out_high={vddd} t_rise=60p t_fall=60p)
+abits [clk rst_n load code3 code2 code1 code0] [dclk drst dload dcode3 dcode2 dcode1 dcode0] tobits
+alogic [dclk drst dload dcode3 dcode2 dcode1 dcode0] [dsteer2 dsteer1 dsteer0 dsign_i dsign_q] logic
+aout [dsteer2 dsteer1 dsteer0 dsign_i dsign_q] [steer2 steer1 steer0 sign_i sign_q] toanalog
+
+* Macro, trim code 0, 50 fF loads
+xdut vdd vddd 0 rfin_p rfin_n rfout_p rfout_n iref pd steer0 steer1 steer2 sign_i sign_q trim0 trim1 trim2 trim3 trim4 phase_shifter
+vtrim0   trim0   0  0
+vtrim1   trim1   0  0
+vtrim2   trim2   0  0
+vtrim3   trim3   0  0
+vtrim4   trim4   0  0
+cloadp   rfout_p  0  50f
+cloadn   rfout_n  0  50f
+
+.control
+save v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+tran 2p 70.5n 0 2p
+linearize v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+set wr_vecnames
+set wr_singlescale
+wrdata tran.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+meas tran stop_time find v(rfout_p) at=70n
+.endc
+.end

@@ -1,0 +1,126 @@
+* ==============================================================================
+* gilbert_vga.spice   follower-driven Gilbert cell with degeneration trim
+* ==============================================================================
+
+.subckt gilbert_vga vcf vss bp bn sp sn op on tail nfol t0 t1 t2 t3 t4 tx1 tx2
+
+* ------------------------------------------------------------------------------
+* Sizes
+* ------------------------------------------------------------------------------
+* re_w re_l   fixed degeneration, about 8.8 ohm per side
+* tr_w tr_l   trim unit half-branch rppd
+* ts_w        trim unit switch width
+.param re_w=20u  re_l=0.42u
+.param tr_w=3u   tr_l=0.69u
+.param ts_w=8u
+
+* ------------------------------------------------------------------------------
+* Emitter followers
+* ------------------------------------------------------------------------------
+* Nx=1 sits near peak fT at 1 mA and keeps the filter load small.
+xqfp vcf bp fp vss npn13G2 Nx=1
+xqfn vcf bn fn vss npn13G2 Nx=1
+
+* Follower sinks, 20 units of 50 uA each per side. Every unit is its own
+* device so that each draws its own mismatch.
+xsp01 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsp02 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsp03 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsp04 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsp05 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsp06 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsp07 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsp08 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsp09 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsp10 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsp11 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsp12 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsp13 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsp14 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsp15 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsp16 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsp17 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsp18 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsp19 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsp20 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+
+xsn01 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn02 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn03 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn04 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn05 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn06 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn07 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn08 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn09 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn10 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn11 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn12 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn13 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn14 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn15 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn16 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn17 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn18 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn19 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn20 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+
+* ------------------------------------------------------------------------------
+* Lower pair
+* ------------------------------------------------------------------------------
+* Nx=4 keeps the ohmic emitter resistance (about 7 ohm) inside the degeneration
+* budget while its fT moves little between the weak and full cell currents.
+xqlp xp fp ep vss npn13G2 Nx=4
+xqln xn fn en vss npn13G2 Nx=4
+
+* Fixed degeneration, carries the DC
+xrep ep tail vss rppd w={re_w} l={re_l} b=0
+xren en tail vss rppd w={re_w} l={re_l} b=0
+
+* ------------------------------------------------------------------------------
+* Degeneration trim
+* ------------------------------------------------------------------------------
+* Switched emitter-to-emitter branches. They carry signal only, so the switch
+* drop sets no DC level. Each branch scales rppd width and switch width
+* together, so the switch keeps one share of every branch.
+xtp0 ep tp0 vss rppd w={1*tr_w} l={tr_l} b=0
+xtn0 en tn0 vss rppd w={1*tr_w} l={tr_l} b=0
+xts0 tp0 t0 tn0 vss sg13_lv_nmos w={1*ts_w} l=0.13u ng=1 as={1*ts_w*0.34u} ad={1*ts_w*0.34u} ps={2*ts_w+0.68u} pd={2*ts_w+0.68u}
+
+xtp1 ep tp1 vss rppd w={2*tr_w} l={tr_l} b=0
+xtn1 en tn1 vss rppd w={2*tr_w} l={tr_l} b=0
+xts1 tp1 t1 tn1 vss sg13_lv_nmos w={2*ts_w} l=0.13u ng=2 as={2*ts_w*0.34u} ad={2*ts_w*0.34u} ps={4*ts_w+1.36u} pd={4*ts_w+1.36u}
+
+xtp2 ep tp2 vss rppd w={4*tr_w} l={tr_l} b=0
+xtn2 en tn2 vss rppd w={4*tr_w} l={tr_l} b=0
+xts2 tp2 t2 tn2 vss sg13_lv_nmos w={4*ts_w} l=0.13u ng=4 as={4*ts_w*0.34u} ad={4*ts_w*0.34u} ps={8*ts_w+2.72u} pd={8*ts_w+2.72u}
+
+xtp3 ep tp3 vss rppd w={8*tr_w} l={tr_l} b=0
+xtn3 en tn3 vss rppd w={8*tr_w} l={tr_l} b=0
+xts3 tp3 t3 tn3 vss sg13_lv_nmos w={8*ts_w} l=0.13u ng=8 as={8*ts_w*0.34u} ad={8*ts_w*0.34u} ps={16*ts_w+5.44u} pd={16*ts_w+5.44u}
+
+xtp4 ep tp4 vss rppd w={16*tr_w} l={tr_l} b=0
+xtn4 en tn4 vss rppd w={16*tr_w} l={tr_l} b=0
+xts4 tp4 t4 tn4 vss sg13_lv_nmos w={16*ts_w} l=0.13u ng=16 as={16*ts_w*0.34u} ad={16*ts_w*0.34u} ps={32*ts_w+10.88u} pd={32*ts_w+10.88u}
+
+* Offset unit. The I cell ties both gates low, the Q cell drives them from a
+* trim bit and its complement so that exactly one is on and code 0 balances.
+xtpa ep tpa vss rppd w={1*tr_w} l={tr_l} b=0
+xtna en tna vss rppd w={1*tr_w} l={tr_l} b=0
+xtsa tpa tx1 tna vss sg13_lv_nmos w={1*ts_w} l=0.13u ng=1 as={1*ts_w*0.34u} ad={1*ts_w*0.34u} ps={2*ts_w+0.68u} pd={2*ts_w+0.68u}
+
+xtpb ep tpb vss rppd w={1*tr_w} l={tr_l} b=0
+xtnb en tnb vss rppd w={1*tr_w} l={tr_l} b=0
+xtsb tpb tx2 tnb vss sg13_lv_nmos w={1*ts_w} l=0.13u ng=1 as={1*ts_w*0.34u} ad={1*ts_w*0.34u} ps={2*ts_w+0.68u} pd={2*ts_w+0.68u}
+
+* ------------------------------------------------------------------------------
+* Sign quad
+* ------------------------------------------------------------------------------
+* Nx=1 holds fT within 15 % from the weak cell (0.8 mA a device) to full
+* current (4 mA), so the quad emitter node lags about equally in every state.
+xq1 on sp xp vss npn13G2 Nx=1
+xq2 op sn xp vss npn13G2 Nx=1
+xq3 on sn xn vss npn13G2 Nx=1
+xq4 op sp xn vss npn13G2 Nx=1
+
+.ends gilbert_vga

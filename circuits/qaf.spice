@@ -1,0 +1,35 @@
+* ==============================================================================
+* qaf.spice   quadrature all-pass filter, 100 ohm differential
+* ==============================================================================
+
+.subckt qaf rfin_p rfin_n ip in qp qn vbase vss
+
+* ------------------------------------------------------------------------------
+* Input coupling
+* ------------------------------------------------------------------------------
+xcin_p   rfin_p  inp   cap_cmim w=20u  l=20u             ; 0.6 pF, cancels the inductive input at 24 GHz
+xcin_n   rfin_n  inn   cap_cmim w=20u  l=20u             ; 0.6 pF, as xcin_p
+
+* ------------------------------------------------------------------------------
+* Branch 1: inp - L - ip - R - qp - C - inn
+* ------------------------------------------------------------------------------
+xl1      inp     ip    inductor l=650p                    ; w^2 LC about 2 at 24 GHz with xc1
+xr1      ip      qp    vss  rppd w=2u  l=0.9u b=0         ; 151 ohm, centres 90 deg between slow and fast
+xc1      qp      inn   cap_cmim w=9.5u l=9.5u            ; 137 fF, plus 4 fF of follower base
+
+* ------------------------------------------------------------------------------
+* Branch 2: inn - L - in - R - qn - C - inp
+* ------------------------------------------------------------------------------
+xl2      inn     in    inductor l=650p                    ; as xl1
+xr2      in      qn    vss  rppd w=2u  l=0.9u b=0         ; as xr1
+xc2      qn      inp   cap_cmim w=9.5u l=9.5u            ; as xc1
+
+* ------------------------------------------------------------------------------
+* Follower base level
+* ------------------------------------------------------------------------------
+* Fed at the input nodes, where a shunt load changes S11 and gain but leaves the
+* I/Q phase and balance alone.
+xrb_p    vbase   inp   vss  rppd w=1u  l=8u   b=0         ; 2.1 kohm, 17 mV at 2 x 4 uA of base current
+xrb_n    vbase   inn   vss  rppd w=1u  l=8u   b=0         ; as xrb_p
+
+.ends qaf

@@ -1,0 +1,138 @@
+.. ==============================================================================
+.. design_review.rst   review findings of the plan and how each is closed
+.. ==============================================================================
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was read by reviewers who had no part in it and who were given only the
+requirements and the plan. They worked concrete cases through it by hand and
+reported faults that they could show. A second reading of the plan found cases
+C1 to C3. The table below gives each failing case, its severity, the fix in the
+design and the run that covers it. Status is the state at the last schematic run
+named in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 15 7
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - Wake-up at the slow corner. The DAC gate line holds 9 to 32 pF of
+       long-channel gate and needs 70 ns or more to charge from 100 uA.
+     - high
+     - The gate line stays biased in power-down, because IREF stays on and
+       returns through the reference diode.
+     - power bench, wake_up_ns at every corner
+     - see 2
+   * - R2
+     - Power-down current with IREF drawn from VDD, 20 times the limit, or an
+       ideal source driven to an absurd voltage when its path opens.
+     - high
+     - IREF is a port that stays on. The power bench feeds it from a supply of
+       its own and prints it apart from VDD and VDDD.
+     - power bench, power_down_current_ua and iref_ua at every corner
+     - see 2
+   * - R3
+     - A conducting npn13G2 above 1.5 V during power-down release or entry at
+       the fast corner, which an operating point never shows.
+     - medium
+     - Tails stop first on entry (steering gated by PD in the top level) and
+       start last on release. Base levels are held up in power-down.
+     - power bench, vce_max_v through entry and release at every corner
+     - see 2
+   * - R4
+     - Crossed steer[0] and steer[1] would still pass a half-step test.
+     - medium
+     - A code is in place only within 3 deg of its own AC phase at the same
+       corner and within half a step of the ideal.
+     - function_short, codes_in_place; planted fault not yet built
+     - open
+   * - R5
+     - A drawn core with an open DAC drain passes kind models.
+     - high
+     - The drawn core gets a configuration of kind analog with DRC, LVS and
+       extraction.
+     - core configuration, not yet built
+     - open
+   * - R6
+     - S11 of a 50 ohm filter design against a 100 ohm source.
+     - high
+     - The filter is scaled to 100 ohm differential. It runs above resonance
+       (omega squared LC about 2), so its input impedance is set with the
+       coupling capacitors.
+     - states bench, s11_worst_db at every corner; qaf_ac block bench
+     - see 2
+   * - R7
+     - State-dependent loading of the filter by the lower pairs.
+     - medium
+     - Emitter followers at a constant 1 mA drive the lower pairs.
+     - qaf_ac block bench at the 0, 45 and off states; states bench per-state errors
+     - closed at the filter
+   * - R8
+     - Quadrature of the filter at the slow and fast corners, 98 and 81 deg,
+       with codes 0101 and 1101 outside the half-step window at fast.
+     - high
+     - The quadrature is centred between slow and fast. Above resonance the
+       spread falls to about plus and minus 6.6 deg at the filter.
+     - states bench at every corner, each state's phase error printed
+     - see 2
+   * - R9
+     - CI time of about 150 CPU-minutes.
+     - low
+     - Estimate corrected. The trim search was cut to two runs of at most
+       eight codes.
+     - the whole CI run, timed
+     - see 2
+   * - R10
+     - Phase lag of the weak cell's quad emitter node.
+     - medium
+     - The quads are single-emitter devices sized for the weak cell's density.
+     - states bench, each state's phase error at typical
+     - see 2
+   * - R11
+     - Wake-up at code 0000, where one tail's final current is zero.
+     - low
+     - The power bench runs at code 0001 and judges both tails. The
+       measurement refuses a zero final value.
+     - test_settling_to_zero_fails in tests/test_measure.py
+     - closed
+   * - C1
+     - The running clock in power-down. At 1.32 V and 100 MHz, 38 fF switched
+       a cycle draws 5 uA, and the logic's flip-flops and clock tree hold
+       more. The power bench has no logic, so it cannot see this.
+     - high
+     - Not yet fixed. A clock gate on PD in the logic, with the synthesised
+       logic's VDDD current added to the power-down figure, is the planned fix.
+     - listed as open
+     - open
+   * - C2
+     - The DAC sinks go from triode to saturation at release, which kicks the
+       gate line up, and the 100 uA diode alone restores it in 40 to 75 ns.
+     - high
+     - Three more diode-connected DAC units on the gate line are switched in
+       while active, fed at the reference density from VDD, which gives about
+       four times the conductance.
+     - power bench, wake_up_ns at every corner; bias_kick and bias_pd block benches
+     - see 2
+   * - C3
+     - Follower bases pulled to VSS in power-down make followers and lower
+       pairs conduct above 1.5 V at release.
+     - high
+     - The follower base level is held from about 1 uA in power-down, and the
+       currents stop below the emitters with sg13_hv switches.
+     - power bench, vce_max_v at every corner
+     - see 2
+
+2. Status at the last run
+-------------------------
+
+Filled in from the signoff run named in the datasheet.

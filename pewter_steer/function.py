@@ -1,0 +1,244 @@
+# ==============================================================================
+# function.py   function benches: deck writer and code check
+# ==============================================================================
+"""The logic loads codes at 100 MHz while a small 24 GHz tone runs through the
+macro. Each code's output phase over a window of the transient is held
+against the AC phase of the same code at the same corner and against the
+ideal step. The decks are written from the schedules here, so the analysis
+knows exactly when each code is in force."""
+
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+from . import codes, measure, simulate
+
+SCHEDULES = {
+    "function": tuple(codes.CODES),
+    # Every steer and sign line moves, and codes 0101 and 1101 are the states
+    # closest to the half-step window at the corners.
+    "function_short": (0, 5, 13, 10),
+}
+
+CLOCK_NS = 10.0
+START_NS = 20.0          # first load edge
+HOLD_NS = 10.0           # one code every clock
+WINDOW_NS = (6.0, 9.5)   # after the outputs move, where the phase is read
+TONE_MV = 20.0           # open-circuit differential amplitude
+STEP_PS = 2.0
+AC_LIMIT_DEG = 3.0
+IDEAL_LIMIT_DEG = codes.STEP_DEG / 2
+
+
+class FunctionError(ValueError):
+    pass
+
+
+def load_edge_ns(index):
+    return START_NS + index * HOLD_NS
+
+
+def window_ns(index):
+    """The encoder's outputs move one clock after the load edge."""
+    moved = load_edge_ns(index) + CLOCK_NS
+    return moved + WINDOW_NS[0], moved + WINDOW_NS[1]
+
+
+def stop_ns(schedule):
+    return window_ns(len(schedule) - 1)[1] + 1.0
+
+
+# ------------------------------------------------------------------------------
+# Deck writer
+# ------------------------------------------------------------------------------
+def _pwl(points):
+    text = " ".join(f"{time:g}n {level}" for time, level in points)
+    return f"pwl({text})"
+
+
+def _bit_source(name, schedule, bit, vddd_name="vddd"):
+    """A code bit that changes 2.5 ns before each load edge, with 100 ps edges."""
+    level = 0
+    points = [(0, "0")]
+    for index, code in enumerate(schedule):
+        new = (code >> bit) & 1
+        if new != level:
+            at = load_edge_ns(index) - 2.5
+            points += [(at, f"{{{level}*{vddd_name}}}"), (at + 0.1, f"{{{new}*{vddd_name}}}")]
+            level = new
+    return f"v{name:<7} {name:<7} 0  {_pwl(points)}"
+
+
+def deck_text(name):
+    schedule = SCHEDULES[name]
+    load_points = [(0, "0")]
+    for index in range(len(schedule)):
+        edge = load_edge_ns(index)
+        load_points += [(edge - 3.0, "0"), (edge - 2.9, "{vddd}"), (edge + 2.0, "{vddd}"), (edge + 2.1, "0")]
+    lines = [
+        f"* {name}: phase codes loaded at 100 MHz through the logic",
+        "* Written by python3 -m pewter_steer.function --write; do not edit by hand.",
+        ".include $ROOT/circuits/core.spice",
+        ".include $ROOT/circuits/phase_shifter.spice",
+        "",
+        "* Supplies and reference",
+        "vdd      vdd      0  {vdd}",
+        "vddd     vddd     0  {vddd}",
+        "virefs   irefs    0  {vdd}",
+        "iiref    irefs    iref  dc 100u",
+        "vpd      pd       0  0",
+        "",
+        "* 24 GHz tone through 100 ohm differential",
+        f"vsrcp    srcp     0  sin(0 {TONE_MV / 2:g}m 24g)",
+        f"vsrcn    srcn     0  sin(0 {-TONE_MV / 2:g}m 24g)",
+        "rsrcp    srcp     rfin_p  50",
+        "rsrcn    srcn     rfin_n  50",
+        "",
+        "* Clock, reset, load and code through 100 ohm",
+        "vclk     clks     0  pulse(0 {vddd} 5n 50p 50p 4.95n 10n)",
+        "rclk     clks     clk  100",
+        "vrst     rsts     0  pwl(0 0 3n 0 3.1n {vddd})",
+        "rrst     rsts     rst_n  100",
+        f"vload    loads    0  {_pwl(load_points)}",
+        "rload    loads    load  100",
+    ]
+    for bit in range(4):
+        lines.append(_bit_source(f"codes{bit}", schedule, bit))
+        lines.append(f"rcode{bit}   codes{bit}   code{bit}  100")
+    lines += [
+        "",
+        "* Logic",
+        '.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/phase_logic_cosim.vvp"]',
+        ".model tobits adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=20p fall_delay=20p)",
+        ".model toanalog dac_bridge(out_low=0 out_high={vddd} t_rise=60p t_fall=60p)",
+        "abits [clk rst_n load code3 code2 code1 code0] [dclk drst dload dcode3 dcode2 dcode1 dcode0] tobits",
+        "alogic [dclk drst dload dcode3 dcode2 dcode1 dcode0] [dsteer2 dsteer1 dsteer0 dsign_i dsign_q] logic",
+        "aout [dsteer2 dsteer1 dsteer0 dsign_i dsign_q] [steer2 steer1 steer0 sign_i sign_q] toanalog",
+        "",
+        "* Macro, trim code 0, 50 fF loads",
+        simulate.TOP,
+        *(f"v{line:<7} {line:<7} 0  0" for line in codes.trim_levels(0)),
+        "cloadp   rfout_p  0  50f",
+        "cloadn   rfout_n  0  50f",
+        "",
+        ".control",
+        "save v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)",
+        f"tran {STEP_PS:g}p {stop_ns(schedule):g}n 0 {STEP_PS:g}p",
+        f"linearize v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "wrdata tran.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)",
+        f"meas tran stop_time find v(rfout_p) at={stop_ns(schedule) - 0.5:g}n",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Analysis
+# ------------------------------------------------------------------------------
+def read_tran(path):
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise FunctionError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    names = [name.lower() for name in lines[0].split()] if lines else []
+    wanted = ["time", "v(rfin_p)", "v(rfin_n)", "v(rfout_p)", "v(rfout_n)"]
+    if names != wanted:
+        raise FunctionError(f"{path.name}: columns {names}, not {wanted}")
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[0] < 100 or data.shape[1] != len(wanted):
+        raise FunctionError(f"{path.name}: too little data")
+    return {name: data[:, index] for index, name in enumerate(wanted)}
+
+
+def tran_phases(data, schedule):
+    pins = data["v(rfin_p)"] - data["v(rfin_n)"]
+    out = data["v(rfout_p)"] - data["v(rfout_n)"]
+    phases = []
+    for index in range(len(schedule)):
+        start, stop = (value * 1e-9 for value in window_ns(index))
+        output = measure.tone_phase_deg(data["time"], out, simulate.FREQUENCY, start, stop)
+        source = measure.tone_phase_deg(data["time"], pins, simulate.FREQUENCY, start, stop)
+        phases.append(float(measure.wrap_deg(output - source)))
+    return phases
+
+
+def judge(schedule, tran, ac):
+    """Codes in place: within 3 deg of their AC phase and within half a step
+    of code 0000's phase plus k steps, in the transient."""
+    if not len(schedule) == len(tran) == len(ac):
+        raise FunctionError("schedule, transient and AC phases differ in length")
+    if 0 not in schedule:
+        raise FunctionError("the schedule has no code 0000 to refer the phases to")
+    reference = tran[schedule.index(0)]
+    rows = []
+    for code, tran_phase, ac_phase in zip(schedule, tran, ac):
+        to_ac = abs(float(measure.wrap_deg(tran_phase - ac_phase)))
+        to_ideal = abs(float(measure.wrap_deg(tran_phase - reference - code * codes.STEP_DEG)))
+        rows.append((code, to_ac, to_ideal, to_ac <= AC_LIMIT_DEG and to_ideal <= IDEAL_LIMIT_DEG))
+    return rows
+
+
+def header_of(run_deck):
+    """The model lines that signoff wrote ahead of the deck's own body."""
+    text = pathlib.Path(run_deck).read_text()
+    head, found, _ = text.partition(".include cells.spice")
+    if not found:
+        raise FunctionError(f"{run_deck} has no '.include cells.spice'")
+    return "\n".join(line for line in head.splitlines()[1:]) + "\n"
+
+
+def ac_phases(folder, schedule, vddd):
+    folder = pathlib.Path(folder)
+    header = folder / "ac_header.spice"
+    header.write_text(header_of(folder / "run.sp"))
+    control = []
+    for code in schedule:
+        control += [*simulate.alter_lines(code, 0, vddd), f"ac lin 1 24g 24g",
+                    f"wrdata ac{code:02d}.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)", "destroy all"]
+    text = simulate.deck(header, folder / "cells.spice", simulate.bench_text(), control)
+    simulate.run(text, folder, "ac")
+    phases = []
+    for code in schedule:
+        data = simulate.read_complex(folder / f"ac{code:02d}.txt")
+        pins = data["v(rfin_p)"][0] - data["v(rfin_n)"][0]
+        out = data["v(rfout_p)"][0] - data["v(rfout_n)"][0]
+        phases.append(measure.phase_deg(out, pins))
+    return phases
+
+
+def main(arguments):
+    if arguments[:1] == ["--write"]:
+        folder = pathlib.Path(arguments[1]) if len(arguments) > 1 else simulate.ROOT / "benches"
+        for name in SCHEDULES:
+            (folder / f"{name}.sp").write_text(deck_text(name))
+        return
+    if len(arguments) != 1 or arguments[0] not in SCHEDULES:
+        raise SystemExit(f"usage: python3 -m pewter_steer.function {{{'|'.join(SCHEDULES)}}} or --write [FOLDER]")
+    schedule = SCHEDULES[arguments[0]]
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        vddd = float(os.environ["SIGNOFF_VDDD"])
+    except KeyError as missing:
+        raise SystemExit(f"function: {missing} is not set; run this through signoff") from None
+    tran = tran_phases(read_tran(folder / "tran.txt"), schedule)
+    ac = ac_phases(folder, schedule, vddd)
+    rows = judge(schedule, tran, ac)
+    for code, to_ac, to_ideal, _ in rows:
+        print(f"code{code:02d}_to_ac_deg = {to_ac:.3f}")
+        print(f"code{code:02d}_to_ideal_deg = {to_ideal:.3f}")
+    print(f"codes_in_place = {sum(row[3] for row in rows)}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (FunctionError, measure.MeasureError, simulate.SimulationError) as error:
+        print(f"function: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,87 @@
+# ==============================================================================
+# netlist.py   npn13G2 instances of a SPICE hierarchy
+# ==============================================================================
+"""Finds every npn13G2 under a top instance, with the flat names ngspice gives
+its device and its collector and emitter nodes."""
+
+import dataclasses
+import re
+
+DEVICE = "npn13g2"
+GLOBAL_NODES = {"0", "gnd"}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Transistor:
+    device: str       # ngspice device name, for @device[ic]
+    collector: str
+    base: str
+    emitter: str
+
+
+def _lines(text):
+    joined = []
+    for raw in text.splitlines():
+        line = re.sub(r"\s+(;|\$ ).*", "", raw).strip()
+        if not line or line[0] == "*":
+            continue
+        if line[0] == "+" and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return [line.lower() for line in joined]
+
+
+def subcircuits(text):
+    """{name: (ports, instance lines)} of every .subckt in the text."""
+    found, current = {}, None
+    for line in _lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+            current = found.setdefault(words[1], (ports, []))
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0][0] == "x":
+            current[1].append(line)
+    return found
+
+
+def _instance(line):
+    words = [word for word in re.sub(r"\s*=\s*", "=", line).split() if "=" not in word and word != "params:"]
+    if len(words) < 2:
+        raise NetlistError(f"instance without a subcircuit: {line}")
+    return words[0], words[1:-1], words[-1]
+
+
+def transistors(text, top_line):
+    """The npn13G2 devices below the instance line top_line."""
+    found = []
+    cells = subcircuits(text)
+
+    def walk(line, path, mapping):
+        name, nodes, cell = _instance(line)
+        here = f"{path}.{name}" if path else name
+        outer = [mapping.get(node, node if node in GLOBAL_NODES or not path else f"{path}.{node}") for node in nodes]
+        if cell == DEVICE:
+            if len(outer) < 3:
+                raise NetlistError(f"npn13G2 with fewer than three nodes: {line}")
+            found.append(Transistor(f"q.{here}.qnpn13g2", *outer[:3]))
+            return
+        if cell not in cells:
+            return
+        ports, body = cells[cell]
+        if len(ports) != len(outer):
+            raise NetlistError(f"{here}: {len(outer)} nodes for the {len(ports)} ports of {cell}")
+        inner = dict(zip(ports, outer))
+        for child in body:
+            walk(child, here, inner)
+
+    walk(top_line.lower(), "", {})
+    if not found:
+        raise NetlistError("no npn13G2 below the top instance")
+    return found

@@ -1,0 +1,167 @@
+# ==============================================================================
+# power.py   power bench: deck writer and figures
+# ==============================================================================
+"""Code 0001 with PD asserted, released and asserted again. The deck is
+written from the circuits, because it probes every npn13G2 by name."""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from . import codes, measure, netlist, simulate
+
+CODE = 1
+RELEASE_NS = 200.0
+ENTRY_NS = 500.0
+STOP_NS = 650.0
+PD_WINDOW_NS = (150.0, 195.0)      # power-down current, before release
+ACTIVE_WINDOW_NS = (440.0, 495.0)  # supply current and final tail currents
+TOLERANCE = 0.02
+CONDUCTING_A = 10e-6
+BLOCKS = ("qaf", "gilbert_vga", "dac", "bias", "wires")
+TAILS = {
+    "tail_i": ("xdut.xcore.xvi.xqlp", "xdut.xcore.xvi.xqln"),
+    "tail_q": ("xdut.xcore.xvq.xqlp", "xdut.xcore.xvq.xqln"),
+}
+
+
+class PowerError(ValueError):
+    pass
+
+
+def devices():
+    files = [simulate.ROOT / "circuits" / f"{block}.spice" for block in BLOCKS]
+    text = "\n".join(path.read_text() for path in [*files, *(simulate.ROOT / level for level in simulate.LEVELS)])
+    return netlist.transistors(text, simulate.TOP)
+
+
+def current(device):
+    return f"@{device}[ic]"
+
+
+def deck_text():
+    found = devices()
+    names = {device.device for device in found}
+    for pair in TAILS.values():
+        for path in pair:
+            if f"q.{path}.qnpn13g2" not in names:
+                raise PowerError(f"no npn13G2 at {path} for the tail current")
+    nodes = sorted({node for device in found for node in (device.collector, device.emitter)} - {"0"})
+    vectors = ["i(vdd)", "i(vddd)", "i(virefs)", *(f"v({node})" for node in nodes),
+               *(current(device.device) for device in found)]
+    levels = codes.controls(CODE).levels() | codes.trim_levels(0)
+    pd_points = (f"pwl(0 {{vddd}} {RELEASE_NS:g}n {{vddd}} {RELEASE_NS + 0.05:g}n 0 "
+                 f"{ENTRY_NS:g}n 0 {ENTRY_NS + 0.05:g}n {{vddd}})")
+    lines = [
+        "* power: code 0001 through power-down, release and entry",
+        "* Written by python3 -m pewter_steer.power --write; do not edit by hand.",
+        ".include $ROOT/circuits/core.spice",
+        ".include $ROOT/circuits/phase_shifter.spice",
+        "",
+        "* Supplies, and IREF from a supply of its own",
+        "vdd      vdd      0  {vdd}",
+        "vddd     vddd     0  {vddd}",
+        "virefs   irefs    0  {vdd}",
+        "iiref    irefs    iref  dc 100u",
+        "",
+        "* PD with 50 ps edges through 100 ohm",
+        f"vpds     pds      0  {pd_points}",
+        "rpd      pds      pd  100",
+        "",
+        "* Static code and trim, no RF input",
+        *(f"v{name:<7} {name:<7} 0  {{{level}*vddd}}" for name, level in levels.items()),
+        "rsrcp    rfin_p   0  50",
+        "rsrcn    rfin_n   0  50",
+        simulate.TOP,
+        "cloadp   rfout_p  0  50f",
+        "cloadn   rfout_n  0  50f",
+        "",
+        ".control",
+        "save " + " ".join(vectors),
+        f"tran 0.1n {STOP_NS:g}n 0 0.1n",
+        "linearize",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "wrdata power.txt " + " ".join(vectors),
+        f"meas tran idle_vdd avg i(vdd) from={PD_WINDOW_NS[0]:g}n to={PD_WINDOW_NS[1]:g}n",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def read(path):
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise PowerError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 10:
+        raise PowerError(f"{path.name} holds too little data")
+    names = [name.lower() for name in lines[0].split()]
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(names):
+        raise PowerError(f"{path.name}: {data.shape[1]} columns for {len(names)} names")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def window_mean(data, name, window_ns):
+    time = data["time"]
+    inside = (time >= window_ns[0] * 1e-9) & (time <= window_ns[1] * 1e-9)
+    if not np.any(inside):
+        raise PowerError(f"no samples of {name} between {window_ns[0]} and {window_ns[1]} ns")
+    return float(np.mean(data[name][inside]))
+
+
+def figures(data, found):
+    for name in ("time", "i(vdd)", "i(vddd)", "i(virefs)"):
+        if name not in data:
+            raise PowerError(f"the data has no {name}")
+    # Supplies source current, so their branch currents are negative
+    idle = -(window_mean(data, "i(vdd)", PD_WINDOW_NS) + window_mean(data, "i(vddd)", PD_WINDOW_NS))
+    active = -window_mean(data, "i(vdd)", ACTIVE_WINDOW_NS)
+    iref = -window_mean(data, "i(virefs)", ACTIVE_WINDOW_NS)
+
+    wake = []
+    for pair in TAILS.values():
+        tail = sum(data[current(f"q.{path}.qnpn13g2")] for path in pair)
+        wake.append(measure.settling_time(data["time"], tail, RELEASE_NS * 1e-9, TOLERANCE,
+                                          tuple(value * 1e-9 for value in ACTIVE_WINDOW_NS)))
+
+    def volts(node):
+        return np.zeros_like(data["time"]) if node == "0" else data[f"v({node})"]
+
+    vce = measure.vce_max([volts(device.collector) for device in found], [volts(device.emitter) for device in found],
+                          [data[current(device.device)] for device in found], CONDUCTING_A)
+    return {
+        "power_down_current_ua": idle * 1e6,
+        "supply_current_ma": active * 1e3,
+        "iref_ua": iref * 1e6,
+        "wake_up_tail_i_ns": wake[0] * 1e9,
+        "wake_up_tail_q_ns": wake[1] * 1e9,
+        "wake_up_ns": max(wake) * 1e9,
+        "vce_max_v": vce,
+    }
+
+
+def main(arguments):
+    if arguments[:1] == ["--write"]:
+        folder = pathlib.Path(arguments[1]) if len(arguments) > 1 else simulate.ROOT / "benches"
+        (folder / "power.sp").write_text(deck_text())
+        return
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        raise SystemExit("power: SIGNOFF_DIR is not set; run this through signoff") from None
+    for name, value in figures(read(folder / "power.txt"), devices()).items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (PowerError, measure.MeasureError, netlist.NetlistError, KeyError) as error:
+        print(f"power: {error}", file=sys.stderr)
+        sys.exit(1)

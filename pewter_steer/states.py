@@ -1,0 +1,125 @@
+# ==============================================================================
+# states.py   states bench: trim, then the 16 states by AC
+# ==============================================================================
+"""Command bench. Finds the trim on this die at the typical corner and 27 C,
+then simulates the 16 states at the run's own corner with that trim."""
+
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+from . import codes, header, measure, simulate, trim
+
+AC_SWEEP = "ac lin 5 23g 25g"
+
+
+def environment():
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vddd")}
+    except KeyError as missing:
+        raise SystemExit(f"states: {missing} is not set; run this through signoff") from None
+
+
+def state_block(label, alters, devices, probe):
+    lines = [*alters]
+    if probe:
+        lines += ["op", f"echo begin {label}", *simulate.probe_lines(devices), f"echo end {label}"]
+    lines += [AC_SWEEP, f"wrdata {label}.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)", "destroy all"]
+    return lines
+
+
+def section(log, label):
+    match = re.search(rf"(?s)begin {label}\n(.*?)end {label}\n", log)
+    if not match:
+        raise simulate.SimulationError(f"the log holds no results for {label}")
+    return simulate.printed(match[1])
+
+
+def response(folder, label):
+    data = simulate.read_complex(pathlib.Path(folder) / f"{label}.txt")
+    frequency = data["frequency"]
+    at = int(np.argmin(np.abs(frequency - simulate.FREQUENCY)))
+    if abs(frequency[at] - simulate.FREQUENCY) > 1e6:
+        raise simulate.SimulationError(f"{label}: no point at 24 GHz")
+    pins = data["v(rfin_p)"] - data["v(rfin_n)"]
+    out = data["v(rfout_p)"] - data["v(rfout_n)"]
+    return {
+        "gain_db": measure.gain_db(out[at], pins[at]),
+        "phase_deg": measure.phase_deg(out[at], pins[at]),
+        "s11_db": measure.worst_s11_db(pins, np.ones_like(pins)),
+    }
+
+
+FIRST_CODES = (-16, 0, 15)
+
+
+def trim_gains(env, folder, typical, trim_codes, vddd_typical, name):
+    control = []
+    for code in trim_codes:
+        for state in (0, 4):
+            label = f"{name}{code + 16:02d}s{state}"
+            control += state_block(label, simulate.alter_lines(state, code, vddd_typical), [], False)
+    text = simulate.deck(typical, env["netlist"], simulate.bench_text(), control)
+    simulate.run(text, folder, name)
+    gain_i = {code: response(folder, f"{name}{code + 16:02d}s0")["gain_db"] for code in trim_codes}
+    gain_q = {code: response(folder, f"{name}{code + 16:02d}s4")["gain_db"] for code in trim_codes}
+    return gain_i, gain_q
+
+
+def find_trim(env, folder, vddd_typical):
+    """Gains of the 0 and 90 degree states on this die at the typical corner
+    and 27 C: three codes across the range, then the codes around the
+    interpolated balance. Two runs, at most 8 codes."""
+    typical = pathlib.Path(folder) / "typical_header.spice"
+    typical.write_text(header.typical_header(pathlib.Path(env["header"]).read_text()))
+    gain_i, gain_q = trim_gains(env, folder, typical, FIRST_CODES, vddd_typical, "trima")
+    guess = trim.estimate(gain_i, gain_q)
+    second = [code for code in trim.neighbours(guess) if code not in gain_i]
+    if second:
+        more_i, more_q = trim_gains(env, folder, typical, second, vddd_typical, "trimb")
+        gain_i, gain_q = gain_i | more_i, gain_q | more_q
+    return trim.choose_trim(gain_i, gain_q), gain_i, gain_q
+
+
+def main():
+    env = environment()
+    folder = pathlib.Path(env["dir"])
+    vddd = float(env["vddd"])
+    vddd_typical = float(header.typical_corner()["params"]["vddd"])
+
+    code, gain_i, gain_q = find_trim(env, folder, vddd_typical)
+
+    devices = simulate.transistors(env["netlist"])
+    control = []
+    for state in codes.CODES:
+        control += state_block(f"state{state:02d}", simulate.alter_lines(state, code, vddd), devices, True)
+    text = simulate.deck(pathlib.Path(env["header"]), env["netlist"], simulate.bench_text(), control)
+    log = simulate.run(text, folder, "states")
+
+    results = [response(folder, f"state{state:02d}") for state in codes.CODES]
+    phases = [result["phase_deg"] for result in results]
+    gains = [result["gain_db"] for result in results]
+    errors = measure.state_phase_errors(phases)
+    vce = max(simulate.vce_of(section(log, f"state{state:02d}"), devices) for state in codes.CODES)
+
+    print(f"trim_code = {code}")
+    print(f"trim_gain_difference_db = {gain_i[code] - gain_q[code]:.4f}")
+    for state in codes.CODES:
+        print(f"state{state:02d}_phase_error_deg = {errors[state]:.3f}")
+        print(f"state{state:02d}_gain_db = {gains[state]:.3f}")
+    print(f"rms_phase_error_deg = {measure.rms_phase_error(phases):.4f}")
+    print(f"rms_gain_error_db = {measure.rms_gain_error(gains):.4f}")
+    print(f"average_gain_db = {measure.average_gain(gains):.4f}")
+    print(f"s11_worst_db = {measure.worst([result['s11_db'] for result in results]):.3f}")
+    print(f"vce_max_v = {vce:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (simulate.SimulationError, measure.MeasureError, trim.TrimError, header.HeaderError) as error:
+        print(f"states: {error}", file=sys.stderr)
+        sys.exit(1)

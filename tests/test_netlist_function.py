@@ -1,0 +1,71 @@
+# ==============================================================================
+# test_netlist_function.py   npn finder and code placement
+# ==============================================================================
+import pytest
+
+from pewter_steer import function, netlist, simulate
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def test_npn_finder_maps_nodes_through_levels():
+    text = (CASES / "netlist_two_levels.spice").read_text()
+    found = netlist.transistors(text, "xdut a b top")
+    assert [device.device for device in found] == ["q.xdut.x1.xq1.qnpn13g2", "q.xdut.x1.xq2.qnpn13g2"]
+    assert found[0].collector == "a" and found[0].emitter == "xdut.mid"
+    assert found[1].emitter == "xdut.x1.tail"
+
+
+def test_npn_finder_refuses_a_port_count_mismatch():
+    text = (CASES / "netlist_two_levels.spice").read_text()
+    with pytest.raises(netlist.NetlistError):
+        netlist.transistors(text, "xdut a top")
+
+
+def test_npn_finder_without_transistors_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.transistors(".subckt top a\nr1 a 0 1\n.ends\n", "xdut n top")
+
+
+def test_placement_needs_both_limits():
+    schedule = (0, 5, 13, 10)
+    tran = [10.0, 10 + 5 * 22.5 + 2.0, 10 + 13 * 22.5 - 12.0, 10 + 10 * 22.5]
+    ac = [10.0, 10 + 5 * 22.5, 10 + 13 * 22.5 - 12.0, 10 + 10 * 22.5 + 4.0]
+    placed = [row[3] for row in function.judge(schedule, tran, ac)]
+    assert placed == [True, True, False, False]
+
+
+def test_placement_wraps_phase():
+    rows = function.judge((0, 8), [170.0, -10.0], [170.0, -9.0])
+    assert all(row[3] for row in rows)
+
+
+def test_placement_without_code_zero_fails():
+    with pytest.raises(function.FunctionError):
+        function.judge((1, 2), [0.0, 1.0], [0.0, 1.0])
+
+
+def test_windows_follow_the_loads():
+    first, second = function.window_ns(0), function.window_ns(1)
+    assert second[0] - first[0] == pytest.approx(function.HOLD_NS)
+    assert first[0] > function.load_edge_ns(0) + function.CLOCK_NS
+
+
+def test_committed_decks_match_the_writer(tmp_path):
+    function.main(["--write", str(tmp_path)])
+    for name in function.SCHEDULES:
+        committed = (simulate.ROOT / "benches" / f"{name}.sp").read_text()
+        assert (tmp_path / f"{name}.sp").read_text() == committed
+
+
+def test_printed_values_and_missing_wrdata(tmp_path):
+    assert simulate.printed("v(a) = 1.5e+00\n@q.x[ic] = -2e-3\n") == {"v(a)": 1.5, "@q.x[ic]": -2e-3}
+    with pytest.raises(simulate.SimulationError):
+        simulate.read_complex(tmp_path / "absent.txt")
+
+
+def test_garbled_tran_file_fails(tmp_path):
+    path = tmp_path / "tran.txt"
+    path.write_text("time v(rfout_p)\n0 1\n")
+    with pytest.raises(function.FunctionError):
+        function.read_tran(path)
