@@ -13,7 +13,9 @@
 * ------------------------------------------------------------------------------
 xqaf   rfin_p rfin_n ip in qp qn vbase vss  qaf
 
-xcore  vdd vss ip in qp qn rfout_p rfout_n nfol ndac
+* The filter's Q output lags I by 90 deg, so Q enters the core inverted and
+* the phase advances by one step with each code.
+xcore  vdd vss ip in qn qp rfout_p rfout_n nfol ndac
 +      steer_i0 steer_i1 steer_i2 steer_q0 steer_q1 steer_q2 sip sin sqp sqn
 +      trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4
 +      core

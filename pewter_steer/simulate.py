@@ -86,23 +86,27 @@ def printed(log):
 
 
 def read_complex(path):
-    """Columns of a wrdata file with vector names, as {name: complex array}."""
+    """Columns of a wrdata file with vector names, as {name: array}. ngspice
+    names a complex vector twice, once over its real and once over its
+    imaginary column."""
     path = pathlib.Path(path)
     if not path.exists():
         raise SimulationError(f"{path.name} was not written")
     lines = path.read_text().splitlines()
     if len(lines) < 2:
         raise SimulationError(f"{path.name} holds no data")
-    names = lines[0].split()
+    names = [name.lower() for name in lines[0].split()]
     data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[1] != 2 * len(names) - 1 and data.shape[1] != len(names):
-        raise SimulationError(f"{path.name}: {data.shape[1]} columns for {len(names)} names")
-    found = {"frequency": data[:, 0]}
-    if data.shape[1] == len(names):
-        found |= {name.lower(): data[:, index] for index, name in enumerate(names) if index}
-    else:
-        for index, name in enumerate(names[1:]):
-            found[name.lower()] = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
+    if data.shape[1] != len(names) or not names or names[0] not in ("frequency", "time"):
+        raise SimulationError(f"{path.name}: {data.shape[1]} columns for the names {names}")
+    found, index = {names[0]: data[:, 0]}, 1
+    while index < len(names):
+        if index + 1 < len(names) and names[index + 1] == names[index]:
+            found[names[index]] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            found[names[index]] = data[:, index]
+            index += 1
     return found
 
 

@@ -69,3 +69,18 @@ def test_garbled_tran_file_fails(tmp_path):
     path.write_text("time v(rfout_p)\n0 1\n")
     with pytest.raises(function.FunctionError):
         function.read_tran(path)
+
+
+def test_wrdata_pairs_real_and_imaginary_columns():
+    data = simulate.read_complex(CASES / "wrdata_complex.txt")
+    assert data["frequency"][2] == pytest.approx(24e9)
+    assert data["v(rfin_p)"][0] == pytest.approx(0.2166727951 - 0.0109079741j)
+    assert data["v(rfout_n)"][0] == pytest.approx(-data["v(rfout_p)"][0], rel=1e-9)
+
+
+def test_wrdata_with_a_missing_column_fails(tmp_path):
+    lines = (CASES / "wrdata_complex.txt").read_text().splitlines()
+    garbled = [lines[0]] + [" ".join(line.split()[:-1]) for line in lines[1:]]
+    (tmp_path / "cut.txt").write_text("\n".join(garbled) + "\n")
+    with pytest.raises(simulate.SimulationError):
+        simulate.read_complex(tmp_path / "cut.txt")

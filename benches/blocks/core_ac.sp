@@ -181,15 +181,22 @@ echo "supply_current_ma $&imax vce_max_v $&vmax"
 * Trim: I/Q gain ratio from states 0 and 4 at codes -16, 0, +15
 * ------------------------------------------------------------------------------
 compose codes values -16 0 15
+compose bitsm16 values 0 0 0 0 1
+compose bits0 values 0 0 0 0 0
+compose bitsp15 values 1 1 1 1 0
+alter vsip dc = $s_vs - 0.4
+alter vsin dc = $s_vs - 0.7
+alter vsqp dc = $s_vs - 0.4
+alter vsqn dc = $s_vs - 0.7
 let m = 0
 while m < 3
   let c = codes[m]
-  let u = c + 32 * (c < 0)
-  let bits = vector(5)
-  let j = 0
-  while j < 5
-    let bits[j] = floor(u / 2^j) - 2 * floor(u / 2^(j + 1))
-    let j = j + 1
+  let bits = bits0
+  if m = 0
+    let bits = bitsm16
+  end
+  if m = 2
+    let bits = bitsp15
   end
   let tv = bits * $s_vh
   let tb = (1 - bits) * $s_vh
@@ -209,6 +216,7 @@ while m < 3
   alter vsb2 dc = 0
   alter vsb1 dc = 0
   alter vsb0 dc = 0
+  op
   ac lin 1 24e9 24e9
   let gi = db(v(outp) - v(outn))
   let pi0 = cph(v(outp) - v(outn)) * 180 / pi
@@ -220,6 +228,7 @@ while m < 3
   alter vsb2 dc = $s_vh
   alter vsb1 dc = $s_vh
   alter vsb0 dc = $s_vh
+  op
   ac lin 1 24e9 24e9
   let gq = db(v(outp) - v(outn))
   let pq0 = cph(v(outp) - v(outn)) * 180 / pi
