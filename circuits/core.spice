@@ -2,8 +2,6 @@
 * core.spice   signed adder core, two VGAs, loads, DAC
 * ==============================================================================
 
-.include gilbert_vga.spice
-.include dac.spice
 
 .subckt core vdd vss ip in qp qn outp outn nfol ndac
 + steer0 steer1 steer2 steerb0 steerb1 steerb2 sip sin sqp sqn

@@ -99,7 +99,9 @@ xu80 g2 ndac vss vss sg13_hv_nmos w=30u l=1u ng=1 as=12p ad=12p ps=60.8u pd=60.8
 * ------------------------------------------------------------------------------
 * Steering switches
 * ------------------------------------------------------------------------------
-* SWITCHNOTE
+* Sized at 3.75 um a unit for about 50 mV drop at the slow corner, to leave
+* the sinks 0.3 V of drain at a 0.35 V tail. Wider switches leak more into
+* the tails in power-down.
 xsi0 tail_i steer0  g0 vss sg13_lv_nmos w=52.5u l=0.13u ng=5 as=17.85p ad=17.85p ps=108.4u pd=108.4u
 xsq0 tail_q steerb0 g0 vss sg13_lv_nmos w=52.5u l=0.13u ng=5 as=17.85p ad=17.85p ps=108.4u pd=108.4u
 xsi1 tail_i steer1  g1 vss sg13_lv_nmos w=97.5u l=0.13u ng=10 as=33.15p ad=33.15p ps=201.8u pd=201.8u

@@ -21,49 +21,11 @@
 xqfp vcf bp fp vss npn13G2 Nx=1
 xqfn vcf bn fn vss npn13G2 Nx=1
 
-* Follower sinks, 20 units of 50 uA each per side. Every unit is its own
-* device so that each draws its own mismatch.
-xsp01 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsp02 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsp03 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsp04 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsp05 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsp06 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsp07 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsp08 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsp09 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsp10 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsp11 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsp12 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsp13 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsp14 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsp15 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsp16 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsp17 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsp18 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsp19 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsp20 fp nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+* Follower sinks, 20 fingers of the 50 uA unit per side. They need no
+* matching, so each is one device to keep the transient benches fast.
+xsp  fp nfol vss vss sg13_hv_nmos w=100u l=0.5u ng=20 as=22p ad=20p ps=118.8u pd=108u
 
-xsn01 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsn02 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsn03 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsn04 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsn05 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsn06 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsn07 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsn08 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsn09 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsn10 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsn11 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsn12 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsn13 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsn14 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsn15 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsn16 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsn17 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsn18 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsn19 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xsn20 fn nfol vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xsn  fn nfol vss vss sg13_hv_nmos w=100u l=0.5u ng=20 as=22p ad=20p ps=118.8u pd=108u
 
 * ------------------------------------------------------------------------------
 * Lower pair
@@ -116,7 +78,7 @@ xtsb tpb tx2 tnb vss sg13_lv_nmos w={1*ts_w} l=0.13u ng=1 as={1*ts_w*0.34u} ad={
 * ------------------------------------------------------------------------------
 * Sign quad
 * ------------------------------------------------------------------------------
-* Nx=1 holds fT within 15 % from the weak cell (0.8 mA a device) to full
+* Nx=1 holds fT within about 15 % from the weak cell (0.8 mA a device) to full
 * current (4 mA), so the quad emitter node lags about equally in every state.
 xq1 on sp xp vss npn13G2 Nx=1
 xq2 op sn xp vss npn13G2 Nx=1

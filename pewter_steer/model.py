@@ -80,7 +80,7 @@ CORE = ("xcore vdd 0 ip in qp qn rfout_p rfout_n nfol ndac "
         "steer_i0 steer_i1 steer_i2 steer_q0 steer_q1 steer_q2 sip sin sqp sqn "
         "trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 core")
 BIAS = "xbias vdd vddd 0 iref pd sign_ip sign_in sign_qp sign_qn ndac nfol vbase sip sin sqp sqn bias"
-WIRES = "xwires rfin_p rfin_n ip in qp qn rfout_p rfout_n vbase ndac nfol sip sin sqp sqn 0 wires"
+WIRES = "xwires {pins} ip in qp qn rfout_p rfout_n vbase ndac nfol sip sin sqp sqn 0 wires"
 
 
 def block_levels(code, trim=TRIM):
@@ -110,9 +110,10 @@ def level_alters(levels, vddd):
     return [f"alter v{name} dc = {vddd * level:g}" for name, level in levels.items()]
 
 
-def block_text(extra, levels, vddd):
+def block_text(extra, levels, vddd, pins="0 0"):
     """Supplies, bias, core, wire loads and output loads, with control lines
-    as DC sources."""
+    as DC sources. Without the filter the input pins of the wire loads are
+    grounded, because a node held by capacitors alone has no DC solution."""
     lines = [
         "vdd     vdd     0  {vdd}",
         "vddd    vddd    0  {vddd}",
@@ -121,7 +122,7 @@ def block_text(extra, levels, vddd):
         "vpd     pd      0  0",
         "cloadp  rfout_p 0  50f",
         "cloadn  rfout_n 0  50f",
-        BIAS, CORE, WIRES, *extra,
+        BIAS, CORE, WIRES.format(pins=pins), *extra,
     ]
     lines += [f"v{name:<8} {name:<8} 0  {vddd * level:g}" for name, level in levels.items()]
     return "\n".join(lines) + "\n"
@@ -153,7 +154,7 @@ def run_filter(env, folder):
         "rsrcn   srcn    rfin_n  50",
         "xqaf    rfin_p rfin_n ip in qp qn vbase 0 qaf",
     ]
-    body = block_text(extra, block_levels(2), vddd)
+    body = block_text(extra, block_levels(2), vddd, "rfin_p rfin_n")
     control = ["op", "echo begin bases", "print v(ip) v(in) v(qp) v(qn)", "echo end bases",
                sweep(FILTER_SWEEP),
                "wrdata filter.txt v(rfin_p) v(rfin_n) v(ip) v(in) v(qp) v(qn)"]

@@ -1,5 +1,7 @@
 * core_ac.sp   core states and trim at 24 GHz, ideal drive
 .include models.spice
+.include ../../../circuits/gilbert_vga.spice
+.include ../../../circuits/dac.spice
 .include ../../../circuits/core.spice
 
 .options method=gear reltol=1e-4
