@@ -14,14 +14,14 @@ xcin_n   rfin_n  inn   cap_cmim w=20u  l=20u             ; 0.6 pF, as xcin_p
 * Branch 1: inp - L - ip - R - qp - C - inn
 * ------------------------------------------------------------------------------
 xl1      inp     ip    inductor l=650p                    ; w^2 LC about 2 at 24 GHz with xc1
-xr1      ip      qp    vss  rppd w=2u  l=0.9u b=0         ; 151 ohm, centres 90 deg between slow and fast
+xr1      ip      qp    vss  rppd w=2u  l=0.87u b=0         ; 146 ohm, centres the chain's quadrature between slow and fast
 xc1      qp      inn   cap_cmim w=9.5u l=9.5u            ; 137 fF, plus 4 fF of follower base
 
 * ------------------------------------------------------------------------------
 * Branch 2: inn - L - in - R - qn - C - inp
 * ------------------------------------------------------------------------------
 xl2      inn     in    inductor l=650p                    ; as xl1
-xr2      in      qn    vss  rppd w=2u  l=0.9u b=0         ; as xr1
+xr2      in      qn    vss  rppd w=2u  l=0.87u b=0         ; as xr1
 xc2      qn      inp   cap_cmim w=9.5u l=9.5u            ; as xc1
 
 * ------------------------------------------------------------------------------

@@ -293,6 +293,427 @@ def run_transfer(env, folder, bases):
     return column(table, "v-sweep"), column(table, "v(rfout_p)") - column(table, "v(rfout_n)")
 
 
+# ==============================================================================
+# Filter fit
+# ==============================================================================
+FILTER_NAMES = ("cpin", "cin", "rbias", "lind", "rind", "cwind", "rbranch", "cbranch", "cfollow", "gfollow")
+FILTER_START = {"cpin": 15e-15, "cin": 0.6e-12, "rbias": 2e3, "lind": 600e-12, "rind": 6.0, "cwind": 3e-15,
+                "rbranch": 150.0, "cbranch": 120e-15, "cfollow": 10e-15, "gfollow": 0.0}
+FILTER_ITERATIONS = 300
+FILTER_TOLERANCE = 0.02
+
+# The follower conductance acts above this corner only. A follower with a
+# capacitive emitter load has a negative input conductance at RF, which the
+# fit finds, and left flat down to DC it would make the model unstable.
+FOLLOW_CORNER = 2e9
+
+
+def filter_response(values, frequencies):
+    """Differential pin, I and Q voltages of the model's filter network,
+    driven by 1 V differential behind 100 ohm."""
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    found = {"pins": [], "i": [], "q": []}
+    for frequency in frequencies:
+        s = 2j * math.pi * frequency
+        high_pass = s / (s + 2 * math.pi * FOLLOW_CORNER)
+        matrix = np.zeros((8, 8), dtype=complex)
+
+        def stamp(a, b, admittance):
+            matrix[a, a] += admittance
+            if b is not None:
+                matrix[b, b] += admittance
+                matrix[a, b] -= admittance
+                matrix[b, a] -= admittance
+
+        # rfin_p rfin_n ap an ip in qp qn
+        follower = values["gfollow"] * high_pass + s * values["cfollow"]
+        for pin, a, i, q in ((0, 2, 4, 6), (1, 3, 5, 7)):
+            stamp(pin, None, 1 / 50 + s * values["cpin"])
+            stamp(pin, a, s * values["cin"])
+            stamp(a, None, 1 / values["rbias"])
+            stamp(a, i, 1 / (values["rind"] + s * values["lind"]) + s * values["cwind"])
+            stamp(i, q, 1 / values["rbranch"])
+            stamp(i, None, follower)
+            stamp(q, None, follower)
+        stamp(6, 3, s * values["cbranch"])
+        stamp(7, 2, s * values["cbranch"])
+        source = np.zeros(8, dtype=complex)
+        source[0], source[1] = 0.5 / 50, -0.5 / 50
+        volts = np.linalg.solve(matrix, source)
+        found["pins"].append(volts[0] - volts[1])
+        found["i"].append(volts[4] - volts[5])
+        found["q"].append(volts[6] - volts[7])
+    return {name: np.array(value) for name, value in found.items()}
+
+
+def _values(point):
+    """Fit variables to element values: logarithms of the positive elements,
+    then the signed follower conductance in millisiemens."""
+    values = dict(zip(FILTER_NAMES[:-1], np.exp(point[:-1])))
+    values["gfollow"] = point[-1] * 1e-3
+    return values
+
+
+def _point(values):
+    return np.append(np.log([values[name] for name in FILTER_NAMES[:-1]]), values["gfollow"] * 1e3)
+
+
+def _log_ratio(model, measured):
+    ratio = np.concatenate([model[name] / measured[name] for name in ("pins", "i", "q")])
+    return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+
+
+def levenberg(residual, start, iterations):
+    """Least squares by Levenberg-Marquardt with a forward-difference
+    Jacobian, at most the given count of steps."""
+    point = np.asarray(start, dtype=float)
+    errors = residual(point)
+    cost = float(errors @ errors)
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((errors.size, point.size))
+        for index in range(point.size):
+            moved = point.copy()
+            moved[index] += 1e-6
+            jacobian[:, index] = (residual(moved) - errors) / 1e-6
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ errors
+        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+        trial = point + step
+        trial_errors = residual(trial)
+        trial_cost = float(trial_errors @ trial_errors)
+        if np.isfinite(trial_cost) and trial_cost < cost:
+            gain = cost - trial_cost
+            point, errors, cost = trial, trial_errors, trial_cost
+            damping = max(damping / 3, 1e-9)
+            if gain < 1e-12 * max(cost, 1e-30):
+                break
+        else:
+            damping *= 4
+            if damping > 1e9:
+                break
+    return point, cost
+
+
+def fit_filter(response, start=None):
+    """Element values of the filter network from its simulated response.
+    Fails when the fit leaves more than 2 % or about 1 degree anywhere."""
+    frequencies = np.asarray(response.get("frequency", []), dtype=float)
+    for name in ("pins", "i", "q"):
+        data = np.asarray(response.get(name, []), dtype=complex)
+        if data.size != frequencies.size or data.size < len(FILTER_NAMES) or not np.all(np.isfinite(data)) \
+                or np.any(data == 0):
+            raise FitError(f"filter fit: response {name} is missing, short or not finite")
+    start = start or FILTER_START
+    measured = {name: np.asarray(response[name], dtype=complex) for name in ("pins", "i", "q")}
+
+    def residual(point):
+        with np.errstate(all="ignore"):
+            return _log_ratio(filter_response(_values(point), frequencies), measured)
+
+    point, _ = levenberg(residual, _point(start), FILTER_ITERATIONS)
+    worst = float(np.max(np.abs(residual(point))))
+    if not np.isfinite(worst) or worst > FILTER_TOLERANCE:
+        raise FitError(f"filter fit: worst residual {worst:.4f} exceeds {FILTER_TOLERANCE}")
+    values = {name: float(value) for name, value in _values(point).items()}
+    if not all(np.isfinite(value) and 0 < value < 1e9 for name, value in values.items() if name != "gfollow"):
+        raise FitError(f"filter fit: element values run away: {values}")
+    return values, worst
+
+
+# ==============================================================================
+# Output, weight and compression fits
+# ==============================================================================
+BENCH_LOAD = 50e-15
+OUTPUT_TOLERANCE = 0.05
+WEIGHT_TOLERANCE = 0.01
+
+
+def fit_output(frequencies, impedance):
+    """Differential output conductance and capacitance, Y = G + j w C."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequencies.size < 3 or impedance.shape != frequencies.shape or not np.all(np.isfinite(impedance)) \
+            or np.any(impedance == 0):
+        raise FitError("output fit: impedance missing, short or not finite")
+    admittance = 1 / impedance
+    omega = 2 * math.pi * frequencies
+    conductance = float(np.mean(admittance.real))
+    capacitance = float(np.sum(omega * admittance.imag) / np.sum(omega ** 2))
+    if not conductance > 0 or not capacitance > 0:
+        raise FitError(f"output fit: G {conductance:g} S and C {capacitance:g} F are not both positive")
+    fitted = 1 / (conductance + 1j * omega * capacitance)
+    worst = float(np.max(np.abs(fitted / impedance - 1)))
+    if worst > OUTPUT_TOLERANCE:
+        raise FitError(f"output fit: an RC leaves {worst:.3f} of the impedance unexplained")
+    return conductance, capacitance
+
+
+def output_elements(conductance, capacitance, bench_load=BENCH_LOAD):
+    """Per-side load resistance and capacitance, the bench's own load taken out."""
+    rload = 1 / (2 * conductance)
+    cout = 2 * capacitance - bench_load
+    if cout < 0:
+        raise FitError(f"output fit: {capacitance:g} F differential is less than the bench load")
+    return rload, cout
+
+
+def fit_weight(shares, weights):
+    """The law 1/w(x) = a/x + b + c x through a cell's complex weights,
+    by linear least squares. Returns (a, b, c) as complex numbers."""
+    shares = np.asarray(shares, dtype=float)
+    weights = np.asarray(weights, dtype=complex)
+    if shares.shape != weights.shape or not np.all(np.isfinite(shares)) or not np.all(np.isfinite(weights)):
+        raise FitError("weight fit: shares and weights do not pair up or are not finite")
+    used = shares > 0.05
+    if np.count_nonzero(used) < 3 or np.any(weights[used] == 0):
+        raise FitError("weight fit: fewer than three conducting shares")
+    x = shares[used]
+    basis = np.column_stack([1 / x, np.ones_like(x), x]).astype(complex)
+    terms, *_ = np.linalg.lstsq(basis, 1 / weights[used], rcond=None)
+    fitted = 1 / (basis @ terms)
+    worst = float(np.max(np.abs(fitted / weights[used] - 1)))
+    if worst > WEIGHT_TOLERANCE:
+        raise FitError(f"weight fit: the law misses a weight by {100 * worst:.2f} %")
+    return tuple(complex(term) for term in terms)
+
+
+def weight(terms, share):
+    a, b, c = terms
+    return 1 / (a / share + b + c * share)
+
+
+def group_shares(entries):
+    """Tail share of each DAC group, from the I cell's measured shares at
+    steer 001, 100 and 110."""
+    found = {entry["steer"]: entry["share"] for entry in entries if entry["sign"] == 0}
+    if not {0b001, 0b100, 0b110} <= set(found):
+        raise FitError("group shares: steer words 001, 100 and 110 not all simulated")
+    return found[0b001], found[0b110] - found[0b100], found[0b100]
+
+
+def fit_tanh(drive, output, iterations=80):
+    """Level and amplitude of output = amplitude tanh(drive / level). The
+    level is searched by golden section on a log scale, a bounded count of
+    steps, and the amplitude is linear least squares at each level."""
+    drive = np.asarray(drive, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if drive.size < 5 or drive.shape != output.shape or not np.all(np.isfinite(drive)) \
+            or not np.all(np.isfinite(output)):
+        raise FitError("tanh fit: drive and output are missing, short or not finite")
+    if not (drive.min() < 0 < drive.max()):
+        raise FitError("tanh fit: the drive must span both signs")
+
+    def cost(log_level):
+        shape = np.tanh(drive / math.exp(log_level))
+        amplitude = float(shape @ output / (shape @ shape))
+        return float(np.sum((output - amplitude * shape) ** 2)), amplitude
+
+    low, high = math.log(1e-3 * np.ptp(drive)), math.log(10 * np.ptp(drive))
+    ratio = (math.sqrt(5) - 1) / 2
+    left, right = high - ratio * (high - low), low + ratio * (high - low)
+    for _ in range(iterations):
+        if cost(left)[0] < cost(right)[0]:
+            high, right = right, left
+            left = high - ratio * (high - low)
+        else:
+            low, left = left, right
+            right = low + ratio * (high - low)
+    log_level = 0.5 * (low + high)
+    residual, amplitude = cost(log_level)
+    if not amplitude > 0 or residual > 0.01 * float(np.sum(output ** 2)):
+        raise FitError("tanh fit: the transfer does not look like a limiting pair")
+    return math.exp(log_level), amplitude
+
+
+# ==============================================================================
+# Compression figures
+# ==============================================================================
+SOURCE_OHMS = 100.0
+
+
+def available_dbm(amplitude, source_ohms=SOURCE_OHMS):
+    """Available power of a source of this open-circuit peak amplitude."""
+    return 10 * np.log10(np.asarray(amplitude, dtype=float) ** 2 / (8 * source_ohms) / 1e-3)
+
+
+def open_amplitude(dbm, source_ohms=SOURCE_OHMS):
+    return np.sqrt(8 * source_ohms * 1e-3 * 10 ** (np.asarray(dbm, dtype=float) / 10))
+
+
+def tone_amplitude(time, signal, frequency, start, stop):
+    """Peak amplitude of a tone in a window, by least squares on a cosine,
+    a sine and an offset."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size == 0 or not np.all(np.isfinite(signal)):
+        raise measure.MeasureError("tone: time and signal do not pair up")
+    inside = (time >= start) & (time <= stop)
+    period = 1 / frequency
+    if time[0] > start or time[-1] < stop or np.count_nonzero(inside) < 8 * (stop - start) / period:
+        raise measure.MeasureError("tone: window outside the data or fewer than 8 samples a period")
+    omega = 2 * math.pi * frequency
+    t = time[inside]
+    basis = np.column_stack([np.cos(omega * t), np.sin(omega * t), np.ones_like(t)])
+    (a, b, _), *_ = np.linalg.lstsq(basis, signal[inside], rcond=None)
+    return math.hypot(a, b)
+
+
+def input_p1db(levels_dbm, output_amplitudes):
+    """Input level where the gain has fallen 1 dB below that of the lowest
+    level, interpolated between the sweep points."""
+    levels = np.asarray(levels_dbm, dtype=float)
+    outputs = np.asarray(output_amplitudes, dtype=float)
+    if levels.size < 3 or levels.shape != outputs.shape or not np.all(np.isfinite(outputs)) \
+            or np.any(outputs <= 0):
+        raise measure.MeasureError("p1db: levels and outputs are missing, short or not positive")
+    if np.any(np.diff(levels) <= 0):
+        raise measure.MeasureError("p1db: levels do not rise")
+    compression = (20 * np.log10(outputs[0]) - levels[0]) - (20 * np.log10(outputs) - levels)
+    if abs(compression[1]) > 0.05:
+        raise measure.MeasureError("p1db: the sweep starts inside compression")
+    beyond = np.nonzero(compression >= 1.0)[0]
+    if beyond.size == 0:
+        raise measure.MeasureError(f"p1db: no 1 dB compression up to {levels[-1]:g} dBm")
+    k = int(beyond[0])
+    fraction = (1.0 - compression[k - 1]) / (compression[k] - compression[k - 1])
+    return float(levels[k - 1] + fraction * (levels[k] - levels[k - 1]))
+
+
+# ==============================================================================
+# Model card and compile
+# ==============================================================================
+def card_values(filter_values, groups, terms, vlim, rload, cout):
+    values = dict(filter_values)
+    values["fcorner"] = FOLLOW_CORNER
+    values |= {f"group{index}": share for index, share in enumerate(groups)}
+    values["frequency"] = FREQUENCY
+    for cell in ("i", "q"):
+        for name, term in zip("abc", terms[cell]):
+            values[f"{cell}{name}_re"] = term.real
+            values[f"{cell}{name}_im"] = term.imag
+    values |= {"vlim": vlim, "rload": rload, "cout": cout}
+    return values
+
+
+def model_card(values):
+    lines = [".model shifter phase_shifter"]
+    lines += [f"+ {name:<10} = {value:.9g}" for name, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def compile_model(folder):
+    target = pathlib.Path(folder) / "phase_shifter.osdi"
+    if not SOURCE.exists():
+        raise simulate.SimulationError(f"{SOURCE} is missing")
+    try:
+        done = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise simulate.SimulationError("openvaf is not installed") from None
+    (pathlib.Path(folder) / "openvaf.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not target.exists():
+        raise simulate.SimulationError(f"openvaf failed on {SOURCE.name}; see openvaf.log")
+    return target
+
+
+# ==============================================================================
+# Model and transistor runs of the 16 states
+# ==============================================================================
+def model_instances(card, source):
+    lines = [source, card]
+    for code in codes.CODES:
+        state = codes.controls(code)
+        lines += [
+            f"rsrcp{code:02d}  srcp  inp{code:02d}  50",
+            f"rsrcn{code:02d}  srcn  inn{code:02d}  50",
+            f"n{code:02d}  inp{code:02d} inn{code:02d} outp{code:02d} outn{code:02d} 0 shifter "
+            f"steer={state.steer} sign_i={state.sign_i} sign_q={state.sign_q}",
+            f"cloadp{code:02d}  outp{code:02d}  0  50f",
+            f"cloadn{code:02d}  outn{code:02d}  0  50f",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def model_deck(title, osdi, body, control):
+    return "\n".join([f"* {title}", body, ".control", f"pre_osdi {osdi}", "set wr_vecnames", "set wr_singlescale",
+                      *control, ".endc", ".end", ""])
+
+
+def run_model_states(folder, osdi, card):
+    source = "vsrcp srcp 0 dc 0 ac 0.5 0\nvsrcn srcn 0 dc 0 ac 0.5 180"
+    vectors = " ".join(f"v(inp{code:02d}) v(inn{code:02d}) v(outp{code:02d}) v(outn{code:02d})"
+                       for code in codes.CODES)
+    control = [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", f"wrdata model_states.txt {vectors}"]
+    simulate.run(model_deck("model states", osdi, model_instances(card, source), control), folder, "model_states")
+    table = read_table(folder / "model_states.txt")
+    phases = []
+    for code in codes.CODES:
+        pins = column(table, f"v(inp{code:02d})")[0] - column(table, f"v(inn{code:02d})")[0]
+        out = column(table, f"v(outp{code:02d})")[0] - column(table, f"v(outn{code:02d})")[0]
+        phases.append(measure.phase_deg(out, pins))
+    return np.array(phases)
+
+
+def run_model_compression(folder, osdi, card):
+    """Output tone of every state at each source level, by transients of the
+    model, one level at a time over a fixed list."""
+    source = "vsrcp srcp 0 dc 0 sin(0 0.001 {0:g})\nvsrcn srcn 0 dc 0 sin(0 -0.001 {0:g})".format(FREQUENCY)
+    control = []
+    for index, level in enumerate(LEVELS_DBM):
+        half = float(open_amplitude(level)) / 2
+        control += [f"alter @vsrcp[sin] = [ 0 {half:.6g} {FREQUENCY:g} ]",
+                    f"alter @vsrcn[sin] = [ 0 {-half:.6g} {FREQUENCY:g} ]",
+                    f"tran {TRANSIENT['step']:g} {TRANSIENT['stop']:g} 0 {TRANSIENT['step']:g}"]
+        control += [f"let d{code:02d} = v(outp{code:02d}) - v(outn{code:02d})" for code in codes.CODES]
+        control += [f"wrdata level{index:02d}.txt " + " ".join(f"d{code:02d}" for code in codes.CODES), "destroy all"]
+    simulate.run(model_deck("model compression", osdi, model_instances(card, source), control), folder,
+                 "model_compression")
+    start, stop = TRANSIENT["window"]
+    amplitudes = np.empty((len(LEVELS_DBM), 16))
+    for index in range(len(LEVELS_DBM)):
+        table = read_table(folder / f"level{index:02d}.txt")
+        time = column(table, "time")
+        for code in codes.CODES:
+            amplitudes[index, code] = tone_amplitude(time, column(table, f"d{code:02d}"), FREQUENCY, start, stop)
+    return [input_p1db(LEVELS_DBM, amplitudes[:, code]) for code in codes.CODES]
+
+
+def run_transistor_states(env, folder):
+    vddd = float(env["vddd"])
+    control = []
+    for code in codes.CODES:
+        control += simulate.alter_lines(code, TRIM, vddd)
+        control += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                    f"wrdata circuit{code:02d}.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)", "destroy all"]
+    includes = [f'.include "{env["header"]}"', f'.include "{env["netlist"]}"',
+                *(f'.include "{ROOT / level}"' for level in simulate.LEVELS)]
+    text = "\n".join(["* phase shifter circuit states", *includes, simulate.bench_text(), ".control",
+                      "set wr_vecnames", "set wr_singlescale", *control, ".endc", ".end", ""])
+    simulate.run(text, folder, "circuit")
+    phases = []
+    for code in codes.CODES:
+        table = read_table(folder / f"circuit{code:02d}.txt")
+        pins = column(table, "v(rfin_p)")[0] - column(table, "v(rfin_n)")[0]
+        out = column(table, "v(rfout_p)")[0] - column(table, "v(rfout_n)")[0]
+        phases.append(measure.phase_deg(out, pins))
+    return np.array(phases)
+
+
+def phase_difference_rms(model_phases, circuit_phases):
+    """RMS over the 16 states of the model's phase less the circuit's, each
+    taken against its own code 0000."""
+    model_phases = np.asarray(model_phases, dtype=float)
+    circuit_phases = np.asarray(circuit_phases, dtype=float)
+    if model_phases.shape != (16,) or circuit_phases.shape != (16,) or not np.all(np.isfinite(model_phases)) \
+            or not np.all(np.isfinite(circuit_phases)):
+        raise measure.MeasureError("phase difference: 16 finite phases of each wanted")
+    difference = measure.wrap_deg((model_phases - model_phases[0]) - (circuit_phases - circuit_phases[0]))
+    return float(math.sqrt(np.mean(difference ** 2)))
+
+
+# ==============================================================================
+# Bench
+# ==============================================================================
 def environment():
     try:
         return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vddd")}
@@ -300,18 +721,56 @@ def environment():
         raise SystemExit(f"model: {missing} is not set; run this through signoff") from None
 
 
-if __name__ == "__main__":
+def fit_blocks(env, folder):
+    response, bases = run_filter(env, folder)
+    filter_values, filter_residual = fit_filter(response)
+
+    cells, (frequencies, impedance) = run_core(env, folder, bases)
+    conductance, capacitance = fit_output(frequencies, impedance)
+    rload, cout = output_elements(conductance, capacitance)
+    load = 1 / (conductance + 1j * OMEGA * capacitance)
+    terms = {}
+    for cell, entries in cells.items():
+        used = [entry for entry in entries if entry["sign"] == 0]
+        flipped = [entry for entry in entries if entry["sign"] == 1]
+        for plain, other in zip(used, flipped):
+            if abs(plain["gain"] + other["gain"]) > 0.02 * abs(plain["gain"]) + 1e-6:
+                raise FitError(f"cell {cell}: the sign does not negate the gain at steer {plain['steer']:03b}")
+        terms[cell] = fit_weight([entry["share"] for entry in used], [entry["gain"] / load for entry in used])
+    groups = group_shares(cells["i"])
+
+    drive, output = run_transfer(env, folder, bases)
+    vlim, amplitude = fit_tanh(drive, output)
+
+    values = card_values(filter_values, groups, terms, vlim, rload, cout)
+    return values, {"filter_residual": filter_residual, "vlim": vlim, "groups": groups}
+
+
+def main():
     env = environment()
     folder = pathlib.Path(env["dir"])
-    response, bases = run_filter(env, folder)
-    print(bases)
-    at = int(np.argmin(abs(response["frequency"] - FREQUENCY)))
-    print("i/q", np.degrees(np.angle(response["q"][at] / response["i"][at])), abs(response["q"][at] / response["i"][at]))
-    cells, output = run_core(env, folder, bases)
-    for cell in cells:
-        for entry in cells[cell]:
-            print(cell, entry["steer"], entry["sign"], f"{entry['share']:.4f}", f"{abs(entry['gain']):.4f}",
-                  f"{np.degrees(np.angle(entry['gain'])):.2f}", f"{entry['current']*1e3:.3f}")
-    print(output[0][::4], output[1][::4])
-    drive, out = run_transfer(env, folder, bases)
-    print(drive[::6], out[::6])
+    values, facts = fit_blocks(env, folder)
+    card = model_card(values)
+    (folder / "model_card.spice").write_text(card)
+    osdi = compile_model(folder)
+
+    model_phases = run_model_states(folder, osdi, card)
+    circuit_phases = run_transistor_states(env, folder)
+    p1db = run_model_compression(folder, osdi, card)
+
+    for code in codes.CODES:
+        print(f"state{code:02d}_model_phase_deg = {measure.wrap_deg(model_phases[code] - model_phases[0]):.3f}")
+        print(f"state{code:02d}_circuit_phase_deg = {measure.wrap_deg(circuit_phases[code] - circuit_phases[0]):.3f}")
+        print(f"state{code:02d}_input_p1db_dbm = {p1db[code]:.3f}")
+    print(f"filter_fit_residual = {facts['filter_residual']:.5f}")
+    print(f"input_limit_v = {facts['vlim']:.5f}")
+    print(f"phase_difference_rms_deg = {phase_difference_rms(model_phases, circuit_phases):.4f}")
+    print(f"input_p1db_dbm = {min(p1db):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (simulate.SimulationError, measure.MeasureError, FitError, netlist.NetlistError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

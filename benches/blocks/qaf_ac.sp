@@ -5,6 +5,7 @@ qaf_ac: quadrature all-pass filter with follower loads, AC
 * ==============================================================================
 .include ../../../circuits/inductor.spice
 .include ../../../circuits/qaf.spice
+.include ../../../circuits/wires.spice
 
 * ------------------------------------------------------------------------------
 * Source and supplies
@@ -23,14 +24,15 @@ vlower   vcl     0      {vdd-1.0}
 * Filter
 * ------------------------------------------------------------------------------
 xqaf     rfin_p rfin_n ip in qp qn vbase 0 qaf
+xwires   rfin_p rfin_n ip in qp qn outp outn vbase ndac nfol sip sin sqp sqn 0 wires
 
 * ------------------------------------------------------------------------------
 * Followers, 1 mA each
 * ------------------------------------------------------------------------------
-xfol_ip  vcf  ip   eip  0  npn13G2 Nx=2
-xfol_in  vcf  in   ein  0  npn13G2 Nx=2
-xfol_qp  vcf  qp   eqp  0  npn13G2 Nx=2
-xfol_qn  vcf  qn   eqn  0  npn13G2 Nx=2
+xfol_ip  vcf  ip   eip  0  npn13G2 Nx=1
+xfol_in  vcf  in   ein  0  npn13G2 Nx=1
+xfol_qp  vcf  qp   eqp  0  npn13G2 Nx=1
+xfol_qn  vcf  qn   eqn  0  npn13G2 Nx=1
 ifol_ip  eip  0    1m
 ifol_in  ein  0    1m
 ifol_qp  eqp  0    1m
@@ -39,14 +41,14 @@ ifol_qn  eqn  0    1m
 * ------------------------------------------------------------------------------
 * Lower pairs of the I and Q cells
 * ------------------------------------------------------------------------------
-xlow_ip  vcl  eip  sip  0  npn13G2 Nx=8
-xlow_in  vcl  ein  sin  0  npn13G2 Nx=8
-xlow_qp  vcl  eqp  sqp  0  npn13G2 Nx=8
-xlow_qn  vcl  eqn  sqn  0  npn13G2 Nx=8
-rdeg_ip  sip  tail_i  12
-rdeg_in  sin  tail_i  12
-rdeg_qp  sqp  tail_q  12
-rdeg_qn  sqn  tail_q  12
+xlow_ip  vcl  eip  sip  0  npn13G2 Nx=4
+xlow_in  vcl  ein  sin  0  npn13G2 Nx=4
+xlow_qp  vcl  eqp  sqp  0  npn13G2 Nx=4
+xlow_qn  vcl  eqn  sqn  0  npn13G2 Nx=4
+rdeg_ip  sip  tail_i  8.8
+rdeg_in  sin  tail_i  8.8
+rdeg_qp  sqp  tail_q  8.8
+rdeg_qn  sqn  tail_q  8.8
 itail_i  tail_i  0  4m
 itail_q  tail_q  0  4m
 
