@@ -17,19 +17,19 @@ rsrcp    srcp     rfin_p  50
 rsrcn    srcn     rfin_n  50
 
 * Clock, reset, load and code through 100 ohm
-vclk     clks     0  pulse(0 {vddd} 5n 50p 50p 4.95n 10n)
+vclk     clks     0  pulse(0 {vddd} 10n 50p 50p 4.95n 10n)
 rclk     clks     clk  100
 vrst     rsts     0  pwl(0 0 3n 0 3.1n {vddd})
 rrst     rsts     rst_n  100
-vload    loads    0  pwl(0n 0 17n 0 17.1n {vddd} 22n {vddd} 22.1n 0 27n 0 27.1n {vddd} 32n {vddd} 32.1n 0 37n 0 37.1n {vddd} 42n {vddd} 42.1n 0 47n 0 47.1n {vddd} 52n {vddd} 52.1n 0 57n 0 57.1n {vddd} 62n {vddd} 62.1n 0 67n 0 67.1n {vddd} 72n {vddd} 72.1n 0 77n 0 77.1n {vddd} 82n {vddd} 82.1n 0 87n 0 87.1n {vddd} 92n {vddd} 92.1n 0 97n 0 97.1n {vddd} 102n {vddd} 102.1n 0 107n 0 107.1n {vddd} 112n {vddd} 112.1n 0 117n 0 117.1n {vddd} 122n {vddd} 122.1n 0 127n 0 127.1n {vddd} 132n {vddd} 132.1n 0 137n 0 137.1n {vddd} 142n {vddd} 142.1n 0 147n 0 147.1n {vddd} 152n {vddd} 152.1n 0 157n 0 157.1n {vddd} 162n {vddd} 162.1n 0 167n 0 167.1n {vddd} 172n {vddd} 172.1n 0)
+vload    loads    0  pwl(0n 0 17n 0 17.1n {vddd} 22n {vddd} 22.1n 0 37n 0 37.1n {vddd} 42n {vddd} 42.1n 0 57n 0 57.1n {vddd} 62n {vddd} 62.1n 0 77n 0 77.1n {vddd} 82n {vddd} 82.1n 0 97n 0 97.1n {vddd} 102n {vddd} 102.1n 0 117n 0 117.1n {vddd} 122n {vddd} 122.1n 0 137n 0 137.1n {vddd} 142n {vddd} 142.1n 0 157n 0 157.1n {vddd} 162n {vddd} 162.1n 0 177n 0 177.1n {vddd} 182n {vddd} 182.1n 0 197n 0 197.1n {vddd} 202n {vddd} 202.1n 0 217n 0 217.1n {vddd} 222n {vddd} 222.1n 0 237n 0 237.1n {vddd} 242n {vddd} 242.1n 0 257n 0 257.1n {vddd} 262n {vddd} 262.1n 0 277n 0 277.1n {vddd} 282n {vddd} 282.1n 0 297n 0 297.1n {vddd} 302n {vddd} 302.1n 0 317n 0 317.1n {vddd} 322n {vddd} 322.1n 0)
 rload    loads    load  100
-vcodes0  codes0  0  pwl(0n 0 27.5n {0*vddd} 27.6n {1*vddd} 37.5n {1*vddd} 37.6n {0*vddd} 47.5n {0*vddd} 47.6n {1*vddd} 57.5n {1*vddd} 57.6n {0*vddd} 67.5n {0*vddd} 67.6n {1*vddd} 77.5n {1*vddd} 77.6n {0*vddd} 87.5n {0*vddd} 87.6n {1*vddd} 97.5n {1*vddd} 97.6n {0*vddd} 107.5n {0*vddd} 107.6n {1*vddd} 117.5n {1*vddd} 117.6n {0*vddd} 127.5n {0*vddd} 127.6n {1*vddd} 137.5n {1*vddd} 137.6n {0*vddd} 147.5n {0*vddd} 147.6n {1*vddd} 157.5n {1*vddd} 157.6n {0*vddd} 167.5n {0*vddd} 167.6n {1*vddd})
+vcodes0  codes0  0  pwl(0n 0 37.5n {0*vddd} 37.6n {1*vddd} 57.5n {1*vddd} 57.6n {0*vddd} 77.5n {0*vddd} 77.6n {1*vddd} 97.5n {1*vddd} 97.6n {0*vddd} 117.5n {0*vddd} 117.6n {1*vddd} 137.5n {1*vddd} 137.6n {0*vddd} 157.5n {0*vddd} 157.6n {1*vddd} 177.5n {1*vddd} 177.6n {0*vddd} 197.5n {0*vddd} 197.6n {1*vddd} 217.5n {1*vddd} 217.6n {0*vddd} 237.5n {0*vddd} 237.6n {1*vddd} 257.5n {1*vddd} 257.6n {0*vddd} 277.5n {0*vddd} 277.6n {1*vddd} 297.5n {1*vddd} 297.6n {0*vddd} 317.5n {0*vddd} 317.6n {1*vddd})
 rcode0   codes0   code0  100
-vcodes1  codes1  0  pwl(0n 0 37.5n {0*vddd} 37.6n {1*vddd} 57.5n {1*vddd} 57.6n {0*vddd} 77.5n {0*vddd} 77.6n {1*vddd} 97.5n {1*vddd} 97.6n {0*vddd} 117.5n {0*vddd} 117.6n {1*vddd} 137.5n {1*vddd} 137.6n {0*vddd} 157.5n {0*vddd} 157.6n {1*vddd})
+vcodes1  codes1  0  pwl(0n 0 57.5n {0*vddd} 57.6n {1*vddd} 97.5n {1*vddd} 97.6n {0*vddd} 137.5n {0*vddd} 137.6n {1*vddd} 177.5n {1*vddd} 177.6n {0*vddd} 217.5n {0*vddd} 217.6n {1*vddd} 257.5n {1*vddd} 257.6n {0*vddd} 297.5n {0*vddd} 297.6n {1*vddd})
 rcode1   codes1   code1  100
-vcodes2  codes2  0  pwl(0n 0 57.5n {0*vddd} 57.6n {1*vddd} 97.5n {1*vddd} 97.6n {0*vddd} 137.5n {0*vddd} 137.6n {1*vddd})
+vcodes2  codes2  0  pwl(0n 0 97.5n {0*vddd} 97.6n {1*vddd} 177.5n {1*vddd} 177.6n {0*vddd} 257.5n {0*vddd} 257.6n {1*vddd})
 rcode2   codes2   code2  100
-vcodes3  codes3  0  pwl(0n 0 97.5n {0*vddd} 97.6n {1*vddd})
+vcodes3  codes3  0  pwl(0n 0 177.5n {0*vddd} 177.6n {1*vddd})
 rcode3   codes3   code3  100
 
 * Logic
@@ -51,12 +51,12 @@ cloadp   rfout_p  0  50f
 cloadn   rfout_n  0  50f
 
 .control
-save v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
-tran 2p 190.5n 0 2p
-linearize v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+save v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(steer2) v(steer1) v(steer0) v(sign_i) v(sign_q)
+tran 2p 340.5n 0 2p
+linearize v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(steer2) v(steer1) v(steer0) v(sign_i) v(sign_q)
 set wr_vecnames
 set wr_singlescale
-wrdata tran.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
-meas tran stop_time find v(rfout_p) at=190n
+wrdata tran.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(steer2) v(steer1) v(steer0) v(sign_i) v(sign_q)
+meas tran stop_time find v(rfout_p) at=340n
 .endc
 .end

@@ -17,19 +17,19 @@ rsrcp    srcp     rfin_p  50
 rsrcn    srcn     rfin_n  50
 
 * Clock, reset, load and code through 100 ohm
-vclk     clks     0  pulse(0 {vddd} 5n 50p 50p 4.95n 10n)
+vclk     clks     0  pulse(0 {vddd} 10n 50p 50p 4.95n 10n)
 rclk     clks     clk  100
 vrst     rsts     0  pwl(0 0 3n 0 3.1n {vddd})
 rrst     rsts     rst_n  100
-vload    loads    0  pwl(0n 0 17n 0 17.1n {vddd} 22n {vddd} 22.1n 0 27n 0 27.1n {vddd} 32n {vddd} 32.1n 0 37n 0 37.1n {vddd} 42n {vddd} 42.1n 0 47n 0 47.1n {vddd} 52n {vddd} 52.1n 0)
+vload    loads    0  pwl(0n 0 17n 0 17.1n {vddd} 22n {vddd} 22.1n 0 37n 0 37.1n {vddd} 42n {vddd} 42.1n 0 57n 0 57.1n {vddd} 62n {vddd} 62.1n 0 77n 0 77.1n {vddd} 82n {vddd} 82.1n 0)
 rload    loads    load  100
-vcodes0  codes0  0  pwl(0n 0 27.5n {0*vddd} 27.6n {1*vddd} 47.5n {1*vddd} 47.6n {0*vddd})
+vcodes0  codes0  0  pwl(0n 0 37.5n {0*vddd} 37.6n {1*vddd} 77.5n {1*vddd} 77.6n {0*vddd})
 rcode0   codes0   code0  100
-vcodes1  codes1  0  pwl(0n 0 47.5n {0*vddd} 47.6n {1*vddd})
+vcodes1  codes1  0  pwl(0n 0 77.5n {0*vddd} 77.6n {1*vddd})
 rcode1   codes1   code1  100
-vcodes2  codes2  0  pwl(0n 0 27.5n {0*vddd} 27.6n {1*vddd} 47.5n {1*vddd} 47.6n {0*vddd})
+vcodes2  codes2  0  pwl(0n 0 37.5n {0*vddd} 37.6n {1*vddd} 77.5n {1*vddd} 77.6n {0*vddd})
 rcode2   codes2   code2  100
-vcodes3  codes3  0  pwl(0n 0 37.5n {0*vddd} 37.6n {1*vddd})
+vcodes3  codes3  0  pwl(0n 0 57.5n {0*vddd} 57.6n {1*vddd})
 rcode3   codes3   code3  100
 
 * Logic
@@ -51,12 +51,12 @@ cloadp   rfout_p  0  50f
 cloadn   rfout_n  0  50f
 
 .control
-save v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
-tran 2p 70.5n 0 2p
-linearize v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+save v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(steer2) v(steer1) v(steer0) v(sign_i) v(sign_q)
+tran 2p 100.5n 0 2p
+linearize v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(steer2) v(steer1) v(steer0) v(sign_i) v(sign_q)
 set wr_vecnames
 set wr_singlescale
-wrdata tran.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
-meas tran stop_time find v(rfout_p) at=70n
+wrdata tran.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(steer2) v(steer1) v(steer0) v(sign_i) v(sign_q)
+meas tran stop_time find v(rfout_p) at=100n
 .endc
 .end

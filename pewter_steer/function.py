@@ -24,13 +24,17 @@ SCHEDULES = {
 }
 
 CLOCK_NS = 10.0
-START_NS = 20.0          # first load edge
-HOLD_NS = 10.0           # one code every clock
-WINDOW_NS = (6.0, 9.5)   # after the outputs move, where the phase is read
+START_NS = 20.0            # first load edge
+HOLD_NS = 20.0             # one code every two clocks
+WINDOW_NS = (16.0, 19.5)   # after the load edge, where the phase is read
 TONE_MV = 20.0           # open-circuit differential amplitude
 STEP_PS = 2.0
 AC_LIMIT_DEG = 3.0
 IDEAL_LIMIT_DEG = codes.STEP_DEG / 2
+
+
+LINES = ("steer2", "steer1", "steer0", "sign_i", "sign_q")
+VECTORS = ("time", "v(rfin_p)", "v(rfin_n)", "v(rfout_p)", "v(rfout_n)", *(f"v({line})" for line in LINES))
 
 
 class FunctionError(ValueError):
@@ -42,9 +46,10 @@ def load_edge_ns(index):
 
 
 def window_ns(index):
-    """The encoder's outputs move one clock after the load edge."""
-    moved = load_edge_ns(index) + CLOCK_NS
-    return moved + WINDOW_NS[0], moved + WINDOW_NS[1]
+    """The window lies in the second clock of the code, so the outputs are in
+    place whether the encoder moves on the load edge or one clock later."""
+    edge = load_edge_ns(index)
+    return edge + WINDOW_NS[0], edge + WINDOW_NS[1]
 
 
 def stop_ns(schedule):
@@ -98,7 +103,7 @@ def deck_text(name):
         "rsrcn    srcn     rfin_n  50",
         "",
         "* Clock, reset, load and code through 100 ohm",
-        "vclk     clks     0  pulse(0 {vddd} 5n 50p 50p 4.95n 10n)",
+        "vclk     clks     0  pulse(0 {vddd} 10n 50p 50p 4.95n 10n)",
         "rclk     clks     clk  100",
         "vrst     rsts     0  pwl(0 0 3n 0 3.1n {vddd})",
         "rrst     rsts     rst_n  100",
@@ -125,12 +130,12 @@ def deck_text(name):
         "cloadn   rfout_n  0  50f",
         "",
         ".control",
-        "save v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)",
+        f"save {' '.join(VECTORS[1:])}",
         f"tran {STEP_PS:g}p {stop_ns(schedule):g}n 0 {STEP_PS:g}p",
-        f"linearize v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)",
+        f"linearize {' '.join(VECTORS[1:])}",
         "set wr_vecnames",
         "set wr_singlescale",
-        "wrdata tran.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)",
+        f"wrdata tran.txt {' '.join(VECTORS[1:])}",
         f"meas tran stop_time find v(rfout_p) at={stop_ns(schedule) - 0.5:g}n",
         ".endc",
         ".end",
@@ -148,7 +153,7 @@ def read_tran(path):
         raise FunctionError(f"{path} was not written")
     lines = path.read_text().splitlines()
     names = [name.lower() for name in lines[0].split()] if lines else []
-    wanted = ["time", "v(rfin_p)", "v(rfin_n)", "v(rfout_p)", "v(rfout_n)"]
+    wanted = list(VECTORS)
     if names != wanted:
         raise FunctionError(f"{path.name}: columns {names}, not {wanted}")
     data = np.loadtxt(lines[1:], ndmin=2)
@@ -169,10 +174,33 @@ def tran_phases(data, schedule):
     return phases
 
 
-def judge(schedule, tran, ac):
-    """Codes in place: within 3 deg of their AC phase and within half a step
-    of code 0000's phase plus k steps, in the transient."""
-    if not len(schedule) == len(tran) == len(ac):
+def applied_codes(data, schedule, vddd):
+    """The code that the control lines hold in the middle of each window,
+    read back through the code table; None where no code has those levels."""
+    by_levels = {}
+    for code in codes.CODES:
+        levels = codes.controls(code).levels()
+        by_levels.setdefault(tuple(levels[line] for line in LINES), set()).add(code)
+    found = []
+    for index in range(len(schedule)):
+        start, stop = (value * 1e-9 for value in window_ns(index))
+        middle = int(np.argmin(np.abs(data["time"] - (start + stop) / 2)))
+        levels = []
+        for line in LINES:
+            volts = data[f"v({line})"][middle]
+            if 0.2 * vddd < volts < 0.8 * vddd:
+                raise FunctionError(f"{line} is between levels ({volts:.3f} V) in window {index}")
+            levels.append(int(volts > vddd / 2))
+        found.append(by_levels.get(tuple(levels), set()))
+    return found
+
+
+def judge(schedule, tran, ac, applied=None):
+    """Codes in place: the control lines hold the code, and the transient
+    phase lies within 3 deg of the code's AC phase and within half a step of
+    code 0000's phase plus k steps."""
+    applied = applied if applied is not None else [{code} for code in schedule]
+    if not len(schedule) == len(tran) == len(ac) == len(applied):
         raise FunctionError("schedule, transient and AC phases differ in length")
     if 0 not in schedule:
         raise FunctionError("the schedule has no code 0000 to refer the phases to")
@@ -182,7 +210,7 @@ def judge(schedule, tran, ac):
         to_ac = abs(float(measure.wrap_deg(tran_phase - ac_phase)))
         to_ideal = abs(float(measure.wrap_deg(tran_phase - reference - code * codes.STEP_DEG)))
         rows.append((code, to_ac, to_ideal, to_ac <= AC_LIMIT_DEG and to_ideal <= IDEAL_LIMIT_DEG))
-    return rows
+    return [(code, to_ac, to_ideal, placed and code in held) for (code, to_ac, to_ideal, placed), held in zip(rows, applied)]
 
 
 def header_of(run_deck):
@@ -227,10 +255,13 @@ def main(arguments):
         vddd = float(os.environ["SIGNOFF_VDDD"])
     except KeyError as missing:
         raise SystemExit(f"function: {missing} is not set; run this through signoff") from None
-    tran = tran_phases(read_tran(folder / "tran.txt"), schedule)
+    data = read_tran(folder / "tran.txt")
+    tran = tran_phases(data, schedule)
+    applied = applied_codes(data, schedule, vddd)
     ac = ac_phases(folder, schedule, vddd)
-    rows = judge(schedule, tran, ac)
-    for code, to_ac, to_ideal, _ in rows:
+    rows = judge(schedule, tran, ac, applied)
+    for (code, to_ac, to_ideal, _), held in zip(rows, applied):
+        print(f"code{code:02d}_held = {int(code in held)}")
         print(f"code{code:02d}_to_ac_deg = {to_ac:.3f}")
         print(f"code{code:02d}_to_ideal_deg = {to_ideal:.3f}")
     print(f"codes_in_place = {sum(row[3] for row in rows)}")

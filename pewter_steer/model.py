@@ -1,9 +1,9 @@
 # ==============================================================================
 # model.py   model bench: block fits, OpenVAF model, agreement
 # ==============================================================================
-"""Command bench. Simulates the filter and the core as blocks at the run's
-own corner, fits the Verilog-A model to them, compiles it, and compares its
-16 states with the whole transistor circuit. Trim code 0 is used for both."""
+"""Command bench of the Verilog-A model, fitted to block simulations at the
+run's own corner and compared there with the transistors. Trim code 0 is
+used in every run, blocks, model and whole circuit alike."""
 
 import math
 import os
@@ -27,7 +27,8 @@ OUTPUT_SWEEP = (2e9, 40e9, 20)
 SHARE_STEERS = (0b111, 0b110, 0b100, 0b001, 0b000)
 DRIVE_SPAN_V = 0.6
 DRIVE_STEPS = 61
-LEVELS_DBM = np.arange(-30.0, 20.5, 1.0)
+# One level far below compression sets the small-signal gain, then 1 dB steps
+LEVELS_DBM = np.concatenate([[-50.0], np.arange(-35.0, 20.5, 1.0)])
 TRANSIENT = {"step": 0.5e-12, "stop": 1.5e-9, "window": (1.0e-9, 1.5e-9)}
 
 
@@ -67,20 +68,36 @@ def read_table(path):
     return found
 
 
-def column(table, name, path="table"):
+def column(table, name):
     if name not in table:
-        raise simulate.SimulationError(f"{path}: no column {name}")
+        raise simulate.SimulationError(f"no column {name} in the results")
     return table[name]
 
 
 # ==============================================================================
 # Block decks
 # ==============================================================================
-CORE = ("xcore vdd 0 ip in qp qn rfout_p rfout_n nfol ndac "
-        "steer_i0 steer_i1 steer_i2 steer_q0 steer_q1 steer_q2 sip sin sqp sqn "
-        "trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 core")
-BIAS = "xbias vdd vddd 0 iref pd sign_ip sign_in sign_qp sign_qn ndac nfol vbase sip sin sqp sqn bias"
-WIRES = "xwires {pins} ip in qp qn rfout_p rfout_n vbase ndac nfol sip sin sqp sqn 0 wires"
+TOP = ROOT / "circuits" / "phase_shifter.spice"
+
+
+def top_instances(text=None):
+    """The analog instance lines of the top level (filter, core, bias, wire
+    loads) with vss tied to ground, so every block deck wires them exactly
+    as the macro does."""
+    text = TOP.read_text() if text is None else text
+    cells = netlist.subcircuits(text)
+    if "phase_shifter" not in cells:
+        raise simulate.SimulationError("the top level phase_shifter is not defined")
+    found = {}
+    for line in cells["phase_shifter"][1]:
+        words = [word for word in re.sub(r"\s*=\s*", "=", line).split() if "=" not in word]
+        name, nodes, cell = words[0], words[1:-1], words[-1]
+        if cell in ("qaf", "core", "bias", "wires"):
+            found[cell] = " ".join([name, *("0" if node == "vss" else node for node in nodes), cell])
+    missing = {"qaf", "core", "bias", "wires"} - set(found)
+    if missing:
+        raise simulate.SimulationError(f"the top level lacks {sorted(missing)}")
+    return found
 
 
 def block_levels(code, trim=TRIM):
@@ -100,20 +117,32 @@ def block_levels(code, trim=TRIM):
     return levels
 
 
-def steer_levels(steer, sign_i, sign_q):
-    code = next(code for code in codes.CODES
-                if codes.controls(code) == codes.Controls(steer, sign_i, sign_q))
-    return block_levels(code)
+def steer_levels(steer, sign):
+    """Control levels of a steer word with both signs set alike. Steer words
+    that no code uses with that sign still exist in the DAC."""
+    levels = block_levels(0)
+    for bit in range(3):
+        levels[f"steer_i{bit}"] = steer >> bit & 1
+        levels[f"steer_q{bit}"] = 1 - (steer >> bit & 1)
+    for cell in ("i", "q"):
+        levels[f"sign_{cell}p"] = sign
+        levels[f"sign_{cell}n"] = 1 - sign
+    return levels
 
 
 def level_alters(levels, vddd):
     return [f"alter v{name} dc = {vddd * level:g}" for name, level in levels.items()]
 
 
-def block_text(extra, levels, vddd, pins="0 0"):
+def block_text(extra, levels, vddd, with_filter=False):
     """Supplies, bias, core, wire loads and output loads, with control lines
-    as DC sources. Without the filter the input pins of the wire loads are
-    grounded, because a node held by capacitors alone has no DC solution."""
+    as DC sources. Without the filter the input pins are grounded, because a
+    node held by capacitors alone has no DC solution."""
+    blocks = top_instances()
+    if with_filter:
+        extra = [*extra, blocks["qaf"]]
+    else:
+        extra = [*extra, "vpinp   rfin_p  0  0", "vpinn   rfin_n  0  0"]
     lines = [
         "vdd     vdd     0  {vdd}",
         "vddd    vddd    0  {vddd}",
@@ -122,7 +151,7 @@ def block_text(extra, levels, vddd, pins="0 0"):
         "vpd     pd      0  0",
         "cloadp  rfout_p 0  50f",
         "cloadn  rfout_n 0  50f",
-        BIAS, CORE, WIRES.format(pins=pins), *extra,
+        blocks["bias"], blocks["core"], blocks["wires"], *extra,
     ]
     lines += [f"v{name:<8} {name:<8} 0  {vddd * level:g}" for name, level in levels.items()]
     return "\n".join(lines) + "\n"
@@ -144,22 +173,18 @@ def sweep(span):
 # ------------------------------------------------------------------------------
 def run_filter(env, folder):
     """The filter from the 100 ohm source into the core at code 0010, where
-    both cells carry half the tail. Returns the response and the follower
-    base levels for the core runs."""
+    both cells carry half the tail."""
     vddd = float(env["vddd"])
     extra = [
         "vsrcp   srcp    0  dc 0 ac 0.5 0",
         "vsrcn   srcn    0  dc 0 ac 0.5 180",
         "rsrcp   srcp    rfin_p  50",
         "rsrcn   srcn    rfin_n  50",
-        "xqaf    rfin_p rfin_n ip in qp qn vbase 0 qaf",
     ]
-    body = block_text(extra, block_levels(2), vddd, "rfin_p rfin_n")
-    control = ["op", "echo begin bases", "print v(ip) v(in) v(qp) v(qn)", "echo end bases",
-               sweep(FILTER_SWEEP),
+    body = block_text(extra, block_levels(2), vddd, with_filter=True)
+    control = [sweep(FILTER_SWEEP),
                "wrdata filter.txt v(rfin_p) v(rfin_n) v(ip) v(in) v(qp) v(qn)"]
-    log = simulate.run(deck("filter block", env, body, control), folder, "filter")
-    bases = section(log, "bases")
+    simulate.run(deck("filter block", env, body, control), folder, "filter")
     table = read_table(folder / "filter.txt")
     response = {
         "frequency": column(table, "frequency"),
@@ -167,7 +192,7 @@ def run_filter(env, folder):
         "i": column(table, "v(ip)") - column(table, "v(in)"),
         "q": column(table, "v(qp)") - column(table, "v(qn)"),
     }
-    return response, {node: bases[f"v({node})"] for node in ("ip", "in", "qp", "qn")}
+    return response
 
 
 def section(log, label):
@@ -186,8 +211,10 @@ def section(log, label):
 DRIVES = {"i": ("ip", "in"), "q": ("qp", "qn")}
 
 
-def drive_lines(bases):
-    return [f"v{node:<7} {node:<7} 0  dc {bases[node]:.6f} ac 0" for node in ("ip", "in", "qp", "qn")]
+def drive_lines():
+    """Drives in series with the follower base level. Ideal sources to
+    ground at the bases fail the operating point at the slow corner."""
+    return [f"v{node:<7} {node:<7} vbase  dc 0 ac 0" for node in ("ip", "in", "qp", "qn")]
 
 
 def drive_alters(cell, magnitude):
@@ -196,10 +223,10 @@ def drive_alters(cell, magnitude):
             f"alter v{minus} acphase = 180"]
 
 
-def cell_currents(env, text):
+def cell_currents(text):
     """Names of the quad devices of each cell, whose collectors sit on the
     outputs and carry that cell's tail."""
-    devices = netlist.transistors(text, CORE)
+    devices = netlist.transistors(text, top_instances()["core"])
     found = {"i": [], "q": []}
     for device in devices:
         for cell in found:
@@ -210,14 +237,14 @@ def cell_currents(env, text):
     return found
 
 
-def run_core(env, folder, bases):
+def run_core(env, folder):
     """Each cell's complex gain at 24 GHz from its follower bases to the
     output, at every share the code table makes, with both signs. Then the
     differential output impedance at code 0010."""
     vddd = float(env["vddd"])
     text = "\n".join(pathlib.Path(path).read_text() for path in (env["netlist"], ROOT / "circuits/core.spice"))
-    quads = cell_currents(env, text)
-    extra = [*drive_lines(bases), "iprobe  rfout_n rfout_p dc 0 ac 0"]
+    quads = cell_currents(text)
+    extra = [*drive_lines(), "iprobe  rfout_n rfout_p dc 0 ac 0"]
     body = block_text(extra, block_levels(0), vddd)
 
     control, labels = [], []
@@ -225,7 +252,7 @@ def run_core(env, folder, bases):
         for sign in (0, 1):
             label = f"core{steer}s{sign}"
             labels.append((label, steer, sign))
-            control += level_alters(steer_levels_any(steer, sign), vddd)
+            control += level_alters(steer_levels(steer, sign), vddd)
             control += ["op", f"echo begin {label}"]
             control += [f"print @{device}[ic]" for cell in quads for device in quads[cell]]
             control += [f"echo end {label}"]
@@ -242,6 +269,9 @@ def run_core(env, folder, bases):
     cells = {"i": [], "q": []}
     for label, steer, sign in labels:
         currents = section(log, label)
+        wanted = [f"@{device}[ic]" for cell in quads for device in quads[cell]]
+        if any(name not in currents for name in wanted):
+            raise simulate.SimulationError(f"{label}: the log lacks quad collector currents")
         current = {cell: sum(currents[f"@{device}[ic]"] for device in quads[cell]) for cell in quads}
         total = current["i"] + current["q"]
         if not total > 0:
@@ -258,32 +288,18 @@ def run_core(env, folder, bases):
     return cells, (column(table, "frequency"), impedance)
 
 
-def steer_levels_any(steer, sign):
-    """Control levels of a steer word with both signs set alike. Steer words
-    that no code uses with that sign still exist in the DAC."""
-    levels = block_levels(0)
-    for bit in range(3):
-        levels[f"steer_i{bit}"] = steer >> bit & 1
-        levels[f"steer_q{bit}"] = 1 - (steer >> bit & 1)
-    for cell in ("i", "q"):
-        levels[f"sign_{cell}p"] = sign
-        levels[f"sign_{cell}n"] = 1 - sign
-    return levels
-
-
 # ------------------------------------------------------------------------------
 # Large-signal transfer of the full cell
 # ------------------------------------------------------------------------------
-def run_transfer(env, folder, bases):
+def run_transfer(env, folder):
     """DC output against a differential DC input of the I cell at full share."""
     vddd = float(env["vddd"])
-    middle = 0.5 * (bases["ip"] + bases["in"])
     extra = [
         "vdrive  drive   0  0",
-        f"bip     ip      0  v = {middle:.6f} + 0.5*v(drive)",
-        f"bin     in      0  v = {middle:.6f} - 0.5*v(drive)",
-        f"vqp     qp      0  {bases['qp']:.6f}",
-        f"vqn     qn      0  {bases['qn']:.6f}",
+        "bip     ip      vbase  v = 0.5*v(drive)",
+        "bin     in      vbase  v = -0.5*v(drive)",
+        "vqp     qp      vbase  0",
+        "vqn     qn      vbase  0",
     ]
     body = block_text(extra, block_levels(0), vddd)
     step = 2 * DRIVE_SPAN_V / (DRIVE_STEPS - 1)
@@ -678,6 +694,14 @@ def run_model_compression(folder, osdi, card):
     return [input_p1db(LEVELS_DBM, amplitudes[:, code]) for code in codes.CODES]
 
 
+def worst_p1db(values):
+    """The lowest compression point of the states."""
+    array = np.asarray(values, dtype=float)
+    if array.size != 16 or not np.all(np.isfinite(array)):
+        raise measure.MeasureError("p1db: 16 finite compression points wanted")
+    return float(np.min(array))
+
+
 def run_transistor_states(env, folder):
     vddd = float(env["vddd"])
     control = []
@@ -722,10 +746,10 @@ def environment():
 
 
 def fit_blocks(env, folder):
-    response, bases = run_filter(env, folder)
+    response = run_filter(env, folder)
     filter_values, filter_residual = fit_filter(response)
 
-    cells, (frequencies, impedance) = run_core(env, folder, bases)
+    cells, (frequencies, impedance) = run_core(env, folder)
     conductance, capacitance = fit_output(frequencies, impedance)
     rload, cout = output_elements(conductance, capacitance)
     load = 1 / (conductance + 1j * OMEGA * capacitance)
@@ -739,8 +763,8 @@ def fit_blocks(env, folder):
         terms[cell] = fit_weight([entry["share"] for entry in used], [entry["gain"] / load for entry in used])
     groups = group_shares(cells["i"])
 
-    drive, output = run_transfer(env, folder, bases)
-    vlim, amplitude = fit_tanh(drive, output)
+    drive, output = run_transfer(env, folder)
+    vlim, _ = fit_tanh(drive, output)
 
     values = card_values(filter_values, groups, terms, vlim, rload, cout)
     return values, {"filter_residual": filter_residual, "vlim": vlim, "groups": groups}
@@ -765,7 +789,7 @@ def main():
     print(f"filter_fit_residual = {facts['filter_residual']:.5f}")
     print(f"input_limit_v = {facts['vlim']:.5f}")
     print(f"phase_difference_rms_deg = {phase_difference_rms(model_phases, circuit_phases):.4f}")
-    print(f"input_p1db_dbm = {min(p1db):.3f}")
+    print(f"input_p1db_dbm = {worst_p1db(p1db):.3f}")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,10 @@
 # ==============================================================================
 # test_netlist_function.py   npn finder and code placement
 # ==============================================================================
+import numpy as np
 import pytest
 
-from pewter_steer import function, netlist, simulate
+from pewter_steer import codes, function, netlist, simulate
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -84,3 +85,39 @@ def test_wrdata_with_a_missing_column_fails(tmp_path):
     (tmp_path / "cut.txt").write_text("\n".join(garbled) + "\n")
     with pytest.raises(simulate.SimulationError):
         simulate.read_complex(tmp_path / "cut.txt")
+
+
+def control_data(schedule, held):
+    """Control lines that hold the given codes through each window."""
+    time = np.linspace(0, function.stop_ns(schedule) * 1e-9, 4001)
+    data = {"time": time}
+    for line in function.LINES:
+        data[f"v({line})"] = np.zeros_like(time)
+    for index, code in enumerate(held):
+        start, stop = (value * 1e-9 for value in function.window_ns(index))
+        inside = (time >= start - 1e-9) & (time <= stop)
+        for line, level in codes.controls(code).levels().items():
+            data[f"v({line})"][inside] = 1.2 * level
+    return data
+
+
+def test_applied_codes_read_back_through_the_table():
+    schedule = (0, 5, 13, 10)
+    found = function.applied_codes(control_data(schedule, schedule), schedule, 1.2)
+    assert found == [{0}, {5}, {13}, {10}]
+
+
+def test_a_code_that_is_not_held_is_not_in_place():
+    schedule = (0, 5, 13, 10)
+    held = function.applied_codes(control_data(schedule, (0, 3, 13, 10)), schedule, 1.2)
+    phases = [code * 22.5 for code in schedule]
+    rows = function.judge(schedule, phases, phases, held)
+    assert [row[3] for row in rows] == [True, False, True, True]
+
+
+def test_a_control_line_between_levels_fails():
+    schedule = (0, 5)
+    data = control_data(schedule, schedule)
+    data["v(steer0)"][:] = 0.6
+    with pytest.raises(function.FunctionError):
+        function.applied_codes(data, schedule, 1.2)

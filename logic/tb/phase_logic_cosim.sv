@@ -3,9 +3,9 @@
 // =============================================================================
 `timescale 1ns / 1ps
 
-// ngspice 45 d_cosim with Icarus dropped output changes that arrived within a
-// few picoseconds of each other, so the outputs leave here 20 ps apart. The
-// skew is a testbench artifact: the encoder's registers still move on one edge.
+// ngspice 45 d_cosim with Icarus dropped output changes that arrived together
+// or within a few tens of picoseconds, so the outputs leave here 200 ps apart.
+// The skew is a testbench artifact: the encoder's registers move on one edge.
 module phase_logic_cosim (
     input  logic clk,
     input  logic rst_n,
@@ -35,10 +35,10 @@ module phase_logic_cosim (
         .sign_q (sign_q_reg)
     );
 
-    assign #0.020 steer2 = steer[2];
-    assign #0.040 steer1 = steer[1];
-    assign #0.060 steer0 = steer[0];
-    assign #0.080 sign_i = sign_i_reg;
-    assign #0.100 sign_q = sign_q_reg;
+    assign #0.2 steer2 = steer[2];
+    assign #0.4 steer1 = steer[1];
+    assign #0.6 steer0 = steer[0];
+    assign #0.8 sign_i = sign_i_reg;
+    assign #1.0 sign_q = sign_q_reg;
 
 endmodule

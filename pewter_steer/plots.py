@@ -1,0 +1,70 @@
+# ==============================================================================
+# plots.py   datasheet curves from a signoff run folder
+# ==============================================================================
+"""Writes doc/plots/*.png from the run folder of `signoff run` (schematic
+figures at the corners, as the folder holds them)."""
+
+import pathlib
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from . import power  # noqa: E402
+
+CORNERS = ("typical", "slow", "fast")
+
+
+def printed(path):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", pathlib.Path(path).read_text())}
+
+
+def states_plot(run, out):
+    figure, (phase_axis, gain_axis) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for corner in CORNERS:
+        values = printed(run / "spec" / "states" / corner / "command.log")
+        errors = [values[f"state{state:02d}_phase_error_deg"] for state in range(16)]
+        gains = [values[f"state{state:02d}_gain_db"] for state in range(16)]
+        phase_axis.plot(range(16), errors, marker="o", markersize=3, label=corner)
+        gain_axis.plot(range(16), gains, marker="o", markersize=3, label=corner)
+    phase_axis.set(xlabel="code", ylabel="phase error (deg)", title="Phase error after trim, 24 GHz")
+    gain_axis.set(xlabel="code", ylabel="gain (dB)", title="Gain, 24 GHz")
+    for axis in (phase_axis, gain_axis):
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.text(0.01, 0.01, f"schematic, states bench, {run.name}", fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out / "states.png", dpi=110)
+
+
+def wake_plot(run, out):
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        data = power.read(run / "spec" / "power" / corner / "power.txt")
+        time = data["time"] * 1e9
+        for name, pair in power.TAILS.items():
+            tail = sum(data[power.current(f"q.{path}.qnpn13g2")] for path in pair) * 1e3
+            axis.plot(time, tail, label=f"{name}, {corner}", linewidth=1)
+    axis.set(xlim=(power.RELEASE_NS - 10, power.RELEASE_NS + 80), xlabel="time (ns)", ylabel="tail current (mA)",
+             title="Wake-up at code 0001")
+    axis.axvline(power.RELEASE_NS, color="grey", linewidth=0.5)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=6)
+    figure.text(0.01, 0.01, f"schematic, power bench, {run.name}", fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out / "wake.png", dpi=110)
+
+
+def main(arguments):
+    run = pathlib.Path(arguments[0] if arguments else "build/signoff/phase_shifter")
+    out = pathlib.Path("doc/plots")
+    out.mkdir(parents=True, exist_ok=True)
+    states_plot(run, out)
+    wake_plot(run, out)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
