@@ -1,0 +1,53 @@
+.. ==============================================================================
+.. integration.rst   design failures met when the blocks were joined
+.. ==============================================================================
+
+Integration failures
+====================
+
+1. Phase turning the wrong way
+------------------------------
+
+The first whole-circuit run of the states bench at typical gave state errors
+of close to minus 45 degrees times the code, so the phase fell by one step
+with each code instead of rising. The filter's Q output lags I by 90 degrees,
+and the code table assumes that a positive Q weight advances the phase. Q now
+enters the core with its two lines exchanged in the top level, and the same
+run gave 1.9 degrees RMS after trim.
+
+2. Gains of 20 to 40 dB from the states bench
+---------------------------------------------
+
+ngspice's wrdata names a complex vector twice, once over its real and once
+over its imaginary column. The reader took every column as a real vector, so
+gain and phase came from real parts alone. The reader now pairs repeated
+names into complex vectors, and a test holds it to a file that ngspice wrote.
+
+3. Control lines that did not follow the logic
+----------------------------------------------
+
+With the code register and encoder run through d_cosim and Icarus, steer2
+and steer1 kept stale levels while steer0 and the signs moved. ngspice 45
+dropped output changes of one d_cosim instance that came together or within
+a few tens of picoseconds. The testbench wrapper now releases the five lines
+200 ps apart, and the function benches read the lines back in every window
+and count a code as in place only when the lines hold it. A second cause was
+the bench's own clock, whose rising edges fell 5 ns away from the load
+pulses, so no code was ever loaded. The clock now rises on the load edges.
+
+4. A function bench of half an hour
+-----------------------------------
+
+function_short took 25 minutes at typical. The run spent most of its time
+loading about 380 PSP devices, and the global reltol of 1e-4 doubled the
+number of time points. The 80 follower sink units, which need no matching,
+became one device a follower, the control drivers lost their extra buffers,
+and reltol went back to the default. The same bench then took 5 minutes.
+
+5. Fast corner that would not converge
+--------------------------------------
+
+The core alone, with ideal drives at its follower bases, found no operating
+point at the fast corner. The whole circuit, with the bias block and the
+filter in place, converges at every corner in the states, power and model
+benches, so no change was made for it.

@@ -1,0 +1,56 @@
+# pewter-steer: 4-bit active phase shifter, 24 GHz, IHP SG13G2
+
+pewter-steer is a hard macro for the receive channels of a beam-steered radar.
+It rotates the 24 GHz signal of one channel in 16 steps of 22.5 degrees. A
+resonance-based differential quadrature all-pass filter splits the input into I
+and Q, emitter followers buffer both, and two Gilbert-cell variable-gain
+amplifiers on npn13G2 weight and sign them into shared rppd loads. A 3-bit
+long-channel sg13_hv current DAC splits one constant tail current between the
+two cells. A bias block with power-down lets the array be duty-cycled between
+chirps. The code register and encoder are SystemVerilog on sg13g2_stdcell at
+1.2 V. The method follows Koh and Rebeiz, "0.13-um CMOS Phase Shifters for X-,
+Ku-, and K-Band Phased Arrays", Sections II and III, moved to SiGe bipolar
+devices.
+
+```
+ RFIN_P/N ──► QAF ──I──► followers ──► VGA_I (lower pair + sign quad) ──┐
+  100 Ω      R,L,C ─Q──► followers ──► VGA_Q (lower pair + sign quad) ──┴─► rppd loads ──► RFOUT_P/N (50 fF each)
+                                            ▲ tail_i        ▲ tail_q
+ IREF ──► bias ──gate line (always on)──► DAC (3 steering groups, constant total)
+ PD ────► bias (level shifter, sg13_hv switches, held base level)
+ CLK, RST_N, LOAD, CODE[3:0] ──► code register ──► encoder ──► steer, sign (1.2 V) ──► DAC, shifters
+ TRIM[4:0] (static, 1.2 V) ──► I/Q gain trim
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Setting up and running
+
+The project needs the machine's EDA tools: ngspice 45 with its Icarus
+co-simulation library, Icarus Verilog, OpenVAF, OpenROAD-flow-scripts, the IHP
+SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every
+row of the specification. Only a last line of `SIGNOFF PASS` from `signoff run`
+is signed off; `SIGNOFF OPEN` means that the rows listed in `signoff/pending`
+still fail.
+
+    python3 -m pip install -r requirements.txt
+    make sim        # the 16 states at the typical corner, with their table
+    make test       # what CI runs: pytest, then signoff run on each configuration
+
+`make sim CORNER=slow` runs another corner. `make block DECK=benches/blocks/qaf_ac.sp
+CORNER=fast` runs one block bench by hand.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | One hand-written SPICE subcircuit a block, and the top level |
+| benches/ | The sign-off benches (`function*.sp` and `power.sp` are written by `make benches`) and hand-run block benches |
+| logic/ | RTL, its testbenches and the stock-flow set-up |
+| model/ | The Verilog-A model, compiled with OpenVAF by its bench |
+| pewter_steer/ | Measurements, trim, bench commands and the code table |
+| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| doc/ | Datasheet, design review and notes on design failures |
+| tests/ | pytest tests, their cases and the planted faults |
