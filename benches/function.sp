@@ -50,6 +50,10 @@ vtrim4   trim4   0  0
 cloadp   rfout_p  0  50f
 cloadn   rfout_n  0  50f
 
+* Gear integration lagged the 24 GHz tone by about 3 deg against AC, so
+* this bench integrates with the trapezoidal rule.
+.options method=trap
+
 .control
 save v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(steer2) v(steer1) v(steer0) v(sign_i) v(sign_q)
 tran 2p 340.5n 0 2p

@@ -116,34 +116,42 @@ def window_mean(data, name, window_ns):
 
 
 def figures(data, found):
+    """Each figure, or the reason it cannot be had. One figure that fails to
+    measure leaves the others standing, and signoff fails its rows alone."""
     for name in ("time", "i(vdd)", "i(vddd)", "i(virefs)"):
         if name not in data:
             raise PowerError(f"the data has no {name}")
-    # Supplies source current, so their branch currents are negative
-    idle = -(window_mean(data, "i(vdd)", PD_WINDOW_NS) + window_mean(data, "i(vddd)", PD_WINDOW_NS))
-    active = -window_mean(data, "i(vdd)", ACTIVE_WINDOW_NS)
-    iref = -window_mean(data, "i(virefs)", ACTIVE_WINDOW_NS)
+    results = {}
 
-    wake = []
-    for pair in TAILS.values():
+    def figure(name, compute):
+        try:
+            results[name] = compute()
+        except (measure.MeasureError, PowerError, KeyError) as error:
+            results[name] = error
+
+    # Supplies source current, so their branch currents are negative
+    figure("power_down_current_ua", lambda: -1e6 * (window_mean(data, "i(vdd)", PD_WINDOW_NS)
+                                                    + window_mean(data, "i(vddd)", PD_WINDOW_NS)))
+    figure("supply_current_ma", lambda: -1e3 * window_mean(data, "i(vdd)", ACTIVE_WINDOW_NS))
+    figure("iref_ua", lambda: -1e6 * window_mean(data, "i(virefs)", ACTIVE_WINDOW_NS))
+
+    def wake(pair):
         tail = sum(data[current(f"q.{path}.qnpn13g2")] for path in pair)
-        wake.append(measure.settling_time(data["time"], tail, RELEASE_NS * 1e-9, TOLERANCE,
-                                          tuple(value * 1e-9 for value in ACTIVE_WINDOW_NS)))
+        return 1e9 * measure.settling_time(data["time"], tail, RELEASE_NS * 1e-9, TOLERANCE,
+                                           tuple(value * 1e-9 for value in ACTIVE_WINDOW_NS))
+
+    figure("wake_up_tail_i_ns", lambda: wake(TAILS["tail_i"]))
+    figure("wake_up_tail_q_ns", lambda: wake(TAILS["tail_q"]))
+    tails = [results["wake_up_tail_i_ns"], results["wake_up_tail_q_ns"]]
+    results["wake_up_ns"] = next((value for value in tails if isinstance(value, Exception)), None) or max(tails)
 
     def volts(node):
         return np.zeros_like(data["time"]) if node == "0" else data[f"v({node})"]
 
-    vce = measure.vce_max([volts(device.collector) for device in found], [volts(device.emitter) for device in found],
-                          [data[current(device.device)] for device in found], CONDUCTING_A)
-    return {
-        "power_down_current_ua": idle * 1e6,
-        "supply_current_ma": active * 1e3,
-        "iref_ua": iref * 1e6,
-        "wake_up_tail_i_ns": wake[0] * 1e9,
-        "wake_up_tail_q_ns": wake[1] * 1e9,
-        "wake_up_ns": max(wake) * 1e9,
-        "vce_max_v": vce,
-    }
+    figure("vce_max_v", lambda: measure.vce_max([volts(device.collector) for device in found],
+                                                [volts(device.emitter) for device in found],
+                                                [data[current(device.device)] for device in found], CONDUCTING_A))
+    return results
 
 
 def main(arguments):
@@ -156,7 +164,10 @@ def main(arguments):
     except KeyError:
         raise SystemExit("power: SIGNOFF_DIR is not set; run this through signoff") from None
     for name, value in figures(read(folder / "power.txt"), devices()).items():
-        print(f"{name} = {value:.4f}")
+        if isinstance(value, Exception):
+            print(f"power: {name} not measured: {value}", file=sys.stderr)
+        else:
+            print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":
