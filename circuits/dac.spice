@@ -99,14 +99,22 @@ xu80 g2 ndac vss vss sg13_hv_nmos w=30u l=1u ng=1 as=12p ad=12p ps=60.8u pd=60.8
 * ------------------------------------------------------------------------------
 * Steering switches
 * ------------------------------------------------------------------------------
-* Sized at 3.75 um a unit for about 50 mV drop at the slow corner, to leave
-* the sinks 0.3 V of drain at a 0.35 V tail. Wider switches leak more into
-* the tails in power-down.
-xsi0 tail_i steer0  g0 vss sg13_lv_nmos w=52.5u l=0.13u ng=5 as=17.85p ad=17.85p ps=108.4u pd=108.4u
-xsq0 tail_q steerb0 g0 vss sg13_lv_nmos w=52.5u l=0.13u ng=5 as=17.85p ad=17.85p ps=108.4u pd=108.4u
-xsi1 tail_i steer1  g1 vss sg13_lv_nmos w=97.5u l=0.13u ng=10 as=33.15p ad=33.15p ps=201.8u pd=201.8u
-xsq1 tail_q steerb1 g1 vss sg13_lv_nmos w=97.5u l=0.13u ng=10 as=33.15p ad=33.15p ps=201.8u pd=201.8u
-xsi2 tail_i steer2  g2 vss sg13_lv_nmos w=150u l=0.13u ng=15 as=51p ad=51p ps=310.2u pd=310.2u
-xsq2 tail_q steerb2 g2 vss sg13_lv_nmos w=150u l=0.13u ng=15 as=51p ad=51p ps=310.2u pd=310.2u
+* Each switch is a stack of two devices at twice the width, for the same drop
+* as one. The stack cuts the off-state leakage at 105 C, which otherwise flows
+* from the loads through the quads and lower pairs into the tails in
+* power-down. Sized for about 50 mV at the slow corner, to leave the sinks
+* 0.3 V of drain at a 0.35 V tail.
+xsi0a tail_i steer0  si0 vss sg13_lv_nmos w=105u l=0.13u ng=10 as=35.7p ad=35.7p ps=216.8u pd=216.8u
+xsi0b si0   steer0  g0  vss sg13_lv_nmos w=105u l=0.13u ng=10 as=35.7p ad=35.7p ps=216.8u pd=216.8u
+xsq0a tail_q steerb0 sq0 vss sg13_lv_nmos w=105u l=0.13u ng=10 as=35.7p ad=35.7p ps=216.8u pd=216.8u
+xsq0b sq0   steerb0 g0  vss sg13_lv_nmos w=105u l=0.13u ng=10 as=35.7p ad=35.7p ps=216.8u pd=216.8u
+xsi1a tail_i steer1  si1 vss sg13_lv_nmos w=195u l=0.13u ng=20 as=66.3p ad=66.3p ps=403.6u pd=403.6u
+xsi1b si1   steer1  g1  vss sg13_lv_nmos w=195u l=0.13u ng=20 as=66.3p ad=66.3p ps=403.6u pd=403.6u
+xsq1a tail_q steerb1 sq1 vss sg13_lv_nmos w=195u l=0.13u ng=20 as=66.3p ad=66.3p ps=403.6u pd=403.6u
+xsq1b sq1   steerb1 g1  vss sg13_lv_nmos w=195u l=0.13u ng=20 as=66.3p ad=66.3p ps=403.6u pd=403.6u
+xsi2a tail_i steer2  si2 vss sg13_lv_nmos w=300u l=0.13u ng=30 as=102p ad=102p ps=620.4u pd=620.4u
+xsi2b si2   steer2  g2  vss sg13_lv_nmos w=300u l=0.13u ng=30 as=102p ad=102p ps=620.4u pd=620.4u
+xsq2a tail_q steerb2 sq2 vss sg13_lv_nmos w=300u l=0.13u ng=30 as=102p ad=102p ps=620.4u pd=620.4u
+xsq2b sq2   steerb2 g2  vss sg13_lv_nmos w=300u l=0.13u ng=30 as=102p ad=102p ps=620.4u pd=620.4u
 
 .ends dac
