@@ -152,18 +152,12 @@ def deck_text(name):
 # Analysis
 # ------------------------------------------------------------------------------
 def read_tran(path):
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise FunctionError(f"{path} was not written")
-    lines = path.read_text().splitlines()
-    names = [name.lower() for name in lines[0].split()] if lines else []
-    wanted = list(VECTORS)
-    if names != wanted:
-        raise FunctionError(f"{path.name}: columns {names}, not {wanted}")
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[0] < 100 or data.shape[1] != len(wanted):
-        raise FunctionError(f"{path.name}: too little data")
-    return {name: data[:, index] for index, name in enumerate(wanted)}
+    data = simulate.read_complex(path)
+    if list(data) != list(VECTORS):
+        raise FunctionError(f"{pathlib.Path(path).name}: columns {list(data)}, not {list(VECTORS)}")
+    if data["time"].size < 100:
+        raise FunctionError(f"{pathlib.Path(path).name}: too little data")
+    return data
 
 
 def tran_phases(data, schedule):

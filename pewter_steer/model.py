@@ -144,11 +144,7 @@ def block_text(extra, levels, vddd, with_filter=False):
     else:
         extra = [*extra, "vpinp   rfin_p  0  0", "vpinn   rfin_n  0  0"]
     lines = [
-        "vdd     vdd     0  {vdd}",
-        "vddd    vddd    0  {vddd}",
-        "virefs  irefs   0  {vdd}",
-        "iiref   irefs   iref  dc 100u",
-        "vpd     pd      0  0",
+        *simulate.SUPPLY_LINES,
         "cloadp  rfout_p 0  50f",
         "cloadn  rfout_n 0  50f",
         blocks["bias"], blocks["core"], blocks["wires"], *extra,

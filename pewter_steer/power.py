@@ -94,17 +94,10 @@ def deck_text():
 
 
 def read(path):
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise PowerError(f"{path} was not written")
-    lines = path.read_text().splitlines()
-    if len(lines) < 10:
-        raise PowerError(f"{path.name} holds too little data")
-    names = [name.lower() for name in lines[0].split()]
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[1] != len(names):
-        raise PowerError(f"{path.name}: {data.shape[1]} columns for {len(names)} names")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    data = simulate.read_complex(path)
+    if data[next(iter(data))].size < 10:
+        raise PowerError(f"{pathlib.Path(path).name} holds too little data")
+    return data
 
 
 def window_mean(data, name, window_ns):
@@ -173,6 +166,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (PowerError, measure.MeasureError, netlist.NetlistError, KeyError) as error:
+    except (PowerError, measure.MeasureError, netlist.NetlistError, simulate.SimulationError, KeyError) as error:
         print(f"power: {error}", file=sys.stderr)
         sys.exit(1)

@@ -27,15 +27,21 @@ class SimulationError(RuntimeError):
     pass
 
 
+# Supplies, and IREF from a supply of its own
+SUPPLY_LINES = (
+    "vdd     vdd     0  {vdd}",
+    "vddd    vddd    0  {vddd}",
+    "virefs  irefs   0  {vdd}",
+    "iiref   irefs   iref  dc 100u",
+    "vpd     pd      0  0",
+)
+
+
 def bench_text():
-    """Supplies, IREF from its own supply, the 100 ohm source, the 50 fF loads
-    and one DC source for each control line."""
+    """Supplies, the 100 ohm source, the 50 fF loads and one DC source for
+    each control line."""
     lines = [
-        "vdd     vdd     0  {vdd}",
-        "vddd    vddd    0  {vddd}",
-        "virefs  irefs   0  {vdd}",
-        "iiref   irefs   iref  dc 100u",
-        "vpd     pd      0  0",
+        *SUPPLY_LINES,
         "vsrcp   srcp    0  dc 0 ac 0.5 0",
         "vsrcn   srcn    0  dc 0 ac 0.5 180",
         "rsrcp   srcp    rfin_p  50",

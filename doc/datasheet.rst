@@ -1,0 +1,217 @@
+.. ==============================================================================
+.. datasheet.rst   24 GHz 4-bit active phase shifter, IHP SG13G2
+.. ==============================================================================
+
+pewter-steer phase shifter datasheet
+====================================
+
+1. Design
+---------
+
+The macro rotates the 24 GHz signal of one radar receive channel in 16 steps
+of 22.5 degrees. A differential quadrature all-pass filter of R, L and C
+(Koh and Rebeiz, "0.13-um CMOS Phase Shifters for X-, Ku-, and K-Band Phased
+Arrays", Section III.A, Fig. 3(d)) splits the input into I and Q of equal
+amplitude. It is scaled to 100 ohm differential and runs above resonance
+(omega squared LC about 2 at 24 GHz), where its quadrature moves less with the
+R and C corners than at resonance. Emitter followers at a constant 1 mA
+buffer the four filter outputs, so the filter load does not change with the
+state.
+
+Two Gilbert cells on npn13G2 (their Section III.B, in bipolar form) take I and
+Q. Each lower pair is degenerated with rppd and takes the RF, and each upper
+quad sets the sign. Their collector currents add in shared rppd loads of about
+99 ohm. A current DAC of 80 long-channel sg13_hv unit sinks on one gate line
+splits a constant tail of about 7.4 mA between the two cells in three steering
+groups of 14, 26 and 40 units, so the loads always carry the same current.
+The phase of a state is set by the ratio of the two cells' gains.
+
+The bias block mirrors IREF into the DAC gate line, which stays biased in
+power-down, sets the follower base level from a replica of the stack, shifts
+the 1.2 V sign levels to the quad bases and holds the power-down switches. The
+code register and the phase-to-weight encoder are SystemVerilog on
+sg13g2_stdcell at 1.2 V, with registered outputs. A static 5-bit trim scales
+the I cell against the Q cell through switched emitter-to-emitter branches.
+
+2. Ports
+--------
+
+The macro has the following ports. Logic levels are those of VDDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - Analog supply, 2.4 to 2.6 V
+   * - VDDD
+     - supply
+     - Logic supply, 1.08 to 1.32 V
+   * - VSS
+     - ground
+     - Common ground and substrate
+   * - RFIN_P, RFIN_N
+     - input
+     - 24 GHz input, 100 ohm differential, AC-coupled inside the macro
+   * - RFOUT_P, RFOUT_N
+     - output
+     - Differential output into 50 fF on each side
+   * - IREF
+     - input
+     - 100 uA into the pin from the chip's shared reference. It stays on in
+       power-down. The pin sits up to 2.18 V (slow corner), so the reference
+       needs about 0.22 V of room under VDD.
+   * - PD
+     - input
+     - Power-down, active high
+   * - CLK
+     - input
+     - 100 MHz clock of the code register
+   * - RST_N
+     - input
+     - Asynchronous reset, active low, clears the code to 0000
+   * - LOAD
+     - input
+     - Code load enable, sampled on the rising edge of CLK
+   * - CODE[3:0]
+     - input
+     - Phase code k, for a phase of k times 22.5 degrees
+   * - TRIM[4:0]
+     - input
+     - Static I/Q gain trim, two's complement, code 0 is no trim
+
+The encoder's outputs move one clock after the load edge. In the analog top
+level (phase_shifter.spice) the control inputs are the encoder outputs STEER[2:0],
+SIGN_I and SIGN_Q. Steering is gated with PD by kit cells, so the tails stop
+as soon as PD is asserted.
+
+3. Code table
+-------------
+
+Each code sets the three steering groups and the two signs as below. Steering
+bit K high sends group K to the I cell. Groups 0, 1 and 2 hold 14, 26 and 40 of
+the 80 units. A sign of 1 makes that cell's weight negative.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes
+     - STEER[2:0]
+     - SIGN_I, SIGN_Q
+     - I share
+   * - 0, 8
+     - 111
+     - 00, 11
+     - 1
+   * - 1, 9
+     - 110
+     - 00, 11
+     - 66/80
+   * - 2, 10
+     - 100
+     - 00, 11
+     - 40/80
+   * - 3, 11
+     - 001
+     - 00, 11
+     - 14/80
+   * - 4, 12
+     - 000
+     - 10, 01
+     - 0
+   * - 5, 13
+     - 001
+     - 10, 01
+     - 14/80
+   * - 6, 14
+     - 100
+     - 10, 01
+     - 40/80
+   * - 7, 15
+     - 110
+     - 10, 01
+     - 66/80
+
+The table lives once, in pewter_steer/codes.py. The RTL encoder is checked
+against it by the logic testbench, and every analog bench takes its control
+levels from it.
+
+4. Electrical characteristics
+-----------------------------
+
+RESULTS_SECTION
+
+5. Power-down and wake-up
+-------------------------
+
+In power-down the tails stop first, because the steering gates open at once.
+The bias block then cuts the follower sinks, the sign shifter currents and its
+own mirrors. The DAC gate line stays biased from IREF, and three more DAC units
+on the gate line, fed at the reference density while active, give it about
+four times the conductance of the reference diode. They restore the kick that
+the sinks give the gate line when they leave triode at release (design review
+case C2). The follower base level is held from about 1 uA through an npn13G2
+diode of 16 emitters, so that the followers restart with their emitters high
+(case C3). Each steering switch is a stack of two sg13_lv devices, which cuts
+the leakage that the held bases would otherwise draw through the loads, quads
+and lower pairs at 105 C. The clock must be stopped by the system in
+power-down, because the logic has no clock gate yet (case C1, open).
+
+6. Trim
+-------
+
+The trim is found by pewter_steer.trim from the gains of the 0 and 90 degree
+states at the typical corner and 27 C, on the die in hand, and held at every
+corner. The search measures codes -16, 0 and 15, interpolates the balance and
+then measures the codes within two of it, so each die takes two runs of at
+most eight codes. Each trim unit is an rppd-switch-rppd branch between the two
+emitters of a lower pair, which carries no DC. Code 0 gives 16 units to each
+cell, and a code of n gives the I cell 16 + n and the Q cell 16 - n. The range
+is about -1.5 to +1.4 dB, short of the plan's 2.5 dB, and a code moves the
+quadrature by about 0.4 degrees, because the cell phase depends on its
+degeneration. The typical die takes code -11, so some mismatch samples reach
+the end of the range.
+
+7. Verification
+---------------
+
+Every row of the specification is a row of signoff/phase_shifter.toml, judged
+by `signoff run` at the typical, slow and fast corners. The benches are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it does
+   * - states
+     - Trim on the die at typical and 27 C, then the 16 states by AC from 23
+       to 25 GHz at the run's corner, with the collector-emitter voltage of
+       every conducting npn13G2 in every state
+   * - power
+     - Code 0001 through power-down, release and entry, with IREF from a supply
+       of its own; tail currents of both cells and every npn13G2 probed
+   * - function, function_short
+     - The RTL through d_cosim loads 16 (or 4) codes at 100 MHz with a 20 mV
+       tone at 24 GHz. Each code must be held by the control lines, lie within
+       3 deg of its own AC phase and within 11.25 deg of code 0000 plus k steps
+   * - model
+     - Block simulations, the fit of the Verilog-A model, and the model against
+       the transistors for the 16 states at the same corner
+   * - logic
+     - Icarus testbench against the code table, with a reset test
+   * - flow
+     - The kit's stock OpenROAD flow at 100 MHz with slow and fast corners and
+       a 5% derate
+
+Four faults are planted in copies of the project: crossed steer[0] and
+steer[1] in the encoder (caught by the logic bench and by function_short), a
+decimal slip in a filter inductor (caught by the states bench) and a typing
+slip in a follower sink width (caught by the supply current). The layout
+fault waits for the layout.
+
+What has not been run is listed in signoff/pending and in the notes of
+doc/failures.
