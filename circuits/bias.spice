@@ -84,6 +84,9 @@ xcbase vbase vss cap_cmim w=26u l=26u  $ about 1 pF
 * hundred millivolts from its active level, so follower emitters restart high.
 xhsw  hold act vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ small, only 1 uA
 xqh   hold hold vbase vss npn13G2 Nx=16  $ one V_BE under VDD, Nx=16 lifts the hold at cold
+* While active the hold node is tied to vbase, because a floating diode node
+* stalled the transient at the fast corner.
+xhclr hold pdh vbase vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u  $ small, carries no current
 xhsnk rep_foot ndac vss vss sg13_hv_nmos w=0.6u l=2u ng=1 as=0.24p ad=0.24p ps=2u pd=2u  $ about 1 uA from ndac
 
 * ------------------------------------------------------------------------------
