@@ -51,8 +51,9 @@ cloadp   rfout_p  0  50f
 cloadn   rfout_n  0  50f
 
 * Gear integration lagged the 24 GHz tone by about 3 deg against AC, so
-* this bench integrates with the trapezoidal rule.
-.options method=trap
+* this bench integrates with the trapezoidal rule, lightly damped because
+* the undamped rule stalled at the fast corner.
+.options method=trap xmu=0.4
 
 .control
 save v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(steer2) v(steer1) v(steer0) v(sign_i) v(sign_q)
