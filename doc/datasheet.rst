@@ -142,7 +142,144 @@ levels from it.
 4. Electrical characteristics
 -----------------------------
 
-RESULTS_SECTION
+The figures below come from the signoff run of commit f88613e in a clean
+clone (CI check, 2026-12-20). Every block is a schematic with estimated wire
+loads, and the model row compares the Verilog-A model with those schematics.
+The corners are typical (tt, 2.5 V, 27 C), slow (ss, 2.4 V, -40 C, passives
+and HBT wcs) and fast (ff, 2.6 V, 105 C, passives and HBT bcs). The trim is
+the one found on the typical die, code -11, at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+   * - RMS phase error after trim, 24 GHz
+     - at most 9 deg
+     - 1.03
+     - 5.19
+     - 3.89
+   * - RMS gain error after trim
+     - at most 1.5 dB
+     - 0.35
+     - 0.55
+     - 0.46
+   * - Average differential gain
+     - at least -4 dB
+     - 10.17
+     - 9.19
+     - 10.40
+   * - Worst S11, 23 to 25 GHz
+     - at most -10 dB
+     - -16.5
+     - -19.0
+     - -14.3
+   * - Highest npn13G2 collector-emitter voltage, active
+     - at most 1.5 V
+     - 1.04
+     - 1.12
+     - 1.21
+   * - Wake-up, both tails within 2 %
+     - at most 50 ns
+     - 21.2
+     - 28.3
+     - 12.6
+   * - Power-down current, VDD and VDDD
+     - at most 5 uA
+     - 1.48
+     - 1.42
+     - 3.42
+   * - Supply current
+     - at most 16 mA
+     - 12.39
+     - 
+     - 
+   * - Highest npn13G2 collector-emitter voltage, entry and release
+     - at most 1.5 V
+     - 1.442
+     - 1.488
+     - 1.389
+   * - Codes in place, four-code transient
+     - at least 4
+     - 4
+     - 4
+     - 4
+   * - Model phase less transistor phase, RMS
+     - at most 2 deg
+     - 0.35
+     - 0.24
+     - 0.45
+   * - Input P1dB from the model (stretch)
+     - at least -3 dBm
+     - -21.0
+     - -21.2
+     - -20.3
+
+Over the 30 fixed-seed mismatch samples at typical, each with its own trim,
+the RMS phase error reaches 5.81 deg (sample 22) and the RMS gain error
+0.58 dB (sample 13). The 16-code transient at typical holds all 16 codes, the
+worst within 4.98 deg of its ideal phase. The input P1dB stretch goal is
+missed by a wide margin, because the lower pairs are degenerated for the gain
+law and not for linearity.
+
+The phase error of each state after trim is given below, in degrees, from the
+same run (states bench). Codes k and k + 8 give the same errors. The planned
+worst single state was 10 deg at every corner, and code 0011 exceeds it at the
+slow corner, still inside the half step of 11.25 deg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - typical
+     - 0.00
+     - -0.23
+     - -0.85
+     - -2.40
+     - -0.83
+     - -0.08
+     - -0.15
+     - -0.88
+   * - slow
+     - 0.00
+     - 0.75
+     - -4.64
+     - -10.90
+     - -6.33
+     - -0.86
+     - -1.94
+     - -4.06
+   * - fast
+     - 0.00
+     - -1.19
+     - 3.35
+     - 6.75
+     - 5.84
+     - 3.04
+     - 2.86
+     - 1.99
+
+Two crossings of the specification ranges were run once outside CI with the
+states and power benches. Fast and hot at 2.4 V meets every row (RMS phase
+error 3.92 deg, power-down current 3.34 uA). Slow and cold at 2.6 V meets the
+states rows, but a follower conducts at 1.563 V collector-emitter at release,
+against 1.5 V, so that case is listed as open.
+
+.. image:: plots/states.png
+
+.. image:: plots/wake.png
+
 
 5. Power-down and wake-up
 -------------------------

@@ -135,4 +135,58 @@ named in the datasheet.
 2. Status at the last run
 -------------------------
 
-Filled in from the signoff run named in the datasheet.
+The status below is that of the signoff run of commit f88613e in a clean
+clone (CI check, 2026-12-20), on schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Status
+     - Evidence
+   * - R1
+     - closed on the schematic
+     - wake_up_ns 21.2, 28.3 and 12.6 ns at typical, slow and fast
+   * - R2
+     - closed on the schematic
+     - power-down current 1.48, 1.42 and 3.42 uA, IREF printed apart at 100 uA
+   * - R3
+     - closed on the schematic
+     - vce_max_v through entry and release 1.442, 1.488 and 1.389 V. The
+       crossing of slow and cold with 2.6 V reaches 1.563 V and is listed
+   * - R4
+     - closed
+     - function_short reads the control lines back in every window; the
+       planted crossing of steer[0] and steer[1] is aimed at it
+   * - R5
+     - open
+     - the core is not drawn yet
+   * - R6
+     - closed on the schematic
+     - worst S11 -16.5, -19.0 and -14.3 dB
+   * - R7
+     - closed on the schematic
+     - qaf_ac moves less than 0.1 deg between the load states; states
+       bench per-state errors within 2.4 deg at typical
+   * - R8
+     - closed on the schematic, with one state over its budget
+     - RMS 1.03, 5.19 and 3.89 deg; code 0011 reaches -10.9 deg at slow,
+       over the 10 deg budget line and inside the half step
+   * - R9
+     - closed
+     - the whole CI run took the wall time given in the closing records
+   * - R10
+     - closed on the schematic
+     - per-state errors at typical within 2.4 deg
+   * - R11
+     - closed
+     - test_settling_to_zero_fails and test_zero_tail_leaves_the_other_figures
+   * - C1
+     - open
+     - listed in signoff/pending as clock_in_power_down
+   * - C2
+     - closed on the schematic
+     - the gate-line driver keeps wake-up at 28.3 ns or less
+   * - C3
+     - closed on the schematic at the three corners
+     - held follower base level; see R3 for the crossing that is open
