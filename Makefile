@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := logic/rtl/phase_register.sv logic/rtl/phase_encoder.sv logic/rtl/phase_logic.sv
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl benches sim test pytest signoff pending block clean
+.PHONY: all rtl benches sim test pytest signoff pending plots block clean
 
 all: rtl benches
 
@@ -51,6 +51,13 @@ signoff: rtl
 pending:
 	@echo "== signoff/pending (unmet rows and parts not built yet)"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Datasheet plots from a signoff run folder (needs requirements-docs.txt)
+# ------------------------------------------------------------------------------
+RUN ?= build/signoff/phase_shifter
+plots:
+	$(PYTHON) -m pewter_steer.plots $(RUN)
 
 # ------------------------------------------------------------------------------
 # Hand run of one block bench: make block DECK=benches/blocks/qaf_ac.sp CORNER=slow

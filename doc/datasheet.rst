@@ -22,7 +22,8 @@ Two Gilbert cells on npn13G2 (their Section III.B, in bipolar form) take I and
 Q. Each lower pair is degenerated with rppd and takes the RF, and each upper
 quad sets the sign. Their collector currents add in shared rppd loads of about
 99 ohm. A current DAC of 80 long-channel sg13_hv unit sinks on one gate line
-splits a constant tail of about 7.4 mA between the two cells in three steering
+splits a constant tail of about 7.4 mA (core_ac block bench, typical,
+schematic) between the two cells in three steering
 groups of 14, 26 and 40 units, so the loads always carry the same current.
 The phase of a state is set by the ratio of the two cells' gains.
 
@@ -62,8 +63,8 @@ The macro has the following ports. Logic levels are those of VDDD.
    * - IREF
      - input
      - 100 uA into the pin from the chip's shared reference. It stays on in
-       power-down. The pin sits up to 2.18 V (slow corner), so the reference
-       needs about 0.22 V of room under VDD.
+       power-down. The pin sits up to 2.18 V (bias_op block bench, slow,
+       schematic), so the reference needs about 0.22 V of room under VDD.
    * - PD
      - input
      - Power-down, active high
@@ -309,7 +310,7 @@ emitters of a lower pair, which carries no DC. Code 0 gives 16 units to each
 cell, and a code of n gives the I cell 16 + n and the Q cell 16 - n. The range
 is about -1.5 to +1.4 dB, short of the plan's 2.5 dB, and a code moves the
 quadrature by about 0.4 degrees, because the cell phase depends on its
-degeneration. The typical die takes code -11, so some mismatch samples reach
+degeneration (core_ac block bench, typical, schematic). The typical die takes code -11, so some mismatch samples reach
 the end of the range.
 
 7. Verification

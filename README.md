@@ -61,7 +61,7 @@ still fail.
     make sim        # the 16 states at the typical corner, with their table
     make test       # what CI runs: pytest, then signoff run on each configuration
 
-`make sim CORNER=slow` runs another corner. `make block DECK=benches/blocks/qaf_ac.sp
+`make sim CORNER=slow` runs another corner, and `make plots` redraws the datasheet curves in doc/plots from a signoff run folder (with the packages of requirements-docs.txt). `make block DECK=benches/blocks/qaf_ac.sp
 CORNER=fast` runs one block bench by hand.
 
 ## Layout of the repository
