@@ -9,7 +9,6 @@ knows exactly when each code is in force."""
 
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -227,7 +226,7 @@ def ac_phases(folder, schedule, vddd):
     header.write_text(header_of(folder / "run.sp"))
     control = []
     for code in schedule:
-        control += [*simulate.alter_lines(code, 0, vddd), f"ac lin 1 24g 24g",
+        control += [*simulate.alter_lines(code, 0, vddd), "ac lin 1 24g 24g",
                     f"wrdata ac{code:02d}.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)", "destroy all"]
     text = simulate.deck(header, folder / "cells.spice", simulate.bench_text(), control)
     simulate.run(text, folder, "ac")

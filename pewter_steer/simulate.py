@@ -11,7 +11,7 @@ import subprocess
 
 import numpy as np
 
-from . import codes, netlist
+from . import codes, measure, netlist
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEVELS = ("circuits/core.spice", "circuits/phase_shifter.spice")
@@ -138,5 +138,4 @@ def vce_of(values, devices):
     collector = [volts(device.collector) for device in devices]
     emitter = [volts(device.emitter) for device in devices]
     current = [values[f"@{device.device}[ic]"] for device in devices]
-    from .measure import vce_max
-    return vce_max(collector, emitter, current)
+    return measure.vce_max(collector, emitter, current)
