@@ -173,8 +173,9 @@ def tran_phases(data, schedule):
 
 
 def applied_codes(data, schedule, vddd):
-    """The code that the control lines hold in the middle of each window,
-    read back through the code table; None where no code has those levels."""
+    """The codes that the control lines hold in the middle of each window,
+    read back through the code table; an empty set where no code has those
+    levels."""
     by_levels = {}
     for code in codes.CODES:
         levels = codes.controls(code).levels()
@@ -204,11 +205,11 @@ def judge(schedule, tran, ac, applied=None):
         raise FunctionError("the schedule has no code 0000 to refer the phases to")
     reference = tran[schedule.index(0)]
     rows = []
-    for code, tran_phase, ac_phase in zip(schedule, tran, ac):
+    for code, tran_phase, ac_phase, held in zip(schedule, tran, ac, applied):
         to_ac = abs(float(measure.wrap_deg(tran_phase - ac_phase)))
         to_ideal = abs(float(measure.wrap_deg(tran_phase - reference - code * codes.STEP_DEG)))
-        rows.append((code, to_ac, to_ideal, to_ac <= AC_LIMIT_DEG and to_ideal <= IDEAL_LIMIT_DEG))
-    return [(code, to_ac, to_ideal, placed and code in held) for (code, to_ac, to_ideal, placed), held in zip(rows, applied)]
+        rows.append((code, to_ac, to_ideal, code in held and to_ac <= AC_LIMIT_DEG and to_ideal <= IDEAL_LIMIT_DEG))
+    return rows
 
 
 def header_of(run_deck):
