@@ -8,12 +8,13 @@ Integration failures
 1. Phase turning the wrong way
 ------------------------------
 
-The first whole-circuit run of the states bench at typical gave state errors
+The first whole-circuit run of the states bench at typical (schematic) gave
+state errors
 of close to minus 45 degrees times the code, so the phase fell by one step
 with each code instead of rising. The filter's Q output lags I by 90 degrees,
 and the code table assumes that a positive Q weight advances the phase. Q now
 enters the core with its two lines exchanged in the top level, and the same
-run gave 1.9 degrees RMS after trim.
+bench at typical then gave 1.9 degrees RMS after trim (schematic).
 
 2. Gains of 20 to 40 dB from the states bench
 ---------------------------------------------
@@ -38,11 +39,12 @@ pulses, so no code was ever loaded. The clock now rises on the load edges.
 4. A function bench of half an hour
 -----------------------------------
 
-function_short took 25 minutes at typical. The run spent most of its time
+function_short took 25 minutes at typical (schematic, one signoff sim run). The run spent most of its time
 loading about 380 PSP devices, and the global reltol of 1e-4 doubled the
 number of time points. The 80 follower sink units, which need no matching,
 became one device a follower, the control drivers lost their extra buffers,
-and reltol went back to the default. The same bench then took 5 minutes.
+and reltol went back to the default. The same bench at typical then took
+5 minutes.
 
 5. Fast corner that would not converge
 --------------------------------------
