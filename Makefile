@@ -27,6 +27,7 @@ build/logic/phase_logic_cosim.vvp: $(RTL) logic/tb/phase_logic_cosim.sv
 benches:
 	$(PYTHON) -m pewter_steer.function --write benches
 	$(PYTHON) -m pewter_steer.power --write benches
+	$(PYTHON) -m pewter_steer.stability --write benches
 
 # ------------------------------------------------------------------------------
 # The 16 states at one corner
