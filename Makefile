@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := logic/rtl/phase_register.sv logic/rtl/phase_encoder.sv logic/rtl/phase_logic.sv
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl benches sim test pytest signoff pending plots block clean
+.PHONY: all rtl benches sim test pytest signoff pending plots block crossings clean
 
 all: rtl benches
 
@@ -59,6 +59,18 @@ pending:
 RUN ?= build/signoff/phase_shifter
 plots:
 	$(PYTHON) -m pewter_steer.plots $(RUN)
+
+# ------------------------------------------------------------------------------
+# Corner crossings outside CI, recorded in doc/crossings.rst
+# ------------------------------------------------------------------------------
+CROSSINGS := fast_wcs_cold_high fast_wcs_hot_low slow_bcs_cold_low fast_hot_low
+CROSSING_BENCHES := states power stability
+
+crossings: rtl
+	@status=0; for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Hand run of one block bench: make block DECK=benches/blocks/qaf_ac.sp CORNER=slow

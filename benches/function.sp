@@ -11,8 +11,8 @@ iiref    irefs    iref  dc 100u
 vpd      pd       0  0
 
 * 24 GHz tone through 100 ohm differential
-vsrcp    srcp     0  sin(0 10m 24g)
-vsrcn    srcn     0  sin(0 -10m 24g)
+vsrcp    srcp     0  dc 0 ac 0.5 0 sin(0 10m 24g)
+vsrcn    srcn     0  dc 0 ac 0.5 180 sin(0 -10m 24g)
 rsrcp    srcp     rfin_p  50
 rsrcn    srcn     rfin_n  50
 
@@ -40,8 +40,15 @@ abits [clk rst_n load code3 code2 code1 code0] [dclk drst dload dcode3 dcode2 dc
 alogic [dclk drst dload dcode3 dcode2 dcode1 dcode0] [dsteer2 dsteer1 dsteer0 dsign_i dsign_q] logic
 aout [dsteer2 dsteer1 dsteer0 dsign_i dsign_q] [steer2 steer1 steer0 sign_i sign_q] toanalog
 
+* Levels for the AC runs, in series with the logic and zero in the transient
+vac_steer2  steer2  dut_steer2  0
+vac_steer1  steer1  dut_steer1  0
+vac_steer0  steer0  dut_steer0  0
+vac_sign_i  sign_i  dut_sign_i  0
+vac_sign_q  sign_q  dut_sign_q  0
+
 * Macro, trim code 0, 50 fF loads
-xdut vdd vddd 0 rfin_p rfin_n rfout_p rfout_n iref pd steer0 steer1 steer2 sign_i sign_q trim0 trim1 trim2 trim3 trim4 phase_shifter
+xdut vdd vddd 0 rfin_p rfin_n rfout_p rfout_n iref pd dut_steer0 dut_steer1 dut_steer2 dut_sign_i dut_sign_q trim0 trim1 trim2 trim3 trim4 phase_shifter
 vtrim0   trim0   0  0
 vtrim1   trim1   0  0
 vtrim2   trim2   0  0
@@ -56,6 +63,7 @@ cloadn   rfout_n  0  50f
 .options method=trap xmu=0.4
 
 .control
+let high = @vddd[dc]
 save v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(steer2) v(steer1) v(steer0) v(sign_i) v(sign_q)
 tran 2p 340.5n 0 2p
 linearize v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(steer2) v(steer1) v(steer0) v(sign_i) v(sign_q)
@@ -63,5 +71,262 @@ set wr_vecnames
 set wr_singlescale
 wrdata tran.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(steer2) v(steer1) v(steer0) v(sign_i) v(sign_q)
 meas tran stop_time find v(rfout_p) at=340n
+save v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(steer2) v(steer1) v(steer0) v(sign_i) v(sign_q) v(dut_steer2) v(dut_steer1) v(dut_steer0) v(dut_sign_i) v(dut_sign_q)
+op
+let set_steer2 = v(steer2) - high*1
+alter vac_steer2 dc = $&set_steer2
+let set_steer1 = v(steer1) - high*1
+alter vac_steer1 dc = $&set_steer1
+let set_steer0 = v(steer0) - high*1
+alter vac_steer0 dc = $&set_steer0
+let set_sign_i = v(sign_i) - high*0
+alter vac_sign_i dc = $&set_sign_i
+let set_sign_q = v(sign_q) - high*0
+alter vac_sign_q dc = $&set_sign_q
+op
+wrdata levels00.txt v(dut_steer2) v(dut_steer1) v(dut_steer0) v(dut_sign_i) v(dut_sign_q)
+ac lin 1 24g 24g
+wrdata ac00.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+destroy all
+op
+let set_steer2 = v(steer2) - high*1
+alter vac_steer2 dc = $&set_steer2
+let set_steer1 = v(steer1) - high*1
+alter vac_steer1 dc = $&set_steer1
+let set_steer0 = v(steer0) - high*0
+alter vac_steer0 dc = $&set_steer0
+let set_sign_i = v(sign_i) - high*0
+alter vac_sign_i dc = $&set_sign_i
+let set_sign_q = v(sign_q) - high*0
+alter vac_sign_q dc = $&set_sign_q
+op
+wrdata levels01.txt v(dut_steer2) v(dut_steer1) v(dut_steer0) v(dut_sign_i) v(dut_sign_q)
+ac lin 1 24g 24g
+wrdata ac01.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+destroy all
+op
+let set_steer2 = v(steer2) - high*1
+alter vac_steer2 dc = $&set_steer2
+let set_steer1 = v(steer1) - high*0
+alter vac_steer1 dc = $&set_steer1
+let set_steer0 = v(steer0) - high*0
+alter vac_steer0 dc = $&set_steer0
+let set_sign_i = v(sign_i) - high*0
+alter vac_sign_i dc = $&set_sign_i
+let set_sign_q = v(sign_q) - high*0
+alter vac_sign_q dc = $&set_sign_q
+op
+wrdata levels02.txt v(dut_steer2) v(dut_steer1) v(dut_steer0) v(dut_sign_i) v(dut_sign_q)
+ac lin 1 24g 24g
+wrdata ac02.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+destroy all
+op
+let set_steer2 = v(steer2) - high*0
+alter vac_steer2 dc = $&set_steer2
+let set_steer1 = v(steer1) - high*0
+alter vac_steer1 dc = $&set_steer1
+let set_steer0 = v(steer0) - high*1
+alter vac_steer0 dc = $&set_steer0
+let set_sign_i = v(sign_i) - high*0
+alter vac_sign_i dc = $&set_sign_i
+let set_sign_q = v(sign_q) - high*0
+alter vac_sign_q dc = $&set_sign_q
+op
+wrdata levels03.txt v(dut_steer2) v(dut_steer1) v(dut_steer0) v(dut_sign_i) v(dut_sign_q)
+ac lin 1 24g 24g
+wrdata ac03.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+destroy all
+op
+let set_steer2 = v(steer2) - high*0
+alter vac_steer2 dc = $&set_steer2
+let set_steer1 = v(steer1) - high*0
+alter vac_steer1 dc = $&set_steer1
+let set_steer0 = v(steer0) - high*0
+alter vac_steer0 dc = $&set_steer0
+let set_sign_i = v(sign_i) - high*1
+alter vac_sign_i dc = $&set_sign_i
+let set_sign_q = v(sign_q) - high*0
+alter vac_sign_q dc = $&set_sign_q
+op
+wrdata levels04.txt v(dut_steer2) v(dut_steer1) v(dut_steer0) v(dut_sign_i) v(dut_sign_q)
+ac lin 1 24g 24g
+wrdata ac04.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+destroy all
+op
+let set_steer2 = v(steer2) - high*0
+alter vac_steer2 dc = $&set_steer2
+let set_steer1 = v(steer1) - high*0
+alter vac_steer1 dc = $&set_steer1
+let set_steer0 = v(steer0) - high*1
+alter vac_steer0 dc = $&set_steer0
+let set_sign_i = v(sign_i) - high*1
+alter vac_sign_i dc = $&set_sign_i
+let set_sign_q = v(sign_q) - high*0
+alter vac_sign_q dc = $&set_sign_q
+op
+wrdata levels05.txt v(dut_steer2) v(dut_steer1) v(dut_steer0) v(dut_sign_i) v(dut_sign_q)
+ac lin 1 24g 24g
+wrdata ac05.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+destroy all
+op
+let set_steer2 = v(steer2) - high*1
+alter vac_steer2 dc = $&set_steer2
+let set_steer1 = v(steer1) - high*0
+alter vac_steer1 dc = $&set_steer1
+let set_steer0 = v(steer0) - high*0
+alter vac_steer0 dc = $&set_steer0
+let set_sign_i = v(sign_i) - high*1
+alter vac_sign_i dc = $&set_sign_i
+let set_sign_q = v(sign_q) - high*0
+alter vac_sign_q dc = $&set_sign_q
+op
+wrdata levels06.txt v(dut_steer2) v(dut_steer1) v(dut_steer0) v(dut_sign_i) v(dut_sign_q)
+ac lin 1 24g 24g
+wrdata ac06.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+destroy all
+op
+let set_steer2 = v(steer2) - high*1
+alter vac_steer2 dc = $&set_steer2
+let set_steer1 = v(steer1) - high*1
+alter vac_steer1 dc = $&set_steer1
+let set_steer0 = v(steer0) - high*0
+alter vac_steer0 dc = $&set_steer0
+let set_sign_i = v(sign_i) - high*1
+alter vac_sign_i dc = $&set_sign_i
+let set_sign_q = v(sign_q) - high*0
+alter vac_sign_q dc = $&set_sign_q
+op
+wrdata levels07.txt v(dut_steer2) v(dut_steer1) v(dut_steer0) v(dut_sign_i) v(dut_sign_q)
+ac lin 1 24g 24g
+wrdata ac07.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+destroy all
+op
+let set_steer2 = v(steer2) - high*1
+alter vac_steer2 dc = $&set_steer2
+let set_steer1 = v(steer1) - high*1
+alter vac_steer1 dc = $&set_steer1
+let set_steer0 = v(steer0) - high*1
+alter vac_steer0 dc = $&set_steer0
+let set_sign_i = v(sign_i) - high*1
+alter vac_sign_i dc = $&set_sign_i
+let set_sign_q = v(sign_q) - high*1
+alter vac_sign_q dc = $&set_sign_q
+op
+wrdata levels08.txt v(dut_steer2) v(dut_steer1) v(dut_steer0) v(dut_sign_i) v(dut_sign_q)
+ac lin 1 24g 24g
+wrdata ac08.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+destroy all
+op
+let set_steer2 = v(steer2) - high*1
+alter vac_steer2 dc = $&set_steer2
+let set_steer1 = v(steer1) - high*1
+alter vac_steer1 dc = $&set_steer1
+let set_steer0 = v(steer0) - high*0
+alter vac_steer0 dc = $&set_steer0
+let set_sign_i = v(sign_i) - high*1
+alter vac_sign_i dc = $&set_sign_i
+let set_sign_q = v(sign_q) - high*1
+alter vac_sign_q dc = $&set_sign_q
+op
+wrdata levels09.txt v(dut_steer2) v(dut_steer1) v(dut_steer0) v(dut_sign_i) v(dut_sign_q)
+ac lin 1 24g 24g
+wrdata ac09.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+destroy all
+op
+let set_steer2 = v(steer2) - high*1
+alter vac_steer2 dc = $&set_steer2
+let set_steer1 = v(steer1) - high*0
+alter vac_steer1 dc = $&set_steer1
+let set_steer0 = v(steer0) - high*0
+alter vac_steer0 dc = $&set_steer0
+let set_sign_i = v(sign_i) - high*1
+alter vac_sign_i dc = $&set_sign_i
+let set_sign_q = v(sign_q) - high*1
+alter vac_sign_q dc = $&set_sign_q
+op
+wrdata levels10.txt v(dut_steer2) v(dut_steer1) v(dut_steer0) v(dut_sign_i) v(dut_sign_q)
+ac lin 1 24g 24g
+wrdata ac10.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+destroy all
+op
+let set_steer2 = v(steer2) - high*0
+alter vac_steer2 dc = $&set_steer2
+let set_steer1 = v(steer1) - high*0
+alter vac_steer1 dc = $&set_steer1
+let set_steer0 = v(steer0) - high*1
+alter vac_steer0 dc = $&set_steer0
+let set_sign_i = v(sign_i) - high*1
+alter vac_sign_i dc = $&set_sign_i
+let set_sign_q = v(sign_q) - high*1
+alter vac_sign_q dc = $&set_sign_q
+op
+wrdata levels11.txt v(dut_steer2) v(dut_steer1) v(dut_steer0) v(dut_sign_i) v(dut_sign_q)
+ac lin 1 24g 24g
+wrdata ac11.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+destroy all
+op
+let set_steer2 = v(steer2) - high*0
+alter vac_steer2 dc = $&set_steer2
+let set_steer1 = v(steer1) - high*0
+alter vac_steer1 dc = $&set_steer1
+let set_steer0 = v(steer0) - high*0
+alter vac_steer0 dc = $&set_steer0
+let set_sign_i = v(sign_i) - high*0
+alter vac_sign_i dc = $&set_sign_i
+let set_sign_q = v(sign_q) - high*1
+alter vac_sign_q dc = $&set_sign_q
+op
+wrdata levels12.txt v(dut_steer2) v(dut_steer1) v(dut_steer0) v(dut_sign_i) v(dut_sign_q)
+ac lin 1 24g 24g
+wrdata ac12.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+destroy all
+op
+let set_steer2 = v(steer2) - high*0
+alter vac_steer2 dc = $&set_steer2
+let set_steer1 = v(steer1) - high*0
+alter vac_steer1 dc = $&set_steer1
+let set_steer0 = v(steer0) - high*1
+alter vac_steer0 dc = $&set_steer0
+let set_sign_i = v(sign_i) - high*0
+alter vac_sign_i dc = $&set_sign_i
+let set_sign_q = v(sign_q) - high*1
+alter vac_sign_q dc = $&set_sign_q
+op
+wrdata levels13.txt v(dut_steer2) v(dut_steer1) v(dut_steer0) v(dut_sign_i) v(dut_sign_q)
+ac lin 1 24g 24g
+wrdata ac13.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+destroy all
+op
+let set_steer2 = v(steer2) - high*1
+alter vac_steer2 dc = $&set_steer2
+let set_steer1 = v(steer1) - high*0
+alter vac_steer1 dc = $&set_steer1
+let set_steer0 = v(steer0) - high*0
+alter vac_steer0 dc = $&set_steer0
+let set_sign_i = v(sign_i) - high*0
+alter vac_sign_i dc = $&set_sign_i
+let set_sign_q = v(sign_q) - high*1
+alter vac_sign_q dc = $&set_sign_q
+op
+wrdata levels14.txt v(dut_steer2) v(dut_steer1) v(dut_steer0) v(dut_sign_i) v(dut_sign_q)
+ac lin 1 24g 24g
+wrdata ac14.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+destroy all
+op
+let set_steer2 = v(steer2) - high*1
+alter vac_steer2 dc = $&set_steer2
+let set_steer1 = v(steer1) - high*1
+alter vac_steer1 dc = $&set_steer1
+let set_steer0 = v(steer0) - high*0
+alter vac_steer0 dc = $&set_steer0
+let set_sign_i = v(sign_i) - high*0
+alter vac_sign_i dc = $&set_sign_i
+let set_sign_q = v(sign_q) - high*1
+alter vac_sign_q dc = $&set_sign_q
+op
+wrdata levels15.txt v(dut_steer2) v(dut_steer1) v(dut_steer0) v(dut_sign_i) v(dut_sign_q)
+ac lin 1 24g 24g
+wrdata ac15.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)
+destroy all
 .endc
 .end

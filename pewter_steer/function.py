@@ -34,6 +34,8 @@ IDEAL_LIMIT_DEG = codes.STEP_DEG / 2
 
 LINES = ("steer2", "steer1", "steer0", "sign_i", "sign_q")
 VECTORS = ("time", "v(rfin_p)", "v(rfin_n)", "v(rfout_p)", "v(rfout_n)", *(f"v({line})" for line in LINES))
+AC_VECTORS = ("v(rfin_p)", "v(rfin_n)", "v(rfout_p)", "v(rfout_n)")
+DUT = simulate.TOP.replace(" steer0 steer1 steer2 sign_i sign_q ", " dut_steer0 dut_steer1 dut_steer2 dut_sign_i dut_sign_q ")
 
 
 class FunctionError(ValueError):
@@ -76,6 +78,22 @@ def _bit_source(name, schedule, bit, vddd_name="vddd"):
     return f"v{name:<7} {name:<7} 0  {_pwl(points)}"
 
 
+def ac_control(schedule):
+    """AC runs of the scheduled codes after the transient. The logic's
+    outputs keep their operating-point levels in an AC run, so each series
+    source adds the difference to the code's level, read from an operating
+    point first."""
+    lines = ["save " + " ".join([*VECTORS[1:], *(f"v(dut_{line})" for line in LINES)])]
+    for code in dict.fromkeys(schedule):
+        levels = codes.controls(code).levels()
+        lines.append("op")
+        for line in LINES:
+            lines += [f"let set_{line} = v({line}) - high*{levels[line]}", f"alter vac_{line} dc = $&set_{line}"]
+        lines += ["op", f"wrdata levels{code:02d}.txt {' '.join(f'v(dut_{line})' for line in LINES)}",
+                  "ac lin 1 24g 24g", f"wrdata ac{code:02d}.txt {' '.join(AC_VECTORS)}", "destroy all"]
+    return lines
+
+
 def deck_text(name):
     schedule = SCHEDULES[name]
     load_points = [(0, "0")]
@@ -96,8 +114,8 @@ def deck_text(name):
         "vpd      pd       0  0",
         "",
         "* 24 GHz tone through 100 ohm differential",
-        f"vsrcp    srcp     0  sin(0 {TONE_MV / 2:g}m 24g)",
-        f"vsrcn    srcn     0  sin(0 {-TONE_MV / 2:g}m 24g)",
+        f"vsrcp    srcp     0  dc 0 ac 0.5 0 sin(0 {TONE_MV / 2:g}m 24g)",
+        f"vsrcn    srcn     0  dc 0 ac 0.5 180 sin(0 {-TONE_MV / 2:g}m 24g)",
         "rsrcp    srcp     rfin_p  50",
         "rsrcn    srcn     rfin_n  50",
         "",
@@ -122,8 +140,11 @@ def deck_text(name):
         "alogic [dclk drst dload dcode3 dcode2 dcode1 dcode0] [dsteer2 dsteer1 dsteer0 dsign_i dsign_q] logic",
         "aout [dsteer2 dsteer1 dsteer0 dsign_i dsign_q] [steer2 steer1 steer0 sign_i sign_q] toanalog",
         "",
+        "* Levels for the AC runs, in series with the logic and zero in the transient",
+        *(f"vac_{line:<7} {line:<7} dut_{line}  0" for line in LINES),
+        "",
         "* Macro, trim code 0, 50 fF loads",
-        simulate.TOP,
+        DUT,
         *(f"v{line:<7} {line:<7} 0  0" for line in codes.trim_levels(0)),
         "cloadp   rfout_p  0  50f",
         "cloadn   rfout_n  0  50f",
@@ -134,6 +155,7 @@ def deck_text(name):
         ".options method=trap xmu=0.4",
         "",
         ".control",
+        "let high = @vddd[dc]",
         f"save {' '.join(VECTORS[1:])}",
         f"tran {STEP_PS:g}p {stop_ns(schedule):g}n 0 {STEP_PS:g}p",
         f"linearize {' '.join(VECTORS[1:])}",
@@ -141,6 +163,7 @@ def deck_text(name):
         "set wr_singlescale",
         f"wrdata tran.txt {' '.join(VECTORS[1:])}",
         f"meas tran stop_time find v(rfout_p) at={stop_ns(schedule) - 0.5:g}n",
+        *ac_control(schedule),
         ".endc",
         ".end",
         "",
@@ -212,28 +235,37 @@ def judge(schedule, tran, ac, applied=None):
     return rows
 
 
-def header_of(run_deck):
-    """The model lines that signoff wrote ahead of the deck's own body."""
-    text = pathlib.Path(run_deck).read_text()
-    head, found, _ = text.partition(".include cells.spice")
-    if not found:
-        raise FunctionError(f"{run_deck} has no '.include cells.spice'")
-    return "\n".join(line for line in head.splitlines()[1:]) + "\n"
+def read_levels(path):
+    """{vector: volts} of an operating point that wrdata wrote, one row after
+    the names; ngspice puts a scale of its own in the first column."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise FunctionError(f"{path.name} was not written")
+    rows = path.read_text().split("\n")
+    if len(rows) < 2:
+        raise FunctionError(f"{path.name} holds no operating point")
+    names, values = rows[0].split(), rows[1].split()
+    try:
+        numbers = [float(value) for value in values]
+    except ValueError:
+        raise FunctionError(f"{path.name}: a value that is not a number") from None
+    if len(names) != len(numbers) or len(names) < 2:
+        raise FunctionError(f"{path.name}: {len(numbers)} values for the names {names}")
+    return dict(zip((name.lower() for name in names[1:]), numbers[1:]))
 
 
 def ac_phases(folder, schedule, vddd):
-    folder = pathlib.Path(folder)
-    header = folder / "ac_header.spice"
-    header.write_text(header_of(folder / "run.sp"))
-    control = []
-    for code in schedule:
-        control += [*simulate.alter_lines(code, 0, vddd), "ac lin 1 24g 24g",
-                    f"wrdata ac{code:02d}.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)", "destroy all"]
-    text = simulate.deck(header, folder / "cells.spice", simulate.bench_text(), control)
-    simulate.run(text, folder, "ac")
+    """Phases of the deck's own AC runs, each checked to have held its code's
+    control levels at the macro."""
     phases = []
     for code in schedule:
-        data = simulate.read_complex(folder / f"ac{code:02d}.txt")
+        data = simulate.read_complex(pathlib.Path(folder) / f"ac{code:02d}.txt")
+        held = read_levels(pathlib.Path(folder) / f"levels{code:02d}.txt")
+        levels = codes.controls(code).levels()
+        for line in LINES:
+            volts = held[f"v(dut_{line})"]
+            if abs(volts - vddd * levels[line]) > 0.05 * vddd:
+                raise FunctionError(f"AC run of code {code}: {line} at {volts:.3f} V, not {vddd * levels[line]:.3f} V")
         pins = data["v(rfin_p)"][0] - data["v(rfin_n)"][0]
         out = data["v(rfout_p)"][0] - data["v(rfout_n)"][0]
         phases.append(measure.phase_deg(out, pins))
