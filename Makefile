@@ -5,21 +5,40 @@ SHELL   := /bin/bash
 CORNER  ?= typical
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RTL     := logic/rtl/phase_register.sv logic/rtl/phase_encoder.sv logic/rtl/phase_logic.sv
+RTL     := logic/rtl/phase_clock_gate.sv logic/rtl/phase_register.sv logic/rtl/phase_encoder.sv logic/rtl/phase_logic.sv
 export PDK := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+KIT_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KIT_VERILOG := $(KIT_CELLS)/verilog/sg13g2_udp.v $(KIT_CELLS)/verilog/sg13g2_stdcell.v
+KIT_LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all rtl benches sim test pytest signoff pending plots block clean
+.PHONY: all rtl gates benches sim test pytest signoff pending plots block clean
 
-all: rtl benches
+all: rtl gates benches
 
 # ------------------------------------------------------------------------------
 # Logic for d_cosim
 # ------------------------------------------------------------------------------
 rtl: build/logic/phase_logic_cosim.vvp
 
+# Icarus skips the ifnone timing paths of the kit's cell models with a
+# 'sorry' line for each, so those lines are dropped.
 build/logic/phase_logic_cosim.vvp: $(RTL) logic/tb/phase_logic_cosim.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -s phase_logic_cosim -o $@ $^
+	iverilog -g2012 -s phase_logic_cosim -o $@ $^ $(KIT_VERILOG) 2>&1 | { grep -v 'sorry: ifnone' || true; }; \
+	exit $${PIPESTATUS[0]}
+
+# ------------------------------------------------------------------------------
+# Logic as kit cells for the power bench
+# ------------------------------------------------------------------------------
+gates: build/logic/phase_logic.spice
+
+build/logic/phase_logic.v: $(RTL) logic/flow/gates.tcl
+	@mkdir -p $(@D)
+	LIBERTY=$(KIT_LIBERTY) RTL="$(RTL)" NETLIST=$@ yosys -q -c logic/flow/gates.tcl -l build/logic/gates.log
+
+build/logic/phase_logic.spice: build/logic/phase_logic.v pewter_steer/gates.py
+	$(PYTHON) -m pewter_steer.gates $< $@
 
 # ------------------------------------------------------------------------------
 # Generated benches
@@ -42,7 +61,7 @@ test: rtl pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gates
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

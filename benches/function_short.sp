@@ -36,8 +36,8 @@ rcode3   codes3   code3  100
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/phase_logic_cosim.vvp"]
 .model tobits adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=20p fall_delay=20p)
 .model toanalog dac_bridge(out_low=0 out_high={vddd} t_rise=60p t_fall=60p)
-abits [clk rst_n load code3 code2 code1 code0] [dclk drst dload dcode3 dcode2 dcode1 dcode0] tobits
-alogic [dclk drst dload dcode3 dcode2 dcode1 dcode0] [dsteer2 dsteer1 dsteer0 dsign_i dsign_q] logic
+abits [clk rst_n load pd code3 code2 code1 code0] [dclk drst dload dpd dcode3 dcode2 dcode1 dcode0] tobits
+alogic [dclk drst dload dpd dcode3 dcode2 dcode1 dcode0] [dsteer2 dsteer1 dsteer0 dsign_i dsign_q] logic
 aout [dsteer2 dsteer1 dsteer0 dsign_i dsign_q] [steer2 steer1 steer0 sign_i sign_q] toanalog
 
 * Macro, trim code 0, 50 fF loads

@@ -1,5 +1,6 @@
-* power: code 0001 through power-down, release and entry
+* power: code 0001 loaded in power-down, then release and entry
 * Written by python3 -m pewter_steer.power --write; do not edit by hand.
+.include $ROOT/build/logic/phase_logic.spice
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/phase_shifter.spice
 
@@ -9,16 +10,28 @@ vddd     vddd     0  {vddd}
 virefs   irefs    0  {vdd}
 iiref    irefs    iref  dc 100u
 
-* PD with 50 ps edges through 100 ohm
-vpds     pds      0  pwl(0 {vddd} 200n {vddd} 200.05n 0 500n 0 500.05n {vddd})
+* PD and the logic inputs with 50 ps edges through 100 ohm
+vpds     pds      0  pwl(0n {vddd} 200n {vddd} 200.05n 0 500n 0 500.05n {vddd})
 rpd      pds      pd  100
+vclk     clk_s    0  pulse(0 {vddd} 10n 0.05n 0.05n 4.95n 10n)
+rclk     clk_s    clk      100
+vrst_n   rst_n_s  0  pwl(0n 0 3n 0 3.05n {vddd})
+rrst_n   rst_n_s  rst_n    100
+vload    load_s   0  pwl(0n 0 97n 0 97.05n {vddd} 102n {vddd} 102.05n 0)
+rload    load_s   load     100
+vcode3   code3_s  0  {0*vddd}
+rcode3   code3_s  code3    100
+vcode2   code2_s  0  {0*vddd}
+rcode2   code2_s  code2    100
+vcode1   code1_s  0  {0*vddd}
+rcode1   code1_s  code1    100
+vcode0   code0_s  0  {1*vddd}
+rcode0   code0_s  code0    100
 
-* Static code and trim, no RF input
-vsteer0  steer0  0  {0*vddd}
-vsteer1  steer1  0  {1*vddd}
-vsteer2  steer2  0  {1*vddd}
-vsign_i  sign_i  0  {0*vddd}
-vsign_q  sign_q  0  {0*vddd}
+* Logic as kit cells, clocked through power-down
+xlogic   clk rst_n load pd code3 code2 code1 code0 steer2 steer1 steer0 sign_i sign_q vddd 0 phase_logic
+
+* Static trim, no RF input
 vtrim0   trim0   0  {0*vddd}
 vtrim1   trim1   0  {0*vddd}
 vtrim2   trim2   0  {0*vddd}
@@ -31,12 +44,13 @@ cloadp   rfout_p  0  50f
 cloadn   rfout_n  0  50f
 
 .control
-save i(vdd) i(vddd) i(virefs) v(rfout_n) v(rfout_p) v(xdut.vbase) v(xdut.xbias.hold) v(xdut.xbias.rep_foot) v(xdut.xbias.rep_mid) v(xdut.xcore.vcf) v(xdut.xcore.xvi.en) v(xdut.xcore.xvi.ep) v(xdut.xcore.xvi.fn) v(xdut.xcore.xvi.fp) v(xdut.xcore.xvi.xn) v(xdut.xcore.xvi.xp) v(xdut.xcore.xvq.en) v(xdut.xcore.xvq.ep) v(xdut.xcore.xvq.fn) v(xdut.xcore.xvq.fp) v(xdut.xcore.xvq.xn) v(xdut.xcore.xvq.xp) @q.xdut.xcore.xvi.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvi.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqln.qnpn13g2[ic] @q.xdut.xcore.xvi.xq1.qnpn13g2[ic] @q.xdut.xcore.xvi.xq2.qnpn13g2[ic] @q.xdut.xcore.xvi.xq3.qnpn13g2[ic] @q.xdut.xcore.xvi.xq4.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvq.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqln.qnpn13g2[ic] @q.xdut.xcore.xvq.xq1.qnpn13g2[ic] @q.xdut.xcore.xvq.xq2.qnpn13g2[ic] @q.xdut.xcore.xvq.xq3.qnpn13g2[ic] @q.xdut.xcore.xvq.xq4.qnpn13g2[ic] @q.xdut.xbias.xqf.qnpn13g2[ic] @q.xdut.xbias.xql.qnpn13g2[ic] @q.xdut.xbias.xqh.qnpn13g2[ic]
+save i(vdd) i(vddd) i(virefs) v(steer0) v(steer1) v(steer2) v(sign_i) v(sign_q) v(rfout_n) v(rfout_p) v(xdut.vbase) v(xdut.xbias.hold) v(xdut.xbias.rep_foot) v(xdut.xbias.rep_mid) v(xdut.xcore.vcf) v(xdut.xcore.xvi.en) v(xdut.xcore.xvi.ep) v(xdut.xcore.xvi.fn) v(xdut.xcore.xvi.fp) v(xdut.xcore.xvi.xn) v(xdut.xcore.xvi.xp) v(xdut.xcore.xvq.en) v(xdut.xcore.xvq.ep) v(xdut.xcore.xvq.fn) v(xdut.xcore.xvq.fp) v(xdut.xcore.xvq.xn) v(xdut.xcore.xvq.xp) @q.xdut.xcore.xvi.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvi.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqln.qnpn13g2[ic] @q.xdut.xcore.xvi.xq1.qnpn13g2[ic] @q.xdut.xcore.xvi.xq2.qnpn13g2[ic] @q.xdut.xcore.xvi.xq3.qnpn13g2[ic] @q.xdut.xcore.xvi.xq4.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvq.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqln.qnpn13g2[ic] @q.xdut.xcore.xvq.xq1.qnpn13g2[ic] @q.xdut.xcore.xvq.xq2.qnpn13g2[ic] @q.xdut.xcore.xvq.xq3.qnpn13g2[ic] @q.xdut.xcore.xvq.xq4.qnpn13g2[ic] @q.xdut.xbias.xqf.qnpn13g2[ic] @q.xdut.xbias.xql.qnpn13g2[ic] @q.xdut.xbias.xqh.qnpn13g2[ic]
 tran 0.1n 650n 0 0.1n
 linearize
 set wr_vecnames
 set wr_singlescale
-wrdata power.txt i(vdd) i(vddd) i(virefs) v(rfout_n) v(rfout_p) v(xdut.vbase) v(xdut.xbias.hold) v(xdut.xbias.rep_foot) v(xdut.xbias.rep_mid) v(xdut.xcore.vcf) v(xdut.xcore.xvi.en) v(xdut.xcore.xvi.ep) v(xdut.xcore.xvi.fn) v(xdut.xcore.xvi.fp) v(xdut.xcore.xvi.xn) v(xdut.xcore.xvi.xp) v(xdut.xcore.xvq.en) v(xdut.xcore.xvq.ep) v(xdut.xcore.xvq.fn) v(xdut.xcore.xvq.fp) v(xdut.xcore.xvq.xn) v(xdut.xcore.xvq.xp) @q.xdut.xcore.xvi.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvi.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqln.qnpn13g2[ic] @q.xdut.xcore.xvi.xq1.qnpn13g2[ic] @q.xdut.xcore.xvi.xq2.qnpn13g2[ic] @q.xdut.xcore.xvi.xq3.qnpn13g2[ic] @q.xdut.xcore.xvi.xq4.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvq.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqln.qnpn13g2[ic] @q.xdut.xcore.xvq.xq1.qnpn13g2[ic] @q.xdut.xcore.xvq.xq2.qnpn13g2[ic] @q.xdut.xcore.xvq.xq3.qnpn13g2[ic] @q.xdut.xcore.xvq.xq4.qnpn13g2[ic] @q.xdut.xbias.xqf.qnpn13g2[ic] @q.xdut.xbias.xql.qnpn13g2[ic] @q.xdut.xbias.xqh.qnpn13g2[ic]
+wrdata power.txt i(vdd) i(vddd) i(virefs) v(steer0) v(steer1) v(steer2) v(sign_i) v(sign_q) v(rfout_n) v(rfout_p) v(xdut.vbase) v(xdut.xbias.hold) v(xdut.xbias.rep_foot) v(xdut.xbias.rep_mid) v(xdut.xcore.vcf) v(xdut.xcore.xvi.en) v(xdut.xcore.xvi.ep) v(xdut.xcore.xvi.fn) v(xdut.xcore.xvi.fp) v(xdut.xcore.xvi.xn) v(xdut.xcore.xvi.xp) v(xdut.xcore.xvq.en) v(xdut.xcore.xvq.ep) v(xdut.xcore.xvq.fn) v(xdut.xcore.xvq.fp) v(xdut.xcore.xvq.xn) v(xdut.xcore.xvq.xp) @q.xdut.xcore.xvi.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvi.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqln.qnpn13g2[ic] @q.xdut.xcore.xvi.xq1.qnpn13g2[ic] @q.xdut.xcore.xvi.xq2.qnpn13g2[ic] @q.xdut.xcore.xvi.xq3.qnpn13g2[ic] @q.xdut.xcore.xvi.xq4.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvq.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqln.qnpn13g2[ic] @q.xdut.xcore.xvq.xq1.qnpn13g2[ic] @q.xdut.xcore.xvq.xq2.qnpn13g2[ic] @q.xdut.xcore.xvq.xq3.qnpn13g2[ic] @q.xdut.xcore.xvq.xq4.qnpn13g2[ic] @q.xdut.xbias.xqf.qnpn13g2[ic] @q.xdut.xbias.xql.qnpn13g2[ic] @q.xdut.xbias.xqh.qnpn13g2[ic]
 meas tran idle_vdd avg i(vdd) from=150n to=195n
+meas tran idle_vddd avg i(vddd) from=150n to=195n
 .endc
 .end

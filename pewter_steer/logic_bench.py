@@ -16,10 +16,12 @@ from . import codes
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = (
     "logic/tb/phase_logic_tb.sv",
+    "logic/rtl/phase_clock_gate.sv",
     "logic/rtl/phase_register.sv",
     "logic/rtl/phase_encoder.sv",
     "logic/rtl/phase_logic.sv",
 )
+KIT_MODELS = ("sg13g2_udp.v", "sg13g2_stdcell.v")
 TOP = "phase_logic_tb"
 FIGURES = ("failures", "codes_checked", "unknown_outputs_after_reset")
 END_LINE = "phase_logic_tb: end of run"
@@ -35,6 +37,16 @@ def work_folder():
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     return folder
+
+
+def kit_models():
+    """The kit's Verilog models of its standard cells, for the clock gate."""
+    folder = pathlib.Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    paths = [folder / name for name in KIT_MODELS]
+    missing = [str(path) for path in paths if not path.exists()]
+    if missing:
+        raise BenchError(f"the kit's cell models are missing: {', '.join(missing)}")
+    return paths
 
 
 def write_table(path):
@@ -70,7 +82,7 @@ def run(folder):
 
     # Compile
     compile_command = ["iverilog", "-g2012", "-Wall", "-s", TOP, "-o", str(image),
-                       *(str(ROOT / source) for source in SOURCES)]
+                       *(str(ROOT / source) for source in SOURCES), *map(str, kit_models())]
     done = run_tool(compile_command, folder, "compile.log")
     if done.returncode != 0:
         raise BenchError(f"iverilog failed with exit {done.returncode}; see {folder / 'compile.log'}")

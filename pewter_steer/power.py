@@ -2,7 +2,9 @@
 # power.py   power bench: deck writer and figures
 # ==============================================================================
 """Code 0001 with PD asserted, released and asserted again. The deck is
-written from the circuits, because it probes every npn13G2 by name."""
+written from the circuits, because it probes every npn13G2 by name. The
+logic runs in the deck as kit cells, with its clock on throughout, and takes
+code 0001 while PD is still high."""
 
 import os
 import pathlib
@@ -18,6 +20,14 @@ ENTRY_NS = 500.0
 STOP_NS = 650.0
 PD_WINDOW_NS = (150.0, 195.0)      # power-down current, before release
 ACTIVE_WINDOW_NS = (440.0, 495.0)  # supply current and final tail currents
+CLOCK_NS = 10.0
+RESET_NS = 3.0
+LOAD_EDGE_NS = 100.0               # in power-down, clear of the current window
+EDGE_NS = 0.05
+SOURCE_OHM = 100
+GATES = "build/logic/phase_logic.spice"
+LOGIC_PORTS = ("clk", "rst_n", "load", "pd", "code3", "code2", "code1", "code0",
+               "steer2", "steer1", "steer0", "sign_i", "sign_q")
 TOLERANCE = 0.02
 CONDUCTING_A = 10e-6
 BLOCKS = ("qaf", "gilbert_vga", "dac", "bias", "wires")
@@ -41,6 +51,28 @@ def current(device):
     return f"@{device}[ic]"
 
 
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:g}n {level}" for time, level in points) + ")"
+
+
+def logic_sources():
+    """Clock, reset, load and code sources, each through its own resistance."""
+    edge = EDGE_NS
+    high = CLOCK_NS / 2 - edge
+    load = [(0, "0"), (LOAD_EDGE_NS - 3.0, "0"), (LOAD_EDGE_NS - 3.0 + edge, "{vddd}"),
+            (LOAD_EDGE_NS + 2.0, "{vddd}"), (LOAD_EDGE_NS + 2.0 + edge, "0")]
+    sources = {
+        "clk": f"pulse(0 {{vddd}} {CLOCK_NS:g}n {edge:g}n {edge:g}n {high:g}n {CLOCK_NS:g}n)",
+        "rst_n": pwl([(0, "0"), (RESET_NS, "0"), (RESET_NS + edge, "{vddd}")]),
+        "load": pwl(load),
+    }
+    sources |= {f"code{bit}": f"{{{(CODE >> bit) & 1}*vddd}}" for bit in reversed(range(4))}
+    lines = []
+    for name, value in sources.items():
+        lines += [f"v{name:<7} {name + '_s':<8} 0  {value}", f"r{name:<7} {name + '_s':<8} {name:<7}  {SOURCE_OHM}"]
+    return lines
+
+
 def deck_text():
     found = devices()
     names = {device.device for device in found}
@@ -49,14 +81,16 @@ def deck_text():
             if f"q.{path}.qnpn13g2" not in names:
                 raise PowerError(f"no npn13G2 at {path} for the tail current")
     nodes = sorted({node for device in found for node in (device.collector, device.emitter)} - {"0"})
-    vectors = ["i(vdd)", "i(vddd)", "i(virefs)", *(f"v({node})" for node in nodes),
+    controls = [f"v({name})" for name in codes.controls(CODE).levels()]
+    vectors = ["i(vdd)", "i(vddd)", "i(virefs)", *controls, *(f"v({node})" for node in nodes),
                *(current(device.device) for device in found)]
-    levels = codes.controls(CODE).levels() | codes.trim_levels(0)
-    pd_points = (f"pwl(0 {{vddd}} {RELEASE_NS:g}n {{vddd}} {RELEASE_NS + 0.05:g}n 0 "
-                 f"{ENTRY_NS:g}n 0 {ENTRY_NS + 0.05:g}n {{vddd}})")
+    trim = codes.trim_levels(0)
+    pd_points = [(0, "{vddd}"), (RELEASE_NS, "{vddd}"), (RELEASE_NS + EDGE_NS, "0"),
+                 (ENTRY_NS, "0"), (ENTRY_NS + EDGE_NS, "{vddd}")]
     lines = [
-        "* power: code 0001 through power-down, release and entry",
+        "* power: code 0001 loaded in power-down, then release and entry",
         "* Written by python3 -m pewter_steer.power --write; do not edit by hand.",
+        f".include $ROOT/{GATES}",
         ".include $ROOT/circuits/core.spice",
         ".include $ROOT/circuits/phase_shifter.spice",
         "",
@@ -66,12 +100,16 @@ def deck_text():
         "virefs   irefs    0  {vdd}",
         "iiref    irefs    iref  dc 100u",
         "",
-        "* PD with 50 ps edges through 100 ohm",
-        f"vpds     pds      0  {pd_points}",
-        "rpd      pds      pd  100",
+        f"* PD and the logic inputs with {EDGE_NS * 1e3:g} ps edges through {SOURCE_OHM} ohm",
+        f"vpds     pds      0  {pwl(pd_points)}",
+        f"rpd      pds      pd  {SOURCE_OHM}",
+        *logic_sources(),
         "",
-        "* Static code and trim, no RF input",
-        *(f"v{name:<7} {name:<7} 0  {{{level}*vddd}}" for name, level in levels.items()),
+        "* Logic as kit cells, clocked through power-down",
+        f"xlogic   {' '.join(LOGIC_PORTS)} vddd 0 phase_logic",
+        "",
+        "* Static trim, no RF input",
+        *(f"v{name:<7} {name:<7} 0  {{{level}*vddd}}" for name, level in trim.items()),
         "rsrcp    rfin_p   0  50",
         "rsrcn    rfin_n   0  50",
         simulate.TOP,
@@ -86,6 +124,7 @@ def deck_text():
         "set wr_singlescale",
         "wrdata power.txt " + " ".join(vectors),
         f"meas tran idle_vdd avg i(vdd) from={PD_WINDOW_NS[0]:g}n to={PD_WINDOW_NS[1]:g}n",
+        f"meas tran idle_vddd avg i(vddd) from={PD_WINDOW_NS[0]:g}n to={PD_WINDOW_NS[1]:g}n",
         ".endc",
         ".end",
         "",

@@ -8,7 +8,8 @@ export DESIGN_NAME     = phase_logic
 export DESIGN_NICKNAME = phase_logic
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES = $(LOGIC_DIR)/rtl/phase_register.sv \
+export VERILOG_FILES = $(LOGIC_DIR)/rtl/phase_clock_gate.sv \
+                       $(LOGIC_DIR)/rtl/phase_register.sv \
                        $(LOGIC_DIR)/rtl/phase_encoder.sv \
                        $(LOGIC_DIR)/rtl/phase_logic.sv
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc

@@ -7,6 +7,7 @@ module phase_logic (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       load,
+    input  logic       pd,
     input  logic [3:0] code,
     output logic [2:0] steer,
     output logic       sign_i,
@@ -14,9 +15,19 @@ module phase_logic (
 );
 
     logic [3:0] code_q;
+    logic       gated_clk;
+
+    // The code is held through power-down, when the gate stops the clock
+    phase_clock_gate clock_gate (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .pd        (pd),
+        .load      (load),
+        .gated_clk (gated_clk)
+    );
 
     phase_register #(.CODE_BITS(4)) register (
-        .clk    (clk),
+        .clk    (gated_clk),
         .rst_n  (rst_n),
         .load   (load),
         .code   (code),
@@ -24,7 +35,7 @@ module phase_logic (
     );
 
     phase_encoder encoder (
-        .clk    (clk),
+        .clk    (gated_clk),
         .rst_n  (rst_n),
         .code   (code_q),
         .steer  (steer),

@@ -14,6 +14,7 @@ module phase_logic_tb;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       load;
+    logic       pd;
     logic [3:0] code;
     logic [2:0] steer;
     logic       sign_i;
@@ -26,6 +27,7 @@ module phase_logic_tb;
     int               codes_checked;
     logic [CODES-1:0] checked;
     int               unknown_outputs_after_reset;
+    int               gated_edges;
 
     wire [WORD_BITS-1:0] word = {sign_q, sign_i, steer};
 
@@ -33,6 +35,7 @@ module phase_logic_tb;
         .clk    (clk),
         .rst_n  (rst_n),
         .load   (load),
+        .pd     (pd),
         .code   (code),
         .steer  (steer),
         .sign_i (sign_i),
@@ -40,6 +43,10 @@ module phase_logic_tb;
     );
 
     always #(PERIOD / 2) clk = ~clk;
+
+    // Register clock edges, to show that the gate closes in power-down
+    always @(posedge dut.gated_clk)
+        gated_edges++;
 
     // -------------------------------------------------------------------------
     // Checks
@@ -90,6 +97,54 @@ module phase_logic_tb;
     endtask
 
     // -------------------------------------------------------------------------
+    // Load one code in power-down, or on the last edge before it
+    // -------------------------------------------------------------------------
+    // enter_on_load raises PD half a period after the load edge, so the edge
+    // that moves the encoder already sees PD.
+    task automatic load_around_power_down(input int index, input bit enter_on_load, input string what);
+        logic [WORD_BITS-1:0] previous;
+
+        @(negedge clk);
+        if (expected[index] === word)
+            $fatal(1, "%s: code %0d already holds the outputs, so the load proves nothing", what, index);
+        code = index[3:0];
+        load = 1'b1;
+        previous = word;
+
+        @(posedge clk);
+        #(SETTLE);
+        expect_word(previous, $sformatf("%s, code %0d moved on its load edge", what, index));
+
+        @(negedge clk);
+        load = 1'b0;
+        code = ~index[3:0];
+        if (enter_on_load)
+            pd = 1'b1;
+
+        @(posedge clk);
+        #(SETTLE);
+        expect_word(expected[index], $sformatf("%s, code %0d one clock after load", what, index));
+
+        hold_in_power_down(index, what);
+    endtask
+
+    // With the gate closed, no register clock edge arrives and the code holds
+    task automatic hold_in_power_down(input int index, input string what);
+        int edges_before;
+
+        @(posedge clk);
+        edges_before = gated_edges;
+        repeat (4) @(posedge clk);
+        #(SETTLE);
+        expect_word(expected[index], $sformatf("%s, code %0d held in power-down", what, index));
+        if (gated_edges != edges_before) begin
+            failures++;
+            $display("FAIL %s: %0d register clock edges in power-down with load low at %0t",
+                     what, gated_edges - edges_before, $time);
+        end
+    endtask
+
+    // -------------------------------------------------------------------------
     // Stimulus
     // -------------------------------------------------------------------------
     initial begin
@@ -100,6 +155,7 @@ module phase_logic_tb;
         realtime edge_time;
 
         failures = 0;
+        gated_edges = 0;
         checked = '0;
         unknown_outputs_after_reset = 0;
 
@@ -120,6 +176,7 @@ module phase_logic_tb;
         // Power-on reset
         rst_n = 1'b0;
         load  = 1'b0;
+        pd    = 1'b0;
         code  = 4'b0000;
         #(SETTLE);
         count_unknown("power-on reset");
@@ -130,6 +187,29 @@ module phase_logic_tb;
         // Every code in turn
         for (int index = 0; index < CODES; index++)
             load_and_check(index);
+
+        // Loads on the last edge before power-down, in it, and after release
+        load_around_power_down(5, 1'b1, "load on the last edge before power-down");
+        load_around_power_down(10, 1'b0, "load in power-down");
+        load_around_power_down(13, 1'b0, "second load in power-down");
+
+        // Reset in power-down
+        @(negedge clk);
+        rst_n = 1'b0;
+        #(SETTLE);
+        count_unknown("reset in power-down");
+        expect_word(expected[0], "reset in power-down");
+        @(negedge clk);
+        rst_n = 1'b1;
+        hold_in_power_down(0, "after reset in power-down");
+        load_around_power_down(6, 1'b0, "load after reset in power-down");
+
+        @(negedge clk);
+        pd = 1'b0;
+        @(posedge clk);
+        #(SETTLE);
+        expect_word(expected[6], "code 6 held over power-down release");
+        load_and_check(10);
 
         // Reset test from the code farthest from code 0, so most outputs must move
         farthest = 1;
