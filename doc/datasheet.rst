@@ -89,6 +89,13 @@ level (phase_shifter.spice) the control inputs are the encoder outputs STEER[2:0
 SIGN_I and SIGN_Q. Steering is gated with PD by kit cells, so the tails stop
 as soon as PD is asserted.
 
+CLK may run through power-down. The register clock passes through the kit's
+clock gate (sg13g2_lgcp_1), which is enabled while PD is low, on a LOAD edge
+and on the edge after it. A code loaded in power-down, or on the last edge
+before PD is asserted, therefore reaches the encoder's outputs one clock after
+its load edge, and is in place when PD is released. The code is held through
+power-down, and RST_N clears it there as well.
+
 3. Code table
 -------------
 
@@ -295,8 +302,36 @@ case C2). The follower base level is held from about 1 uA through an npn13G2
 diode of 16 emitters, so that the followers restart with their emitters high
 (case C3). Each steering switch is a stack of two sg13_lv devices, which cuts
 the leakage that the held bases would otherwise draw through the loads, quads
-and lower pairs at 105 C. The clock must be stopped by the system in
-power-down, because the logic has no clock gate yet (case C1, open).
+and lower pairs at 105 C.
+
+The clock keeps running in power-down. Only the clock gate switches inside
+the logic, and the power-down current includes it. The power bench carries
+the logic as kit cells, synthesised from the RTL, with CLK at 100 MHz and code
+0001 loaded at 100 ns while PD is high. Its figures are listed below, from
+signoff sim runs of the power bench on commit 1c5b62d (schematic, power-down
+window 150 to 195 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD, power-down
+     - VDDD, power-down
+     - Power-down current
+     - Wake-up
+   * - typical
+     - 1.47 uA
+     - 0.86 uA
+     - 2.35 uA
+     - 21.2 ns
+   * - fast
+     - 3.21 uA
+     - 0.89 uA
+     - 4.09 uA
+     - 12.6 ns
+
+In the typical run the steering lines take code 0001 at 110.5 ns, one clock
+after the load edge and before release.
 
 6. Trim
 -------
@@ -330,8 +365,9 @@ below.
        to 25 GHz at the run's corner, with the collector-emitter voltage of
        every conducting npn13G2 in every state
    * - power
-     - Code 0001 through power-down, release and entry, with IREF from a supply
-       of its own; tail currents of both cells and every npn13G2 probed
+     - The logic as kit cells, clocked at 100 MHz, loads code 0001 in
+       power-down. Then release and entry, with IREF from a supply of its own.
+       Tail currents of both cells and every npn13G2 probed
    * - function, function_short
      - The RTL through d_cosim loads 16 (or 4) codes at 100 MHz with a 20 mV
        tone at 24 GHz. Each code must be held by the control lines, lie within
@@ -340,7 +376,9 @@ below.
      - Block simulations, the fit of the Verilog-A model, and the model against
        the transistors for the 16 states at the same corner
    * - logic
-     - Icarus testbench against the code table, with a reset test
+     - Icarus testbench against the code table, with loads on the last edge
+       before power-down, in power-down and after release, and reset tests in
+       and out of power-down
    * - flow
      - The kit's stock OpenROAD flow at 100 MHz with slow and fast corners and
        a 5% derate

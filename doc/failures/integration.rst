@@ -53,3 +53,15 @@ The core alone, with ideal drives at its follower bases, found no operating
 point at the fast corner. The whole circuit, with the bias block and the
 filter in place, converges at every corner in the states, power and model
 benches, so no change was made for it.
+
+6. A code loaded in power-down that missed the encoder
+------------------------------------------------------
+
+The register clock is gated in power-down. With the gate enabled by not PD
+alone, a code loaded in power-down was dropped, and the logic bench gave 9
+failures (phase_logic RTL, Icarus). Enabled by not PD or LOAD, the load
+reached the code register but not the encoder, whose outputs are registered
+one edge later, so a load on the last edge before PD left the old code on
+the steering lines until release (logic bench, 10 failures). A register now
+holds LOAD for one clock and keeps the gate open for that extra edge, and the
+same bench gives no failures.
