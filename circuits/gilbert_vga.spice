@@ -10,7 +10,7 @@
 * re_w re_l   fixed degeneration, about 8.8 ohm per side
 * tr_w tr_l   trim unit half-branch rppd
 * ts_w        trim unit switch width
-.param re_w=20u  re_l=0.42u
+.param re_w=22.3u re_l=0.5u
 .param tr_w=3u   tr_l=0.69u
 .param ts_w=8u
 
@@ -78,11 +78,12 @@ xtsb tpb tx2 tnb vss sg13_lv_nmos w={1*ts_w} l=0.13u ng=1 as={1*ts_w*0.34u} ad={
 * ------------------------------------------------------------------------------
 * Sign quad
 * ------------------------------------------------------------------------------
-* Nx=1 holds fT within about 15 % from the weak cell (0.8 mA a device) to full
-* current (4 mA), so the quad emitter node lags about equally in every state.
-xq1 on sp xp vss npn13G2 Nx=1
-xq2 op sn xp vss npn13G2 Nx=1
-xq3 on sn xn vss npn13G2 Nx=1
-xq4 op sp xn vss npn13G2 Nx=1
+* Nx=3 keeps the full-cell current (3.7 mA a device) well under the
+* high-injection knee (ikf 6.75 mA) and drops about 0.13 V across the
+* collector resistance, so the on device stays out of quasi-saturation.
+xq1 on sp xp vss npn13G2 Nx=3
+xq2 op sn xp vss npn13G2 Nx=3
+xq3 on sn xn vss npn13G2 Nx=3
+xq4 op sp xn vss npn13G2 Nx=3
 
 .ends gilbert_vga

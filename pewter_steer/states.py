@@ -106,6 +106,7 @@ def main():
     vce = max(simulate.vce_of(section(log, f"state{state:02d}"), devices) for state in codes.CODES)
 
     print(f"trim_code = {code}")
+    print(f"trim_margin_codes = {trim.margin(code)}")
     print(f"trim_gain_difference_db = {gain_i[code] - gain_q[code]:.4f}")
     for state in codes.CODES:
         print(f"state{state:02d}_phase_error_deg = {errors[state]:.3f}")

@@ -42,5 +42,12 @@ def estimate(gain_i_db, gain_q_db):
     return min(points, key=lambda point: abs(point[1]))[0]
 
 
+def margin(code):
+    """Codes between the chosen code and the nearer end of the range."""
+    if code not in TRIM_CODES:
+        raise TrimError(f"trim: code {code!r} is outside -16 to 15")
+    return min(code - TRIM_CODES[0], TRIM_CODES[-1] - code)
+
+
 def neighbours(code, span=2):
     return [near for near in range(code - span, code + span + 1) if near in TRIM_CODES]

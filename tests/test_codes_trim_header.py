@@ -125,6 +125,20 @@ def test_trim_estimate_without_a_crossing_takes_the_nearer_end():
     assert trim.estimate(gain_i, {code: -5.0 for code in gain_i}) == -16
 
 
+def test_trim_margin_counts_to_the_nearer_end():
+    assert trim.margin(0) == 15
+    assert trim.margin(-16) == 0
+    assert trim.margin(15) == 0
+    assert trim.margin(-3) == 13
+    assert trim.margin(4) == 11
+
+
+@pytest.mark.parametrize("code", [16, -17, None, 2.5])
+def test_trim_margin_refuses_a_code_outside_the_range(code):
+    with pytest.raises(trim.TrimError):
+        trim.margin(code)
+
+
 def test_trim_neighbours_stay_in_range():
     assert trim.neighbours(15) == [13, 14, 15]
     assert trim.neighbours(0) == [-2, -1, 0, 1, 2]
