@@ -26,6 +26,13 @@ vlower   vcl     0      {vdd-1.0}
 xqaf     rfin_p rfin_n ip in qp qn vbase 0 qaf
 xwires   rfin_p rfin_n ip in qp qn outp outn vbase ndac nfol sip sin sqp sqn 0 wires
 
+* Wire-load nodes with no DC path, tied down so the operating point exists
+* at 105 C
+rtie_ndac  ndac  0  1meg
+rtie_nfol  nfol  0  1meg
+rtie_outp  outp  0  1meg
+rtie_outn  outn  0  1meg
+
 * ------------------------------------------------------------------------------
 * Followers, 1 mA each
 * ------------------------------------------------------------------------------
