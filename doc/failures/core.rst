@@ -40,3 +40,121 @@ own. Node sets on the bias lines, tails and outputs let code 0 converge in
 core_ac, and the 45 degree state converge in a separate operating-point
 probe. The 22.5 degree states still fail at this corner, so core_ac has no
 fast-corner phase figure yet.
+
+4. Quasi-saturated sign quads at slow_hot
+=========================================
+
+The states bench at slow_hot (schematic, Nx=1 quads) gave 1.68 dB RMS gain
+error and 5.0 dB average gain. Its operating point in state 0000 shows the
+cause. The I cell's full tail (6.2 mA, because the DAC sinks sit in triode at
+a 0.19 V tail) passes through one Nx=1 quad device a side at 2.86 mA, above
+the model's high-injection knee (ikf 2.25 mA). The on device then needs about
+1.0 V of base-emitter voltage, so its emitter sits at 1.03 V, level with the
+lower pair's base (1.035 V). The lower pair has no base-collector reverse
+voltage left, and the off quad devices carry 0.21 mA.
+
+The quads were raised to Nx=3 (ikf 6.75 mA, collector resistance about 35
+ohm). The same bench at slow_hot then gave 0.68 dB RMS gain error and 6.2 dB
+average gain, with 3.07 mA in the on device and 0.025 mA in the off one and
+0.145 V of reverse base-collector voltage on the lower pair. Nx=2 gave 0.70 dB
+and 6.5 dB, with 0.048 mA in the off device and 0.100 V of reverse voltage.
+Nx=3 was kept for the room at the lower pair. The larger emitter node costs
+the weak cell some phase. At typical, with the first filter, the states RMS
+phase error rose from 1.03 deg (Nx=1) to 1.24 deg (Nx=2) and 1.58 deg (Nx=3),
+with every state that holds a weak cell 1 to 2 deg late against state 0000
+(states bench, typical, schematic).
+
+5. Fixed degeneration below the minimum length
+==============================================
+
+The fixed degeneration was rppd at l = 0.42 um, under the kit's minimum
+SalBlock length of 0.5 um (Rppd.e), which the PCell would clamp. It is now
+l = 0.5 um and w = 22.3 um, which gives 8.97 ohm against 8.96 ohm before
+(operating point of the two resistors alone, typical). Every other rppd in
+the core and the filter is already 0.5 um long or more.
+
+6. Trim centred at code -11
+===========================
+
+The states bench at typical (schematic) balanced the 0 and 90 degree states
+at trim code -11, and at code 0 the I state was 0.97 dB above the Q state.
+The core alone, with ideal quadrature drive (core_ac, typical, schematic),
+balances at code 0 to within 0.003 dB, because both cells switch in exactly
+16 trim units there. The offset therefore comes from the filter. Its follower
+and wire loads lift the I output above the Q output (see the filter's
+failure notes). After the filter was balanced, the states bench at typical
+trims at code 0 (margin 15 codes) with 0.03 dB left.
+
+7. States after these changes
+=============================
+
+The table below gives the states bench at each corner with the Nx=3 quads,
+the 0.5 um degeneration and the balanced filter, trim held at the code found
+at typical (schematic, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - RMS phase error (deg)
+     - Worst state (deg)
+     - RMS gain error (dB)
+     - Average gain (dB)
+     - Worst S11 (dB)
+     - Highest V_CE (V)
+   * - typical
+     - 0
+     - 1.03
+     - -1.55 (0001)
+     - 0.33
+     - 8.37
+     - -19.4
+     - 1.00
+   * - slow
+     - 0
+     - 4.59
+     - -8.86 (0011)
+     - 0.53
+     - 7.43
+     - -21.9
+     - 0.98
+   * - fast
+     - 0
+     - 4.55
+     - +8.98 (0011)
+     - 0.46
+     - 8.55
+     - -16.9
+     - 1.21
+   * - slow_hot
+     - 0
+     - 4.01
+     - +7.77 (0100)
+     - 0.60
+     - 4.99
+     - -17.0
+     - 1.09
+   * - cold_high
+     - 0
+     - 4.55
+     - -8.81 (0011)
+     - 0.52
+     - 7.85
+     - -21.9
+     - 0.98
+
+The highest V_CE at fast belongs to the followers. The quads stay under
+0.83 V and the lower pairs under 1.18 V there. Code 0011 at slow and fast
+holds both the filter's quadrature spread (code 0100 is -4.5 deg at slow and
++7.1 deg at fast) and the weak cell's gain law at the temperature extremes
+(section 1).
+
+Over the 30 fixed-seed mismatch samples at typical (states bench, schematic),
+each die trims between codes -8 and +9 (mean -0.2, standard deviation 4.1
+codes), so every sample stays 6 codes or more from either end of the range
+and leaves at most 0.04 dB of I/Q imbalance. The worst sample (sample 6, code
+-6) gives 4.64 deg RMS phase error with code 0011 at -6.9 deg, and the worst
+RMS gain error is 0.43 dB. The samples with the largest phase errors trim at
+negative codes, because each code also turns the quadrature by about
+0.42 deg.
