@@ -44,7 +44,6 @@ build/logic/phase_logic.spice: build/logic/phase_logic.v pewter_steer/gates.py
 # Generated benches
 # ------------------------------------------------------------------------------
 benches:
-	$(PYTHON) -m pewter_steer.function --write benches
 	$(PYTHON) -m pewter_steer.power --write benches
 	$(PYTHON) -m pewter_steer.stability --write benches
 
@@ -52,7 +51,8 @@ benches:
 # The 16 states at one corner
 # ------------------------------------------------------------------------------
 sim: rtl
-	signoff sim signoff/phase_shifter.toml states --corner $(CORNER)
+	signoff sim signoff/phase_shifter.toml states --corner $(CORNER) --samples 0 --out build/sim/$(CORNER)
+	@cat build/sim/$(CORNER)/spec/states/$(CORNER)/states_table.txt
 
 # ------------------------------------------------------------------------------
 # What CI runs

@@ -3,9 +3,9 @@
 # ==============================================================================
 """The logic loads codes at 100 MHz while a small 24 GHz tone runs through the
 macro. Each code's output phase over a window of the transient is held
-against the AC phase of the same code at the same corner and against the
-ideal step. The decks are written from the schedules here, so the analysis
-knows exactly when each code is in force."""
+against the phase of an AC run of the same code at the same corner and
+against the ideal step. The bench writes and runs both decks itself, because
+the co-simulated logic can serve only one analysis of an ngspice session."""
 
 import os
 import pathlib
@@ -34,8 +34,6 @@ IDEAL_LIMIT_DEG = codes.STEP_DEG / 2
 
 LINES = ("steer2", "steer1", "steer0", "sign_i", "sign_q")
 VECTORS = ("time", "v(rfin_p)", "v(rfin_n)", "v(rfout_p)", "v(rfout_n)", *(f"v({line})" for line in LINES))
-AC_VECTORS = ("v(rfin_p)", "v(rfin_n)", "v(rfout_p)", "v(rfout_n)")
-DUT = simulate.TOP.replace(" steer0 steer1 steer2 sign_i sign_q ", " dut_steer0 dut_steer1 dut_steer2 dut_sign_i dut_sign_q ")
 
 
 class FunctionError(ValueError):
@@ -78,34 +76,15 @@ def _bit_source(name, schedule, bit, vddd_name="vddd"):
     return f"v{name:<7} {name:<7} 0  {_pwl(points)}"
 
 
-def ac_control(schedule):
-    """AC runs of the scheduled codes after the transient. The logic's
-    outputs keep their operating-point levels in an AC run, so each series
-    source adds the difference to the code's level, read from an operating
-    point first."""
-    lines = ["save " + " ".join([*VECTORS[1:], *(f"v(dut_{line})" for line in LINES)])]
-    for code in dict.fromkeys(schedule):
-        levels = codes.controls(code).levels()
-        lines.append("op")
-        for line in LINES:
-            lines += [f"let set_{line} = v({line}) - high*{levels[line]}", f"alter vac_{line} dc = $&set_{line}"]
-        lines += ["op", f"wrdata levels{code:02d}.txt {' '.join(f'v(dut_{line})' for line in LINES)}",
-                  "ac lin 1 24g 24g", f"wrdata ac{code:02d}.txt {' '.join(AC_VECTORS)}", "destroy all"]
-    return lines
-
-
-def deck_text(name):
+def deck_text(name, root=simulate.ROOT):
+    """Body and control of the transient deck, which the run puts behind its
+    model header and cells."""
     schedule = SCHEDULES[name]
     load_points = [(0, "0")]
     for index in range(len(schedule)):
         edge = load_edge_ns(index)
         load_points += [(edge - 3.0, "0"), (edge - 2.9, "{vddd}"), (edge + 2.0, "{vddd}"), (edge + 2.1, "0")]
     lines = [
-        f"* {name}: phase codes loaded at 100 MHz through the logic",
-        "* Written by python3 -m pewter_steer.function --write; do not edit by hand.",
-        ".include $ROOT/circuits/core.spice",
-        ".include $ROOT/circuits/phase_shifter.spice",
-        "",
         "* Supplies and reference",
         "vdd      vdd      0  {vdd}",
         "vddd     vddd     0  {vddd}",
@@ -114,8 +93,8 @@ def deck_text(name):
         "vpd      pd       0  0",
         "",
         "* 24 GHz tone through 100 ohm differential",
-        f"vsrcp    srcp     0  dc 0 ac 0.5 0 sin(0 {TONE_MV / 2:g}m 24g)",
-        f"vsrcn    srcn     0  dc 0 ac 0.5 180 sin(0 {-TONE_MV / 2:g}m 24g)",
+        f"vsrcp    srcp     0  sin(0 {TONE_MV / 2:g}m 24g)",
+        f"vsrcn    srcn     0  sin(0 {-TONE_MV / 2:g}m 24g)",
         "rsrcp    srcp     rfin_p  50",
         "rsrcn    srcn     rfin_n  50",
         "",
@@ -133,18 +112,15 @@ def deck_text(name):
     lines += [
         "",
         "* Logic",
-        '.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/phase_logic_cosim.vvp"]',
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{root}/build/logic/phase_logic_cosim.vvp"]',
         ".model tobits adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=20p fall_delay=20p)",
         ".model toanalog dac_bridge(out_low=0 out_high={vddd} t_rise=60p t_fall=60p)",
         "abits [clk rst_n load pd code3 code2 code1 code0] [dclk drst dload dpd dcode3 dcode2 dcode1 dcode0] tobits",
         "alogic [dclk drst dload dpd dcode3 dcode2 dcode1 dcode0] [dsteer2 dsteer1 dsteer0 dsign_i dsign_q] logic",
         "aout [dsteer2 dsteer1 dsteer0 dsign_i dsign_q] [steer2 steer1 steer0 sign_i sign_q] toanalog",
         "",
-        "* Levels for the AC runs, in series with the logic and zero in the transient",
-        *(f"vac_{line:<7} {line:<7} dut_{line}  0" for line in LINES),
-        "",
         "* Macro, trim code 0, 50 fF loads",
-        DUT,
+        simulate.TOP,
         *(f"v{line:<7} {line:<7} 0  0" for line in codes.trim_levels(0)),
         "cloadp   rfout_p  0  50f",
         "cloadn   rfout_n  0  50f",
@@ -155,7 +131,6 @@ def deck_text(name):
         ".options method=trap xmu=0.4",
         "",
         ".control",
-        "let high = @vddd[dc]",
         f"save {' '.join(VECTORS[1:])}",
         f"tran {STEP_PS:g}p {stop_ns(schedule):g}n 0 {STEP_PS:g}p",
         f"linearize {' '.join(VECTORS[1:])}",
@@ -163,12 +138,9 @@ def deck_text(name):
         "set wr_singlescale",
         f"wrdata tran.txt {' '.join(VECTORS[1:])}",
         f"meas tran stop_time find v(rfout_p) at={stop_ns(schedule) - 0.5:g}n",
-        *ac_control(schedule),
         ".endc",
-        ".end",
-        "",
     ]
-    return "\n".join(lines)
+    return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -235,37 +207,27 @@ def judge(schedule, tran, ac, applied=None):
     return rows
 
 
-def read_levels(path):
-    """{vector: volts} of an operating point that wrdata wrote, one row after
-    the names; ngspice puts a scale of its own in the first column."""
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise FunctionError(f"{path.name} was not written")
-    rows = path.read_text().split("\n")
-    if len(rows) < 2:
-        raise FunctionError(f"{path.name} holds no operating point")
-    names, values = rows[0].split(), rows[1].split()
-    try:
-        numbers = [float(value) for value in values]
-    except ValueError:
-        raise FunctionError(f"{path.name}: a value that is not a number") from None
-    if len(names) != len(numbers) or len(names) < 2:
-        raise FunctionError(f"{path.name}: {len(numbers)} values for the names {names}")
-    return dict(zip((name.lower() for name in names[1:]), numbers[1:]))
+def run_tran(env, name):
+    folder = pathlib.Path(env["dir"])
+    includes = [f'.include "{env["header"]}"', f'.include "{env["netlist"]}"',
+                *(f'.include "{simulate.ROOT / level}"' for level in simulate.LEVELS)]
+    text = "\n".join([f"* {name}: phase codes loaded at 100 MHz through the logic", *includes,
+                      deck_text(name), ".end", ""])
+    simulate.run(text, folder, "tran")
+    return read_tran(folder / "tran.txt")
 
 
-def ac_phases(folder, schedule, vddd):
-    """Phases of the deck's own AC runs, each checked to have held its code's
-    control levels at the macro."""
+def ac_phases(env, schedule, vddd):
+    folder = pathlib.Path(env["dir"])
+    control = []
+    for code in dict.fromkeys(schedule):
+        control += [*simulate.alter_lines(code, 0, vddd), "ac lin 1 24g 24g",
+                    f"wrdata ac{code:02d}.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)", "destroy all"]
+    text = simulate.deck(pathlib.Path(env["header"]), env["netlist"], simulate.bench_text(), control)
+    simulate.run(text, folder, "ac")
     phases = []
     for code in schedule:
-        data = simulate.read_complex(pathlib.Path(folder) / f"ac{code:02d}.txt")
-        held = read_levels(pathlib.Path(folder) / f"levels{code:02d}.txt")
-        levels = codes.controls(code).levels()
-        for line in LINES:
-            volts = held[f"v(dut_{line})"]
-            if abs(volts - vddd * levels[line]) > 0.05 * vddd:
-                raise FunctionError(f"AC run of code {code}: {line} at {volts:.3f} V, not {vddd * levels[line]:.3f} V")
+        data = simulate.read_complex(folder / f"ac{code:02d}.txt")
         pins = data["v(rfin_p)"][0] - data["v(rfin_n)"][0]
         out = data["v(rfout_p)"][0] - data["v(rfout_n)"][0]
         phases.append(measure.phase_deg(out, pins))
@@ -273,30 +235,24 @@ def ac_phases(folder, schedule, vddd):
 
 
 def main(arguments):
-    if arguments[:1] == ["--write"]:
-        folder = pathlib.Path(arguments[1]) if len(arguments) > 1 else simulate.ROOT / "benches"
-        for name in SCHEDULES:
-            (folder / f"{name}.sp").write_text(deck_text(name))
-        return
     if len(arguments) != 1 or arguments[0] not in SCHEDULES:
-        raise SystemExit(f"usage: python3 -m pewter_steer.function {{{'|'.join(SCHEDULES)}}} or --write [FOLDER]")
+        raise SystemExit(f"usage: python3 -m pewter_steer.function {{{'|'.join(SCHEDULES)}}}")
     schedule = SCHEDULES[arguments[0]]
     try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        vddd = float(os.environ["SIGNOFF_VDDD"])
+        env = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vddd")}
     except KeyError as missing:
         raise SystemExit(f"function: {missing} is not set; run this through signoff") from None
-    data = read_tran(folder / "tran.txt")
+    vddd = float(env["vddd"])
+    data = run_tran(env, arguments[0])
     tran = tran_phases(data, schedule)
     applied = applied_codes(data, schedule, vddd)
-    ac = ac_phases(folder, schedule, vddd)
+    ac = ac_phases(env, schedule, vddd)
     rows = judge(schedule, tran, ac, applied)
     for (code, to_ac, to_ideal, _), held in zip(rows, applied):
         print(f"code{code:02d}_held = {int(code in held)}")
         print(f"code{code:02d}_to_ac_deg = {to_ac:.3f}")
         print(f"code{code:02d}_to_ideal_deg = {to_ideal:.3f}")
     print(f"codes_in_place = {sum(row[3] for row in rows)}")
-
 
 if __name__ == "__main__":
     try:

@@ -84,6 +84,15 @@ def find_trim(env, folder, vddd_typical):
     return trim.choose_trim(gain_i, gain_q), gain_i, gain_q
 
 
+def state_table(phases, errors, gains):
+    """The 16 states as text columns, phase taken against code 0000."""
+    rows = ["code  phase_deg  error_deg  gain_db"]
+    for state in codes.CODES:
+        phase = float(measure.wrap_deg(phases[state] - phases[0]))
+        rows.append(f"{state:04b}  {phase:9.2f}  {errors[state]:9.2f}  {gains[state]:7.2f}")
+    return "\n".join(rows) + "\n"
+
+
 def main():
     env = environment()
     folder = pathlib.Path(env["dir"])
@@ -105,6 +114,7 @@ def main():
     errors = measure.state_phase_errors(phases)
     vce = max(simulate.vce_of(section(log, f"state{state:02d}"), devices) for state in codes.CODES)
 
+    (folder / "states_table.txt").write_text(state_table(phases, errors, gains))
     print(f"trim_code = {code}")
     print(f"trim_margin_codes = {trim.margin(code)}")
     print(f"trim_gain_difference_db = {gain_i[code] - gain_q[code]:.4f}")

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from pewter_steer import codes, header, trim
+from pewter_steer import codes, header, measure, states, trim
 
 
 # ------------------------------------------------------------------------------
@@ -142,3 +142,14 @@ def test_trim_margin_refuses_a_code_outside_the_range(code):
 def test_trim_neighbours_stay_in_range():
     assert trim.neighbours(15) == [13, 14, 15]
     assert trim.neighbours(0) == [-2, -1, 0, 1, 2]
+
+
+def test_state_table_takes_phase_against_code_zero():
+    phases = [10.0 + 22.5 * code + (3.0 if code == 5 else 0.0) for code in range(16)]
+    errors = measure.state_phase_errors(phases)
+    text = states.state_table(phases, errors, [8.0 - 0.1 * code for code in range(16)])
+    rows = text.splitlines()
+    assert len(rows) == 17 and rows[0].split() == ["code", "phase_deg", "error_deg", "gain_db"]
+    assert rows[1].split() == ["0000", "0.00", "0.00", "8.00"]
+    assert rows[6].split() == ["0101", "115.50", "3.00", "7.50"]
+    assert rows[16].split()[:3] == ["1111", "-22.50", "0.00"]

@@ -52,11 +52,11 @@ def test_windows_follow_the_loads():
     assert first[0] > function.load_edge_ns(0) + function.CLOCK_NS
 
 
-def test_committed_decks_match_the_writer(tmp_path):
-    function.main(["--write", str(tmp_path)])
-    for name in function.SCHEDULES:
-        committed = (simulate.ROOT / "benches" / f"{name}.sp").read_text()
-        assert (tmp_path / f"{name}.sp").read_text() == committed
+def test_transient_deck_takes_the_logic_from_the_root(tmp_path):
+    text = function.deck_text("function_short", root=tmp_path)
+    assert f'sim_args=["{tmp_path}/build/logic/phase_logic_cosim.vvp"]' in text
+    assert ".include" not in text and ".end\n" not in text
+    assert text.count("load") and text.rstrip().endswith(".endc")
 
 
 def test_printed_values_and_missing_wrdata(tmp_path):
@@ -122,44 +122,3 @@ def test_a_control_line_between_levels_fails():
     with pytest.raises(function.FunctionError):
         function.applied_codes(data, schedule, 1.2)
 
-
-# ------------------------------------------------------------------------------
-# The deck's own AC runs
-# ------------------------------------------------------------------------------
-def write_ac(folder, code, gain, levels):
-    names = "frequency v(rfin_p) v(rfin_p) v(rfin_n) v(rfin_n) v(rfout_p) v(rfout_p) v(rfout_n) v(rfout_n)"
-    out = gain / 2
-    row = [24e9, 0.5, 0.0, -0.5, 0.0, out.real, out.imag, -out.real, -out.imag]
-    (folder / f"ac{code:02d}.txt").write_text(names + "\n" + " ".join(f"{value:.9e}" for value in row) + "\n")
-    vectors = " ".join(f"v(dut_{line})" for line in function.LINES)
-    values = " ".join(f"{value:.6e}" for value in levels)
-    (folder / f"levels{code:02d}.txt").write_text(f" dut_steer2 {vectors}\n {levels[0]:.6e} {values}\n")
-
-
-def held_levels(code, vddd=1.2):
-    table = codes.controls(code).levels()
-    return [vddd * table[line] for line in function.LINES]
-
-
-def test_ac_phases_of_the_deck_runs(tmp_path):
-    write_ac(tmp_path, 0, 2.0 + 0j, held_levels(0))
-    write_ac(tmp_path, 5, 2.0j, held_levels(5))
-    assert function.ac_phases(tmp_path, (5, 0), 1.2) == pytest.approx([90.0, 0.0])
-
-
-def test_ac_run_that_missed_its_levels_fails(tmp_path):
-    levels = held_levels(5)
-    levels[function.LINES.index("sign_i")] = 0.0
-    write_ac(tmp_path, 5, 1.0 + 0j, levels)
-    with pytest.raises(function.FunctionError):
-        function.ac_phases(tmp_path, (5,), 1.2)
-
-
-def test_missing_or_garbled_levels_fail(tmp_path):
-    write_ac(tmp_path, 0, 1.0 + 0j, held_levels(0))
-    (tmp_path / "levels00.txt").write_text(" dut_steer2 v(dut_steer2)\n oops 1.2\n")
-    with pytest.raises(function.FunctionError):
-        function.ac_phases(tmp_path, (0,), 1.2)
-    (tmp_path / "levels00.txt").unlink()
-    with pytest.raises(function.FunctionError):
-        function.ac_phases(tmp_path, (0,), 1.2)
