@@ -65,3 +65,32 @@ one edge later, so a load on the last edge before PD left the old code on
 the steering lines until release (logic bench, 10 failures). A register now
 holds LOAD for one clock and keeps the gate open for that extra edge, and the
 same bench gives no failures.
+
+7. Negative input resistance near 63 GHz
+----------------------------------------
+
+The stability bench at the fast corner (schematic, first cut of the filter)
+gave a least Edwards-Sinsky mu factor of -1.41 in states 0000, 0100, 1000 and
+1100, with the input reflection at 1.005 to 1.008 between 62 and 65 GHz. The
+followers, which drive the capacitive lower-pair bases, show a negative input
+resistance, and the filter's inductors near their resonance let it reach the
+input. A hand-run copy of the same bench with 30 or 60 ohm of rppd in series
+with each follower base gave mu of 1.035 and a peak input reflection of 0.96
+or 0.92. The rppd resistors that now sit across the filter inductors, added
+to balance I against Q, also damp that resonance, and the same bench then
+gave a least mu of 1.030 (at 300 GHz, set by the output) and a peak input
+reflection of 0.77 between 30 and 150 GHz at the fast corner (stability
+bench, schematic). No base resistor was added. A 10 mV input step leaves
+no ringing that the bench can see (ratio 5e-5) before or after the change,
+because the 100 ohm source keeps the input loaded.
+
+8. An AC comparison that the co-simulated logic could not share
+----------------------------------------------------------------
+
+The function benches first ran their AC comparison in the same ngspice
+session as the transient, with a series source on each control line to set
+the code's levels. ngspice can run an Icarus co-simulation once in a
+session, so the operating points after the transient warned of mismatched
+co-simulator ports, which voids the run. The function benches are now
+command benches that run the transient and the AC deck one after the other,
+each with the run's own model header and cells.
