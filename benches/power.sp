@@ -31,12 +31,12 @@ cloadp   rfout_p  0  50f
 cloadn   rfout_n  0  50f
 
 .control
-save i(vdd) i(vddd) i(virefs) v(rfout_n) v(rfout_p) v(xdut.vbase) v(xdut.xbias.hold) v(xdut.xbias.rep_foot) v(xdut.xbias.rep_mid) v(xdut.xcore.vcf) v(xdut.xcore.xvi.en) v(xdut.xcore.xvi.ep) v(xdut.xcore.xvi.fn) v(xdut.xcore.xvi.fp) v(xdut.xcore.xvi.xn) v(xdut.xcore.xvi.xp) v(xdut.xcore.xvq.en) v(xdut.xcore.xvq.ep) v(xdut.xcore.xvq.fn) v(xdut.xcore.xvq.fp) v(xdut.xcore.xvq.xn) v(xdut.xcore.xvq.xp) @q.xdut.xcore.xvi.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvi.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqln.qnpn13g2[ic] @q.xdut.xcore.xvi.xq1.qnpn13g2[ic] @q.xdut.xcore.xvi.xq2.qnpn13g2[ic] @q.xdut.xcore.xvi.xq3.qnpn13g2[ic] @q.xdut.xcore.xvi.xq4.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvq.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqln.qnpn13g2[ic] @q.xdut.xcore.xvq.xq1.qnpn13g2[ic] @q.xdut.xcore.xvq.xq2.qnpn13g2[ic] @q.xdut.xcore.xvq.xq3.qnpn13g2[ic] @q.xdut.xcore.xvq.xq4.qnpn13g2[ic] @q.xdut.xbias.xqf.qnpn13g2[ic] @q.xdut.xbias.xql.qnpn13g2[ic] @q.xdut.xbias.xqh.qnpn13g2[ic]
+save i(vdd) i(vddd) i(virefs) v(vdd) v(iref) v(rfout_n) v(rfout_p) v(xdut.vbase) v(xdut.xbias.rep_foot) v(xdut.xbias.rep_mid) v(xdut.xcore.vcf) v(xdut.xcore.xvi.en) v(xdut.xcore.xvi.ep) v(xdut.xcore.xvi.fn) v(xdut.xcore.xvi.fp) v(xdut.xcore.xvi.xn) v(xdut.xcore.xvi.xp) v(xdut.xcore.xvq.en) v(xdut.xcore.xvq.ep) v(xdut.xcore.xvq.fn) v(xdut.xcore.xvq.fp) v(xdut.xcore.xvq.xn) v(xdut.xcore.xvq.xp) @q.xdut.xcore.xvi.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvi.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqln.qnpn13g2[ic] @q.xdut.xcore.xvi.xq1.qnpn13g2[ic] @q.xdut.xcore.xvi.xq2.qnpn13g2[ic] @q.xdut.xcore.xvi.xq3.qnpn13g2[ic] @q.xdut.xcore.xvi.xq4.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvq.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqln.qnpn13g2[ic] @q.xdut.xcore.xvq.xq1.qnpn13g2[ic] @q.xdut.xcore.xvq.xq2.qnpn13g2[ic] @q.xdut.xcore.xvq.xq3.qnpn13g2[ic] @q.xdut.xcore.xvq.xq4.qnpn13g2[ic] @q.xdut.xbias.xqf.qnpn13g2[ic] @q.xdut.xbias.xql.qnpn13g2[ic]
 tran 0.1n 650n 0 0.1n
 linearize
 set wr_vecnames
 set wr_singlescale
-wrdata power.txt i(vdd) i(vddd) i(virefs) v(rfout_n) v(rfout_p) v(xdut.vbase) v(xdut.xbias.hold) v(xdut.xbias.rep_foot) v(xdut.xbias.rep_mid) v(xdut.xcore.vcf) v(xdut.xcore.xvi.en) v(xdut.xcore.xvi.ep) v(xdut.xcore.xvi.fn) v(xdut.xcore.xvi.fp) v(xdut.xcore.xvi.xn) v(xdut.xcore.xvi.xp) v(xdut.xcore.xvq.en) v(xdut.xcore.xvq.ep) v(xdut.xcore.xvq.fn) v(xdut.xcore.xvq.fp) v(xdut.xcore.xvq.xn) v(xdut.xcore.xvq.xp) @q.xdut.xcore.xvi.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvi.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqln.qnpn13g2[ic] @q.xdut.xcore.xvi.xq1.qnpn13g2[ic] @q.xdut.xcore.xvi.xq2.qnpn13g2[ic] @q.xdut.xcore.xvi.xq3.qnpn13g2[ic] @q.xdut.xcore.xvi.xq4.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvq.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqln.qnpn13g2[ic] @q.xdut.xcore.xvq.xq1.qnpn13g2[ic] @q.xdut.xcore.xvq.xq2.qnpn13g2[ic] @q.xdut.xcore.xvq.xq3.qnpn13g2[ic] @q.xdut.xcore.xvq.xq4.qnpn13g2[ic] @q.xdut.xbias.xqf.qnpn13g2[ic] @q.xdut.xbias.xql.qnpn13g2[ic] @q.xdut.xbias.xqh.qnpn13g2[ic]
+wrdata power.txt i(vdd) i(vddd) i(virefs) v(vdd) v(iref) v(rfout_n) v(rfout_p) v(xdut.vbase) v(xdut.xbias.rep_foot) v(xdut.xbias.rep_mid) v(xdut.xcore.vcf) v(xdut.xcore.xvi.en) v(xdut.xcore.xvi.ep) v(xdut.xcore.xvi.fn) v(xdut.xcore.xvi.fp) v(xdut.xcore.xvi.xn) v(xdut.xcore.xvi.xp) v(xdut.xcore.xvq.en) v(xdut.xcore.xvq.ep) v(xdut.xcore.xvq.fn) v(xdut.xcore.xvq.fp) v(xdut.xcore.xvq.xn) v(xdut.xcore.xvq.xp) @q.xdut.xcore.xvi.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvi.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqln.qnpn13g2[ic] @q.xdut.xcore.xvi.xq1.qnpn13g2[ic] @q.xdut.xcore.xvi.xq2.qnpn13g2[ic] @q.xdut.xcore.xvi.xq3.qnpn13g2[ic] @q.xdut.xcore.xvi.xq4.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvq.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqln.qnpn13g2[ic] @q.xdut.xcore.xvq.xq1.qnpn13g2[ic] @q.xdut.xcore.xvq.xq2.qnpn13g2[ic] @q.xdut.xcore.xvq.xq3.qnpn13g2[ic] @q.xdut.xcore.xvq.xq4.qnpn13g2[ic] @q.xdut.xbias.xqf.qnpn13g2[ic] @q.xdut.xbias.xql.qnpn13g2[ic]
 meas tran idle_vdd avg i(vdd) from=150n to=195n
 .endc
 .end

@@ -28,8 +28,11 @@ xbf2n act pdh vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8
 * ------------------------------------------------------------------------------
 * one DAC unit, always biased from IREF
 xmref ndac ndac vss vss sg13_hv_nmos w=30u l=1u ng=1 as=12p ad=12p ps=60.8u pd=60.8u  $ exactly one DAC unit
-* Copy diode on top of the reference, so iref sits one V_GS above ndac.
-xmcas iref iref ndac vss sg13_hv_nmos w=40u l=2u ng=1 as=16p ad=16p ps=80.8u pd=80.8u  $ long channel, low output conductance
+* Copy diode on top of the reference, so iref sits one V_GS above ndac. The
+* copy pair is sg13_lv for its low V_GS, which leaves the shared reference
+* 0.8 V under VDD at the slow corner (0.22 V with sg13_hv). Neither device
+* sees more than 0.9 V. At l = 8 um the gate load on iref slowed wake-up.
+xmcas iref iref ndac vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u  $ long channel, low output conductance
 
 * ------------------------------------------------------------------------------
 * PMOS mirror from VDD
@@ -37,7 +40,7 @@ xmcas iref iref ndac vss sg13_hv_nmos w=40u l=2u ng=1 as=16p ad=16p ps=80.8u pd=
 * The mirror reference shares gate and source with the copy diode, so it takes
 * IREF without looking at ndac. A release kick on ndac moves both ends and
 * leaves the feed below unchanged, which a reference gated by ndac would not.
-xmc0  mcas  iref ndac vss sg13_hv_nmos w=40u l=2u ng=1 as=16p ad=16p ps=80.8u pd=80.8u  $ same device as xmcas
+xmc0  mcas  iref ndac vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u  $ same device as xmcas
 xs0   pgate act  mcas vss sg13_hv_nmos w=80u l=0.5u ng=4 as=20p ad=20p ps=100u pd=100u  $ wide, keeps xmc0 saturated at slow
 xp0   pgate pgate vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 as=8p ad=8p ps=40.8u pd=40.8u  $ wide, low V_SG leaves headroom
 * mirror off in power-down
@@ -80,14 +83,16 @@ xrfoot rep_foot foot_sw vss rppd w=2u l={foot/260*2u} b=0  $ foot resistance at 
 xsfoot foot_sw act vss vss sg13_hv_nmos w=20u l=0.5u ng=1 as=8p ad=8p ps=40.8u pd=40.8u  $ wide, small drop at 200 uA
 xcbase vbase vss cap_cmim w=26u l=26u  $ about 1 pF
 
-* Hold in power-down. About 1 uA through a V_BE from VDD keeps vbase a few
-* hundred millivolts from its active level, so follower emitters restart high.
-xhsw  hold act vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ small, only 1 uA
-xqh   hold hold vbase vss npn13G2 Nx=16  $ one V_BE under VDD, Nx=16 lifts the hold at cold
+* Hold in power-down. A PMOS diode from VDD keeps vbase 0.27 to 0.45 V under
+* VDD, so the follower emitters restart high. The npn diode used before held
+* 0.73 V under VDD at -40 C, and a follower restarted at 1.57 V
+* collector-emitter.
+xhsw  hold act vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ small, 0.2 uA
+xph   vbase vbase hold hold sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sees under 0.8 V, own well on hold
 * While active the hold node is tied to vbase, because a floating diode node
 * stalled the transient at the fast corner.
 xhclr hold pdh vbase vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u  $ small, carries no current
-xhsnk rep_foot ndac vss vss sg13_hv_nmos w=0.6u l=2u ng=1 as=0.24p ad=0.24p ps=2u pd=2u  $ about 1 uA from ndac
+xhsnk rep_foot ndac vss vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u  $ about 0.2 uA from ndac
 
 * ------------------------------------------------------------------------------
 * Sign level shifters

@@ -49,7 +49,7 @@ def deck_text():
             if f"q.{path}.qnpn13g2" not in names:
                 raise PowerError(f"no npn13G2 at {path} for the tail current")
     nodes = sorted({node for device in found for node in (device.collector, device.emitter)} - {"0"})
-    vectors = ["i(vdd)", "i(vddd)", "i(virefs)", *(f"v({node})" for node in nodes),
+    vectors = ["i(vdd)", "i(vddd)", "i(virefs)", "v(vdd)", "v(iref)", *(f"v({node})" for node in nodes),
                *(current(device.device) for device in found)]
     levels = codes.controls(CODE).levels() | codes.trim_levels(0)
     pd_points = (f"pwl(0 {{vddd}} {RELEASE_NS:g}n {{vddd}} {RELEASE_NS + 0.05:g}n 0 "
@@ -127,6 +127,16 @@ def figures(data, found):
                                                     + window_mean(data, "i(vddd)", PD_WINDOW_NS)))
     figure("supply_current_ma", lambda: -1e3 * window_mean(data, "i(vdd)", ACTIVE_WINDOW_NS))
     figure("iref_ua", lambda: -1e6 * window_mean(data, "i(virefs)", ACTIVE_WINDOW_NS))
+
+    # Compliance left to the reference that feeds IREF
+    def iref_room(window_ns):
+        time = data["time"]
+        inside = (time >= window_ns[0] * 1e-9) & (time <= window_ns[1] * 1e-9)
+        if not np.any(inside):
+            raise PowerError(f"no samples of v(iref) between {window_ns[0]} and {window_ns[1]} ns")
+        return float(np.min(data["v(vdd)"][inside] - data["v(iref)"][inside]))
+
+    figure("iref_room_v", lambda: min(iref_room(PD_WINDOW_NS), iref_room(ACTIVE_WINDOW_NS)))
 
     def wake(pair):
         tail = sum(data[current(f"q.{path}.qnpn13g2")] for path in pair)

@@ -7,13 +7,14 @@ import pytest
 from pewter_steer import netlist, power
 
 
-def waveforms(tail_final=1e-3):
+def waveforms(tail_final=1e-3, room_down=0.9, room_active=0.7):
     time = np.linspace(0, power.STOP_NS * 1e-9, 6501)
     released = (time >= power.RELEASE_NS * 1e-9) & (time < power.ENTRY_NS * 1e-9)
     rise = 1 - np.exp(-(time - power.RELEASE_NS * 1e-9) / 5e-9)
     tail = np.where(released, tail_final * rise, 0.0)
     data = {"time": time, "i(vdd)": np.where(released, -12e-3, -2e-6), "i(vddd)": np.full_like(time, -0.5e-6),
-            "i(virefs)": np.full_like(time, -100e-6), "v(c)": np.full_like(time, 2.0), "v(e)": np.full_like(time, 0.7)}
+            "i(virefs)": np.full_like(time, -100e-6), "v(c)": np.full_like(time, 2.0), "v(e)": np.full_like(time, 0.7),
+            "v(vdd)": np.full_like(time, 2.5), "v(iref)": np.where(released, 2.5 - room_active, 2.5 - room_down)}
     for pair in power.TAILS.values():
         for path in pair:
             data[power.current(f"q.{path}.qnpn13g2")] = tail / 2
@@ -29,6 +30,27 @@ def test_known_waveforms():
     assert results["iref_ua"] == pytest.approx(100.0)
     assert results["wake_up_ns"] == pytest.approx(5 * np.log(50), rel=0.02)
     assert results["vce_max_v"] == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("room_down, room_active", [(0.9, 0.7), (0.7, 0.9)])
+def test_iref_room_takes_the_worse_window(room_down, room_active):
+    data, found = waveforms(room_down=room_down, room_active=room_active)
+    assert power.figures(data, found)["iref_room_v"] == pytest.approx(0.7)
+
+
+def test_iref_room_ignores_the_release_transient():
+    data, found = waveforms()
+    time = data["time"]
+    data["v(iref)"] = np.where((time > 200e-9) & (time < 300e-9), 2.4, data["v(iref)"])
+    assert power.figures(data, found)["iref_room_v"] == pytest.approx(0.7)
+
+
+def test_missing_iref_voltage_fails_its_figure_alone():
+    data, found = waveforms()
+    del data["v(iref)"]
+    results = power.figures(data, found)
+    assert isinstance(results["iref_room_v"], Exception)
+    assert results["supply_current_ma"] == pytest.approx(12.0)
 
 
 def test_zero_tail_leaves_the_other_figures():

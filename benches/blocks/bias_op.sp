@@ -14,10 +14,14 @@ xdac  tails ndac 0 0 sg13_hv_nmos w=30u l=1u ng=1 as=12p ad=12p ps=60.8u pd=60.8
 vtail tails 0 0.35
 .control
 op
+show n.xbias.xmcas.nsg13_lv_nmos n.xbias.xmc0.nsg13_lv_nmos : ids vgs vds vdss vth
 print v(ndac) v(xbias.mcas) v(xbias.feed) v(xbias.pgate) v(iref) v(xbias.drvd) i(vtail) i(vdd)
 alter vpd dc=1.2
 alter vtail dc=0
 op
-print v(ndac) i(vdd)
+let ndac_shift_mv = (op1.v(ndac) - v(ndac))*1000
+let iref_room_active = op1.v(vdd) - op1.v(iref)
+let iref_room_pd = v(vdd) - v(iref)
+print v(ndac) i(vdd) ndac_shift_mv iref_room_active iref_room_pd
 .endc
 .end
