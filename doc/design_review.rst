@@ -32,7 +32,7 @@ named in the datasheet.
      - The gate line stays biased in power-down, because IREF stays on and
        returns through the reference diode.
      - power bench, wake_up_ns at every corner
-     - see 2
+     - see 3
    * - R2
      - Power-down current with IREF drawn from VDD, 20 times the limit, or an
        ideal source driven to an absurd voltage when its path opens.
@@ -40,7 +40,7 @@ named in the datasheet.
      - IREF is a port that stays on. The power bench feeds it from a supply of
        its own and prints it apart from VDD and VDDD.
      - power bench, power_down_current_ua and iref_ua at every corner
-     - see 2
+     - see 3
    * - R3
      - A conducting npn13G2 above 1.5 V during power-down release or entry at
        the fast corner, which an operating point never shows.
@@ -48,7 +48,7 @@ named in the datasheet.
      - Tails stop first on entry (steering gated by PD in the top level) and
        start last on release. Base levels are held up in power-down.
      - power bench, vce_max_v through entry and release at every corner
-     - see 2
+     - see 3
    * - R4
      - Crossed steer[0] and steer[1] would still pass a half-step test.
      - medium
@@ -70,7 +70,7 @@ named in the datasheet.
        (omega squared LC about 2), so its input impedance is set with the
        coupling capacitors.
      - states bench, s11_worst_db at every corner; qaf_ac block bench
-     - see 2
+     - see 3
    * - R7
      - State-dependent loading of the filter by the lower pairs.
      - medium
@@ -84,20 +84,20 @@ named in the datasheet.
      - The quadrature is centred between slow and fast. Above resonance the
        spread falls to about plus and minus 6.6 deg at the filter.
      - states bench at every corner, each state's phase error printed
-     - see 2
+     - see 3
    * - R9
      - CI time of about 150 CPU-minutes.
      - low
      - Estimate corrected. The trim search was cut to two runs of at most
        eight codes.
      - the whole CI run, timed
-     - see 2
+     - see 3
    * - R10
      - Phase lag of the weak cell's quad emitter node.
      - medium
      - The quads are single-emitter devices sized for the weak cell's density.
      - states bench, each state's phase error at typical
-     - see 2
+     - see 3
    * - R11
      - Wake-up at code 0000, where one tail's final current is zero.
      - low
@@ -110,10 +110,10 @@ named in the datasheet.
        a cycle draws 5 uA, and the logic's flip-flops and clock tree hold
        more. The power bench has no logic, so it cannot see this.
      - high
-     - Not yet fixed. A clock gate on PD in the logic, with the synthesised
-       logic's VDDD current added to the power-down figure, is the planned fix.
-     - listed as open
-     - open
+     - The register clock passes the kit's clock gate, and the power bench
+       carries the synthesised logic (case S5).
+     - logic bench; power bench, power_down_current_ua at every corner
+     - see 3
    * - C2
      - The DAC sinks go from triode to saturation at release, which kicks the
        gate line up, and the 100 uA diode alone restores it in 40 to 75 ns.
@@ -122,7 +122,7 @@ named in the datasheet.
        while active, fed at the reference density from VDD, which gives about
        four times the conductance.
      - power bench, wake_up_ns at every corner; bias_kick and bias_pd block benches
-     - see 2
+     - see 3
    * - C3
      - Follower bases pulled to VSS in power-down make followers and lower
        pairs conduct above 1.5 V at release.
@@ -130,9 +130,107 @@ named in the datasheet.
      - The follower base level is held from about 1 uA in power-down, and the
        currents stop below the emitters with sg13_hv switches.
      - power bench, vce_max_v at every corner
-     - see 2
+     - see 3
 
-2. Status at the last run
+2. Findings of the second revision
+----------------------------------
+
+Runs outside CI on the first cut, and a second reading of the plan by a
+reviewer with no part in it, found the cases below before the core was drawn.
+Cases S1 to S7 are the revision's own, R12 to R16 the reviewer's. Each is
+closed by the change and the test or run named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Trim range. The typical die needs code -11 of -16 to 15, and 5 of 30
+       mismatch samples stop at -16 with up to 0.62 dB left.
+     - high
+     - The follower and wire capacitance at the filter outputs lifts I about
+       1 dB above Q. An rppd across each filter inductor balances them, so
+       the typical die trims at code 0.
+     - states bench, trim_margin_codes over 30 samples (project row
+       trim_margin, at least 2 codes)
+   * - S2
+     - Slow transistors, fast passives, 105 C and 2.4 V: RMS gain error
+       1.68 dB, with the I quad passing 0.21 of 3.07 mA to the wrong side.
+     - high
+     - Sign quads at Nx=3 (R12).
+     - locked corner slow_hot, every row
+   * - S3
+     - Cold at 2.6 V: a follower conducts at 1.563 V collector-emitter at
+       power-down release.
+     - high
+     - The follower base level is held in power-down by an sg13_lv PMOS
+       diode 0.27 to 0.45 V under VDD instead of an npn diode 0.73 V under.
+     - locked corner cold_high, npn_vce_wake
+   * - S4
+     - Model compression. The model gives -21.0 dBm input P1dB in state 0010
+       at typical against about -11.6 dBm from a transistor tone sweep.
+     - medium
+     - The model's limit is fitted from a transistor large-signal run at
+       24 GHz.
+     - compression bench, project row model_compression (within 1 dB)
+   * - S5
+     - The clock in power-down, with no logic in the power bench (case C1).
+     - high
+     - Clock gate enabled by not PD, LOAD or LOAD of the clock before; the
+       synthesised logic as kit cells in the power bench.
+     - logic bench; power bench, power_down_current_ua with VDDD
+   * - S6
+     - IREF room. The IREF pin sits 0.22 V under VDD at slow.
+     - high
+     - The copy diode and the mirror reference became a matched sg13_lv pair
+       (R14).
+     - power bench, project row iref_room (at least 0.5 V)
+   * - S7
+     - Stability. At the fast corner the input reflection reaches 1.008
+       between 63 and 67 GHz (mu -1.40) in states 0000 and 0100.
+     - high
+     - The rppd across each filter inductor (S1) damps the filter near that
+       frequency. A series base resistor was tried and not needed.
+     - stability bench, locked row stability; project row step_ringing
+   * - R12
+     - Each Nx=1 sign quad device carries 3.7 mA in the full-current states,
+       past ikf (2.25 mA), and is quasi-saturated.
+     - high
+     - Quads at Nx=3. The weak cell's lag rises from 1.03 to 1.58 deg RMS at
+       typical with the old filter, inside its budget.
+     - states bench at slow_hot; quad currents printed in state 0000
+   * - R13
+     - Centring the trim moves the quadrature about 4.4 deg, so code 0011
+       reaches -14.7 deg at slow or +10.5 deg at fast.
+     - high
+     - The filter resistor went from 147 to 151 ohm after the trim was
+       centred.
+     - states bench at every corner; function_short at every corner
+   * - R14
+     - A lone diode between IREF and VSS would remove the mirror's reference.
+     - high
+     - The stack keeps its shape; only the copy pair changed.
+     - power bench, iref_room_v and wake_up_ns at every corner
+   * - R15
+     - A clock gate enabled by not PD drops a code loaded in power-down; the
+       gate adds about 1.4 uA at the fast corner.
+     - high
+     - Enabled by not PD, LOAD or LOAD delayed one clock. The hold string's
+       sink was cut to about 0.2 uA.
+     - logic bench; power bench at every corner
+   * - R16
+     - The fixed degeneration, rppd at l = 0.42 um, is below the 0.5 um
+       minimum.
+     - medium
+     - l = 0.5 um, w = 22.3 um, 8.97 ohm.
+     - core DRC, once the core is drawn; states bench
+
+3. Status at the last run
 -------------------------
 
 The status below is that of the signoff run of commit f88613e in a clean

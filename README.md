@@ -61,15 +61,14 @@ still fail.
     make sim        # the 16 states at the typical corner, with their table
     make test       # what CI runs: pytest, then signoff run on each configuration
 
-`make sim CORNER=slow` runs another corner, and `make plots` redraws the datasheet curves in doc/plots from a signoff run folder (with the packages of requirements-docs.txt). `make block DECK=benches/blocks/qaf_ac.sp
-CORNER=fast` runs one block bench by hand.
+`make sim CORNER=slow` runs another corner. `make gates` synthesises the logic with Yosys and turns it into a netlist of kit cells for the power bench, and `make benches` writes the generated decks. `make crossings` runs the states, power and stability benches at the corner crossings of benches/crossings/crossings.toml, outside CI, and doc/crossings.rst records what they gave. `make plots` redraws the datasheet curves in doc/plots from a signoff run folder (with the packages of requirements-docs.txt). `make block DECK=benches/blocks/qaf_ac.sp CORNER=fast` runs one block bench by hand.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit a block, and the top level |
-| benches/ | The sign-off benches (`function*.sp` and `power.sp` are written by `make benches`) and hand-run block benches |
+| benches/ | The sign-off decks (`power.sp` and `stability.sp` are written by `make benches`), the crossing corners and hand-run block benches |
 | logic/ | RTL, its testbenches and the stock-flow set-up |
 | model/ | The Verilog-A model, compiled with OpenVAF by its bench |
 | pewter_steer/ | Measurements, trim, bench commands and the code table |
