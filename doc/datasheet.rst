@@ -222,16 +222,29 @@ the one found on the typical die, code -11, at every corner.
      - 0.45
    * - Input P1dB from the model (stretch)
      - at least -3 dBm
-     - -21.0
-     - -21.2
-     - -20.3
+     - -12.34
+     - -12.22
+     - -12.04
+   * - Model input P1dB less transistor tone sweep, state 0010
+     - at most 1 dB
+     - 0.20
+     - 
+     - 
 
 Over the 30 fixed-seed mismatch samples at typical, each with its own trim,
 the RMS phase error reaches 5.81 deg (sample 22) and the RMS gain error
 0.58 dB (sample 13). The 16-code transient at typical holds all 16 codes, the
-worst within 4.98 deg of its ideal phase. The input P1dB stretch goal is
-missed by a wide margin, because the lower pairs are degenerated for the gain
-law and not for linearity.
+worst within 4.98 deg of its ideal phase.
+
+The last three rows come from later runs of the model bench at each corner
+and of the compression bench at typical (sign-off tool, ``--samples 0``,
+schematics), after the model's limit was fitted from a 24 GHz tone run of the
+core. In state 0010 a tone sweep of the whole transistor circuit compresses
+by 1 dB at -11.75 dBm of available source power and the model at
+-11.95 dBm. The input P1dB stretch goal is missed by about 9 dB. The core
+compresses at the same drive at its follower bases, about 0.14 V
+differential peak, at full and at half share (core tone runs, typical,
+schematic), so the cells' share of the tail does not set the limit.
 
 The phase error of each state after trim is given below, in degrees, from the
 same run (states bench). Codes k and k + 8 give the same errors. The planned
@@ -375,6 +388,10 @@ below.
    * - model
      - Block simulations, the fit of the Verilog-A model, and the model against
        the transistors for the 16 states at the same corner
+   * - compression
+     - The model fitted as in the model bench, and a 24 GHz tone sweep of the
+       whole circuit in state 0010 at typical, the input P1dB of each found
+       by the same routine
    * - logic
      - Icarus testbench against the code table, with loads on the last edge
        before power-down, in power-down and after release, and reset tests in

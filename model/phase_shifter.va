@@ -67,13 +67,13 @@ module phase_shifter(rfin_p, rfin_n, rfout_p, rfout_n, vss);
     // --------------------------------------------------------------------------
     // Compression and output pole
     // --------------------------------------------------------------------------
-    parameter real vlim      = 0.1     from (0:inf);
+    parameter real vlim      = 0.2     from (0:inf);
     parameter real rload     = 100     from (0:inf);
     parameter real cout      = 20e-15  from [0:inf);
 
     real share_i, share_q, tau, tau_low;
     real den_re, den_im, den_sq, wi_re, wi_im, wq_re, wq_im;
-    real full_i, full_q, isat_i, isat_q, drive_i, drive_q, cell_i, cell_q;
+    real isat_i, isat_q, drive_i, drive_q, cell_i, cell_q;
 
     analog begin
         // ----------------------------------------------------------------------
@@ -103,14 +103,10 @@ module phase_shifter(rfin_p, rfin_n, rfout_p, rfout_n, vss);
             wq_im = -den_im / den_sq;
         end
 
-        // The pair limits at its share of the tail, referred to the input
-        // through the full cell's weight.
-        full_i = 1.0 / sqrt((ia_re + ib_re + ic_re) * (ia_re + ib_re + ic_re)
-                          + (ia_im + ib_im + ic_im) * (ia_im + ib_im + ic_im));
-        full_q = 1.0 / sqrt((qa_re + qb_re + qc_re) * (qa_re + qb_re + qc_re)
-                          + (qa_im + qb_im + qc_im) * (qa_im + qb_im + qc_im));
-        isat_i = share_i * full_i * vlim;
-        isat_q = share_q * full_q * vlim;
+        // Each cell limits at the input level vlim at every share, because the
+        // core's tone runs at full and half share compress at the same drive.
+        isat_i = vlim * sqrt(wi_re * wi_re + wi_im * wi_im);
+        isat_q = vlim * sqrt(wq_re * wq_re + wq_im * wq_im);
 
         // ----------------------------------------------------------------------
         // Input pins and coupling

@@ -25,8 +25,12 @@ TRIM = 0
 FILTER_SWEEP = (12e9, 36e9, 25)
 OUTPUT_SWEEP = (2e9, 40e9, 20)
 SHARE_STEERS = (0b111, 0b110, 0b100, 0b001, 0b000)
-DRIVE_SPAN_V = 0.6
-DRIVE_STEPS = 61
+# Tone drives at the I follower bases, differential peak volts. The first sets
+# the small-signal gain, the rest span the compression of the core.
+TONE_DRIVES_V = (0.005, 0.04, 0.07, 0.1, 0.14, 0.19, 0.26, 0.36)
+TONE_STEERS = (0b111, 0b100)
+# The window holds whole periods, so harmonics do not leak into the fundamental.
+TONE = {"step": 1e-12, "stop": 0.4e-9, "window": (0.4e-9 - 4 / FREQUENCY, 0.4e-9)}
 # One level far below compression sets the small-signal gain, then 1 dB steps
 LEVELS_DBM = np.concatenate([[-50.0], np.arange(-35.0, 20.5, 1.0)])
 TRANSIENT = {"step": 0.5e-12, "stop": 1.5e-9, "window": (1.0e-9, 1.5e-9)}
@@ -285,24 +289,40 @@ def run_core(env, folder):
 
 
 # ------------------------------------------------------------------------------
-# Large-signal transfer of the full cell
+# Large-signal tone of the I cell
 # ------------------------------------------------------------------------------
-def run_transfer(env, folder):
-    """DC output against a differential DC input of the I cell at full share."""
+def run_tone(env, folder):
+    """Fundamental output of the I cell against its differential peak drive,
+    a 24 GHz tone at the follower bases, at full share (steer 111) and at
+    half share (steer 100). One transient a drive level, over a fixed list."""
     vddd = float(env["vddd"])
     extra = [
-        "vdrive  drive   0  0",
-        "bip     ip      vbase  v = 0.5*v(drive)",
-        "bin     in      vbase  v = -0.5*v(drive)",
+        f"vip     ip      vbase  dc 0 sin(0 1m {FREQUENCY:g})",
+        f"vin     in      vbase  dc 0 sin(0 -1m {FREQUENCY:g})",
         "vqp     qp      vbase  0",
         "vqn     qn      vbase  0",
     ]
-    body = block_text(extra, block_levels(0), vddd)
-    step = 2 * DRIVE_SPAN_V / (DRIVE_STEPS - 1)
-    control = [f"dc vdrive {-DRIVE_SPAN_V:g} {DRIVE_SPAN_V:g} {step:g}", "wrdata transfer.txt v(rfout_p) v(rfout_n)"]
-    simulate.run(deck("core transfer", env, body, control), folder, "transfer")
-    table = read_table(folder / "transfer.txt")
-    return column(table, "v-sweep"), column(table, "v(rfout_p)") - column(table, "v(rfout_n)")
+    body = block_text(extra, steer_levels(TONE_STEERS[0], 0), vddd)
+    control = []
+    for steer in TONE_STEERS:
+        control += level_alters(steer_levels(steer, 0), vddd)
+        for index, drive in enumerate(TONE_DRIVES_V):
+            control += [f"alter @vip[sin] = [ 0 {drive / 2:.6g} {FREQUENCY:g} ]",
+                        f"alter @vin[sin] = [ 0 {-drive / 2:.6g} {FREQUENCY:g} ]",
+                        f"tran {TONE['step']:g} {TONE['stop']:g} 0 {TONE['step']:g}",
+                        f"wrdata tone{steer}d{index}.txt v(rfout_p) v(rfout_n)", "destroy all"]
+    simulate.run(deck("core tone", env, body, control), folder, "tone")
+
+    start, stop = TONE["window"]
+    curves = {}
+    for steer in TONE_STEERS:
+        outputs = []
+        for index in range(len(TONE_DRIVES_V)):
+            table = read_table(folder / f"tone{steer}d{index}.txt")
+            out = column(table, "v(rfout_p)") - column(table, "v(rfout_n)")
+            outputs.append(tone_amplitude(column(table, "time"), out, FREQUENCY, start, stop))
+        curves[steer] = (np.array(TONE_DRIVES_V), np.array(outputs))
+    return curves
 
 
 # ==============================================================================
@@ -504,38 +524,79 @@ def group_shares(entries):
     return found[0b001], found[0b110] - found[0b100], found[0b100]
 
 
-def fit_tanh(drive, output, iterations=80):
-    """Level and amplitude of output = amplitude tanh(drive / level). The
-    level is searched by golden section on a log scale, a bounded count of
-    steps, and the amplitude is linear least squares at each level."""
-    drive = np.asarray(drive, dtype=float)
-    output = np.asarray(output, dtype=float)
-    if drive.size < 5 or drive.shape != output.shape or not np.all(np.isfinite(drive)) \
-            or not np.all(np.isfinite(output)):
-        raise FitError("tanh fit: drive and output are missing, short or not finite")
-    if not (drive.min() < 0 < drive.max()):
-        raise FitError("tanh fit: the drive must span both signs")
+def tanh_fundamental(level, points=256):
+    """Peak of the fundamental of tanh(level sin t), the describing function
+    of the model's limiter. Midpoint sampling of a period is exact to far
+    below the fit's needs at 256 points."""
+    level = np.atleast_1d(np.asarray(level, dtype=float))
+    angle = (np.arange(points) + 0.5) * 2 * math.pi / points
+    return 2 * np.mean(np.tanh(level[:, None] * np.sin(angle)) * np.sin(angle), axis=1)
+
+
+def compression_db(drives, outputs):
+    """Gain of each level less the gain of the first, in dB (negative once
+    the stage compresses)."""
+    drives = np.asarray(drives, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    return 20 * np.log10(outputs / drives) - 20 * math.log10(outputs[0] / drives[0])
+
+
+COMPRESSION_SPAN_DB = 3.0
+LIMIT_TOLERANCE_DB = 0.5
+
+
+def fit_limit(curves, iterations=60):
+    """Input level vlim of a limiter vlim tanh(v / vlim), scaled by each
+    curve's own gain, whose fundamental compresses as the measured tones do
+    down to 3 dB of compression. Every curve must pass 1 dB of compression.
+    The level is searched by golden section on a log scale. Returns the
+    level and the worst miss in dB over the points used."""
+    used = []
+    for drives, outputs in curves:
+        drives = np.asarray(drives, dtype=float)
+        outputs = np.asarray(outputs, dtype=float)
+        if drives.size < 4 or drives.shape != outputs.shape or not np.all(np.isfinite(drives)) \
+                or not np.all(np.isfinite(outputs)) or np.any(drives <= 0) or np.any(outputs <= 0):
+            raise FitError("limit fit: drives and outputs are missing, short, not finite or not positive")
+        if np.any(np.diff(drives) <= 0):
+            raise FitError("limit fit: drives do not rise")
+        measured = compression_db(drives, outputs)
+        if measured.min() > -1.0:
+            raise FitError(f"limit fit: no 1 dB compression up to a drive of {drives[-1]:g} V")
+        inside = measured >= -COMPRESSION_SPAN_DB
+        if np.count_nonzero(inside) < 3:
+            raise FitError("limit fit: fewer than three levels inside 3 dB of compression")
+        used.append((drives[inside], measured[inside], drives[0]))
+    if not used:
+        raise FitError("limit fit: no tone curve given")
+
+    def misses(log_level):
+        level = math.exp(log_level)
+        found = []
+        for drives, measured, first in used:
+            model = 20 * np.log10(tanh_fundamental(drives / level) * level / drives)
+            found.append(model - 20 * math.log10(tanh_fundamental(first / level)[0] * level / first) - measured)
+        return np.concatenate(found)
 
     def cost(log_level):
-        shape = np.tanh(drive / math.exp(log_level))
-        amplitude = float(shape @ output / (shape @ shape))
-        return float(np.sum((output - amplitude * shape) ** 2)), amplitude
+        return float(np.sum(misses(log_level) ** 2))
 
-    low, high = math.log(1e-3 * np.ptp(drive)), math.log(10 * np.ptp(drive))
+    largest = max(float(drives[-1]) for drives, _, _ in used)
+    low, high = math.log(0.05 * largest), math.log(20 * largest)
     ratio = (math.sqrt(5) - 1) / 2
     left, right = high - ratio * (high - low), low + ratio * (high - low)
     for _ in range(iterations):
-        if cost(left)[0] < cost(right)[0]:
+        if cost(left) < cost(right):
             high, right = right, left
             left = high - ratio * (high - low)
         else:
             low, left = left, right
             right = low + ratio * (high - low)
     log_level = 0.5 * (low + high)
-    residual, amplitude = cost(log_level)
-    if not amplitude > 0 or residual > 0.01 * float(np.sum(output ** 2)):
-        raise FitError("tanh fit: the transfer does not look like a limiting pair")
-    return math.exp(log_level), amplitude
+    worst = float(np.max(np.abs(misses(log_level))))
+    if worst > LIMIT_TOLERANCE_DB:
+        raise FitError(f"limit fit: a tanh limiter misses the measured compression by {worst:.2f} dB")
+    return math.exp(log_level), worst
 
 
 # ==============================================================================
@@ -759,11 +820,13 @@ def fit_blocks(env, folder):
         terms[cell] = fit_weight([entry["share"] for entry in used], [entry["gain"] / load for entry in used])
     groups = group_shares(cells["i"])
 
-    drive, output = run_transfer(env, folder)
-    vlim, _ = fit_tanh(drive, output)
+    curves = run_tone(env, folder)
+    vlim, limit_miss = fit_limit(curves.values())
+    shares = {steer: fit_limit([curve])[0] for steer, curve in curves.items()}
 
     values = card_values(filter_values, groups, terms, vlim, rload, cout)
-    return values, {"filter_residual": filter_residual, "vlim": vlim, "groups": groups}
+    return values, {"filter_residual": filter_residual, "vlim": vlim, "limit_miss": limit_miss,
+                    "vlim_full": shares[TONE_STEERS[0]], "vlim_half": shares[TONE_STEERS[1]], "groups": groups}
 
 
 def main():
@@ -784,6 +847,9 @@ def main():
         print(f"state{code:02d}_input_p1db_dbm = {p1db[code]:.3f}")
     print(f"filter_fit_residual = {facts['filter_residual']:.5f}")
     print(f"input_limit_v = {facts['vlim']:.5f}")
+    print(f"input_limit_full_share_v = {facts['vlim_full']:.5f}")
+    print(f"input_limit_half_share_v = {facts['vlim_half']:.5f}")
+    print(f"input_limit_miss_db = {facts['limit_miss']:.3f}")
     print(f"phase_difference_rms_deg = {phase_difference_rms(model_phases, circuit_phases):.4f}")
     print(f"input_p1db_dbm = {worst_p1db(p1db):.3f}")
 

@@ -180,24 +180,78 @@ def test_group_shares_from_the_steer_words():
 # ------------------------------------------------------------------------------
 # Soft compression
 # ------------------------------------------------------------------------------
-def test_tanh_fit_recovers_the_level():
-    drive = np.linspace(-0.6, 0.6, 61)
-    level, amplitude = model.fit_tanh(drive, 0.56 * np.tanh(drive / 0.11))
-    assert level == pytest.approx(0.11, rel=1e-3)
-    assert amplitude == pytest.approx(0.56, rel=1e-3)
+def limiter_curve(drives, gain, level_v):
+    """Fundamental of gain * level * tanh(drive sin / level), taken from a
+    sampled wave as the bench takes it."""
+    time = np.linspace(0, model.TONE["stop"], 801)
+    outputs = []
+    for drive in drives:
+        wave = gain * level_v * np.tanh(drive * np.sin(2 * math.pi * 24e9 * time) / level_v)
+        outputs.append(model.tone_amplitude(time, wave, 24e9, *model.TONE["window"]))
+    return np.array(drives), np.array(outputs)
 
 
-def test_tanh_fit_of_an_inverting_pair_fails():
-    drive = np.linspace(-0.6, 0.6, 61)
+def test_describing_function_of_tanh():
+    # Small drive passes, 1 dB of compression at 0.7127, a square wave of
+    # peak 1 (fundamental 4/pi) at large drive.
+    found = model.tanh_fundamental([1e-3, 0.7127, 200.0])
+    assert found[0] == pytest.approx(1e-3, rel=1e-5)
+    assert 20 * math.log10(found[1] / 0.7127) == pytest.approx(-1.0, abs=0.01)
+    assert found[2] == pytest.approx(4 / math.pi, rel=1e-3)
+
+
+def test_compression_of_a_linear_stage_is_zero():
+    drives = np.array(model.TONE_DRIVES_V)
+    assert model.compression_db(drives, 3 * drives) == pytest.approx(np.zeros(drives.size), abs=1e-12)
+
+
+def test_limit_fit_recovers_a_tanh_limiter():
+    curve = limiter_curve(model.TONE_DRIVES_V, 2.2, 0.19)
+    level, worst = model.fit_limit([curve])
+    assert level == pytest.approx(0.19, rel=2e-3)
+    assert worst < 0.02
+
+
+def test_limit_fit_ignores_the_gain_of_each_curve():
+    full = limiter_curve(model.TONE_DRIVES_V, 2.2, 0.19)
+    half = limiter_curve(model.TONE_DRIVES_V, 1.7, 0.19)
+    level, _ = model.fit_limit([full, half])
+    assert level == pytest.approx(0.19, rel=2e-3)
+
+
+def test_limit_fit_of_two_limits_lies_between_in_either_order():
+    low = limiter_curve(model.TONE_DRIVES_V, 2.2, 0.17)
+    high = limiter_curve(model.TONE_DRIVES_V, 2.2, 0.21)
+    first, _ = model.fit_limit([low, high])
+    second, _ = model.fit_limit([high, low])
+    assert first == pytest.approx(second, rel=1e-3)
+    assert 0.175 < first < 0.205
+
+
+def test_limit_fit_needs_one_decibel_of_compression():
+    drives = np.array(model.TONE_DRIVES_V)
     with pytest.raises(model.FitError):
-        model.fit_tanh(drive, -0.56 * np.tanh(drive / 0.11))
+        model.fit_limit([limiter_curve(drives, 2.2, 2.0)])
 
 
-def test_tanh_fit_refuses_one_sided_or_missing_data():
+def test_limit_fit_refuses_a_curve_no_tanh_follows():
+    # Gain expansion by 2 dB before a hard limit
+    drives = np.array(model.TONE_DRIVES_V)
+    outputs = np.minimum(drives * 10 ** (np.clip(drives / 0.1, 0, 1) * 2 / 20), 0.2)
     with pytest.raises(model.FitError):
-        model.fit_tanh(np.linspace(0, 0.6, 31), np.tanh(np.linspace(0, 0.6, 31)))
+        model.fit_limit([(drives, outputs)])
+
+
+def test_limit_fit_refuses_missing_or_garbled_curves():
+    drives, outputs = limiter_curve(model.TONE_DRIVES_V, 2.2, 0.19)
+    broken = outputs.copy()
+    broken[3] = np.nan
+    for curve in ((drives, broken), (drives[:3], outputs[:3]), (drives[::-1], outputs[::-1]),
+                  (drives, -outputs), ([], [])):
+        with pytest.raises(model.FitError):
+            model.fit_limit([curve])
     with pytest.raises(model.FitError):
-        model.fit_tanh([], [])
+        model.fit_limit([])
 
 
 def test_available_power_of_a_known_source():
@@ -331,3 +385,28 @@ def test_compiled_model_matches_its_equations(tmp_path):
             out += (1 - 2 * state.sign_q) * model.weight(terms["q"], 1 - share) * response["q"][0]
         wanted = measure.phase_deg(out * load, response["pins"][0])
         assert measure.wrap_deg(phases[code] - wanted) == pytest.approx(0.0, abs=0.05), code
+
+
+def test_compiled_model_compresses_at_its_limit_at_every_share(tmp_path, monkeypatch):
+    # Each cell limits at vlim at its bases whatever its share, so a state's
+    # compression follows from the filter and the two weights alone.
+    monkeypatch.setattr(model, "LEVELS_DBM", np.concatenate([[-50.0], np.arange(-30.0, 0.5, 1.0)]))
+    terms = {"i": (8 + 20j, 28 + 28j, -2 + 8j), "q": (9 + 18j, 26 + 30j, -1 + 7j)}
+    groups, vlim = (0.18, 0.32, 0.5), 0.2
+    card = model.model_card(model.card_values(FILTER_TRUE, groups, terms, vlim, 100.0, 20e-15))
+    found = model.run_model_compression(tmp_path, model.compile_model(tmp_path), card)
+
+    response = model.filter_response(FILTER_TRUE, [model.FREQUENCY])
+    for code in (0, 2, 4):
+        state = codes.controls(code)
+        share = sum(group for bit, group in enumerate(groups) if state.steer >> bit & 1)
+        outputs = []
+        for level in model.LEVELS_DBM:
+            out = 0j
+            for cell, cell_share, sign in (("i", share, state.sign_i), ("q", 1 - share, state.sign_q)):
+                if cell_share > 0:
+                    drive = response[cell][0] * model.open_amplitude(level)
+                    limited = vlim * model.tanh_fundamental(abs(drive) / vlim)[0] / abs(drive)
+                    out += (1 - 2 * sign) * model.weight(terms[cell], cell_share) * drive * limited
+            outputs.append(abs(out))
+        assert found[code] == pytest.approx(model.input_p1db(model.LEVELS_DBM, outputs), abs=0.1), code

@@ -40,17 +40,32 @@ exactly as the macro is.
    * - Core output with a differential test current, AC from 2 to 40 GHz
      - Differential output impedance
      - ``rload`` and ``cout`` (the bench's 50 fF taken out)
-   * - I cell at full share, DC sweep of the differential base voltage over
-       plus and minus 0.6 V
-     - Differential output voltage
+   * - I cell at full share (steer 111) and at half share (steer 100),
+       a 24 GHz tone at the follower bases in series with ``vbase``, eight
+       drive levels from 5 mV to 0.36 V differential peak, a 0.4 ns transient
+       at 1 ps each
+     - Fundamental of the differential output over the last four periods
      - ``vlim``, the input-referred level of tanh limiting
 
 Each cell's current is ``isat tanh(drive / isat)``, where ``drive`` is the
 complex weight applied at 24 GHz through the input and its time derivative,
-and ``isat`` is the share times ``vlim`` times the full cell's weight. The
-input 1 dB compression point comes from transients of the model alone, one
+and ``isat`` is ``vlim`` times the magnitude of the cell's weight at its share.
+Each cell therefore limits at the same drive at its follower bases, whatever
+its share. ``vlim`` is chosen so that the fundamental of ``tanh(a sin wt)``
+compresses as the tone runs do, over every level within 3 dB of compression
+at both shares (golden-section search, the fit fails beyond 0.5 dB). The fit
+of each share alone is printed beside it as a check of the law.
+
+The input 1 dB compression point comes from transients of the model alone, one
 source level at a time from -50 dBm and then from -35 to +20 dBm in 1 dB
 steps.
+
+The compression bench (``python3 -m pewter_steer.compression``) fits the model
+in the same way and then sweeps a 24 GHz tone through the whole transistor
+circuit in state 0010, with the 100 ohm source and the 50 fF loads of the
+states bench, at -40 and -30 dBm and from -20 to -6 dBm on the model's 1 dB
+grid. Both compression points are found by the same routine on available
+source power.
 
 2. Results
 ==========
@@ -58,34 +73,64 @@ steps.
 The figures below come from the model bench, run through the sign-off tool
 with ``--samples 0`` on this revision, with every block simulated as a
 schematic. The phase difference compares the model with the schematic. The
-compression point comes from the model alone.
+compression point comes from the model alone, and the limits from the core's
+tone runs (schematic). Run times are wall times on the shared machine.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 16 18 18 16 16 16
 
    * - Corner
      - Phase difference, RMS (model against schematic)
      - Input P1dB, worst state (model)
+     - ``vlim``, both shares
+     - ``vlim``, full and half share alone
      - Run time
    * - typical
      - 0.346 deg
-     - -21.0 dBm
-     - 47 s
+     - -12.34 dBm
+     - 0.1944 V
+     - 0.1941 V, 0.1951 V
+     - 130 s
    * - slow
      - 0.242 deg
-     - -21.2 dBm
-     - 54 s
+     - -12.22 dBm
+     - 0.1981 V
+     - 0.1981 V, 0.1980 V
+     - 150 s
    * - fast
      - 0.446 deg
-     - -20.3 dBm
-     - 80 s
+     - -12.04 dBm
+     - 0.2008 V
+     - 0.2028 V, 0.1960 V
+     - 188 s
 
+The tanh limiter follows the tone runs within 0.17 dB at every level used.
 The phase difference meets the specification's limit of 2 deg at every
-corner. The input P1dB misses the stretch figure of -3 dBm by about 18 dB.
-The fitted input-referred level is about 0.11 V at the follower bases, set by
-the degeneration of the lower pair, and no change to the core was made for
-this stretch row.
+corner. The input P1dB misses the stretch figure of -3 dBm by about 9 dB.
+
+The compression bench at typical compares the model with the transistors in
+state 0010. Its figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Source
+   * - Input P1dB, tone sweep of the whole circuit
+     - -11.75 dBm
+     - schematic
+   * - Input P1dB of the fitted model
+     - -11.95 dBm
+     - model
+   * - Difference, at most 1 dB
+     - 0.20 dB
+     - model and schematic
+   * - Run time
+     - 199 s
+     -
 
 3. Failures
 ===========
@@ -133,3 +178,28 @@ their cause and fix.
      - The lowest sweep level, -30 dBm, was already compressed by 0.04 dB
        and served as the small-signal reference.
      - The sweep starts with one level at -50 dBm.
+   * - At typical the model gave an input P1dB of -21.0 dBm in state 0010,
+       about 9 dB under a tone sweep of the transistors (model bench,
+       typical, schematic).
+     - ``vlim`` (0.107 V) came from a tanh fitted to a DC transfer of the I
+       cell over plus and minus 0.6 V. The degenerated pair stays nearly
+       linear and then limits hard, so a tanh through the whole transfer
+       limits too early. At 24 GHz the full cell compresses by 1 dB at about
+       0.14 V of base drive, which is a tanh level of 0.194 V.
+     - ``vlim`` is fitted from the 24 GHz tone run through the describing
+       function of the model's own tanh.
+   * - With ``vlim`` from the tone run, the law ``isat`` = share times
+       ``vlim`` times the full cell's weight put the half-share cell's input
+       limit at 0.645 of the full cell's with the typical weights, so state
+       0010 compressed about 3.8 dB early in the model.
+     - The core's tone run at half share compresses at the same base drive
+       as at full share (0.1951 V against 0.1941 V, model bench, typical,
+       schematic). The limit sits at the cell's input, not in its share of
+       the tail.
+     - ``isat`` is ``vlim`` times the magnitude of the cell's own weight. A
+       test of the compiled model holds states 0000, 0010 and 0100 to the
+       equations, and the former law misses state 0010 there by 3.9 dB.
+   * - The limit fit missed a known tanh limiter by 0.3 %.
+     - The tone window held 3.6 periods, so the third harmonic leaked into
+       the fundamental.
+     - The window holds the last four whole periods of the transient.
