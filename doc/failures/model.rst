@@ -104,10 +104,18 @@ tone runs (schematic). Run times are wall times on the shared machine.
      - 0.2008 V
      - 0.2028 V, 0.1960 V
      - 188 s
+   * - cold_high
+     - 0.230 deg
+     - -12.27 dBm
+     - 0.1970 V
+     - 0.1964 V, 0.1976 V
+     - 207 s
 
 The tanh limiter follows the tone runs within 0.17 dB at every level used.
-The phase difference meets the specification's limit of 2 deg at every
-corner. The input P1dB misses the stretch figure of -3 dBm by about 9 dB.
+The phase difference meets the specification's limit of 2 deg at the four
+corners above. The input P1dB misses the stretch figure of -3 dBm by about
+9 dB. At slow_hot the bench stops in the weight fit, as listed under
+failures below.
 
 The compression bench at typical compares the model with the transistors in
 state 0010. Its figures are given below.
@@ -203,3 +211,13 @@ their cause and fix.
      - The tone window held 3.6 periods, so the third harmonic leaked into
        the fundamental.
      - The window holds the last four whole periods of the transient.
+   * - At slow_hot the model bench stopped in the weight fit: the law misses
+       a weight by 3.43 % (model bench, slow_hot, schematic).
+     - The I cell's gain at full share (6.9 mS at the load) is below its gain
+       at 0.81 share (8.2 mS) and at half share (8.5 mS). With 6.3 mA in one
+       cell the sign quad devices (Nx=1) run past the kit's high-injection
+       knee, the quasi-saturation of the slow and hot corner in the
+       architecture's second revision, and no law a/x + b + c x follows a
+       gain that falls at full current.
+     - Open. The fit is not eased, because the fault is in the core, whose
+       quads grow to Nx=2 or 3 in that revision.
