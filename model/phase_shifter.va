@@ -34,6 +34,7 @@ module phase_shifter(rfin_p, rfin_n, rfout_p, rfout_n, vss);
     parameter real lind      = 650e-12 from (0:inf);
     parameter real rind      = 6.5     from [0:inf);
     parameter real cwind     = 3e-15   from [0:inf);
+    parameter real rshunt    = 740     from (0:inf);
     parameter real rbranch   = 150     from (0:inf);
     parameter real cbranch   = 140e-15 from (0:inf);
     parameter real cfollow   = 10e-15  from [0:inf);
@@ -68,11 +69,13 @@ module phase_shifter(rfin_p, rfin_n, rfout_p, rfout_n, vss);
     // Compression and output pole
     // --------------------------------------------------------------------------
     parameter real vlim      = 0.2     from (0:inf);
+    parameter real plim      = 0       from [-2:2];
     parameter real rload     = 100     from (0:inf);
     parameter real cout      = 20e-15  from [0:inf);
 
     real share_i, share_q, tau, tau_low;
     real den_re, den_im, den_sq, wi_re, wi_im, wq_re, wq_im;
+    real full_i, full_q, mag_i, mag_q;
     real isat_i, isat_q, drive_i, drive_q, cell_i, cell_q;
 
     analog begin
@@ -103,10 +106,21 @@ module phase_shifter(rfin_p, rfin_n, rfout_p, rfout_n, vss);
             wq_im = -den_im / den_sq;
         end
 
-        // Each cell limits at the input level vlim at every share, because the
-        // core's tone runs at full and half share compress at the same drive.
-        isat_i = vlim * sqrt(wi_re * wi_re + wi_im * wi_im);
-        isat_q = vlim * sqrt(wq_re * wq_re + wq_im * wq_im);
+        // A cell limits at the input level vlim at full share. At a share x its
+        // input limit scales as (x w(1) / w(x))^plim: plim = 1 where the tail
+        // current sets the limit, 0 where the cell's input does.
+        full_i = 1.0 / sqrt((ia_re + ib_re + ic_re) * (ia_re + ib_re + ic_re)
+                          + (ia_im + ib_im + ic_im) * (ia_im + ib_im + ic_im));
+        full_q = 1.0 / sqrt((qa_re + qb_re + qc_re) * (qa_re + qb_re + qc_re)
+                          + (qa_im + qb_im + qc_im) * (qa_im + qb_im + qc_im));
+        mag_i = sqrt(wi_re * wi_re + wi_im * wi_im);
+        mag_q = sqrt(wq_re * wq_re + wq_im * wq_im);
+        isat_i = 0.0;
+        isat_q = 0.0;
+        if (mag_i > 0.0)
+            isat_i = vlim * mag_i * pow(share_i * full_i / mag_i, plim);
+        if (mag_q > 0.0)
+            isat_q = vlim * mag_q * pow(share_q * full_q / mag_q, plim);
 
         // ----------------------------------------------------------------------
         // Input pins and coupling
@@ -119,12 +133,13 @@ module phase_shifter(rfin_p, rfin_n, rfout_p, rfout_n, vss);
         I(an, vss)     <+ V(an, vss) / rbias;
 
         // ----------------------------------------------------------------------
-        // All-pass branches: ap-L-ip-R-qp-C-an and an-L-in-R-qn-C-ap
+        // All-pass branches: ap-L-ip-R-qp-C-an and an-L-in-R-qn-C-ap, each coil
+        // with its winding capacitance and the balancing resistor across it
         // ----------------------------------------------------------------------
         V(coil_p)  <+ rind * I(coil_p) + lind * ddt(I(coil_p));
         V(coil_n)  <+ rind * I(coil_n) + lind * ddt(I(coil_n));
-        I(ap, ip)  <+ cwind * ddt(V(ap, ip));
-        I(an, in)  <+ cwind * ddt(V(an, in));
+        I(ap, ip)  <+ cwind * ddt(V(ap, ip)) + V(ap, ip) / rshunt;
+        I(an, in)  <+ cwind * ddt(V(an, in)) + V(an, in) / rshunt;
         I(ip, qp)  <+ V(ip, qp) / rbranch;
         I(in, qn)  <+ V(in, qn) / rbranch;
         I(qp, an)  <+ cbranch * ddt(V(qp, an));

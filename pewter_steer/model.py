@@ -328,9 +328,10 @@ def run_tone(env, folder):
 # ==============================================================================
 # Filter fit
 # ==============================================================================
-FILTER_NAMES = ("cpin", "cin", "rbias", "lind", "rind", "cwind", "rbranch", "cbranch", "cfollow", "gfollow")
+FILTER_NAMES = ("cpin", "cin", "rbias", "lind", "rind", "cwind", "rshunt", "rbranch", "cbranch", "cfollow",
+                "gfollow")
 FILTER_START = {"cpin": 15e-15, "cin": 0.6e-12, "rbias": 2e3, "lind": 600e-12, "rind": 6.0, "cwind": 3e-15,
-                "rbranch": 150.0, "cbranch": 120e-15, "cfollow": 10e-15, "gfollow": 0.0}
+                "rshunt": 800.0, "rbranch": 150.0, "cbranch": 120e-15, "cfollow": 10e-15, "gfollow": 0.0}
 FILTER_ITERATIONS = 300
 FILTER_TOLERANCE = 0.02
 
@@ -363,7 +364,7 @@ def filter_response(values, frequencies):
             stamp(pin, None, 1 / 50 + s * values["cpin"])
             stamp(pin, a, s * values["cin"])
             stamp(a, None, 1 / values["rbias"])
-            stamp(a, i, 1 / (values["rind"] + s * values["lind"]) + s * values["cwind"])
+            stamp(a, i, 1 / (values["rind"] + s * values["lind"]) + s * values["cwind"] + 1 / values["rshunt"])
             stamp(i, q, 1 / values["rbranch"])
             stamp(i, None, follower)
             stamp(q, None, follower)
@@ -599,6 +600,21 @@ def fit_limit(curves, iterations=60):
     return math.exp(log_level), worst
 
 
+def limit_exponent(vlim_full, vlim_part, terms, share):
+    """Exponent p of the model's share law for the input limit,
+    vlim(x) = vlim(1) (x w(1) / w(x))^p, from the limits found at full share
+    and at one part share x."""
+    if not (vlim_full > 0 and vlim_part > 0 and 0 < share < 1):
+        raise FitError("limit law: limits must be positive and the part share inside (0, 1)")
+    ratio = share * abs(weight(terms, 1.0)) / abs(weight(terms, share))
+    if abs(math.log(ratio)) < 0.02:
+        raise FitError(f"limit law: the weights at shares 1 and {share:.3f} do not tell the laws apart")
+    exponent = math.log(vlim_part / vlim_full) / math.log(ratio)
+    if not -2 <= exponent <= 2:
+        raise FitError(f"limit law: exponent {exponent:.2f} lies outside -2 to 2")
+    return exponent
+
+
 # ==============================================================================
 # Compression figures
 # ==============================================================================
@@ -656,7 +672,7 @@ def input_p1db(levels_dbm, output_amplitudes):
 # ==============================================================================
 # Model card and compile
 # ==============================================================================
-def card_values(filter_values, groups, terms, vlim, rload, cout):
+def card_values(filter_values, groups, terms, vlim, rload, cout, plim=0.0):
     values = dict(filter_values)
     values["fcorner"] = FOLLOW_CORNER
     values |= {f"group{index}": share for index, share in enumerate(groups)}
@@ -665,7 +681,7 @@ def card_values(filter_values, groups, terms, vlim, rload, cout):
         for name, term in zip("abc", terms[cell]):
             values[f"{cell}{name}_re"] = term.real
             values[f"{cell}{name}_im"] = term.imag
-    values |= {"vlim": vlim, "rload": rload, "cout": cout}
+    values |= {"vlim": vlim, "plim": plim, "rload": rload, "cout": cout}
     return values
 
 
@@ -821,12 +837,14 @@ def fit_blocks(env, folder):
     groups = group_shares(cells["i"])
 
     curves = run_tone(env, folder)
-    vlim, limit_miss = fit_limit(curves.values())
-    shares = {steer: fit_limit([curve])[0] for steer, curve in curves.items()}
+    limits = {steer: fit_limit([curve]) for steer, curve in curves.items()}
+    vlim, vlim_half = limits[TONE_STEERS[0]][0], limits[TONE_STEERS[1]][0]
+    plim = limit_exponent(vlim, vlim_half, terms["i"], groups[2])
 
-    values = card_values(filter_values, groups, terms, vlim, rload, cout)
-    return values, {"filter_residual": filter_residual, "vlim": vlim, "limit_miss": limit_miss,
-                    "vlim_full": shares[TONE_STEERS[0]], "vlim_half": shares[TONE_STEERS[1]], "groups": groups}
+    values = card_values(filter_values, groups, terms, vlim, rload, cout, plim)
+    return values, {"filter_residual": filter_residual, "vlim": vlim, "plim": plim,
+                    "limit_miss": max(miss for _, miss in limits.values()),
+                    "vlim_full": vlim, "vlim_half": vlim_half, "groups": groups}
 
 
 def main():
@@ -847,7 +865,7 @@ def main():
         print(f"state{code:02d}_input_p1db_dbm = {p1db[code]:.3f}")
     print(f"filter_fit_residual = {facts['filter_residual']:.5f}")
     print(f"input_limit_v = {facts['vlim']:.5f}")
-    print(f"input_limit_full_share_v = {facts['vlim_full']:.5f}")
+    print(f"limit_share_exponent = {facts['plim']:.4f}")
     print(f"input_limit_half_share_v = {facts['vlim_half']:.5f}")
     print(f"input_limit_miss_db = {facts['limit_miss']:.3f}")
     print(f"phase_difference_rms_deg = {phase_difference_rms(model_phases, circuit_phases):.4f}")

@@ -12,7 +12,7 @@ from pewter_steer import codes, measure, model, simulate
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 FILTER_TRUE = {"cpin": 12e-15, "cin": 0.75e-12, "rbias": 1.4e3, "lind": 520e-12, "rind": 8.0, "cwind": 4e-15,
-               "rbranch": 180.0, "cbranch": 95e-15, "cfollow": 18e-15, "gfollow": -0.6e-3}
+               "rshunt": 900.0, "rbranch": 180.0, "cbranch": 95e-15, "cfollow": 18e-15, "gfollow": -0.6e-3}
 SHARES = np.array([1.0, 0.82, 0.5, 0.18, 0.0])
 
 
@@ -74,7 +74,7 @@ def test_filter_response_of_lossless_branches():
     # i = V / Z, Z = jwL + R + 1/(jwC), so V_I = V (1 - 2 jwL / Z) and
     # V_Q = V_I - 2 R i.
     lind, rbranch, cbranch = 650e-12, 150.0, 135e-15
-    ideal = {"cpin": 1e-21, "cin": 1e-9, "rbias": 1e12, "lind": lind, "rind": 0.0, "cwind": 1e-21,
+    ideal = {"cpin": 1e-21, "cin": 1e-9, "rbias": 1e12, "lind": lind, "rind": 0.0, "cwind": 1e-21, "rshunt": 1e15,
              "rbranch": rbranch, "cbranch": cbranch, "cfollow": 1e-21, "gfollow": 0.0}
     omega = 2 * math.pi * 24e9
     branch = 1j * omega * lind + rbranch + 1 / (1j * omega * cbranch)
@@ -410,3 +410,32 @@ def test_compiled_model_compresses_at_its_limit_at_every_share(tmp_path, monkeyp
                     out += (1 - 2 * sign) * model.weight(terms[cell], cell_share) * drive * limited
             outputs.append(abs(out))
         assert found[code] == pytest.approx(model.input_p1db(model.LEVELS_DBM, outputs), abs=0.1), code
+
+
+# ------------------------------------------------------------------------------
+# Share law of the input limit
+# ------------------------------------------------------------------------------
+DEGENERATED = (10.0 + 0j, 40.0 + 0j, 0j)      # 1/w = 10/x + 40
+
+
+@pytest.mark.parametrize("exponent", [0.0, 0.6, 1.0])
+def test_limit_exponent_recovered(exponent):
+    # 1/w(1) = 50 and 1/w(0.5) = 60, so x w(1) / w(x) = 0.6 at x = 0.5
+    ratio = 0.6
+    found = model.limit_exponent(0.25, 0.25 * ratio ** exponent, DEGENERATED, 0.5)
+    assert found == pytest.approx(exponent, abs=1e-9)
+
+
+def test_limit_exponent_sign_follows_the_order_of_the_limits():
+    assert model.limit_exponent(0.25, 0.2, DEGENERATED, 0.5) > 0
+    assert model.limit_exponent(0.2, 0.25, DEGENERATED, 0.5) < 0
+
+
+def test_limit_exponent_refuses_weights_that_cannot_tell_the_laws_apart():
+    flat = (50.0 + 0j, 0j, 0j)                 # w proportional to x
+    with pytest.raises(model.FitError):
+        model.limit_exponent(0.25, 0.2, flat, 0.5)
+    with pytest.raises(model.FitError):
+        model.limit_exponent(0.25, -0.2, DEGENERATED, 0.5)
+    with pytest.raises(model.FitError):
+        model.limit_exponent(0.25, 0.2, DEGENERATED, 1.0)
