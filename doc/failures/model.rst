@@ -219,5 +219,21 @@ their cause and fix.
        knee, the quasi-saturation of the slow and hot corner in the
        architecture's second revision, and no law a/x + b + c x follows a
        gain that falls at full current.
-     - Open. The fit is not eased, because the fault is in the core, whose
-       quads grow to Nx=2 or 3 in that revision.
+     - The quads grew to Nx=3, and the same bench at slow_hot then fitted
+       (0.57 deg against the transistors).
+   * - After the rppd across each filter inductor was added, the filter fit
+       stopped at slow_hot with a worst residual of 0.042 against 0.02 (model
+       bench, slow_hot, schematic).
+     - The model's filter had no element across its coils.
+     - The model carries ``rshunt`` across each coil, fitted with the other
+       filter elements. The residual is 0.009 at typical.
+   * - With the quads at Nx=3 the limit fit stopped at typical: one tanh level
+       missed the full and half-share tone runs together by 0.72 dB (model
+       bench, typical, schematic).
+     - Once the quads stopped compressing, the full cell became more linear
+       (input limit 0.276 V at full share, 0.196 V at half share), so the
+       limit no longer sits at the same drive at both shares.
+     - Each share gets its own tanh fit, and the model's input limit follows
+       vlim (x w(1) / w(x))^plim, with plim found from the two limits (0.86 at
+       typical, 0.48 at slow_hot). plim = 1 is a limit set by the tail
+       current and plim = 0 one set at the cell's input.
