@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt bias vdd vddd vss iref pd sign_i sign_ib sign_q sign_qb ndac nfol vbase sip sin sqp sqn
-+ foot=2.45k
++ foot=1.75k
 
 * ------------------------------------------------------------------------------
 * Power-down level shifter
@@ -78,9 +78,12 @@ xpr1  vbase pgate vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 as=8p ad=8p ps=40.8u pd
 xpr2  vbase pgate vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 as=8p ad=8p ps=40.8u pd=40.8u  $ mirror unit, 100 uA
 xqf   vbase vbase rep_mid vss npn13G2 Nx=1  $ follower V_BE replica
 xql   rep_mid rep_mid rep_foot vss npn13G2 Nx=1  $ lower pair V_BE replica
-* foot sets the headroom of the DAC sinks under the lower pair
-xrfoot rep_foot foot_sw vss rppd w=2u l={foot/260*2u} b=0  $ foot resistance at typical
-xsfoot foot_sw act vss vss sg13_hv_nmos w=20u l=0.5u ng=1 as=8p ad=8p ps=40.8u pd=40.8u  $ wide, small drop at 200 uA
+* The foot sets the headroom of the DAC sinks under the lower pair. Its switch
+* is narrow on purpose, so it drops about as much as a DAC unit needs for
+* saturation (0.13 V at -40 C up to 0.26 V with ss MOS at 105 C). An rppd foot
+* alone fell with bcs resistors at 105 C and left the sinks in triode.
+xrfoot rep_foot foot_sw vss rppd w=2u l={foot/260*2u} b=0  $ fixed part of the foot
+xsfoot foot_sw act vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u  $ triode, tracks the sink saturation voltage
 xcbase vbase vss cap_cmim w=26u l=26u  $ about 1 pF
 
 * Hold in power-down. A PMOS diode from VDD keeps vbase 0.27 to 0.45 V under

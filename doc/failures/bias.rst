@@ -15,8 +15,10 @@ follower sink diode (four sink units at 200 uA) and the V_BE replica that sets
 vbase. In power-down an sg13_lv PMOS diode from VDD holds vbase, with 0.2 uA
 drawn from the replica foot by a long device on ndac. Each sign shifter is a
 VDD latch driving a steering pair into rppd levels. A 1.2 V to VDD latch makes
-the power-down controls of the sg13_hv switches. The replica foot resistance
-is the subcircuit parameter ``foot``.
+the power-down controls of the sg13_hv switches. The replica foot is an rppd
+(the subcircuit parameter ``foot``, 1.75 kohm) in series with a narrow sg13_hv
+switch (w = 4 um, l = 1 um) that runs in triode, so the foot rises with
+temperature and slow MOS as the saturation voltage of the DAC units does.
 
 2. Failures met
 ===============
@@ -112,6 +114,71 @@ fast, because the mirror reference sees 0.8 V drain-source voltage against
 slow and +4.3 mV at fast (bias_op.sp, schematic) and wake-up of 22.3 ns or
 less on the power bench.
 
+2.9 DAC sinks in triode at slow_hot
+-----------------------------------
+
+At slow_hot the full I tail in state 0000 sat at 0.197 V and carried 6.28 mA
+instead of about 7.4 mA. The DAC units had 0.171 V of drain against a
+saturation voltage of 0.262 V (bias_stack.sp, slow_hot, schematic, with the
+rppd foot of 2.45 kohm and a 20 um switch). The operating points of the
+replica and of the real I cell stack are listed in the following table
+(bias_stack.sp, schematic, state 0000). Current densities are per emitter of
+Nx = 1.
+
+=============================== ======== ======== ======== ======== =========
+Quantity                        slow_hot typical  fast     slow     cold_high
+=============================== ======== ======== ======== ======== =========
+Replica current (uA)            167      182      196      156      177
+Replica V_BE, each diode (V)    0.742    0.809    0.727    0.872    0.875
+Follower current (mA)           1.00     1.06     1.09     1.00     1.05
+Follower V_BE (V)               0.830    0.880    0.801    0.943    0.945
+Lower pair density (mA)         0.78     0.91     0.94     0.85     0.91
+Lower pair V_BE (V)             0.815    0.871    0.793    0.934    0.936
+Stack less replica, V_BE (mV)   161      134      139      133      131
+Base drop in the filter (mV)    17.5     7.4      6.0      6.9      7.5
+Foot voltage (V)                0.402    0.467    0.465    0.433    0.491
+Tail voltage (V)                0.197    0.293    0.288    0.260    0.317
+=============================== ======== ======== ======== ======== =========
+
+The replica runs at about a fifth of the follower density, so the stack
+exceeds it by 131 to 161 mV at every corner. That offset is set by ``foot``
+and is not the cause by itself. Against slow, the tail at slow_hot lost
+63 mV from three parts. The bcs rppd and 105 C lowered the foot resistance
+from 2.77 to 2.40 kohm, the offset grew by 28 mV with temperature, and the
+follower base current (about 4 uA each at hbt wcs and 105 C) dropped 17.5 mV
+in the filter's base resistors and took about 18 uA from the replica feed. The
+replica mirror units were saturated (0.51 V drain against 0.32 V). The
+sinks, however, need their largest drain voltage with ss MOS at 105 C, so an
+rppd foot moves the wrong way between slow and slow_hot.
+
+Two changes were compared on bias_stack.sp. A replica at the real density
+(ten mirror units, about 1 mA, ``foot`` at 0.34 kohm) cuts the offset to 0 to
+25 mV and gives a tail of 0.355 V at slow_hot, but also 0.299 V at slow with
+the lower pair forward biased by 0.219 V there, and 0.97 mA more supply
+current at typical. It was not taken. The change taken makes the foot switch
+narrow (w = 4 um, l = 1 um instead of 20 um and 0.5 um) and shortens the rppd
+to 1.75 kohm. The switch then drops 0.26 V at slow_hot, 0.24 V at fast,
+0.18 V at typical and 0.13 V at slow and cold_high, close to the saturation
+voltage of a DAC unit at each corner. The results are in the following table
+(bias_stack.sp, schematic, state 0000, before and after).
+
+=================================== =============== =============== =============== =============== ===============
+Quantity                            slow_hot        typical         fast            slow            cold_high
+=================================== =============== =============== =============== =============== ===============
+Tail voltage (V)                    0.197 / 0.305   0.293 / 0.326   0.288 / 0.376   0.260 / 0.258   0.317 / 0.307
+Full tail current (mA)              6.28 / 7.05     7.32 / 7.41     7.51 / 7.78     6.85 / 6.84     7.28 / 7.25
+DAC unit drain less V_DSAT (mV)     -91 / -1        +40 / +71       +6 / +89        +21 / +20       +89 / +80
+Lower pair V_BC (V)                 -0.140 / +0.004 -0.029 / +0.008 -0.321 / -0.225 +0.176 / +0.174 +0.062 / +0.051
+Follower V_BC (V)                   -0.260 / -0.133 -0.105 / -0.068 -0.386 / -0.289 +0.096 / +0.094 -0.023 / -0.034
+Lower pair V_CE (V)                 0.954 / 0.819   0.900 / 0.865   1.113 / 1.020   0.758 / 0.760   0.874 / 0.885
+Follower V_CE (V)                   1.090 / 0.966   0.985 / 0.948   1.187 / 1.092   0.847 / 0.848   0.968 / 0.979
+VDD current (mA)                    11.18 / 12.01   12.55 / 12.66   12.92 / 13.23   11.77 / 11.77   12.46 / 12.43
+=================================== =============== =============== =============== =============== ===============
+
+The lower pair now sits at zero base-collector voltage at slow_hot and
+typical, still far from the 0.3 V of forward bias allowed, and slow keeps the
+largest forward bias (0.174 V) as before.
+
 3. Results
 ==========
 
@@ -125,17 +192,17 @@ Quantity                                typical  slow     fast     slow_hot cold
 ======================================= ======== ======== ======== ======== ========= ========
 Power-down current, VDD and VDDD (uA)   0.17     0.15     0.20     0.19     0.15      0.15
 Active VDD current, block (mA)          1.01     0.94     1.05     0.97     1.00      1.06
-ndac within 1% of final (ns)            9.3      6.4      12.5     10.6     7.2       8.5
-ndac within 1 mV of final (ns)          17.5     13.7     21.6     20.9     14.5      15.4
-Tail current within 2% of final (ns)    13.9     10.9     16.7     15.7     11.7      12.7
-nfol within 1% of final (ns)            8.0      9.1      7.5      9.5      8.5       7.3
-vbase within 1% of final (ns)           10.1     12.4     10.5     9.1      12.8      10.7
-vbase active (V)                        2.087    2.178    1.922    1.892    2.244     2.254
+ndac within 1% of final (ns)            9.4      6.6      12.5     10.8     7.3       8.5
+ndac within 1 mV of final (ns)          17.5     13.9     21.6     20.9     14.6      15.5
+Tail current within 2% of final (ns)    13.9     11.1     16.7     15.8     11.8      12.7
+nfol within 1% of final (ns)            8.0      9.0      7.4      9.3      8.4       7.3
+vbase within 1% of final (ns)           10.3     12.3     11.3     10.4     12.5      10.1
+vbase active (V)                        2.123    2.177    2.016    2.016    2.233     2.224
 vbase in power-down (V)                 2.127    1.950    2.327    2.027    2.150     2.247
-VDD minus vbase (V)                     0.41     0.22     0.68     0.51     0.36      0.35
+VDD minus vbase (V)                     0.38     0.22     0.58     0.38     0.37      0.38
 High sign level, below VDD (V)          0.338    0.354    0.317    0.289    0.371     0.395
 Low sign level, below VDD (V)           0.624    0.654    0.586    0.533    0.684     0.729
-Sign output within 1% of swing (ns)     2.8      3.3      2.5      3.5      2.9       2.5
+Sign output within 1% of swing (ns)     2.8      3.3      2.6      3.5      2.9       2.5
 ndac, power-down to active (mV)         0.0      -5.2     +4.3     -3.7     -1.5      +3.2
 iref pin voltage, active (V)            1.49     1.58     1.39     1.58     1.58      1.40
 VDD minus iref pin, least (V)           1.01     0.82     1.21     0.82     1.02      1.20
@@ -147,13 +214,15 @@ ndac by about 3 mV for 1 ns, and the tails are back within 1% in about 1 ns.
 4. Open points
 ==============
 
-- vbase settles in 9 to 13 ns against a 10 ns budget line. The tails are
+- vbase settles in 10 to 13 ns against a 10 ns budget line. The tails are
   within 2% well inside the 50 ns limit at every corner.
 - ndac while active sits 5.2 mV below its power-down level at the slow corner
   and 4.3 mV above it at the fast corner (about 4% of DAC current), from the
   drain voltage of the mirror reference.
-- In power-down vbase is held 0.41 V above its active level at the fast
+- In power-down vbase is held 0.31 V above its active level at the fast
   corner and 0.23 V below it at the slow corner, so it moves at release
   either way.
+- The lower pair of the full cell sits at zero base-collector voltage at
+  slow_hot and typical, and 0.17 V forward at slow (section 2.9).
 - The crossing of the specification ranges and a mismatch run are not done
   on this block bench.
