@@ -179,6 +179,18 @@ The lower pair now sits at zero base-collector voltage at slow_hot and
 typical, still far from the 0.3 V of forward bias allowed, and slow keeps the
 largest forward bias (0.174 V) as before.
 
+The power bench gives the following figures before and after (schematic). The
+higher foot impedance slows vbase at release, which costs up to 4.9 ns of
+wake-up at typical. Collector-emitter voltage at release falls at every corner.
+
+=================================== ============= ============= ============= ============= =============
+Quantity                            slow_hot      typical       fast          slow          cold_high
+=================================== ============= ============= ============= ============= =============
+Wake-up (ns)                        13.6 / 17.8   8.9 / 13.8    13.2 / 13.7   22.3 / 22.1   11.3 / 11.3
+Supply current (mA)                 11.44 / 12.10 12.62 / 12.72 13.02 / 13.29 11.85 / 11.84 12.51 / 12.49
+npn13G2 V_CE at release (V)         1.256 / 1.189 1.280 / 1.257 1.305 / 1.212 1.312 / 1.309 1.382 / 1.379
+=================================== ============= ============= ============= ============= =============
+
 3. Results
 ==========
 
