@@ -14,13 +14,17 @@ of 22.5 degrees. A differential quadrature all-pass filter of R, L and C
 Arrays", Section III.A, Fig. 3(d)) splits the input into I and Q of equal
 amplitude. It is scaled to 100 ohm differential and runs above resonance
 (omega squared LC about 2 at 24 GHz), where its quadrature moves less with the
-R and C corners than at resonance. Emitter followers at a constant 1 mA
-buffer the four filter outputs, so the filter load does not change with the
-state.
+R and C corners than at resonance. An rppd of about 740 ohm across each
+inductor balances the I output against the Q output, which the follower and
+wire capacitance would otherwise lift by about 1 dB, and damps the filter near
+the frequency where the followers show a negative input resistance. Emitter
+followers at a constant 1 mA buffer the four filter outputs, so the filter
+load does not change with the state.
 
 Two Gilbert cells on npn13G2 (their Section III.B, in bipolar form) take I and
-Q. Each lower pair is degenerated with rppd and takes the RF, and each upper
-quad sets the sign. Their collector currents add in shared rppd loads of about
+Q. Each lower pair (npn13G2, Nx=4) is degenerated with rppd and takes the RF,
+and each upper quad (Nx=3, so the full-cell current stays below the kit
+model's high-injection knee) sets the sign. Their collector currents add in shared rppd loads of about
 99 ohm. A current DAC of 80 long-channel sg13_hv unit sinks on one gate line
 splits a constant tail of about 7.4 mA (core_ac block bench, typical,
 schematic) between the two cells in three steering
@@ -63,8 +67,8 @@ The macro has the following ports. Logic levels are those of VDDD.
    * - IREF
      - input
      - 100 uA into the pin from the chip's shared reference. It stays on in
-       power-down. The pin sits up to 2.18 V (bias_op block bench, slow,
-       schematic), so the reference needs about 0.22 V of room under VDD.
+       power-down. The pin sits at least 0.8 V under VDD at every corner
+       (power bench, iref_room_v), so a PMOS reference mirror can feed it.
    * - PD
      - input
      - Power-down, active high
@@ -311,9 +315,11 @@ own mirrors. The DAC gate line stays biased from IREF, and three more DAC units
 on the gate line, fed at the reference density while active, give it about
 four times the conductance of the reference diode. They restore the kick that
 the sinks give the gate line when they leave triode at release (design review
-case C2). The follower base level is held from about 1 uA through an npn13G2
-diode of 16 emitters, so that the followers restart with their emitters high
-(case C3). Each steering switch is a stack of two sg13_lv devices, which cuts
+case C2). The follower base level is held in power-down from about 0.2 uA
+through an sg13_lv PMOS diode, 0.27 to 0.45 V under VDD, so that the
+followers restart with their emitters high and no follower sees more than
+1.5 V collector-emitter at release, cold and at 2.6 V included (cases C3 and
+S3). Each steering switch is a stack of two sg13_lv devices, which cuts
 the leakage that the held bases would otherwise draw through the loads, quads
 and lower pairs at 105 C.
 
@@ -358,14 +364,17 @@ emitters of a lower pair, which carries no DC. Code 0 gives 16 units to each
 cell, and a code of n gives the I cell 16 + n and the Q cell 16 - n. The range
 is about -1.5 to +1.4 dB, short of the plan's 2.5 dB, and a code moves the
 quadrature by about 0.4 degrees, because the cell phase depends on its
-degeneration (core_ac block bench, typical, schematic). The typical die takes code -11, so some mismatch samples reach
-the end of the range.
+degeneration (core_ac block bench, typical, schematic). With the filter
+balanced, the typical die takes code 0, and the states bench prints the
+distance of the chosen code from the nearer end of the range
+(trim_margin_codes), which a project row holds at 2 codes or more in every
+mismatch sample.
 
 7. Verification
 ---------------
 
 Every row of the specification is a row of signoff/phase_shifter.toml, judged
-by `signoff run` at the typical, slow and fast corners. The benches are listed
+by `signoff run` at the five corners of section 4. The benches are listed
 below.
 
 .. list-table::
@@ -384,7 +393,14 @@ below.
    * - function, function_short
      - The RTL through d_cosim loads 16 (or 4) codes at 100 MHz with a 20 mV
        tone at 24 GHz. Each code must be held by the control lines, lie within
-       3 deg of its own AC phase and within 11.25 deg of code 0000 plus k steps
+       3 deg of the phase of an AC run of the same code, which the bench makes
+       after the transient, and within 11.25 deg of code 0000 plus k steps
+   * - stability
+     - The macro as a 100 ohm differential two-port with its 50 fF loads, the
+       output terminated through coupling capacitors: two AC sweeps from 1 to
+       300 GHz in each of the 16 states give the Edwards-Sinsky mu factor.
+       Then a 10 mV differential input step in states 0000 and 0100, with the
+       oscillation left 0.5 to 1 ns after it against the largest excursion
    * - model
      - Block simulations, the fit of the Verilog-A model, and the model against
        the transistors for the 16 states at the same corner
@@ -400,11 +416,17 @@ below.
      - The kit's stock OpenROAD flow at 100 MHz with slow and fast corners and
        a 5% derate
 
-Four faults are planted in copies of the project: crossed steer[0] and
-steer[1] in the encoder (caught by the logic bench and by function_short), a
-decimal slip in a filter inductor (caught by the states bench) and a typing
-slip in a follower sink width (caught by the supply current). The layout
-fault waits for the layout.
+Five faults are planted in copies of the project: crossed steer[0] and
+steer[1] in the encoder (caught by the logic bench and by function_short at
+typical), a decimal slip in a filter inductor (caught by the states bench), a
+typing slip in a follower sink width (caught by the supply current) and a
+copied line in the top level, where the Q-side driver of steering group 1
+takes steer[0] (caught by the model bench's agreement, because the model is
+fitted from blocks driven at the core's own control lines). The layout fault
+waits for the layout.
+
+The corner crossings of the specification's ranges are run by `make
+crossings`, outside CI, and recorded in doc/crossings.rst.
 
 What has not been run is listed in signoff/pending and in the notes of
 doc/failures.
