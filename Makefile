@@ -76,8 +76,9 @@ pending:
 # Datasheet plots from a signoff run folder (needs requirements-docs.txt)
 # ------------------------------------------------------------------------------
 RUN ?= build/signoff/phase_shifter
+LABEL ?= $(notdir $(RUN))
 plots:
-	$(PYTHON) -m pewter_steer.plots $(RUN)
+	$(PYTHON) -m pewter_steer.plots $(RUN) "$(LABEL)"
 
 # ------------------------------------------------------------------------------
 # Corner crossings outside CI, recorded in doc/crossings.rst

@@ -11,7 +11,7 @@ virefs   irefs    0  {vdd}
 iiref    irefs    iref  dc 100u
 
 * PD and the logic inputs with 50 ps edges through 100 ohm
-vpds     pds      0  pwl(0n {vddd} 200n {vddd} 200.05n 0 500n 0 500.05n {vddd})
+vpds     pds      0  pwl(0n {vddd} 200n {vddd} 200.05n 0 350n 0 350.05n {vddd})
 rpd      pds      pd  100
 vclk     clk_s    0  pulse(0 {vddd} 10n 0.05n 0.05n 4.95n 10n)
 rclk     clk_s    clk      100
@@ -45,7 +45,7 @@ cloadn   rfout_n  0  50f
 
 .control
 save i(vdd) i(vddd) i(virefs) v(vdd) v(iref) v(steer0) v(steer1) v(steer2) v(sign_i) v(sign_q) v(rfout_n) v(rfout_p) v(xdut.vbase) v(xdut.xbias.rep_foot) v(xdut.xbias.rep_mid) v(xdut.xcore.vcf) v(xdut.xcore.xvi.en) v(xdut.xcore.xvi.ep) v(xdut.xcore.xvi.fn) v(xdut.xcore.xvi.fp) v(xdut.xcore.xvi.xn) v(xdut.xcore.xvi.xp) v(xdut.xcore.xvq.en) v(xdut.xcore.xvq.ep) v(xdut.xcore.xvq.fn) v(xdut.xcore.xvq.fp) v(xdut.xcore.xvq.xn) v(xdut.xcore.xvq.xp) @q.xdut.xcore.xvi.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvi.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqln.qnpn13g2[ic] @q.xdut.xcore.xvi.xq1.qnpn13g2[ic] @q.xdut.xcore.xvi.xq2.qnpn13g2[ic] @q.xdut.xcore.xvi.xq3.qnpn13g2[ic] @q.xdut.xcore.xvi.xq4.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvq.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqln.qnpn13g2[ic] @q.xdut.xcore.xvq.xq1.qnpn13g2[ic] @q.xdut.xcore.xvq.xq2.qnpn13g2[ic] @q.xdut.xcore.xvq.xq3.qnpn13g2[ic] @q.xdut.xcore.xvq.xq4.qnpn13g2[ic] @q.xdut.xbias.xqf.qnpn13g2[ic] @q.xdut.xbias.xql.qnpn13g2[ic]
-tran 0.1n 650n 0 0.1n
+tran 0.1n 450n 0 0.1n
 linearize
 set wr_vecnames
 set wr_singlescale

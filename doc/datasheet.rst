@@ -154,12 +154,53 @@ levels from it.
 4. Electrical characteristics
 -----------------------------
 
-The figures below come from the signoff run of commit f88613e in a clean
+The figures below come from the signoff run of commit 4fe33a5 in a clean
 clone (CI check, 2026-12-20). Every block is a schematic with estimated wire
-loads, and the model row compares the Verilog-A model with those schematics.
-The corners are typical (tt, 2.5 V, 27 C), slow (ss, 2.4 V, -40 C, passives
-and HBT wcs) and fast (ff, 2.6 V, 105 C, passives and HBT bcs). The trim is
-the one found on the typical die, code -11, at every corner.
+loads, and the model rows compare the Verilog-A model with those schematics.
+The corners are given in the following table. The trim is the one found on
+the typical die, code 0, at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - HBT
+     - rppd, MIM
+     - VDD, VDDD
+     - Temperature
+   * - typical
+     - tt
+     - typ
+     - typ
+     - 2.5 V, 1.2 V
+     - 27 C
+   * - slow
+     - ss
+     - wcs
+     - wcs
+     - 2.4 V, 1.08 V
+     - -40 C
+   * - fast
+     - ff
+     - bcs
+     - bcs
+     - 2.6 V, 1.32 V
+     - 105 C
+   * - slow_hot
+     - ss
+     - wcs
+     - bcs
+     - 2.4 V, 1.08 V
+     - 105 C
+   * - cold_high
+     - ss
+     - wcs
+     - wcs
+     - 2.6 V, 1.32 V
+     - -40 C
+
+The figures of the rows are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -169,91 +210,130 @@ the one found on the typical die, code -11, at every corner.
      - Typical
      - Slow
      - Fast
-   * - RMS phase error after trim, 24 GHz
-     - at most 9 deg
+     - Slow, hot
+     - Cold, high
+   * - RMS phase error after trim, 24 GHz (deg)
+     - at most 9
+     - 1.00
+     - 4.59
+     - 4.50
+     - 4.05
+     - 4.57
+   * - RMS gain error after trim (dB)
+     - at most 1.5
+     - 0.34
+     - 0.53
+     - 0.45
+     - 0.61
+     - 0.52
+   * - Average differential gain (dB)
+     - at least -4
+     - 8.46
+     - 7.43
+     - 8.87
+     - 5.23
+     - 7.90
+   * - Worst S11, 23 to 25 GHz (dB)
+     - at most -10
+     - -19.4
+     - -21.9
+     - -16.9
+     - -17.0
+     - -21.9
+   * - Highest npn13G2 collector-emitter voltage, active (V)
+     - at most 1.5
+     - 0.95
+     - 0.98
+     - 1.09
+     - 0.97
+     - 0.98
+   * - Wake-up, both tails within 2 % (ns)
+     - at most 50
+     - 13.8
+     - 22.1
+     - 13.7
+     - 17.8
+     - 11.3
+   * - Power-down current, VDD and VDDD, logic clocked (uA)
+     - at most 5
+     - 1.06
+     - 1.13
+     - 3.00
+     - 1.19
      - 1.03
-     - 5.19
-     - 3.89
-   * - RMS gain error after trim
-     - at most 1.5 dB
-     - 0.35
-     - 0.55
-     - 0.46
-   * - Average differential gain
-     - at least -4 dB
-     - 10.17
-     - 9.19
-     - 10.40
-   * - Worst S11, 23 to 25 GHz
-     - at most -10 dB
-     - -16.5
-     - -19.0
-     - -14.3
-   * - Highest npn13G2 collector-emitter voltage, active
-     - at most 1.5 V
-     - 1.04
-     - 1.12
-     - 1.21
-   * - Wake-up, both tails within 2 %
-     - at most 50 ns
-     - 21.2
-     - 28.3
-     - 12.6
-   * - Power-down current, VDD and VDDD
-     - at most 5 uA
-     - 1.48
-     - 1.42
-     - 3.42
-   * - Supply current
-     - at most 16 mA
-     - 12.39
+   * - Supply current (mA)
+     - at most 16
+     - 12.72
      - 
      - 
-   * - Highest npn13G2 collector-emitter voltage, entry and release
-     - at most 1.5 V
-     - 1.442
-     - 1.488
-     - 1.389
+     - 
+     - 
+   * - Highest npn13G2 collector-emitter voltage, entry and release (V)
+     - at most 1.5
+     - 1.257
+     - 1.309
+     - 1.212
+     - 1.189
+     - 1.379
+   * - Least mu factor, 1 to 300 GHz, 16 states
+     - at least 1
+     - 1.032
+     - 1.033
+     - 1.030
+     - 1.042
+     - 1.033
    * - Codes in place, four-code transient
      - at least 4
      - 4
      - 4
      - 4
-   * - Model phase less transistor phase, RMS
-     - at most 2 deg
-     - 0.35
-     - 0.24
-     - 0.45
-   * - Input P1dB from the model (stretch)
-     - at least -3 dBm
-     - -12.34
-     - -12.22
-     - -12.04
-   * - Model input P1dB less transistor tone sweep, state 0010
-     - at most 1 dB
-     - 0.20
-     - 
-     - 
+     - 4
+     - 4
+   * - Model phase less transistor phase, RMS (deg)
+     - at most 2
+     - 0.42
+     - 0.33
+     - 0.54
+     - 0.50
+     - 0.31
+   * - Input P1dB from the model, worst state (dBm, stretch)
+     - at least -3
+     - -11.3
+     - -11.1
+     - -11.3
+     - -9.6
+     - -11.1
 
-Over the 30 fixed-seed mismatch samples at typical, each with its own trim,
-the RMS phase error reaches 5.81 deg (sample 22) and the RMS gain error
-0.58 dB (sample 13). The 16-code transient at typical holds all 16 codes, the
-worst within 4.98 deg of its ideal phase.
+The project's own rows were met in the same run. The trim lies at least 6
+codes from either end of its range in all 30 mismatch samples (sample 11,
+code 9). VDD less V(IREF) is at least 0.818 V (slow). The oscillation left
+after a 10 mV input step is at most 1e-4 of the largest excursion. In state
+0010 at typical the model's input P1dB of -11.28 dBm lies 0.23 dB from that
+of a tone sweep of the whole transistor circuit, -11.05 dBm (compression
+bench).
 
-The last three rows come from later runs of the model bench at each corner
-and of the compression bench at typical (sign-off tool, ``--samples 0``,
-schematics), after the model's limit was fitted from a 24 GHz tone run of the
-core. In state 0010 a tone sweep of the whole transistor circuit compresses
-by 1 dB at -11.75 dBm of available source power and the model at
--11.95 dBm. The input P1dB stretch goal is missed by about 9 dB. The core
-compresses at the same drive at its follower bases, about 0.14 V
-differential peak, at full and at half share (core tone runs, typical,
-schematic), so the cells' share of the tail does not set the limit.
+The 16-code transient at typical holds all 16 codes, the worst within
+1.50 deg of its ideal phase and 1.16 deg of its own AC phase. The four-code
+transient holds its codes within 4.02 deg of ideal (fast) and 1.23 deg of AC
+(slow) at every corner.
+
+Over the 30 fixed-seed mismatch samples, each with its own trim, the RMS
+phase error reaches 4.66 deg at typical and 8.92 deg at slow, both in sample
+6, which trims at code -6. Its RMS gain error is 0.44 and 0.80 dB there. The
+slow figure leaves 0.08 deg under the limit: each trim code turns the
+quadrature by about 0.4 deg, and the slow corner already takes code 0011 to
+-8.9 deg. The trim codes of the samples run from -8 to 9.
+
+The input P1dB stretch goal is missed by about 8 dB, because the lower pairs
+are degenerated for the gain law and not for linearity. The core compresses
+by 1 dB at about 0.2 V of differential peak drive at its follower bases at
+full share (model bench, input_limit_v 0.277 V at typical), and the model's
+limit moves with the cell's share as the tone runs at full and half share
+show.
 
 The phase error of each state after trim is given below, in degrees, from the
 same run (states bench). Codes k and k + 8 give the same errors. The planned
-worst single state was 10 deg at every corner, and code 0011 exceeds it at the
-slow corner, still inside the half step of 11.25 deg.
+worst single state was 10 deg at every corner, and every state holds it.
 
 .. list-table::
    :header-rows: 1
@@ -269,41 +349,59 @@ slow corner, still inside the half step of 11.25 deg.
      - 7
    * - typical
      - 0.00
-     - -0.23
-     - -0.85
-     - -2.40
-     - -0.83
-     - -0.08
-     - -0.15
-     - -0.88
+     - -1.38
+     - -0.89
+     - -0.28
+     - 0.92
+     - -0.93
+     - -1.15
+     - -1.27
    * - slow
      - 0.00
-     - 0.75
-     - -4.64
-     - -10.90
-     - -6.33
-     - -0.86
-     - -1.94
-     - -4.06
+     - -0.63
+     - -4.66
+     - -8.87
+     - -4.48
+     - -2.29
+     - -3.33
+     - -4.59
    * - fast
      - 0.00
-     - -1.19
-     - 3.35
-     - 6.75
-     - 5.84
-     - 3.04
-     - 2.86
-     - 1.99
+     - -2.13
+     - 3.44
+     - 8.80
+     - 7.05
+     - 1.84
+     - 1.58
+     - 1.56
+   * - slow_hot
+     - 0.00
+     - -1.08
+     - 2.40
+     - 6.53
+     - 7.76
+     - 3.29
+     - 1.45
+     - -0.60
+   * - cold_high
+     - 0.00
+     - -0.34
+     - -4.55
+     - -8.89
+     - -4.49
+     - -2.03
+     - -3.26
+     - -4.69
 
-Two crossings of the specification ranges were run once outside CI with the
-states and power benches. Fast and hot at 2.4 V meets every row (RMS phase
-error 3.92 deg, power-down current 3.34 uA). Slow and cold at 2.6 V meets the
-states rows, but a follower conducts at 1.563 V collector-emitter at release,
-against 1.5 V, so that case is listed as open.
+The corner crossings of the specification's ranges are recorded in
+doc/crossings.rst, where every row that the states, power and stability
+benches print is met.
 
 .. image:: plots/states.png
 
 .. image:: plots/wake.png
+
+.. image:: plots/stability.png
 
 
 5. Power-down and wake-up
@@ -327,8 +425,8 @@ The clock keeps running in power-down. Only the clock gate switches inside
 the logic, and the power-down current includes it. The power bench carries
 the logic as kit cells, synthesised from the RTL, with CLK at 100 MHz and code
 0001 loaded at 100 ns while PD is high. Its figures are listed below, from
-signoff sim runs of the power bench on commit 1c5b62d (schematic, power-down
-window 150 to 195 ns).
+the signoff run of commit 4fe33a5 (schematic, power-down window 150 to
+195 ns).
 
 .. list-table::
    :header-rows: 1
@@ -339,18 +437,40 @@ window 150 to 195 ns).
      - Power-down current
      - Wake-up
    * - typical
-     - 1.47 uA
+     - 0.19 uA
      - 0.86 uA
-     - 2.35 uA
-     - 21.2 ns
+     - 1.06 uA
+     - 13.8 ns
+   * - slow
+     - 0.15 uA
+     - 0.93 uA
+     - 1.13 uA
+     - 22.1 ns
    * - fast
-     - 3.21 uA
+     - 2.12 uA
      - 0.89 uA
-     - 4.09 uA
-     - 12.6 ns
+     - 3.00 uA
+     - 13.7 ns
+   * - slow_hot
+     - 0.24 uA
+     - 0.90 uA
+     - 1.19 uA
+     - 17.8 ns
+   * - cold_high
+     - 0.15 uA
+     - 0.87 uA
+     - 1.03 uA
+     - 11.3 ns
 
-In the typical run the steering lines take code 0001 at 110.5 ns, one clock
-after the load edge and before release.
+The follower base level comes from a replica of the follower and lower-pair
+V_BE over a foot resistor, and the foot's switch runs in triode, so its drop
+rises with the DAC units' saturation voltage. The tails then sit at 0.26 to
+0.38 V, and the DAC units are saturated at every corner, at slow_hot with
+1 mV to spare (bias_stack block bench, schematic).
+
+In a power bench run at typical on commit 1c5b62d (signoff sim, schematic)
+the steering lines took code 0001 at 110.5 ns, one clock after the load edge
+and before release.
 
 6. Trim
 -------

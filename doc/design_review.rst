@@ -233,8 +233,9 @@ closed by the change and the test or run named beside it.
 3. Status at the last run
 -------------------------
 
-The status below is that of the signoff run of commit f88613e in a clean
-clone (CI check, 2026-12-20), on schematics with estimated wire loads.
+The status below is that of the signoff run of commit 4fe33a5 in a clean
+clone (CI check, 2026-12-20), on schematics with estimated wire loads, at the
+five corners typical, slow, fast, slow_hot and cold_high.
 
 .. list-table::
    :header-rows: 1
@@ -244,47 +245,70 @@ clone (CI check, 2026-12-20), on schematics with estimated wire loads.
      - Evidence
    * - R1
      - closed on the schematic
-     - wake_up_ns 21.2, 28.3 and 12.6 ns at typical, slow and fast
+     - wake_up_ns 13.8, 22.1, 13.7, 17.8 and 11.3 ns
    * - R2
      - closed on the schematic
-     - power-down current 1.48, 1.42 and 3.42 uA, IREF printed apart at 100 uA
+     - power-down current 1.06, 1.13, 3.00, 1.19 and 1.03 uA with the
+       clocked logic, IREF printed apart at 100 uA
    * - R3
      - closed on the schematic
-     - vce_max_v through entry and release 1.442, 1.488 and 1.389 V. The
-       crossing of slow and cold with 2.6 V reaches 1.563 V and is listed
+     - vce_max_v through entry and release 1.257, 1.309, 1.212, 1.189 and
+       1.379 V
    * - R4
      - closed
      - function_short reads the control lines back in every window; the
-       planted crossing of steer[0] and steer[1] is aimed at it
+       planted crossing of steer[0] and steer[1] is aimed at its typical run
    * - R5
      - open
      - the core is not drawn yet
    * - R6
      - closed on the schematic
-     - worst S11 -16.5, -19.0 and -14.3 dB
+     - worst S11 -19.4, -21.9, -16.9, -17.0 and -21.9 dB
    * - R7
      - closed on the schematic
-     - qaf_ac moves less than 0.1 deg between the load states; states
-       bench per-state errors within 2.4 deg at typical
+     - per-state errors within 1.4 deg at typical
    * - R8
-     - closed on the schematic, with one state over its budget
-     - RMS 1.03, 5.19 and 3.89 deg; code 0011 reaches -10.9 deg at slow,
-       over the 10 deg budget line and inside the half step
+     - closed on the schematic
+     - RMS 1.00, 4.59, 4.50, 4.05 and 4.57 deg; code 0011 reaches -8.9 deg at
+       slow and cold_high and +8.8 deg at fast, inside the 10 deg line
    * - R9
-     - closed
-     - the whole CI run of commit f88613e took 1528 s of wall time on 8 cores
+     - see the closing figures of the CI run
+     - the whole CI run is timed once at the end of each revision
    * - R10
      - closed on the schematic
-     - per-state errors at typical within 2.4 deg
+     - per-state errors at typical within 1.4 deg with the Nx=3 quads
    * - R11
      - closed
      - test_settling_to_zero_fails and test_zero_tail_leaves_the_other_figures
-   * - C1
-     - open
-     - listed in signoff/pending as clock_in_power_down
+   * - C1, S5, R15
+     - closed on the schematic
+     - logic bench 0 failures over 16 codes with loads around power-down;
+       power-down current includes 0.86 to 0.93 uA of VDDD
    * - C2
      - closed on the schematic
-     - the gate-line driver keeps wake-up at 28.3 ns or less
-   * - C3
-     - closed on the schematic at the three corners
-     - held follower base level; see R3 for the crossing that is open
+     - the gate-line driver keeps wake-up at 22.1 ns or less
+   * - C3, S3
+     - closed on the schematic
+     - release Vce 1.379 V at cold_high, and 1.297 V at the fast, wcs,
+       -40 C, 2.6 V crossing (crossings run on commit 559c3a3)
+   * - S1, R13
+     - closed on the schematic
+     - typical die at code 0; 30 samples from -8 to 9, margin 6 codes or
+       more. The worst slow sample reaches 8.92 deg RMS, 0.08 deg under the
+       limit, which leaves no room for the extraction budget of 2 deg
+   * - S2, R12
+     - closed on the schematic
+     - slow_hot RMS gain error 0.61 dB, average gain 5.23 dB
+   * - S4
+     - closed on the schematic
+     - model P1dB 0.23 dB from the transistor tone sweep in state 0010
+   * - S6, R14
+     - closed on the schematic
+     - VDD less V(IREF) 0.818 V or more
+   * - S7
+     - closed on the schematic
+     - least mu 1.030 or more at every corner, and 1.024 or more at the
+       crossings (commit 559c3a3), at 300 GHz; ringing 1e-4 or less
+   * - R16
+     - closed in the schematic, drawing pending
+     - rppd l = 0.5 um; DRC comes with the drawn core

@@ -79,7 +79,7 @@ def p1db_difference(model_dbm, circuit_dbm):
 # Bench
 # ==============================================================================
 def main():
-    env = model.environment()
+    env = simulate.environment("compression")
     folder = pathlib.Path(env["dir"])
     values, facts = model.fit_blocks(env, folder)
     card = model.model_card(values)

@@ -7,7 +7,6 @@ against the phase of an AC run of the same code at the same corner and
 against the ideal step. The bench writes and runs both decks itself, because
 the co-simulated logic can serve only one analysis of an ngspice session."""
 
-import os
 import pathlib
 import sys
 
@@ -238,10 +237,7 @@ def main(arguments):
     if len(arguments) != 1 or arguments[0] not in SCHEDULES:
         raise SystemExit(f"usage: python3 -m pewter_steer.function {{{'|'.join(SCHEDULES)}}}")
     schedule = SCHEDULES[arguments[0]]
-    try:
-        env = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vddd")}
-    except KeyError as missing:
-        raise SystemExit(f"function: {missing} is not set; run this through signoff") from None
+    env = simulate.environment("function")
     vddd = float(env["vddd"])
     data = run_tran(env, arguments[0])
     tran = tran_phases(data, schedule)
@@ -253,6 +249,7 @@ def main(arguments):
         print(f"code{code:02d}_to_ac_deg = {to_ac:.3f}")
         print(f"code{code:02d}_to_ideal_deg = {to_ideal:.3f}")
     print(f"codes_in_place = {sum(row[3] for row in rows)}")
+
 
 if __name__ == "__main__":
     try:

@@ -6,7 +6,6 @@ run's own corner and compared there with the transistors. Trim code 0 is
 used in every run, blocks, model and whole circuit alike."""
 
 import math
-import os
 import pathlib
 import re
 import subprocess
@@ -811,13 +810,6 @@ def phase_difference_rms(model_phases, circuit_phases):
 # ==============================================================================
 # Bench
 # ==============================================================================
-def environment():
-    try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vddd")}
-    except KeyError as missing:
-        raise SystemExit(f"model: {missing} is not set; run this through signoff") from None
-
-
 def fit_blocks(env, folder):
     response = run_filter(env, folder)
     filter_values, filter_residual = fit_filter(response)
@@ -848,7 +840,7 @@ def fit_blocks(env, folder):
 
 
 def main():
-    env = environment()
+    env = simulate.environment("model")
     folder = pathlib.Path(env["dir"])
     values, facts = fit_blocks(env, folder)
     card = model_card(values)

@@ -13,16 +13,16 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import power  # noqa: E402
+from . import power, stability  # noqa: E402
 
-CORNERS = ("typical", "slow", "fast")
+CORNERS = ("typical", "slow", "fast", "slow_hot", "cold_high")
 
 
 def printed(path):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", pathlib.Path(path).read_text())}
 
 
-def states_plot(run, out):
+def states_plot(run, out, label):
     figure, (phase_axis, gain_axis) = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner in CORNERS:
         values = printed(run / "spec" / "states" / corner / "command.log")
@@ -35,12 +35,12 @@ def states_plot(run, out):
     for axis in (phase_axis, gain_axis):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=7)
-    figure.text(0.01, 0.01, f"schematic, states bench, {run.name}", fontsize=6)
+    figure.text(0.01, 0.01, f"schematic, states bench, {label}", fontsize=6)
     figure.tight_layout()
     figure.savefig(out / "states.png", dpi=110)
 
 
-def wake_plot(run, out):
+def wake_plot(run, out, label):
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
         data = power.read(run / "spec" / "power" / corner / "power.txt")
@@ -53,17 +53,38 @@ def wake_plot(run, out):
     axis.axvline(power.RELEASE_NS, color="grey", linewidth=0.5)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=6)
-    figure.text(0.01, 0.01, f"schematic, power bench, {run.name}", fontsize=6)
+    figure.text(0.01, 0.01, f"schematic, power bench, {label}", fontsize=6)
     figure.tight_layout()
     figure.savefig(out / "wake.png", dpi=110)
 
 
+def stability_plot(run, out, label):
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        folder = run / "spec" / "stability" / corner
+        frequency, port_one = stability.read_ports(folder / "port1_state00.txt")
+        _, port_two = stability.read_ports(folder / "port2_state00.txt")
+        axis.semilogx(frequency / 1e9, stability.mu_factor(stability.s_parameters(port_one, port_two)),
+                      label=corner, linewidth=1)
+    axis.axhline(1.0, color="grey", linewidth=0.5)
+    axis.set(xlabel="frequency (GHz)", ylabel="mu", title="Edwards-Sinsky mu, code 0000")
+    axis.grid(True, alpha=0.3, which="both")
+    axis.legend(fontsize=6)
+    figure.text(0.01, 0.01, f"schematic, stability bench, {label}", fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out / "stability.png", dpi=110)
+
+
 def main(arguments):
+    """Arguments: the run folder, and the words that name the run on each
+    plot, such as the commit that it signed off."""
     run = pathlib.Path(arguments[0] if arguments else "build/signoff/phase_shifter")
+    label = arguments[1] if len(arguments) > 1 else run.name
     out = pathlib.Path("doc/plots")
     out.mkdir(parents=True, exist_ok=True)
-    states_plot(run, out)
-    wake_plot(run, out)
+    states_plot(run, out, label)
+    wake_plot(run, out, label)
+    stability_plot(run, out, label)
 
 
 if __name__ == "__main__":

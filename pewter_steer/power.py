@@ -16,10 +16,10 @@ from . import codes, measure, netlist, simulate
 
 CODE = 1
 RELEASE_NS = 200.0
-ENTRY_NS = 500.0
-STOP_NS = 650.0
+ENTRY_NS = 350.0
+STOP_NS = 450.0
 PD_WINDOW_NS = (150.0, 195.0)      # power-down current, before release
-ACTIVE_WINDOW_NS = (440.0, 495.0)  # supply current and final tail currents
+ACTIVE_WINDOW_NS = (290.0, 345.0)  # supply current and final tail currents
 CLOCK_NS = 10.0
 RESET_NS = 3.0
 LOAD_EDGE_NS = 100.0               # in power-down, clear of the current window

@@ -27,6 +27,15 @@ class SimulationError(RuntimeError):
     pass
 
 
+def environment(bench):
+    """The model header, cell netlist, run folder and logic supply that
+    signoff gives a command bench."""
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vddd")}
+    except KeyError as missing:
+        raise SystemExit(f"{bench}: {missing} is not set; run this through signoff") from None
+
+
 # Supplies, and IREF from a supply of its own
 SUPPLY_LINES = (
     "vdd     vdd     0  {vdd}",

@@ -4,7 +4,6 @@
 """Command bench. Finds the trim on this die at the typical corner and 27 C,
 then simulates the 16 states at the run's own corner with that trim."""
 
-import os
 import pathlib
 import re
 import sys
@@ -14,13 +13,6 @@ import numpy as np
 from . import codes, header, measure, simulate, trim
 
 AC_SWEEP = "ac lin 5 23g 25g"
-
-
-def environment():
-    try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vddd")}
-    except KeyError as missing:
-        raise SystemExit(f"states: {missing} is not set; run this through signoff") from None
 
 
 def state_block(label, alters, devices, probe):
@@ -94,7 +86,7 @@ def state_table(phases, errors, gains):
 
 
 def main():
-    env = environment()
+    env = simulate.environment("states")
     folder = pathlib.Path(env["dir"])
     vddd = float(env["vddd"])
     vddd_typical = float(header.typical_corner()["params"]["vddd"])

@@ -41,7 +41,8 @@ def test_iref_room_takes_the_worse_window(room_down, room_active):
 def test_iref_room_ignores_the_release_transient():
     data, found = waveforms()
     time = data["time"]
-    data["v(iref)"] = np.where((time > 200e-9) & (time < 300e-9), 2.4, data["v(iref)"])
+    between = (time > power.RELEASE_NS * 1e-9) & (time < power.ACTIVE_WINDOW_NS[0] * 1e-9)
+    data["v(iref)"] = np.where(between, 2.4, data["v(iref)"])
     assert power.figures(data, found)["iref_room_v"] == pytest.approx(0.7)
 
 

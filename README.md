@@ -24,29 +24,30 @@ devices.
 
 ## Results
 
-Results of the signoff run of commit f88613e in a clean clone (CI check, 2026-12-20), all from schematics with estimated wire loads (the core is not drawn yet). Worst is the worst value over the typical, slow and fast corners, or over the 30 fixed-seed mismatch samples where the row says so.
+Results of the signoff run of commit 4fe33a5 in a clean clone (CI check, 2026-12-20), all from schematics with estimated wire loads (the core is not drawn yet). Worst is the worst value over the five corners (typical, slow, fast, slow_hot and cold_high), or over the 30 fixed-seed mismatch samples at typical and at slow where the row says so.
 
 | Row of the specification | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| RMS phase error after trim, 24 GHz | at most 9 deg | 5.19 deg | slow | met, schematic |
-| RMS phase error after trim, mismatch | at most 9 deg | 5.81 deg | typical, sample 22 | met, schematic |
-| RMS gain error after trim | at most 1.5 dB | 0.55 dB | slow | met, schematic |
-| RMS gain error after trim, mismatch | at most 1.5 dB | 0.58 dB | typical, sample 13 | met, schematic |
-| Average differential gain | at least -4 dB | 9.19 dB | slow | met, schematic |
-| S11 in every state, 23 to 25 GHz | at most -10 dB | -14.3 dB | fast | met, schematic |
-| npn13G2 collector-emitter voltage, active | at most 1.5 V | 1.21 V | fast | met, schematic |
-| Wake-up, both tails within 2% | at most 50 ns | 28.3 ns | slow | met, schematic |
-| Power-down current, VDD and VDDD | at most 5 uA | 3.42 uA | fast | met, schematic |
-| Supply current, typical | at most 16 mA | 12.4 mA | typical | met, schematic |
-| npn13G2 collector-emitter voltage, entry and release | at most 1.5 V | 1.488 V | slow | met, schematic |
+| RMS phase error after trim, 24 GHz | at most 9 deg | 4.59 deg | slow | met, schematic |
+| RMS phase error after trim, mismatch | at most 9 deg | 8.92 deg | slow, sample 6 | met, schematic |
+| RMS gain error after trim | at most 1.5 dB | 0.61 dB | slow_hot | met, schematic |
+| RMS gain error after trim, mismatch | at most 1.5 dB | 0.80 dB | slow, sample 6 | met, schematic |
+| Average differential gain | at least -4 dB | 5.23 dB | slow_hot | met, schematic |
+| S11 in every state, 23 to 25 GHz | at most -10 dB | -16.9 dB | fast | met, schematic |
+| npn13G2 collector-emitter voltage, active | at most 1.5 V | 1.09 V | fast | met, schematic |
+| Wake-up, both tails within 2% | at most 50 ns | 22.1 ns | slow | met, schematic |
+| Power-down current, VDD and VDDD, logic clocked | at most 5 uA | 3.00 uA | fast | met, schematic |
+| Supply current, typical | at most 16 mA | 12.7 mA | typical | met, schematic |
+| npn13G2 collector-emitter voltage, entry and release | at most 1.5 V | 1.379 V | cold_high | met, schematic |
 | Codes in place, 16-code transient with the logic | at least 16 | 16 | typical | met, schematic |
 | Codes in place, 4-code transient | at least 4 | 4 | every corner | met, schematic |
-| Model against transistors, RMS phase difference | at most 2 deg | 0.45 deg | fast | met, model and schematic |
-| Input P1dB (stretch) | at least -3 dBm | -21.2 dBm | slow | missed, model |
+| Least mu factor, 1 to 300 GHz, 16 states | at least 1 | 1.030 | fast | met, schematic |
+| Model against transistors, RMS phase difference | at most 2 deg | 0.54 deg | fast | met, model and schematic |
+| Input P1dB (stretch) | at least -3 dBm | -11.3 dBm | typical | missed, model |
 | Logic bench failures, codes checked, unknowns after reset | 0, 16, 0 | 0, 16, 0 | no corner | met |
-| Stock flow setup and hold slack, route violations | 0 ns, 0 ns, 0 | 6.31 ns, 0.088 ns, 0 | slow and fast library corners | met |
+| Stock flow setup and hold slack, route violations | 0 ns, 0 ns, 0 | 6.63 ns, 0.088 ns, 0 | slow and fast library corners | met |
 
-The layout of the core, its DRC, LVS and extraction, and the remaining planted faults are not built yet; `signoff/pending` lists them, and CI prints that list.
+The project's own rows were met in the same run: the trim lies 6 codes or more from either end of its range in every sample, VDD less V(IREF) is 0.818 V or more, the ringing after a small input step is 1e-4 or less of the response, and the model's input P1dB lies 0.23 dB from a transistor tone sweep in state 0010. The worst slow mismatch sample leaves 0.08 deg of the phase limit, so the extraction of the core has no room left in that row. The layout of the core, its DRC, LVS and extraction, and the layout fault are not built yet; `signoff/pending` lists them, and CI prints that list. The corner crossings run outside CI are recorded in doc/crossings.rst.
 
 ## Setting up and running
 
