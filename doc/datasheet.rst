@@ -154,7 +154,7 @@ levels from it.
 4. Electrical characteristics
 -----------------------------
 
-The figures below come from the signoff run of commit 4fe33a5 in a clean
+The figures below come from the signoff run of commit 8042e26 in a clean
 clone (CI check, 2026-12-20). Every block is a schematic with estimated wire
 loads, and the model rows compare the Verilog-A model with those schematics.
 The corners are given in the following table. The trim is the one found on
@@ -425,7 +425,7 @@ The clock keeps running in power-down. Only the clock gate switches inside
 the logic, and the power-down current includes it. The power bench carries
 the logic as kit cells, synthesised from the RTL, with CLK at 100 MHz and code
 0001 loaded at 100 ns while PD is high. Its figures are listed below, from
-the signoff run of commit 4fe33a5 (schematic, power-down window 150 to
+the signoff run of commit 8042e26 (schematic, power-down window 150 to
 195 ns).
 
 .. list-table::

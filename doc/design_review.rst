@@ -233,7 +233,7 @@ closed by the change and the test or run named beside it.
 3. Status at the last run
 -------------------------
 
-The status below is that of the signoff run of commit 4fe33a5 in a clean
+The status below is that of the signoff run of commit 8042e26 in a clean
 clone (CI check, 2026-12-20), on schematics with estimated wire loads, at the
 five corners typical, slow, fast, slow_hot and cold_high.
 
@@ -272,8 +272,10 @@ five corners typical, slow, fast, slow_hot and cold_high.
      - RMS 1.00, 4.59, 4.50, 4.05 and 4.57 deg; code 0011 reaches -8.9 deg at
        slow and cold_high and +8.8 deg at fast, inside the 10 deg line
    * - R9
-     - see the closing figures of the CI run
-     - the whole CI run is timed once at the end of each revision
+     - open
+     - the CI check of commit 8042e26 took 2482 s of wall time on 8 cores
+       and 171 CPU-minutes of user time, over the 150 of the plan; listed in
+       signoff/pending as ci_cpu_time
    * - R10
      - closed on the schematic
      - per-state errors at typical within 1.4 deg with the Nx=3 quads
