@@ -22,11 +22,11 @@ SCHEDULES = {
 }
 
 CLOCK_NS = 10.0
-START_NS = 20.0            # first load edge
+START_NS = 10.0            # first load edge, the first clock after reset
 HOLD_NS = 20.0             # one code every two clocks
 WINDOW_NS = (16.0, 19.5)   # after the load edge, where the phase is read
 TONE_MV = 20.0           # open-circuit differential amplitude
-STEP_PS = 2.0
+STEP_PS = 2.5
 AC_LIMIT_DEG = 3.0
 IDEAL_LIMIT_DEG = codes.STEP_DEG / 2
 
