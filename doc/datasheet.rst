@@ -154,7 +154,7 @@ levels from it.
 4. Electrical characteristics
 -----------------------------
 
-The figures below come from the signoff run of commit 8042e26 in a clean
+The figures below come from the signoff run of commit 0c8c450 in a clean
 clone (CI check, 2026-12-20). Every block is a schematic with estimated wire
 loads, and the model rows compare the Verilog-A model with those schematics.
 The corners are given in the following table. The trim is the one found on
@@ -313,8 +313,8 @@ of a tone sweep of the whole transistor circuit, -11.05 dBm (compression
 bench).
 
 The 16-code transient at typical holds all 16 codes, the worst within
-1.50 deg of its ideal phase and 1.16 deg of its own AC phase. The four-code
-transient holds its codes within 4.02 deg of ideal (fast) and 1.23 deg of AC
+1.53 deg of its ideal phase and 1.05 deg of its own AC phase. The four-code
+transient holds its codes within 4.05 deg of ideal (fast) and 1.15 deg of AC
 (slow) at every corner.
 
 Over the 30 fixed-seed mismatch samples, each with its own trim, the RMS
@@ -425,7 +425,7 @@ The clock keeps running in power-down. Only the clock gate switches inside
 the logic, and the power-down current includes it. The power bench carries
 the logic as kit cells, synthesised from the RTL, with CLK at 100 MHz and code
 0001 loaded at 100 ns while PD is high. Its figures are listed below, from
-the signoff run of commit 8042e26 (schematic, power-down window 150 to
+the signoff run of commit 0c8c450 (schematic, power-down window 150 to
 195 ns).
 
 .. list-table::

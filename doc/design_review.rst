@@ -233,7 +233,7 @@ closed by the change and the test or run named beside it.
 3. Status at the last run
 -------------------------
 
-The status below is that of the signoff run of commit 8042e26 in a clean
+The status below is that of the signoff run of commit 0c8c450 in a clean
 clone (CI check, 2026-12-20), on schematics with estimated wire loads, at the
 five corners typical, slow, fast, slow_hot and cold_high.
 
@@ -273,8 +273,8 @@ five corners typical, slow, fast, slow_hot and cold_high.
        slow and cold_high and +8.8 deg at fast, inside the 10 deg line
    * - R9
      - open
-     - the CI check of commit 8042e26 took 2482 s of wall time on 8 cores
-       and 171 CPU-minutes of user time, over the 150 of the plan; listed in
+     - the CI check of commit 0c8c450 took 2298 s of wall time on 8 cores
+       and 168 CPU-minutes of user time, over the 150 of the plan; listed in
        signoff/pending as ci_cpu_time
    * - R10
      - closed on the schematic

@@ -94,3 +94,20 @@ session, so the operating points after the transient warned of mismatched
 co-simulator ports, which voids the run. The function benches are now
 command benches that run the transient and the AC deck one after the other,
 each with the run's own model header and cells.
+
+9. CI over its CPU budget
+-------------------------
+
+With five corners and 60 mismatch runs the CI check of commit 4fe33a5 took
+207 CPU-minutes of user time, against the plan's 150. The power bench, which
+now carries the logic as transistors with a 100 MHz clock, was cut from 650
+to 450 ns, and the planted steering slip and the filter inductor slip were
+aimed at rows that run at typical alone, because a slip in the wiring shows
+at one corner. The function benches now load their first code on the first
+clock after reset and step at 2.5 ps instead of 2 ps. The CI check of commit
+0c8c450 then took 168 CPU-minutes. The longer time step saved little, because
+the step is mostly set by the solver's own error control and the clock edges.
+Every operating point of the states bench falls back to gmin stepping (32 a
+run), and .options itl1, noopiter, gmin, rshunt and nodesets on the
+sign-shifter latches did not remove it in a hand run of the states deck at
+typical. The budget stays open.

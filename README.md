@@ -24,7 +24,7 @@ devices.
 
 ## Results
 
-Results of the signoff run of commit 8042e26 in a clean clone (CI check, 2026-12-20), all from schematics with estimated wire loads (the core is not drawn yet). Worst is the worst value over the five corners (typical, slow, fast, slow_hot and cold_high), or over the 30 fixed-seed mismatch samples at typical and at slow where the row says so.
+Results of the signoff run of commit 0c8c450 in a clean clone (CI check, 2026-12-20), all from schematics with estimated wire loads (the core is not drawn yet). Worst is the worst value over the five corners (typical, slow, fast, slow_hot and cold_high), or over the 30 fixed-seed mismatch samples at typical and at slow where the row says so.
 
 | Row of the specification | Limit | Worst | Where | Status |
 |---|---|---|---|---|
