@@ -105,8 +105,8 @@ to 450 ns, and the planted steering slip and the filter inductor slip were
 aimed at rows that run at typical alone, because a slip in the wiring shows
 at one corner. The function benches now load their first code on the first
 clock after reset and step at 2.5 ps instead of 2 ps. The CI check of commit
-0c8c450 then took 168 CPU-minutes. The longer time step saved little, because
-the step is mostly set by the solver's own error control and the clock edges.
+0c8c450 then took 168 CPU-minutes. The longer time step saved little, and
+why was not analysed.
 Every operating point of the states bench falls back to gmin stepping (32 a
 run), and .options itl1, noopiter, gmin, rshunt and nodesets on the
 sign-shifter latches did not remove it in a hand run of the states deck at
