@@ -52,10 +52,8 @@ def run_circuit_tone(env, folder, code=CODE, levels_dbm=LEVELS_DBM):
                     f"alter @vsrcn[sin] = [ 0 {-half:.6g} {model.FREQUENCY:g} ]",
                     f"tran {TRANSIENT['step']:g} {TRANSIENT['stop']:g} 0 {TRANSIENT['step']:g}",
                     f"wrdata tone{index:02d}.txt v(rfout_p) v(rfout_n)", "destroy all"]
-    includes = [f'.include "{env["header"]}"', f'.include "{env["netlist"]}"',
-                *(f'.include "{simulate.ROOT / level}"' for level in simulate.LEVELS)]
-    text = "\n".join(["* phase shifter tone sweep", *includes, bench_lines(), ".control",
-                      "set wr_vecnames", "set wr_singlescale", *control, ".endc", ".end", ""])
+    text = simulate.deck(pathlib.Path(env["header"]), env["netlist"], bench_lines(), control,
+                         title="phase shifter tone sweep")
     simulate.run(text, folder, "circuit_tone")
 
     start, stop = TRANSIENT["window"]

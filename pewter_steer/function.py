@@ -57,11 +57,6 @@ def stop_ns(schedule):
 # ------------------------------------------------------------------------------
 # Deck writer
 # ------------------------------------------------------------------------------
-def _pwl(points):
-    text = " ".join(f"{time:g}n {level}" for time, level in points)
-    return f"pwl({text})"
-
-
 def _bit_source(name, schedule, bit, vddd_name="vddd"):
     """A code bit that changes 2.5 ns before each load edge, with 100 ps edges."""
     level = 0
@@ -72,7 +67,7 @@ def _bit_source(name, schedule, bit, vddd_name="vddd"):
             at = load_edge_ns(index) - 2.5
             points += [(at, f"{{{level}*{vddd_name}}}"), (at + 0.1, f"{{{new}*{vddd_name}}}")]
             level = new
-    return f"v{name:<7} {name:<7} 0  {_pwl(points)}"
+    return f"v{name:<7} {name:<7} 0  {simulate.pwl(points)}"
 
 
 def deck_text(name, root=simulate.ROOT):
@@ -102,7 +97,7 @@ def deck_text(name, root=simulate.ROOT):
         "rclk     clks     clk  100",
         "vrst     rsts     0  pwl(0 0 3n 0 3.1n {vddd})",
         "rrst     rsts     rst_n  100",
-        f"vload    loads    0  {_pwl(load_points)}",
+        f"vload    loads    0  {simulate.pwl(load_points)}",
         "rload    loads    load  100",
     ]
     for bit in range(4):

@@ -781,10 +781,8 @@ def run_transistor_states(env, folder):
         control += simulate.alter_lines(code, TRIM, vddd)
         control += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
                     f"wrdata circuit{code:02d}.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)", "destroy all"]
-    includes = [f'.include "{env["header"]}"', f'.include "{env["netlist"]}"',
-                *(f'.include "{ROOT / level}"' for level in simulate.LEVELS)]
-    text = "\n".join(["* phase shifter circuit states", *includes, simulate.bench_text(), ".control",
-                      "set wr_vecnames", "set wr_singlescale", *control, ".endc", ".end", ""])
+    text = simulate.deck(pathlib.Path(env["header"]), env["netlist"], simulate.bench_text(), control,
+                         title="phase shifter circuit states")
     simulate.run(text, folder, "circuit")
     phases = []
     for code in codes.CODES:
@@ -836,7 +834,7 @@ def fit_blocks(env, folder):
     values = card_values(filter_values, groups, terms, vlim, rload, cout, plim)
     return values, {"filter_residual": filter_residual, "vlim": vlim, "plim": plim,
                     "limit_miss": max(miss for _, miss in limits.values()),
-                    "vlim_full": vlim, "vlim_half": vlim_half, "groups": groups}
+                    "vlim_half": vlim_half, "groups": groups}
 
 
 def main():

@@ -51,10 +51,6 @@ def current(device):
     return f"@{device}[ic]"
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:g}n {level}" for time, level in points) + ")"
-
-
 def logic_sources():
     """Clock, reset, load and code sources, each through its own resistance."""
     edge = EDGE_NS
@@ -63,8 +59,8 @@ def logic_sources():
             (LOAD_EDGE_NS + 2.0, "{vddd}"), (LOAD_EDGE_NS + 2.0 + edge, "0")]
     sources = {
         "clk": f"pulse(0 {{vddd}} {CLOCK_NS:g}n {edge:g}n {edge:g}n {high:g}n {CLOCK_NS:g}n)",
-        "rst_n": pwl([(0, "0"), (RESET_NS, "0"), (RESET_NS + edge, "{vddd}")]),
-        "load": pwl(load),
+        "rst_n": simulate.pwl([(0, "0"), (RESET_NS, "0"), (RESET_NS + edge, "{vddd}")]),
+        "load": simulate.pwl(load),
     }
     sources |= {f"code{bit}": f"{{{(CODE >> bit) & 1}*vddd}}" for bit in reversed(range(4))}
     lines = []
@@ -101,7 +97,7 @@ def deck_text():
         "iiref    irefs    iref  dc 100u",
         "",
         f"* PD and the logic inputs with {EDGE_NS * 1e3:g} ps edges through {SOURCE_OHM} ohm",
-        f"vpds     pds      0  {pwl(pd_points)}",
+        f"vpds     pds      0  {simulate.pwl(pd_points)}",
         f"rpd      pds      pd  {SOURCE_OHM}",
         *logic_sources(),
         "",
@@ -139,12 +135,17 @@ def read(path):
     return data
 
 
-def window_mean(data, name, window_ns):
+def window(data, name, window_ns):
+    """The samples of a vector inside a window of the transient."""
     time = data["time"]
     inside = (time >= window_ns[0] * 1e-9) & (time <= window_ns[1] * 1e-9)
     if not np.any(inside):
         raise PowerError(f"no samples of {name} between {window_ns[0]} and {window_ns[1]} ns")
-    return float(np.mean(data[name][inside]))
+    return data[name][inside]
+
+
+def window_mean(data, name, window_ns):
+    return float(np.mean(window(data, name, window_ns)))
 
 
 def figures(data, found):
@@ -169,11 +170,7 @@ def figures(data, found):
 
     # Compliance left to the reference that feeds IREF
     def iref_room(window_ns):
-        time = data["time"]
-        inside = (time >= window_ns[0] * 1e-9) & (time <= window_ns[1] * 1e-9)
-        if not np.any(inside):
-            raise PowerError(f"no samples of v(iref) between {window_ns[0]} and {window_ns[1]} ns")
-        return float(np.min(data["v(vdd)"][inside] - data["v(iref)"][inside]))
+        return float(np.min(window(data, "v(vdd)", window_ns) - window(data, "v(iref)", window_ns)))
 
     figure("iref_room_v", lambda: min(iref_room(PD_WINDOW_NS), iref_room(ACTIVE_WINDOW_NS)))
 
