@@ -23,7 +23,7 @@ SCHEDULES = {
 
 CLOCK_NS = 10.0
 START_NS = 10.0            # first load edge, the first clock after reset
-HOLD_NS = 20.0             # one code every two clocks
+HOLD_NS = 10.0             # one code every clock
 WINDOW_NS = (16.0, 19.5)   # after the load edge, where the phase is read
 TONE_MV = 20.0           # open-circuit differential amplitude
 STEP_PS = 2.5
@@ -44,8 +44,9 @@ def load_edge_ns(index):
 
 
 def window_ns(index):
-    """The window lies in the second clock of the code, so the outputs are in
-    place whether the encoder moves on the load edge or one clock later."""
+    """The encoder registers the code one clock after its load edge, and the
+    next code one clock later, so the window closes 0.5 ns before that: the
+    outputs have had 6 ns to settle."""
     edge = load_edge_ns(index)
     return edge + WINDOW_NS[0], edge + WINDOW_NS[1]
 
@@ -107,7 +108,10 @@ def deck_text(name, root=simulate.ROOT):
         "",
         "* Logic",
         f'.model logic d_cosim simulation="ivlng" sim_args=["{root}/build/logic/phase_logic_cosim.vvp"]',
-        ".model tobits adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=20p fall_delay=20p)",
+        "* One threshold: an unknown level between two would make each clock edge",
+        "* two rising edges (0 to x, x to 1) in the Verilog, and the encoder would",
+        "* take the code on its load edge, a clock earlier than the gates.",
+        ".model tobits adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=20p fall_delay=20p)",
         ".model toanalog dac_bridge(out_low=0 out_high={vddd} t_rise=60p t_fall=60p)",
         "abits [clk rst_n load pd code3 code2 code1 code0] [dclk drst dload dpd dcode3 dcode2 dcode1 dcode0] tobits",
         "alogic [dclk drst dload dpd dcode3 dcode2 dcode1 dcode0] [dsteer2 dsteer1 dsteer0 dsign_i dsign_q] logic",

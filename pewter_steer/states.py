@@ -15,12 +15,17 @@ from . import codes, header, measure, simulate, trim
 AC_SWEEP = "ac lin 5 23g 25g"
 
 
+# The AC run keeps its operating point as plot op1 (option keepopinfo), so the
+# probes read it there and no state needs an operating point of its own: each
+# one starts from zero and costs about a second of gmin stepping.
+KEEP_OPERATING_POINT = "option keepopinfo"
+
+
 def state_block(label, alters, devices, probe):
-    lines = [*alters]
+    lines = [*alters, AC_SWEEP, f"wrdata {label}.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)"]
     if probe:
-        lines += ["op", f"echo begin {label}", *simulate.probe_lines(devices), f"echo end {label}"]
-    lines += [AC_SWEEP, f"wrdata {label}.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)", "destroy all"]
-    return lines
+        lines += ["setplot op1", f"echo begin {label}", *simulate.probe_lines(devices), f"echo end {label}"]
+    return [*lines, "destroy all"]
 
 
 def section(log, label):
@@ -49,7 +54,7 @@ FIRST_CODES = (-16, 0, 15)
 
 
 def trim_gains(env, folder, typical, trim_codes, vddd_typical, name):
-    control = []
+    control = [KEEP_OPERATING_POINT]
     for code in trim_codes:
         for state in (0, 4):
             label = f"{name}{code + 16:02d}s{state}"
@@ -63,17 +68,20 @@ def trim_gains(env, folder, typical, trim_codes, vddd_typical, name):
 
 def find_trim(env, folder, vddd_typical):
     """Gains of the 0 and 90 degree states on this die at the typical corner
-    and 27 C: three codes across the range, then the codes around the
-    interpolated balance. Two runs, at most 8 codes."""
+    and 27 C: three codes across the range, then the codes next to the
+    interpolated balance, then single codes until the best code's neighbours
+    are all simulated. Usually two runs and 6 codes."""
     typical = pathlib.Path(folder) / "typical_header.spice"
     typical.write_text(header.typical_header(pathlib.Path(env["header"]).read_text()))
     gain_i, gain_q = trim_gains(env, folder, typical, FIRST_CODES, vddd_typical, "trima")
-    guess = trim.estimate(gain_i, gain_q)
-    second = [code for code in trim.neighbours(guess) if code not in gain_i]
-    if second:
-        more_i, more_q = trim_gains(env, folder, typical, second, vddd_typical, "trimb")
+    wanted = [code for code in trim.neighbours(trim.estimate(gain_i, gain_q)) if code not in gain_i]
+    for run in "bcdef":
+        if not wanted:
+            return trim.choose_trim(gain_i, gain_q), gain_i, gain_q
+        more_i, more_q = trim_gains(env, folder, typical, wanted, vddd_typical, f"trim{run}")
         gain_i, gain_q = gain_i | more_i, gain_q | more_q
-    return trim.choose_trim(gain_i, gain_q), gain_i, gain_q
+        wanted = trim.unsettled(gain_i, gain_q)
+    raise trim.TrimError(f"trim: the best code is still at the edge of the simulated codes after {len(gain_i)} codes")
 
 
 def state_table(phases, errors, gains):
@@ -94,7 +102,7 @@ def main():
     code, gain_i, gain_q = find_trim(env, folder, vddd_typical)
 
     devices = simulate.transistors(env["netlist"])
-    control = []
+    control = [KEEP_OPERATING_POINT]
     for state in codes.CODES:
         control += state_block(f"state{state:02d}", simulate.alter_lines(state, code, vddd), devices, True)
     text = simulate.deck(pathlib.Path(env["header"]), env["netlist"], simulate.bench_text(), control)

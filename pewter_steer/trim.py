@@ -49,5 +49,13 @@ def margin(code):
     return min(code - TRIM_CODES[0], TRIM_CODES[-1] - code)
 
 
-def neighbours(code, span=2):
+def neighbours(code, span=1):
     return [near for near in range(code - span, code + span + 1) if near in TRIM_CODES]
+
+
+def unsettled(gain_i_db, gain_q_db):
+    """Neighbours of the best code so far that are not simulated yet. The gain
+    difference rises with the code, so a best code whose neighbours are all
+    simulated is the best of the whole range."""
+    best = choose_trim(gain_i_db, gain_q_db)
+    return [code for code in neighbours(best) if code not in gain_i_db]

@@ -140,8 +140,31 @@ def test_trim_margin_refuses_a_code_outside_the_range(code):
 
 
 def test_trim_neighbours_stay_in_range():
-    assert trim.neighbours(15) == [13, 14, 15]
-    assert trim.neighbours(0) == [-2, -1, 0, 1, 2]
+    assert trim.neighbours(15) == [14, 15]
+    assert trim.neighbours(0) == [-1, 0, 1]
+    assert trim.neighbours(-16, span=2) == [-16, -15, -14]
+
+
+def _difference(codes, balance):
+    """I gains that rise 0.09 dB a code against a flat Q gain."""
+    return {code: 0.09 * (code - balance) for code in codes}, {code: 0.0 for code in codes}
+
+
+def test_trim_settled_when_the_best_code_has_both_neighbours():
+    gain_i, gain_q = _difference([-16, 0, 15, 2, 3, 4], 3.2)
+    assert trim.choose_trim(gain_i, gain_q) == 3
+    assert trim.unsettled(gain_i, gain_q) == []
+
+
+def test_trim_unsettled_asks_for_the_code_past_the_edge():
+    gain_i, gain_q = _difference([-16, 0, 15, 2, 3, 4], 4.8)
+    assert trim.choose_trim(gain_i, gain_q) == 4
+    assert trim.unsettled(gain_i, gain_q) == [5]
+
+
+def test_trim_settled_at_the_end_of_the_range():
+    gain_i, gain_q = _difference([-16, -15, 0, 15], -20.0)
+    assert trim.unsettled(gain_i, gain_q) == []
 
 
 def test_state_table_takes_phase_against_code_zero():

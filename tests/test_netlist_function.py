@@ -50,6 +50,8 @@ def test_windows_follow_the_loads():
     first, second = function.window_ns(0), function.window_ns(1)
     assert second[0] - first[0] == pytest.approx(function.HOLD_NS)
     assert first[0] > function.load_edge_ns(0) + function.CLOCK_NS
+    # the next code reaches the encoder one clock after its own load edge
+    assert first[1] < function.load_edge_ns(1) + function.CLOCK_NS
 
 
 def test_transient_deck_takes_the_logic_from_the_root(tmp_path):

@@ -111,3 +111,24 @@ Every operating point of the states bench falls back to gmin stepping (32 a
 run), and .options itl1, noopiter, gmin, rshunt and nodesets on the
 sign-shifter latches did not remove it in a hand run of the states deck at
 typical. The budget stays open.
+
+10. The function benches saw each code a clock early
+----------------------------------------------------
+
+Through d_cosim the encoder's outputs moved about 1.3 ns after the load edge,
+while the encoder registers the code one clock after it, as the logic bench
+and the gate netlist show. The read-back of a function_short transient at
+typical (CI check of 82d8387) has steer2 moving at 31.28 ns for a load edge at
+30 ns. Cause: the adc_bridge on the logic inputs had separate low and high
+thresholds, 0.3 and 0.7 of VDDD, and gives an unknown level between them. Each
+clock edge then reached the Verilog as 0 to x and x to 1, two rising edges, so
+the register took the code on the first and the encoder on the second. The
+bridge now has one threshold at half of VDDD. In a function_short run at
+typical after the change (schematic, hand run) the lines move 1.3 ns after
+the clock edge that follows the load edge, one clock later than before.
+
+With the true latency known, the benches load one code every clock instead of
+every two. Each window closes 0.5 ns before the next code reaches the encoder,
+so the outputs have 6 ns to settle, as they had before for the gates. In that
+run all four codes were in place, within 0.9 deg of their AC phases, and the
+transient ends at 60.5 ns instead of 90.5 ns.
