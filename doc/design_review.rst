@@ -88,8 +88,10 @@ named in the datasheet.
    * - R9
      - CI time of about 150 CPU-minutes.
      - low
-     - Estimate corrected. The trim search was cut to two runs of at most
-       eight codes.
+     - Estimate corrected. The states bench reads its probes from each AC
+       run's own operating point, its trim search stops once the best code's
+       neighbours are simulated, and the function benches load one code a
+       clock.
      - the whole CI run, timed
      - see 3
    * - R10
@@ -272,10 +274,10 @@ five corners typical, slow, fast, slow_hot and cold_high.
      - RMS 1.00, 4.59, 4.50, 4.05 and 4.57 deg; code 0011 reaches -8.9 deg at
        slow and cold_high and +8.8 deg at fast, inside the 10 deg line
    * - R9
-     - open
-     - the CI check of commit 0c8c450 took 2298 s of wall time on 8 cores
-       and 168 CPU-minutes of user time, over the 150 of the plan; listed in
-       signoff/pending as ci_cpu_time
+     - closed
+     - the CI check of commit 3e00584 took 1356 s of wall time on 8 cores
+       and 121 CPU-minutes of user time, and its simulation runs add up to
+       123 minutes, under the 150 of the plan
    * - R10
      - closed on the schematic
      - per-state errors at typical within 1.4 deg with the Nx=3 quads

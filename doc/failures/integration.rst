@@ -110,7 +110,19 @@ why was not analysed.
 Every operating point of the states bench falls back to gmin stepping (32 a
 run), and .options itl1, noopiter, gmin, rshunt and nodesets on the
 sign-shifter latches did not remove it in a hand run of the states deck at
-typical. The budget stays open.
+typical. Nodesets on every node, taken from one operating point of the same
+die, did not remove it either: a state with other steering levels still fell
+back to gmin stepping in 3 to 5 of 5 hand-run operating points.
+
+The states bench then ran two operating points a state, one for the probes
+and one inside the AC run. With ngspice's keepopinfo the AC run keeps its
+own as a plot, and the probes now read it there. The trim search used to run
+five codes around its first guess, and now runs the guess and its two
+neighbours, then single codes until the best code's neighbours are all
+simulated. A states run at typical (schematic, hand run) fell from 44 to 35 s
+with the same figures. With these changes and the function benches of note
+10, the CI check of commit 3e00584 took 1356 s of wall time on 8 cores and
+121 CPU-minutes of user time, and its run folders add up to 123 minutes.
 
 10. The function benches saw each code a clock early
 ----------------------------------------------------
