@@ -207,10 +207,8 @@ def judge(schedule, tran, ac, applied=None):
 
 def run_tran(env, name):
     folder = pathlib.Path(env["dir"])
-    includes = [f'.include "{env["header"]}"', f'.include "{env["netlist"]}"',
-                *(f'.include "{simulate.ROOT / level}"' for level in simulate.LEVELS)]
-    text = "\n".join([f"* {name}: phase codes loaded at 100 MHz through the logic", *includes,
-                      deck_text(name), ".end", ""])
+    text = "\n".join([f"* {name}: phase codes loaded at 100 MHz through the logic",
+                      *simulate.includes(env["header"], env["netlist"]), deck_text(name), ".end", ""])
     simulate.run(text, folder, "tran")
     return read_tran(folder / "tran.txt")
 

@@ -72,10 +72,15 @@ def alter_lines(code, trim, vddd):
     return [f"alter v{name} dc = {vddd * level:g}" for name, level in levels.items()]
 
 
+def includes(header, cells):
+    """The model header, the cells and the two top levels, in that order."""
+    return [f'.include "{header}"', f'.include "{cells}"', *(f'.include "{ROOT / level}"' for level in LEVELS)]
+
+
 def deck(header, cells, body, control, title="phase shifter states"):
-    includes = [f'.include "{header}"', f'.include "{cells}"', *(f'.include "{ROOT / level}"' for level in LEVELS)]
     settings = ["set wr_vecnames", "set wr_singlescale"]
-    return "\n".join([f"* {title}", *includes, body, ".control", *settings, *control, ".endc", ".end", ""])
+    return "\n".join([f"* {title}", *includes(header, cells), body, ".control", *settings, *control,
+                      ".endc", ".end", ""])
 
 
 def pwl(points):

@@ -54,7 +54,7 @@ FIRST_CODES = (-16, 0, 15)
 
 
 def trim_gains(env, folder, typical, trim_codes, vddd_typical, name):
-    control = [KEEP_OPERATING_POINT]
+    control = []
     for code in trim_codes:
         for state in (0, 4):
             label = f"{name}{code + 16:02d}s{state}"
