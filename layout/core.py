@@ -39,7 +39,7 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Metal1.text": (8, 25), "Metal2.text": (10, 25),
+    "Metal1.text": (8, 25), "Metal2.text": (10, 25), "ThickGateOx": (44, 0),
 }
 # Least width and space of each routing metal, by the kit's rules (M1.a/b, Mn.a/b)
 MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20}
@@ -118,10 +118,271 @@ class Drawer:
 # ------------------------------------------------------------------------------
 # Tail DAC
 # ------------------------------------------------------------------------------
+DAC_UNIT = {"w": "30u", "l": "1u", "ng": 1}
+DAC_UNIT_WIDTH = 1.68                # Activ across the unit
+DAC_UNIT_HEIGHT = 30.0               # Activ along the unit (its w)
+DAC_LEFT_STRIP = 0.15                # centres of the unit's Metal1 strips
+DAC_RIGHT_STRIP = 1.53
+DAC_GATE = (0.34, 1.34)              # gate poly across the unit
+DAC_PITCH = 2.4                      # column pitch
+DAC_COLUMNS = 40                     # active units a row
+DAC_ROW_UNITS = {"g2": 20, "g1": 13, "g0b": 4, "g0a": 3}
+
+# Drain buses between the active rows, bottom up, with their Metal2 heights.
+# Each is sized for the larger share that it carries to either riser.
+DAC_BUSES = [("g2", 2.4), ("g1", 2.0), ("g0b", 0.8), ("g0a", 0.8)]
+
+# Steering pairs: group, width, fingers, finger width, inner edge from the
+# centre line, and the risers that feed them (net, centre, width)
+DAC_SWITCHES = [
+    (2, "300u", 30, 10.0, 2.0, [("g2", 9.8, 4.0)]),
+    (1, "195u", 20, 9.75, 20.0, [("g1", 25.25, 3.0)]),
+    (0, "105u", 10, 10.5, 32.9, [("g0a", 34.3, 1.2), ("g0b", 37.0, 1.4)]),
+]
+DAC_FINGER_PITCH = 0.51              # nmos PCell finger pitch
+DAC_RUNG = 1.6                       # lower device top to upper device bottom
+DAC_STEER_LEVEL = {0: 2.0, 1: 5.0, 2: 8.0}  # steer lines over the lower device's bottom
+
+# vss straps on Metal3 over the array (centre, width)
+DAC_STRAPS = [(0.0, 3.0), (17.75, 2.5), (30.75, 2.5), (42.75, 2.5), (48.75, 2.5)]
+
+
+def dac_row_nets():
+    """Nets of the lower row's 40 active units, left to right. Each column
+    takes the group furthest behind its even share, which spreads every
+    group along the row."""
+    nets, placed = [], {net: 0 for net in DAC_ROW_UNITS}
+    for column in range(DAC_COLUMNS):
+        net = max(DAC_ROW_UNITS, key=lambda n: (DAC_ROW_UNITS[n] * (column + 1) / DAC_COLUMNS - placed[n],
+                                                DAC_ROW_UNITS[n]))
+        nets.append(net)
+        placed[net] += 1
+    return nets
+
+
+def dac_strip(d, cell, x, y1, y2):
+    d.box(cell, "Metal1", x - 0.08, y1, x + 0.08, y2)
+
+
+def dac_via_bar(d, cell, bottom, top, x1, x2, y):
+    """Via stacks of two rows along [x1, x2] at height y. Centres are put on
+    a 10 nm grid, so every cut stays on the kit's 5 nm grid."""
+    x1, x2 = min(x1, x2), max(x1, x2)
+    stacks = max(1, int((x2 - x1 + 0.6) // 4.6))
+    width = (x2 - x1 - 0.6 * (stacks - 1)) / stacks
+    columns = max(2, min(10, int((width + 0.12) // 0.41)))
+    for index in range(stacks):
+        centre = x1 + width / 2 + index * (width + 0.6)
+        d.via(cell, bottom, top, round(centre, 2), round(y, 2), columns, 2)
+
+
+def dac_tied_gate(d, cell, x, edge, direction):
+    """Gate of a dummy unit at origin x, taken to Metal1 past its Activ edge
+    at edge (direction +1 upwards, -1 downwards); returns the contact's y."""
+    centre = edge + 0.6 * direction
+    d.box(cell, "GatPoly", x + DAC_GATE[0], edge, x + DAC_GATE[1], centre)
+    d.via(cell, "GatPoly", "Metal1", x + 0.84, centre)
+    return centre
+
+
+def dac_switch_pair(d, cell, side, switch, bus_top, lower, tail):
+    """One steering pair on one side (-1 the I side, +1 the Q side): the
+    lower device on the group's drain bus, the upper one on the tail bus.
+    Distances run outwards from the centre line. Returns the gate line's x."""
+    _, width, fingers, finger_width, inner, _ = switch
+    outer = inner + DAC_FINGER_PITCH * fingers + 0.3
+    upper = lower + finger_width + DAC_RUNG
+    rung = (lower + finger_width + 0.3, upper - 0.3)
+
+    def x(distance):
+        return side * distance
+
+    device = d.device("nmos", w=width, l="0.13u", ng=fingers)
+    for y in (lower, upper):
+        d.place(cell, device, min(x(inner), x(outer)), y)
+
+    # strips, counted from the outer edge: even ones down, odd ones up
+    for index in range(fingers + 1):
+        centre = x(outer - 0.15 - DAC_FINGER_PITCH * index)
+        if index % 2 == 0:
+            dac_strip(d, cell, centre, bus_top, lower)
+            dac_strip(d, cell, centre, rung[1], upper)
+        else:
+            dac_strip(d, cell, centre, lower + finger_width, rung[0])
+            dac_strip(d, cell, centre, upper + finger_width, tail)
+    d.box(cell, "Metal1", x(inner), rung[0], x(outer), rung[1])
+
+    # gate buses under the lower device and over the upper one
+    gate = x(outer + 0.8)
+    buses = ((lower, lower - 0.9, lower - 0.35),
+             (upper + finger_width, upper + finger_width + 0.35, upper + finger_width + 0.9))
+    for edge, y1, y2 in buses:
+        for index in range(fingers):
+            near = outer - 0.34 - DAC_FINGER_PITCH * index
+            d.box(cell, "GatPoly", x(near), edge, x(near - 0.13), (y1 + y2) / 2)
+        d.box(cell, "GatPoly", x(outer + 1.15), y1, x(inner + 0.34), y2)
+        d.via(cell, "GatPoly", "Metal1", gate, (y1 + y2) / 2)
+        d.via(cell, "Metal1", "Metal2", gate, (y1 + y2) / 2)
+    d.box(cell, "Metal2", gate - 0.25, sum(buses[0][1:]) / 2, gate + 0.25, sum(buses[1][1:]) / 2)
+    return gate
+
+
 def draw_dac(d, labels):
     """The DAC block; returns (cell, ports), ports mapping each port of the dac
     subcircuit to (metal layer, db.DBox) in the cell's own um."""
-    raise NotImplementedError("dac")
+    cell = d.cell("dac")
+    unit = d.device("nmosHV", **DAC_UNIT)
+    half = (DAC_COLUMNS / 2 + 1) * DAC_PITCH
+    edge = half + 2.0
+    origins = [(column - DAC_COLUMNS / 2 - 1) * DAC_PITCH + (DAC_PITCH - DAC_UNIT_WIDTH) / 2
+               for column in range(DAC_COLUMNS + 2)]
+    lower_nets = dac_row_nets()
+    upper_nets = lower_nets[::-1]
+
+    # --------------------------------------------------------------------------
+    # Heights, bottom up
+    # --------------------------------------------------------------------------
+    tie_bottom = (0.5, 1.5)
+    dummy_low = 2.2
+    vss_low = (dummy_low + DAC_UNIT_HEIGHT + 0.35, dummy_low + DAC_UNIT_HEIGHT + 1.9)
+    poly_low = (vss_low[1] + 0.1, vss_low[1] + 0.65)
+    row_low = poly_low[1] + 0.45
+    channel = row_low + DAC_UNIT_HEIGHT
+    bus_y, level = {}, channel + 0.5
+    for net, height in DAC_BUSES:
+        bus_y[net] = (level, level + height)
+        level += height + 0.4
+    row_high = level + 0.1
+    poly_high = (row_high + DAC_UNIT_HEIGHT + 0.45, row_high + DAC_UNIT_HEIGHT + 1.0)
+    vss_high = (poly_high[1] + 0.1, poly_high[1] + 1.65)
+    dummy_high = vss_high[1] + 0.35
+    tie_top = (dummy_high + DAC_UNIT_HEIGHT + 0.7, dummy_high + DAC_UNIT_HEIGHT + 1.7)
+    switch_bus = (tie_top[1] + 0.6, tie_top[1] + 2.2)
+    lower = switch_bus[1] + 1.2
+    tail = lower + max(2 * switch[3] for switch in DAC_SWITCHES) + DAC_RUNG + 1.3
+    top = tail + 3.0
+
+    # --------------------------------------------------------------------------
+    # Unit array: two active rows in a ring of dummies
+    # --------------------------------------------------------------------------
+    for x in origins:
+        for y in (dummy_low, row_low, row_high, dummy_high):
+            d.place(cell, unit, x, y)
+
+    # dummy rows, every terminal on vss
+    for x in origins:
+        for strip in (DAC_LEFT_STRIP, DAC_RIGHT_STRIP):
+            dac_strip(d, cell, x + strip, tie_bottom[1], dummy_low)
+            dac_strip(d, cell, x + strip, dummy_low + DAC_UNIT_HEIGHT, vss_low[0] + 0.1)
+            dac_strip(d, cell, x + strip, vss_high[1] - 0.1, dummy_high)
+            dac_strip(d, cell, x + strip, dummy_high + DAC_UNIT_HEIGHT, tie_top[0])
+        dac_tied_gate(d, cell, x, dummy_low + DAC_UNIT_HEIGHT, +1)
+        dac_tied_gate(d, cell, x, dummy_high, -1)
+
+    # dummy columns of the active rows; their gates reach the drain strip on
+    # the channel side, because the gate line runs on the other side
+    for x in (origins[0], origins[-1]):
+        for strip in (DAC_LEFT_STRIP, DAC_RIGHT_STRIP):
+            dac_strip(d, cell, x + strip, vss_low[1] - 0.1, row_low)
+            dac_strip(d, cell, x + strip, row_high + DAC_UNIT_HEIGHT, vss_high[0] + 0.1)
+        centre = dac_tied_gate(d, cell, x, channel, +1)
+        d.box(cell, "Metal1", x + 0.84, centre - 0.25, x + DAC_RIGHT_STRIP + 0.08, centre + 0.25)
+        dac_strip(d, cell, x + DAC_RIGHT_STRIP, channel, centre + 0.25)
+        centre = dac_tied_gate(d, cell, x, row_high, -1)
+        d.box(cell, "Metal1", x + DAC_LEFT_STRIP - 0.08, centre - 0.25, x + 0.84, centre + 0.25)
+        dac_strip(d, cell, x + DAC_LEFT_STRIP, centre - 0.25, row_high)
+
+    # active units; the upper row is the lower one turned by 180 degrees, so
+    # its drain is the left strip and its gate and source face up
+    for x, low_net, high_net in zip(origins[1:-1], lower_nets, upper_nets):
+        dac_strip(d, cell, x + DAC_LEFT_STRIP, vss_low[1] - 0.1, row_low)
+        d.box(cell, "GatPoly", x + DAC_GATE[0], poly_low[0], x + DAC_GATE[1], row_low)
+        drain = sum(bus_y[low_net]) / 2
+        dac_strip(d, cell, x + DAC_RIGHT_STRIP, channel, drain)
+        d.via(cell, "Metal1", "Metal2", x + DAC_RIGHT_STRIP, drain)
+
+        source = row_high + DAC_UNIT_HEIGHT
+        dac_strip(d, cell, x + DAC_RIGHT_STRIP, source, vss_high[0] + 0.1)
+        d.box(cell, "GatPoly", x + DAC_GATE[0], source, x + DAC_GATE[1], poly_high[1])
+        drain = sum(bus_y[high_net]) / 2
+        dac_strip(d, cell, x + DAC_LEFT_STRIP, drain, row_high)
+        d.via(cell, "Metal1", "Metal2", x + DAC_LEFT_STRIP, drain)
+
+    # --------------------------------------------------------------------------
+    # Gate line, drain buses, vss and substrate ties
+    # --------------------------------------------------------------------------
+    gate_x = -half - 1.1
+    for y1, y2 in (poly_low, poly_high):
+        d.box(cell, "GatPoly", gate_x - 0.35, y1, origins[-2] + DAC_GATE[1], y2)
+        d.via(cell, "GatPoly", "Metal1", gate_x, (y1 + y2) / 2)
+        d.via(cell, "Metal1", "Metal2", gate_x, (y1 + y2) / 2)
+    d.box(cell, "Metal2", gate_x - 0.25, sum(poly_low) / 2, gate_x + 0.25, sum(poly_high) / 2)
+    ndac_y = sum(bus_y["g1"]) / 2
+    ndac = db.DBox(-edge, ndac_y - 0.5, gate_x + 0.25, ndac_y + 0.5)
+    d.box(cell, "Metal2", ndac.left, ndac.bottom, ndac.right, ndac.top)
+
+    for y1, y2 in bus_y.values():
+        d.box(cell, "Metal2", origins[1] - 0.3, y1, origins[-2] + DAC_UNIT_WIDTH + 0.3, y2)
+
+    tie = d.device("ptap1", w=f"{2 * half:.2f}u", l="0.78u")
+    for y1, y2 in (tie_bottom, vss_low, vss_high, tie_top):
+        d.box(cell, "Metal1", -half, y1, half, y2)
+    for y in (tie_bottom[0] + 0.1, vss_low[0] + 0.75, vss_high[1] - 1.53, tie_top[0] + 0.1):
+        d.place(cell, tie, -half, y)
+    d.box(cell, "ThickGateOx", -edge + 0.1, tie_bottom[0] - 0.3, edge - 0.1, tie_top[1] + 0.3)
+
+    rail = db.DBox(-edge, 0.0, edge, 10.0)
+    d.box(cell, "Metal3", rail.left, rail.bottom, rail.right, rail.top)
+    dac_via_bar(d, cell, "Metal1", "Metal3", -half, half, sum(tie_bottom) / 2)
+    for centre, width in DAC_STRAPS:
+        for x in sorted({-centre, centre}):
+            d.box(cell, "Metal3", x - width / 2, rail.top - 1.0, x + width / 2, vss_high[1])
+            for y1, y2 in (vss_low, vss_high):
+                dac_via_bar(d, cell, "Metal1", "Metal3", x - width / 2, x + width / 2, (y1 + y2) / 2)
+
+    # --------------------------------------------------------------------------
+    # Steering switches, I side on the left, Q side mirrored on the right
+    # --------------------------------------------------------------------------
+    reach = max(switch[4] + DAC_FINGER_PITCH * switch[2] + 0.3 for switch in DAC_SWITCHES) + 1.2
+    inner = min(switch[4] for switch in DAC_SWITCHES)
+    ports = {"vss": ("Metal3", rail), "ndac": ("Metal2", ndac)}
+    for side, tail_name, steer_name in ((-1, "tail_i", "steer"), (+1, "tail_q", "steerb")):
+        for switch in DAC_SWITCHES:
+            group, _, fingers, _, near, risers = switch
+            far = near + DAC_FINGER_PITCH * fingers + 0.3
+            d.box(cell, "Metal1", side * near, switch_bus[0], side * far, switch_bus[1])
+            d.box(cell, "Metal3", side * near, switch_bus[0], side * far, switch_bus[1])
+            dac_via_bar(d, cell, "Metal1", "Metal3", side * near, side * far, sum(switch_bus) / 2)
+
+            # risers from the drain channel; group 0's two subgroups join here
+            for net, centre, riser in risers:
+                x1, x2 = side * (centre - riser / 2), side * (centre + riser / 2)
+                d.box(cell, "Metal3", x1, bus_y[net][0], x2, switch_bus[1])
+                dac_via_bar(d, cell, "Metal2", "Metal3", x1, x2, sum(bus_y[net]) / 2)
+
+            gate = dac_switch_pair(d, cell, side, switch, switch_bus[1], lower, tail)
+            steer = lower + DAC_STEER_LEVEL[group]
+            d.via(cell, "Metal2", "Metal3", gate, steer)
+            line = db.DBox(side * edge, steer - 0.31, gate, steer + 0.31)
+            d.box(cell, "Metal3", line.left, line.bottom, line.right, line.top)
+            name = f"{steer_name}{group}"
+            ports[name] = ("Metal3", db.DBox(side * edge, line.bottom, side * (edge - 1.0), line.top))
+            if labels:
+                d.label(cell, "Metal2.text", name, gate, steer)
+
+        # tail bus over the upper devices
+        d.box(cell, "Metal1", side * inner, tail, side * reach, tail + 1.2)
+        dac_via_bar(d, cell, "Metal1", "Metal3", side * inner, side * reach, tail + 0.6)
+        bus = db.DBox(side * inner, tail, side * reach, top)
+        d.box(cell, "Metal3", bus.left, bus.bottom, bus.right, bus.top)
+        ports[tail_name] = ("Metal3", bus)
+        if labels:
+            d.label(cell, "Metal1.text", tail_name, side * (inner + reach) / 2, tail + 0.6)
+
+    if labels:
+        d.label(cell, "Metal1.text", "vss", 0.0, sum(tie_bottom) / 2)
+        d.label(cell, "Metal2.text", "ndac", gate_x, ndac_y)
+    return cell, ports
 
 
 # ------------------------------------------------------------------------------

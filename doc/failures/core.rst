@@ -158,3 +158,15 @@ and leaves at most 0.04 dB of I/Q imbalance. The worst sample (sample 6, code
 RMS gain error is 0.43 dB. The samples with the largest phase errors trim at
 negative codes, because each code also turns the quadrature by about
 0.42 deg.
+
+8. DAC via stacks off the drawing grid
+======================================
+
+The first drawing of the DAC block failed the kit's DRC on the grid rule
+(3.1) with 2,560 Via1 cuts, 2,560 Via2 cuts and 128 Metal2 shapes off the
+5 nm grid (DRC of the dac cell drawn alone, layout). The via bars along the
+vss buses, the drain buses and the switch buses split their length into equal
+stacks, so the stack centres fell on arbitrary nanometres, and the cuts at
+0.205 um either side of a centre left the grid. The centres are now rounded
+to 10 nm. The same cell then passed DRC with no errors, and LVS matched with
+the 88 shorted dummy units dropped.
