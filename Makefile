@@ -12,9 +12,9 @@ KIT_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 KIT_VERILOG := $(KIT_CELLS)/verilog/sg13g2_udp.v $(KIT_CELLS)/verilog/sg13g2_stdcell.v
 KIT_LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all rtl gates benches sim test pytest signoff pending plots block crossings clean
+.PHONY: all rtl gates layout benches sim test pytest signoff pending plots block crossings clean
 
-all: rtl gates benches
+all: rtl gates layout benches
 
 # ------------------------------------------------------------------------------
 # Logic for d_cosim
@@ -41,6 +41,16 @@ build/logic/phase_logic.spice: build/logic/phase_logic.v pewter_steer/gates.py
 	$(PYTHON) -m pewter_steer.gates $< $@
 
 # ------------------------------------------------------------------------------
+# Drawn core, and its two blocks alone for their own DRC and LVS
+# ------------------------------------------------------------------------------
+LAYOUT := build/layout/core.gds build/layout/gilbert_vga.gds build/layout/dac.gds
+
+layout: $(LAYOUT)
+
+build/layout/%.gds: layout/core.py
+	$(PYTHON) layout/core.py $@ --cell $*
+
+# ------------------------------------------------------------------------------
 # Generated benches
 # ------------------------------------------------------------------------------
 benches:
@@ -62,7 +72,7 @@ test: rtl pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl gates
+signoff: rtl gates layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -1,7 +1,6 @@
 * power: code 0001 loaded in power-down, then release and entry
 * Written by python3 -m pewter_steer.power --write; do not edit by hand.
 .include $ROOT/build/logic/phase_logic.spice
-.include $ROOT/circuits/core.spice
 .include $ROOT/circuits/phase_shifter.spice
 
 * Supplies, and IREF from a supply of its own
@@ -44,12 +43,12 @@ cloadp   rfout_p  0  50f
 cloadn   rfout_n  0  50f
 
 .control
-save i(vdd) i(vddd) i(virefs) v(vdd) v(iref) v(steer0) v(steer1) v(steer2) v(sign_i) v(sign_q) v(rfout_n) v(rfout_p) v(xdut.vbase) v(xdut.xbias.rep_foot) v(xdut.xbias.rep_mid) v(xdut.xcore.vcf) v(xdut.xcore.xvi.en) v(xdut.xcore.xvi.ep) v(xdut.xcore.xvi.fn) v(xdut.xcore.xvi.fp) v(xdut.xcore.xvi.xn) v(xdut.xcore.xvi.xp) v(xdut.xcore.xvq.en) v(xdut.xcore.xvq.ep) v(xdut.xcore.xvq.fn) v(xdut.xcore.xvq.fp) v(xdut.xcore.xvq.xn) v(xdut.xcore.xvq.xp) @q.xdut.xcore.xvi.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvi.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqln.qnpn13g2[ic] @q.xdut.xcore.xvi.xq1.qnpn13g2[ic] @q.xdut.xcore.xvi.xq2.qnpn13g2[ic] @q.xdut.xcore.xvi.xq3.qnpn13g2[ic] @q.xdut.xcore.xvi.xq4.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvq.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqln.qnpn13g2[ic] @q.xdut.xcore.xvq.xq1.qnpn13g2[ic] @q.xdut.xcore.xvq.xq2.qnpn13g2[ic] @q.xdut.xcore.xvq.xq3.qnpn13g2[ic] @q.xdut.xcore.xvq.xq4.qnpn13g2[ic] @q.xdut.xbias.xqf.qnpn13g2[ic] @q.xdut.xbias.xql.qnpn13g2[ic]
+save i(vdd) i(vddd) i(virefs) v(vdd) v(iref) v(steer0) v(steer1) v(steer2) v(sign_i) v(sign_q) v(rfout_n) v(rfout_p) v(xdut.vbase) v(xdut.xbias.rep_foot) v(xdut.xbias.rep_mid) v(xdut.xcore.vcf) v(xdut.xcore.xvi_en) v(xdut.xcore.xvi_ep) v(xdut.xcore.xvi_fn) v(xdut.xcore.xvi_fp) v(xdut.xcore.xvi_xn) v(xdut.xcore.xvi_xp) v(xdut.xcore.xvq_en) v(xdut.xcore.xvq_ep) v(xdut.xcore.xvq_fn) v(xdut.xcore.xvq_fp) v(xdut.xcore.xvq_xn) v(xdut.xcore.xvq_xp) @q.xdut.xcore.xvi_xqfp.qnpn13g2[ic] @q.xdut.xcore.xvi_xqfn.qnpn13g2[ic] @q.xdut.xcore.xvi_xqlp.qnpn13g2[ic] @q.xdut.xcore.xvi_xqln.qnpn13g2[ic] @q.xdut.xcore.xvi_xq1.qnpn13g2[ic] @q.xdut.xcore.xvi_xq2.qnpn13g2[ic] @q.xdut.xcore.xvi_xq3.qnpn13g2[ic] @q.xdut.xcore.xvi_xq4.qnpn13g2[ic] @q.xdut.xcore.xvq_xqfp.qnpn13g2[ic] @q.xdut.xcore.xvq_xqfn.qnpn13g2[ic] @q.xdut.xcore.xvq_xqlp.qnpn13g2[ic] @q.xdut.xcore.xvq_xqln.qnpn13g2[ic] @q.xdut.xcore.xvq_xq1.qnpn13g2[ic] @q.xdut.xcore.xvq_xq2.qnpn13g2[ic] @q.xdut.xcore.xvq_xq3.qnpn13g2[ic] @q.xdut.xcore.xvq_xq4.qnpn13g2[ic] @q.xdut.xbias.xqf.qnpn13g2[ic] @q.xdut.xbias.xql.qnpn13g2[ic]
 tran 0.1n 450n 0 0.1n
 linearize
 set wr_vecnames
 set wr_singlescale
-wrdata power.txt i(vdd) i(vddd) i(virefs) v(vdd) v(iref) v(steer0) v(steer1) v(steer2) v(sign_i) v(sign_q) v(rfout_n) v(rfout_p) v(xdut.vbase) v(xdut.xbias.rep_foot) v(xdut.xbias.rep_mid) v(xdut.xcore.vcf) v(xdut.xcore.xvi.en) v(xdut.xcore.xvi.ep) v(xdut.xcore.xvi.fn) v(xdut.xcore.xvi.fp) v(xdut.xcore.xvi.xn) v(xdut.xcore.xvi.xp) v(xdut.xcore.xvq.en) v(xdut.xcore.xvq.ep) v(xdut.xcore.xvq.fn) v(xdut.xcore.xvq.fp) v(xdut.xcore.xvq.xn) v(xdut.xcore.xvq.xp) @q.xdut.xcore.xvi.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvi.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvi.xqln.qnpn13g2[ic] @q.xdut.xcore.xvi.xq1.qnpn13g2[ic] @q.xdut.xcore.xvi.xq2.qnpn13g2[ic] @q.xdut.xcore.xvi.xq3.qnpn13g2[ic] @q.xdut.xcore.xvi.xq4.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqfn.qnpn13g2[ic] @q.xdut.xcore.xvq.xqlp.qnpn13g2[ic] @q.xdut.xcore.xvq.xqln.qnpn13g2[ic] @q.xdut.xcore.xvq.xq1.qnpn13g2[ic] @q.xdut.xcore.xvq.xq2.qnpn13g2[ic] @q.xdut.xcore.xvq.xq3.qnpn13g2[ic] @q.xdut.xcore.xvq.xq4.qnpn13g2[ic] @q.xdut.xbias.xqf.qnpn13g2[ic] @q.xdut.xbias.xql.qnpn13g2[ic]
+wrdata power.txt i(vdd) i(vddd) i(virefs) v(vdd) v(iref) v(steer0) v(steer1) v(steer2) v(sign_i) v(sign_q) v(rfout_n) v(rfout_p) v(xdut.vbase) v(xdut.xbias.rep_foot) v(xdut.xbias.rep_mid) v(xdut.xcore.vcf) v(xdut.xcore.xvi_en) v(xdut.xcore.xvi_ep) v(xdut.xcore.xvi_fn) v(xdut.xcore.xvi_fp) v(xdut.xcore.xvi_xn) v(xdut.xcore.xvi_xp) v(xdut.xcore.xvq_en) v(xdut.xcore.xvq_ep) v(xdut.xcore.xvq_fn) v(xdut.xcore.xvq_fp) v(xdut.xcore.xvq_xn) v(xdut.xcore.xvq_xp) @q.xdut.xcore.xvi_xqfp.qnpn13g2[ic] @q.xdut.xcore.xvi_xqfn.qnpn13g2[ic] @q.xdut.xcore.xvi_xqlp.qnpn13g2[ic] @q.xdut.xcore.xvi_xqln.qnpn13g2[ic] @q.xdut.xcore.xvi_xq1.qnpn13g2[ic] @q.xdut.xcore.xvi_xq2.qnpn13g2[ic] @q.xdut.xcore.xvi_xq3.qnpn13g2[ic] @q.xdut.xcore.xvi_xq4.qnpn13g2[ic] @q.xdut.xcore.xvq_xqfp.qnpn13g2[ic] @q.xdut.xcore.xvq_xqfn.qnpn13g2[ic] @q.xdut.xcore.xvq_xqlp.qnpn13g2[ic] @q.xdut.xcore.xvq_xqln.qnpn13g2[ic] @q.xdut.xcore.xvq_xq1.qnpn13g2[ic] @q.xdut.xcore.xvq_xq2.qnpn13g2[ic] @q.xdut.xcore.xvq_xq3.qnpn13g2[ic] @q.xdut.xcore.xvq_xq4.qnpn13g2[ic] @q.xdut.xbias.xqf.qnpn13g2[ic] @q.xdut.xbias.xql.qnpn13g2[ic]
 meas tran idle_vdd avg i(vdd) from=150n to=195n
 meas tran idle_vddd avg i(vddd) from=150n to=195n
 .endc

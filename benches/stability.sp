@@ -1,6 +1,5 @@
 * stability: the macro as a 100 ohm differential two-port, and a small step
 * Written by python3 -m pewter_steer.stability --write; do not edit by hand.
-.include $ROOT/circuits/core.spice
 .include $ROOT/circuits/phase_shifter.spice
 
 * Supplies and reference

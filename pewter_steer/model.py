@@ -157,7 +157,7 @@ def block_text(extra, levels, vddd, with_filter=False):
 
 
 def deck(title, env, body, control):
-    includes = [f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', f'.include "{ROOT / "circuits/core.spice"}"']
+    includes = [f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
     settings = ["set wr_vecnames", "set wr_singlescale"]
     return "\n".join([f"* {title}", *includes, body, ".control", *settings, *control, ".endc", ".end", ""])
 
@@ -229,7 +229,7 @@ def cell_currents(text):
     found = {"i": [], "q": []}
     for device in devices:
         for cell in found:
-            if f".xcore.xv{cell}." in device.device and device.collector in ("rfout_p", "rfout_n"):
+            if re.search(rf"\.xcore\.xv{cell}[._]", device.device) and device.collector in ("rfout_p", "rfout_n"):
                 found[cell].append(device.device)
     if not found["i"] or not found["q"] or len(found["i"]) != len(found["q"]):
         raise simulate.SimulationError(f"quad devices of the two cells not found: {found}")
@@ -241,7 +241,7 @@ def run_core(env, folder):
     output, at every share the code table makes, with both signs. Then the
     differential output impedance at code 0010."""
     vddd = float(env["vddd"])
-    text = "\n".join(pathlib.Path(path).read_text() for path in (env["netlist"], ROOT / "circuits/core.spice"))
+    text = pathlib.Path(env["netlist"]).read_text()
     quads = cell_currents(text)
     extra = [*drive_lines(), "iprobe  rfout_n rfout_p dc 0 ac 0"]
     body = block_text(extra, block_levels(0), vddd)

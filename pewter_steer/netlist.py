@@ -58,30 +58,42 @@ def _instance(line):
     return words[0], words[1:-1], words[-1]
 
 
-def transistors(text, top_line):
-    """The npn13G2 devices below the instance line top_line."""
+def _flat_name(segments, flat_from):
+    """A hierarchical name as ngspice gives it, where the levels below a
+    flattened instance join with '_' as an extracted cell names them."""
+    if flat_from is None or len(segments) <= flat_from:
+        return ".".join(segments)
+    return ".".join(segments[:flat_from]) + "." + "_".join(segments[flat_from:])
+
+
+def transistors(text, top_line, flat=()):
+    """The npn13G2 devices below the instance line top_line. Instances of the
+    cells in flat are named as their extracted netlist names them."""
     found = []
     cells = subcircuits(text)
+    flat = {name.lower() for name in flat}
 
-    def walk(line, path, mapping):
+    def walk(line, segments, mapping, flat_from):
         name, nodes, cell = _instance(line)
-        here = f"{path}.{name}" if path else name
-        outer = [mapping.get(node, node if node in GLOBAL_NODES or not path else f"{path}.{node}") for node in nodes]
+        here = [*segments, name]
+        outer = [mapping.get(node, node if node in GLOBAL_NODES or not segments else _flat_name([*segments, node], flat_from))
+                 for node in nodes]
         if cell == DEVICE:
             if len(outer) < 3:
                 raise NetlistError(f"npn13G2 with fewer than three nodes: {line}")
-            found.append(Transistor(f"q.{here}.qnpn13g2", *outer[:3]))
+            found.append(Transistor(f"q.{_flat_name(here, flat_from)}.qnpn13g2", *outer[:3]))
             return
         if cell not in cells:
             return
         ports, body = cells[cell]
         if len(ports) != len(outer):
-            raise NetlistError(f"{here}: {len(outer)} nodes for the {len(ports)} ports of {cell}")
+            raise NetlistError(f"{_flat_name(here, flat_from)}: {len(outer)} nodes for the {len(ports)} ports of {cell}")
         inner = dict(zip(ports, outer))
+        below = len(here) if flat_from is None and cell in flat else flat_from
         for child in body:
-            walk(child, here, inner)
+            walk(child, here, inner, below)
 
-    walk(top_line.lower(), "", {})
+    walk(top_line.lower(), [], {}, None)
     if not found:
         raise NetlistError("no npn13G2 below the top instance")
     return found

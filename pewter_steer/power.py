@@ -30,10 +30,13 @@ LOGIC_PORTS = ("clk", "rst_n", "load", "pd", "code3", "code2", "code1", "code0",
                "steer2", "steer1", "steer0", "sign_i", "sign_q")
 TOLERANCE = 0.02
 CONDUCTING_A = 10e-6
-BLOCKS = ("qaf", "gilbert_vga", "dac", "bias", "wires")
+BLOCKS = ("qaf", "core", "gilbert_vga", "dac", "bias", "wires")
+# The deck probes the core as its extraction names it (xvi.ep becomes xvi_ep),
+# so it runs on the drawn core and not with --schematic.
+DRAWN = ("core",)
 TAILS = {
-    "tail_i": ("xdut.xcore.xvi.xqlp", "xdut.xcore.xvi.xqln"),
-    "tail_q": ("xdut.xcore.xvq.xqlp", "xdut.xcore.xvq.xqln"),
+    "tail_i": ("xdut.xcore.xvi_xqlp", "xdut.xcore.xvi_xqln"),
+    "tail_q": ("xdut.xcore.xvq_xqlp", "xdut.xcore.xvq_xqln"),
 }
 
 
@@ -44,7 +47,7 @@ class PowerError(ValueError):
 def devices():
     files = [simulate.ROOT / "circuits" / f"{block}.spice" for block in BLOCKS]
     text = "\n".join(path.read_text() for path in [*files, *(simulate.ROOT / level for level in simulate.LEVELS)])
-    return netlist.transistors(text, simulate.TOP)
+    return netlist.transistors(text, simulate.TOP, flat=DRAWN)
 
 
 def current(device):
@@ -87,7 +90,6 @@ def deck_text():
         "* power: code 0001 loaded in power-down, then release and entry",
         "* Written by python3 -m pewter_steer.power --write; do not edit by hand.",
         f".include $ROOT/{GATES}",
-        ".include $ROOT/circuits/core.spice",
         ".include $ROOT/circuits/phase_shifter.spice",
         "",
         "* Supplies, and IREF from a supply of its own",

@@ -14,7 +14,7 @@ import numpy as np
 from . import codes, measure, netlist
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LEVELS = ("circuits/core.spice", "circuits/phase_shifter.spice")
+LEVELS = ("circuits/phase_shifter.spice",)
 FREQUENCY = 24e9
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"no such vector|unable to open|undefined parameter|could not find")
@@ -73,7 +73,7 @@ def alter_lines(code, trim, vddd):
 
 
 def includes(header, cells):
-    """The model header, the cells and the two top levels, in that order."""
+    """The model header, the cells (the core among them) and the top level."""
     return [f'.include "{header}"', f'.include "{cells}"', *(f'.include "{ROOT / level}"' for level in LEVELS)]
 
 

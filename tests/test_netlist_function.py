@@ -17,6 +17,14 @@ def test_npn_finder_maps_nodes_through_levels():
     assert found[1].emitter == "xdut.x1.tail"
 
 
+def test_npn_finder_names_a_flattened_cell_as_its_extraction():
+    text = (CASES / "netlist_two_levels.spice").read_text()
+    found = netlist.transistors(text, "xdut a b top", flat=("top",))
+    assert [device.device for device in found] == ["q.xdut.x1_xq1.qnpn13g2", "q.xdut.x1_xq2.qnpn13g2"]
+    assert found[0].emitter == "xdut.mid"
+    assert found[1].emitter == "xdut.x1_tail"
+
+
 def test_npn_finder_refuses_a_port_count_mismatch():
     text = (CASES / "netlist_two_levels.spice").read_text()
     with pytest.raises(netlist.NetlistError):
