@@ -35,7 +35,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 # Layers (GDS layer, datatype) of the kit's layer map
 # ------------------------------------------------------------------------------
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
@@ -127,10 +127,352 @@ def draw_dac(d, labels):
 # ------------------------------------------------------------------------------
 # Gilbert-cell VGA
 # ------------------------------------------------------------------------------
+# The cell is drawn about its own axis x = 0, the p side on the left. Every
+# helper below takes p-side coordinates and a side (-1 p, +1 n); the n side is
+# the mirror image.
+VGA_EDGE = 55.5                 # half width, set by the 16-unit trim row
+VGA_INNER = 5.8                 # resistors start this far from the axis
+VGA_TRUNK = (-9.8, -5.8)        # p emitter trunk on Metal3, 4 mA
+VGA_TRIM = [("t4", 16), ("t3", 8), ("t2", 4), ("t1", 2), ("t0", 1), ("tx1", 1), ("tx2", 1)]
+
+
+def vga_x(side, x):
+    return x if side < 0 else -x
+
+
+def vga_box(d, cell, side, layer, x1, y1, x2, y2):
+    d.box(cell, layer, vga_x(side, x1), y1, vga_x(side, x2), y2)
+
+
+def vga_fill(d, cell, side, bottom, top, x1, y1, x2, y2):
+    """The largest via stack that fits inside the box."""
+    columns = max(1, int((abs(x2 - x1) + 0.12) / 0.41))
+    rows = max(1, int((abs(y2 - y1) + 0.12) / 0.41))
+    # The kit widens the column pitch to 0.48 um in arrays over 3 x 3 (V1.b1)
+    if rows > 3 and columns > 3:
+        columns = max(3, int((abs(x2 - x1) + 0.19) / 0.48))
+    x = round((x1 + x2) / 0.01) * 0.005
+    y = round((y1 + y2) / 0.01) * 0.005
+    d.via(cell, bottom, top, vga_x(side, x), y, columns, rows)
+
+
+def vga_place(d, cell, side, device, x, y):
+    if side < 0:
+        d.place(cell, device, x, y)
+    else:
+        d.place(cell, device, -x, y, rotation=180, mirror=True)
+
+
+def vga_boxes(d, device, layer):
+    """Merged shapes of one layer of a PCell in its own um, left to right."""
+    dbu = d.layout.dbu
+    return sorted((polygon.bbox().to_dtype(dbu) for polygon in d.shapes(device, layer).each()),
+                  key=lambda box: (box.left, box.bottom))
+
+
+def vga_npn(d, cell, side, nx, x, y):
+    """An npn13G2 with its emitter on the axis of the first finger at (x, y).
+    The collector bar is widened upwards into a plate and stacked to Metal3
+    over the device, the emitter bar stacked to Metal3 in place. Returns the
+    terminal boxes in p-side coordinates."""
+    device = d.device("npn13G2", Nx=nx)
+    vga_place(d, cell, side, device, x, y)
+    shift = db.DVector(x, y)
+    metal1 = vga_boxes(d, device, "Metal1")
+    base = min(metal1, key=lambda box: box.bottom).moved(shift)
+    collector = max(metal1, key=lambda box: box.top).moved(shift)
+    emitter = vga_boxes(d, device, "Metal2")[0].moved(shift)
+
+    vga_box(d, cell, side, "Metal1", collector.left, collector.bottom, collector.right, y + 3.6)
+    vga_fill(d, cell, side, "Metal1", "Metal3", collector.left, y + 1.7, collector.right, y + 3.5)
+    vga_fill(d, cell, side, "Metal2", "Metal3", emitter.left, emitter.bottom, emitter.right, emitter.top)
+    return {"base": base, "collector": collector, "emitter": emitter}
+
+
+def vga_sink(d, cell, side, x, y, strap_left):
+    """A follower sink with its lower left corner of Activ at (x, y): drains
+    up to a comb under the fp strap, sources down to a comb under the vss
+    strap, gate contact past the inner end."""
+    device = d.device("nmosHV", w="100u", l="0.5u", ng=20)
+    vga_place(d, cell, side, device, x, y)
+    activ = vga_boxes(d, device, "Activ")[0].moved(db.DVector(x, y))
+    strips = [box.moved(db.DVector(x, y)) for box in vga_boxes(d, device, "Metal1")]
+    right, top = activ.right, activ.top
+    for index, strip in enumerate(strips):
+        if index % 2 == 0:
+            vga_box(d, cell, side, "Metal1", strip.left, y - 1.1, strip.right, strip.bottom)
+        else:
+            vga_box(d, cell, side, "Metal1", strip.left, strip.top, strip.right, top + 0.45)
+
+    # Gate bar under the fingers
+    # The kit draws no gate contact on nmosHV and its thick oxide ends 0.52 um
+    # below Activ, so the oxide is widened over the bar and the contact.
+    vga_box(d, cell, side, "GatPoly", x + 0.34, y - 0.8, right + 0.9, y - 0.18)
+    vga_box(d, cell, side, "ThickGateOx", x - 0.27, y - 1.3, right + 1.4, top + 0.52)
+    d.via(cell, "GatPoly", "Metal2", vga_x(side, right + 0.6), y - 0.5)
+
+    # Source comb and vss strap
+    vga_box(d, cell, side, "Metal1", x, y - 1.6, right, y - 1.1)
+    vga_fill(d, cell, side, "Metal1", "Metal2", x, y - 1.6, right, y - 1.1)
+    vga_box(d, cell, side, "Metal2", strap_left, y - 2.2, right, y - 1.1)
+
+    # Drain comb and fp strap
+    vga_box(d, cell, side, "Metal1", x, top + 0.45, right, top + 0.95)
+    vga_fill(d, cell, side, "Metal1", "Metal2", x, top + 0.45, right, top + 0.95)
+    vga_box(d, cell, side, "Metal2", x, top + 0.45, right, top + 1.45)
+
+
+def vga_switch(d, cell, units, y_center):
+    """A trim switch on the axis, turned so that its fingers run across the
+    cell: even strips go to the p comb, odd strips to the n comb, and a poly
+    frame round three sides joins the gates to one contact below. Returns
+    the bottom and top of its Activ."""
+    device = d.device("nmos", w=f"{8 * units}u", l="0.13u", ng=units)
+    length = vga_boxes(d, device, "Activ")[0].width()
+    bottom = y_center - length / 2
+    d.place(cell, device, 4.0, bottom, rotation=90)
+    turn = db.DTrans(1, False, db.DVector(4.0, bottom))
+    strips = sorted((box.transformed(turn) for box in vga_boxes(d, device, "Metal1")),
+                    key=lambda box: box.bottom)
+    for index, strip in enumerate(strips):
+        if index % 2 == 0:
+            d.box(cell, "Metal1", -4.78, strip.bottom, strip.left, strip.top)
+        else:
+            d.box(cell, "Metal1", strip.right, strip.bottom, 4.78, strip.top)
+
+    # Poly frame and gate contact
+    d.box(cell, "GatPoly", -4.5, bottom - 0.95, -4.18, bottom + length - 0.3)
+    d.box(cell, "GatPoly", 4.18, bottom - 0.95, 4.5, bottom + length - 0.3)
+    d.box(cell, "GatPoly", -4.5, bottom - 0.95, 4.5, bottom - 0.25)
+    d.via(cell, "GatPoly", "Metal2", 0, bottom - 0.6)
+    return bottom, bottom + length
+
+
+def vga_trim(d, cell, gate, units, floor, ports):
+    """One trim branch in a row whose lowest edge is at floor: rp left of the
+    switch, rn right of it, both resistors with their emitter terminal below
+    and their switch terminal above. Returns the top of the row."""
+    width = 3.0 * units
+    plate = 1.0 + units / 8
+    switch = d.device("nmos", w=f"{8 * units}u", l="0.13u", ng=units)
+    length = vga_boxes(d, switch, "Activ")[0].width()
+    y = floor + max(2.0 + plate, 2.405 + length / 2)
+    bottom, top = vga_switch(d, cell, units, y + 0.345)
+
+    # The switches are N+ Activ far from the rail, so each gets a substrate
+    # tie of its own under the gate line (latch-up rule LU.b).
+    d.place(cell, d.device("ptap1", w="3u", l="1u"), -1.5, floor + 0.3)
+
+    # Resistors, terminal plates and combs
+    resistor = d.device("rppd", w=f"{width:g}u", l="0.69u", b=0)
+    left = -VGA_INNER - width
+    for side in (-1, 1):
+        vga_place(d, cell, side, resistor, left, y)
+        vga_fill(d, cell, side, "Metal1", "Metal2", left + 0.02, y - 0.43, -VGA_INNER - 0.02, y - 0.13)
+        vga_box(d, cell, side, "Metal2", left, y - 0.38 - plate, -VGA_INNER, y - 0.18)
+        vga_fill(d, cell, side, "Metal2", "Metal3", max(left, VGA_TRUNK[0]), y - 0.38 - plate,
+                 -VGA_INNER, y - 0.18)
+        vga_fill(d, cell, side, "Metal1", "Metal2", left + 0.02, y + 0.82, -VGA_INNER - 0.02, y + 1.12)
+        vga_box(d, cell, side, "Metal2", left, y + 0.87, -4.78, y + 1.07 + plate)
+        vga_box(d, cell, side, "Metal1", -5.28, min(bottom, y + 0.87), -4.78, max(top, y + 1.07 + plate))
+        vga_fill(d, cell, side, "Metal1", "Metal2", -5.28, y + 0.87, -4.78, y + 1.07 + plate)
+
+    # Gate line to the outer edge. It runs on across the n half too, so that
+    # ep and en see the same line beside them.
+    line = floor + 0.3
+    d.path(cell, "Metal2", 0.6, [(0, bottom - 0.6), (0, line)])
+    d.path(cell, "Metal2", 0.6, [(-VGA_EDGE + 0.3, line), (VGA_EDGE - 1.8, line)])
+    ports[gate] = ("Metal2", db.DBox(-VGA_EDGE, line - 0.3, -VGA_EDGE + 1.5, line + 0.3))
+    return max(top, y + 1.07 + plate)
+
+
 def draw_vga(d, labels):
     """One VGA (the I cell; the Q cell is its mirror image); returns
     (cell, ports) as draw_dac does."""
-    raise NotImplementedError("gilbert_vga")
+    cell = d.cell("gilbert_vga")
+    edge = VGA_EDGE
+    ports = {}
+    texts = {}
+
+    # ------------------------------------------------------------------
+    # vss rail, tail feed, degeneration
+    # ------------------------------------------------------------------
+    d.box(cell, "Metal3", -edge, 0, edge - 11, 3)
+    tie = d.device("ptap1", w="1u", l="1u")
+    for x in (-50, -35, -15, 0, 15, 35):
+        d.place(cell, tie, x - 0.5, 1.0)
+        d.via(cell, "Metal1", "Metal3", x, 1.5)
+    ports["vss"] = ("Metal3", db.DBox(-edge, 0, edge - 11, 3))
+
+    # The tail enters at the centre of the spreader and divides evenly to the
+    # two degeneration resistors, so the feed from the port on the right adds
+    # no p/n offset.
+    y_deg = 12.6
+    degeneration = d.device("rppd", w="22.3u", l="0.5u", b=0)
+    left = -VGA_INNER - 22.3
+    for side in (-1, 1):
+        vga_place(d, cell, side, degeneration, left, y_deg)
+        vga_fill(d, cell, side, "Metal1", "Metal2", left + 0.02, y_deg - 0.43, -VGA_INNER - 0.02, y_deg - 0.13)
+        vga_box(d, cell, side, "Metal2", left, 4.0, 0, y_deg - 0.18)
+        vga_fill(d, cell, side, "Metal1", "Metal2", left + 0.02, y_deg + 0.63, -VGA_INNER - 0.02, y_deg + 0.93)
+        vga_box(d, cell, side, "Metal2", left, y_deg + 0.68, -VGA_INNER, y_deg + 4.6)
+        vga_fill(d, cell, side, "Metal2", "Metal3", VGA_TRUNK[0], y_deg + 1.5, VGA_TRUNK[1], y_deg + 4.5)
+    vga_fill(d, cell, -1, "Metal2", "Metal3", -2.0, 4.5, 2.0, 11.5)
+    d.box(cell, "Metal3", -2.0, 4.0, edge, 12.0)
+    d.box(cell, "Metal3", edge - 10, 0, edge, 12.0)
+    ports["tail"] = ("Metal3", db.DBox(edge - 10, 0, edge, 12.0))
+    texts["tail"] = (left + 2.0, 8.0)
+
+    # ------------------------------------------------------------------
+    # Trim branches
+    # ------------------------------------------------------------------
+    floor = y_deg + 5.2
+    for gate, units in VGA_TRIM:
+        floor = vga_trim(d, cell, gate, units, floor, ports) + 1.0
+
+    # ------------------------------------------------------------------
+    # Follower sinks
+    # ------------------------------------------------------------------
+    y_sink = floor + 2.2
+    for side in (-1, 1):
+        vga_sink(d, cell, side, -27.6, y_sink, strap_left=-31.5)
+        vga_fill(d, cell, side, "Metal2", "Metal3", -31.5, y_sink - 2.2, -29.5, y_sink - 1.1)
+    d.path(cell, "Metal2", 0.6, [(-edge + 0.3, y_sink - 0.5), (edge - 1.8, y_sink - 0.5)])
+    ports["nfol"] = ("Metal2", db.DBox(-edge, y_sink - 0.8, -edge + 1.5, y_sink - 0.2))
+    texts["vss"] = (-30.5, y_sink - 1.65)
+
+    # vss drops; the n one passes under the tail feed on Metal2
+    d.box(cell, "Metal3", -31.5, 0, -29.5, y_sink - 1.1)
+    d.box(cell, "Metal3", 29.5, 12.6, 31.5, y_sink - 1.1)
+    vga_fill(d, cell, 1, "Metal2", "Metal3", -31.5, 12.6, -29.5, 13.6)
+    d.box(cell, "Metal2", 29.5, 2.0, 31.5, 13.6)
+    vga_fill(d, cell, 1, "Metal2", "Metal3", -31.5, 2.0, -29.5, 3.0)
+
+    # ------------------------------------------------------------------
+    # Followers and lower pair
+    # ------------------------------------------------------------------
+    fp_top = y_sink + 5.0 + 1.45
+    y_bp = fp_top + 2.0
+    y_bn = y_bp + 3.0                   # makes the bp and bn routes equally long
+    y_return = y_bn + 1.0
+    y_pair = y_return + 4.0
+    y_xp = y_pair + 4.2                 # xp bus, Metal2, 4 um for 4 mA
+    y_sn = y_xp + 5.2
+    y_sp = y_sn + 1.2
+    y_xn = y_sp + 1.2                   # xn bus
+    for side in (-1, 1):
+        follower = vga_npn(d, cell, side, 1, -24.0, y_pair)
+        lower = vga_npn(d, cell, side, 4, -12.25, y_pair)
+
+        # fp: follower emitter, lower base, sink drain
+        emitter = follower["emitter"]
+        vga_box(d, cell, side, "Metal3", emitter.left, y_sink + 5.45, emitter.right, y_pair)
+        vga_fill(d, cell, side, "Metal2", "Metal3", emitter.left, y_sink + 5.45, emitter.right, fp_top)
+        base = lower["base"]
+        vga_box(d, cell, side, "Metal1", base.left + 0.02, y_sink + 5.45, base.left + 1.02, base.top)
+
+        # Follower base down to its input line
+        x_base = follower["base"].center().x
+        vga_box(d, cell, side, "Metal1", x_base - 0.5, y_return - 0.3, x_base + 0.5, follower["base"].top)
+        vga_fill(d, cell, side, "Metal1", "Metal2", x_base - 0.5, y_return - 0.3, x_base + 0.5, y_return + 0.3)
+        d.path(cell, "Metal2", 0.6, [(vga_x(side, x_base), y_return), (vga_x(side, -1.5), y_return)])
+
+        # ep trunk
+        vga_box(d, cell, side, "Metal3", VGA_TRUNK[0], y_deg + 1.5, VGA_TRUNK[1], y_pair)
+
+        # Collector drops of the lower pair, up to the xp bus and the xn bus
+        x_drop = lower["collector"].center().x
+        y_end = y_xp + 4.0 if side < 0 else y_xn + 4.0
+        vga_box(d, cell, side, "Metal3", x_drop - 2.0, y_pair + 1.7, x_drop + 2.0, y_end)
+
+    # Inputs: each line runs to the axis and turns back to its own follower
+    for name, y, x in (("bp", y_bp, -1.5), ("bn", y_bn, 1.5)):
+        d.path(cell, "Metal2", 0.6, [(-edge + 0.3, y), (x, y)])
+        d.box(cell, "Metal3", x - 0.3, y - 0.3, x + 0.3, y_return + 0.3)
+        d.via(cell, "Metal2", "Metal3", x, y, 1, 1)
+        d.via(cell, "Metal2", "Metal3", x, y_return, 1, 1)
+        d.box(cell, "Metal2", -edge, y - 0.5, -edge + 1.5, y + 0.5)
+        vga_fill(d, cell, -1, "Metal2", "Metal3", -edge, y - 0.5, -edge + 1.5, y + 0.5)
+        d.box(cell, "Metal3", -edge, y - 0.5, -edge + 1.5, y + 0.5)
+        ports[name] = ("Metal3", db.DBox(-edge, y - 0.5, -edge + 1.5, y + 0.5))
+
+    # ------------------------------------------------------------------
+    # Sign quad
+    # ------------------------------------------------------------------
+    # One row q1 q3 | q4 q2: the xp devices at the ends and the xn devices in
+    # the middle share the axis as centroid, while on (q1, q3) and op (q4, q2)
+    # keep to their own sides and never cross.
+    y_quad = y_xn + 4.0 + 3.9
+    y_top = y_quad + 8.6
+    outline = d.device("npn13G2", Nx=3).dbbox()
+    x_inner = -0.5 - outline.right
+    x_outer = x_inner - outline.width() - 1.0
+    for side in (-1, 1):
+        outer = vga_npn(d, cell, side, 3, x_outer, y_quad)
+        inner = vga_npn(d, cell, side, 3, x_inner, y_quad)
+
+        # Emitters down to their buses
+        x_end = outer["emitter"].center().x
+        x_mid = inner["emitter"].center().x
+        vga_box(d, cell, side, "Metal3", x_end - 2.0, y_xp, x_end + 2.0, y_quad)
+        vga_fill(d, cell, side, "Metal2", "Metal3", x_end - 2.0, y_xp, x_end + 2.0, y_xp + 4.0)
+        vga_box(d, cell, side, "Metal3", x_mid - 2.0, y_xn, x_mid + 2.0, y_quad)
+        vga_fill(d, cell, side, "Metal2", "Metal3", x_mid - 2.0, y_xn, x_mid + 2.0, y_xn + 4.0)
+
+        # Bases: q1 and q4 on sp, q3 and q2 on sn
+        for device, y_line in ((outer, y_sp if side < 0 else y_sn), (inner, y_sn if side < 0 else y_sp)):
+            x_base = device["base"].left + 0.02
+            vga_box(d, cell, side, "Metal1", x_base, y_line - 0.3, x_base + 1.0, device["base"].top)
+            vga_fill(d, cell, side, "Metal1", "Metal2", x_base, y_line - 0.3, x_base + 1.0, y_line + 0.3)
+
+        # Collectors joined and up to the top edge
+        x_riser = (outer["collector"].center().x + inner["collector"].center().x) / 2
+        vga_box(d, cell, side, "Metal3", outer["collector"].left, y_quad + 1.7,
+                inner["collector"].right, y_quad + 5.7)
+        vga_box(d, cell, side, "Metal3", x_riser - 2.0, y_quad + 5.7, x_riser + 2.0, y_top)
+        name = "on" if side < 0 else "op"
+        ports[name] = ("Metal3", db.DBox(vga_x(side, x_riser - 2.0), y_top - 2.0, vga_x(side, x_riser + 2.0), y_top))
+        texts[name] = (vga_x(side, outer["collector"].center().x), y_quad + 2.6)
+
+    # xp bus joins the end devices and drops to the p collector; the xn bus
+    # joins the middle devices and its drop to the n collector passes the xp
+    # bus on Metal3
+    d.box(cell, "Metal2", x_end - 2.0, y_xp, -(x_end - 2.0), y_xp + 4.0)
+    vga_fill(d, cell, -1, "Metal2", "Metal3", x_drop - 2.0, y_xp, x_drop + 2.0, y_xp + 4.0)
+    d.box(cell, "Metal2", x_mid - 2.0, y_xn, -(x_drop - 2.0), y_xn + 4.0)
+    vga_fill(d, cell, 1, "Metal2", "Metal3", x_drop - 2.0, y_xn, x_mid - 2.4, y_xn + 4.0)
+
+    # Sign lines from the outer edge
+    x_sp = -(inner["base"].left + 0.52)
+    x_sn = -(outer["base"].left + 0.52)
+    for name, y, x in (("sp", y_sp, x_sp), ("sn", y_sn, x_sn)):
+        d.path(cell, "Metal2", 0.6, [(-edge + 0.3, y), (x, y)])
+        ports[name] = ("Metal2", db.DBox(-edge, y - 0.3, -edge + 1.5, y + 0.3))
+
+    # ------------------------------------------------------------------
+    # Follower supply
+    # ------------------------------------------------------------------
+    # vcf runs over the quad on Metal2 and drops outside it to each follower;
+    # the p drop widens into the port.
+    x_vcf = follower["collector"]
+    y_bus = y_quad + 6.5
+    for side in (-1, 1):
+        vga_box(d, cell, side, "Metal3", x_vcf.left, y_pair + 1.7, x_vcf.right, y_bus + 1.0)
+        vga_fill(d, cell, side, "Metal2", "Metal3", x_vcf.left, y_bus, x_vcf.right, y_bus + 1.0)
+    d.box(cell, "Metal2", x_vcf.left, y_bus, -x_vcf.left, y_bus + 1.0)
+    x_port = x_vcf.center().x
+    d.box(cell, "Metal3", x_port - 2.0, y_bus - 0.5, x_port + 2.0, y_top)
+    ports["vcf"] = ("Metal3", db.DBox(x_port - 2.0, y_top - 2.0, x_port + 2.0, y_top))
+    texts["vcf"] = (0, y_bus + 0.5)
+
+    # ------------------------------------------------------------------
+    # Labels
+    # ------------------------------------------------------------------
+    if labels:
+        for name, (layer, box) in ports.items():
+            x, y = texts.get(name, (box.center().x, box.center().y))
+            d.label(cell, "Metal2.text", name, x, y)
+    return cell, ports
 
 
 # ------------------------------------------------------------------------------

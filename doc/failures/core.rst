@@ -158,3 +158,71 @@ and leaves at most 0.04 dB of I/Q imbalance. The worst sample (sample 6, code
 RMS gain error is 0.43 dB. The samples with the largest phase errors trim at
 negative codes, because each code also turns the quadrature by about
 0.42 deg.
+
+8. Drawn VGA cell
+=================
+
+The first drawing of the gilbert_vga cell failed LVS with xp split in two.
+The Metal3 drop from the lower pair's collector ended at the lower edge of the
+xp bus, while the via stack on the bus sat 10 nm inside that edge, so the two
+pieces of Metal3 never met. Every drop now runs over the full height of the
+bus that it joins.
+
+The kit's via stack PCell widens the column pitch from 0.41 um to 0.48 um in
+arrays of more than three rows and three columns (V2.b1). Arrays sized at the
+narrow pitch grew past their boxes and overlapped the stack beside them (V2.a,
+V2.b), and stack centres halfway between grid points broke the 5 nm grid. The
+cell now sizes its arrays at the wide pitch and rounds their centres to the
+grid. The trim switches sat up to 40 um from the ties under the vss rail,
+against 20 um in the latch-up rule LU.b, so each switch has a ptap1 of its
+own under its gate line.
+
+Magic's extraction of the cell alone then showed more wiring capacitance on
+the p nets than on the n nets, because every control line enters at the outer
+edge, which is the p side. The input line bp ran 0.3 um from the fp strap, the
+trim gate lines ran beside the p emitter plates only, and sn ran 0.3 um from
+the xp bus. The input lines were moved 2 um clear of the fp strap, the sign
+lines 0.9 um clear of the buses, and the trim gate lines and nfol now cross
+the whole cell, so both emitter nodes see them. The table below gives the
+wiring capacitance of each pair (Magic extraction of the gilbert_vga cell
+alone, extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Before, p (fF)
+     - Before, n (fF)
+     - After, p (fF)
+     - After, n (fF)
+   * - op, on
+     - 6.70
+     - 6.71
+     - 6.94
+     - 6.95
+   * - fp, fn
+     - 17.20
+     - 14.30
+     - 15.39
+     - 14.69
+   * - ep, en
+     - 61.09
+     - 56.42
+     - 61.77
+     - 61.41
+   * - bp, bn
+     - 12.83
+     - 10.77
+     - 10.80
+     - 10.77
+   * - xp, xn
+     - 22.50
+     - 16.09
+     - 19.13
+     - 14.73
+
+The sign quad is drawn as one row, q1 q3 | q4 q2, so that op and on never
+cross. The xp bus therefore joins the two end devices across the whole row,
+while the xn bus joins only the middle two, and xp keeps about 4 fF more than
+xn. The quad emitters are low-impedance nodes (about 7 ohm at full current,
+26 ohm at 1 mA), where 4 fF places a pole above 1 THz.
