@@ -397,8 +397,280 @@ def draw_vga(d, labels):
 # ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
+CORE_AXIS_GAP = 2.0                  # each cell's inner edge from the axis
+CORE_TAIL_GAP = 10.0                 # DAC top to the cells' bottom, holds the tail bars
+CORE_MARGIN = 11.0                   # outer column for port stubs and the shared lines
+CORE_LINE = 4.0                      # output and vcf lines, 4 mA each
+CORE_LINE_SPACE = 1.5
+CORE_LOAD_X = 5.5                    # load centres from the axis
+CORE_LOAD = {"w": "8u", "l": "2.8u", "b": 0}
+CORE_FOLLOWER_R = {"w": "8u", "l": "2.05u", "b": 0}
+CORE_FOLLOWER_R_X = 30.0             # follower resistor centre, Q side
+CORE_CAP = {"w": "30u", "l": "30u"}
+CORE_CAP_X = -30.0                   # capacitor centre, I side
+CORE_VSS_STRAP = 4.0
+
+# Margin columns, outwards from a cell's outer edge (trim4 and trimb4 join on
+# the Q side only, so the I side uses just the vss strap and the lift column)
+CORE_VSS_COLUMN = 2.5
+CORE_TRIM4_COLUMN = 5.5
+CORE_TRIMB4_COLUMN = 7.0
+CORE_LIFT_COLUMN = 8.5               # Metal2 to Metal5 for nfol and trimb4
+
+# Edge ports of each cell and the core net on them; None stays inside the margin
+CORE_EDGE_NETS = {
+    -1: {"bp": "ip", "bn": "in", "sp": "sip", "sn": "sin", "t0": "trim0", "t1": "trim1",
+         "t2": "trim2", "t3": "trim3", "t4": "trimb4", "nfol": "nfol", "tx1": None, "tx2": None},
+    +1: {"bp": "qp", "bn": "qn", "sp": "sqp", "sn": "sqn", "t0": "trimb0", "t1": "trimb1",
+         "t2": "trimb2", "t3": "trimb3", "t4": "trim4", "nfol": None, "tx1": None, "tx2": None},
+}
+
+
+def core_grid(value):
+    return round(value, 2)
+
+
+def core_via_fill(d, cell, bottom, top, box, most=40):
+    """The largest via stack inside box, centred on it. Large arrays take a
+    wider via space, so each candidate is measured rather than computed."""
+    x, y = core_grid(box.center().x), core_grid(box.center().y)
+    half_w, half_h = box.width() / 2 - abs(x - box.center().x), box.height() / 2 - abs(y - box.center().y)
+
+    def fits(columns, rows):
+        size = d.device("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows).dbbox()
+        return size.width() / 2 <= half_w + 1e-6 and size.height() / 2 <= half_h + 1e-6
+
+    columns = min(most, max(2, int((2 * half_w + 0.12) // 0.41)))
+    rows = min(most, max(2, int((2 * half_h + 0.12) // 0.41)))
+    while columns > 2 and not fits(columns, rows):
+        columns -= 1
+    while rows > 2 and not fits(columns, rows):
+        rows -= 1
+    return d.via(cell, bottom, top, x, y, columns, rows)
+
+
+def core_rect(d, cell, layer, box):
+    d.box(cell, layer, box.left, box.bottom, box.right, box.top)
+
+
+def core_label(d, cell, layer, name, x, y, labels):
+    """A core port name over Metal2; a port on a higher metal gets a via
+    stack down to Metal2 under the text."""
+    if layer != "Metal2":
+        d.via(cell, "Metal2", layer, core_grid(x), core_grid(y))
+    labels.append((name, core_grid(x), core_grid(y)))
+
+
+def core_resistor(d, cell, params, x, y):
+    """An rppd with its body upright, centred on x, body bottom at y. Each head
+    gets a Metal1 pad below or above it, wide enough for a via row outside
+    the body. Returns the two pads (lower, upper)."""
+    device = d.device("rppd", **params)
+    width = float(params["w"].rstrip("u"))
+    length = float(params["l"].rstrip("u"))
+    d.place(cell, device, x - width / 2, y)
+    lower = db.DBox(x - width / 2 + 0.02, y - 0.75, x + width / 2 - 0.02, y - 0.13)
+    upper = db.DBox(x - width / 2 + 0.02, y + length + 0.13, x + width / 2 - 0.02, y + length + 0.75)
+    core_rect(d, cell, "Metal1", lower)
+    core_rect(d, cell, "Metal1", upper)
+    return lower, upper
+
+
+def core_tie(d, cell, x, y):
+    """A substrate tie centred at (x, y), lifted to the Metal5 vss bar."""
+    d.place(cell, d.device("ptap1", w="2u", l="0.78u"), x - 1.0, y - 0.39)
+    d.via(cell, "Metal1", "Metal5", core_grid(x), core_grid(y))
+
+
 def draw_core(d):
-    raise NotImplementedError("core")
+    """The core: returns the top cell with every port labelled."""
+    core = d.cell("core")
+    dac, dac_ports = draw_dac(d, labels=False)
+    vga, vga_ports = draw_vga(d, labels=False)
+    labels = []
+
+    # --------------------------------------------------------------------------
+    # Placement: DAC on the axis, I cell left, Q cell its mirror image
+    # --------------------------------------------------------------------------
+    d.place(core, dac, 0.0, 0.0)
+    dac_box, vga_box = dac.dbbox(), vga.dbbox()
+    shift = db.DVector(core_grid(-CORE_AXIS_GAP - vga_box.right),
+                       core_grid(dac_box.top + CORE_TAIL_GAP - vga_box.bottom))
+    cells = {-1: db.DTrans(shift), +1: db.DTrans(db.DTrans.M90, db.DVector(-shift.x, shift.y))}
+    for trans in cells.values():
+        core.insert(db.DCellInstArray(vga.cell_index(), trans))
+    ports = {side: {name: (layer, trans * box) for name, (layer, box) in vga_ports.items()}
+             for side, trans in cells.items()}
+
+    edge = CORE_AXIS_GAP + vga_box.width()
+    half = edge + CORE_MARGIN
+    bottom_y = dac_box.bottom
+    cell_bottom = dac_box.top + CORE_TAIL_GAP
+    cell_top = cell_bottom + vga_box.height()
+
+    # --------------------------------------------------------------------------
+    # vss: the DAC rail across the core, straps from each cell's rail
+    # --------------------------------------------------------------------------
+    _, rail = dac_ports["vss"]
+    rail = db.DBox(-half, rail.bottom, half, rail.top)
+    core_rect(d, core, "Metal3", rail)
+    core_label(d, core, "Metal3", "vss", -half + 0.6, rail.center().y, labels)
+
+    for side in (-1, +1):
+        _, cell_rail = ports[side]["vss"]
+        dac_edge = side * dac_box.right
+        outer = side * edge
+        inner = cell_rail.right if side < 0 else cell_rail.left
+        for centre in ((outer + dac_edge) / 2, (dac_edge + inner) / 2):
+            strap = db.DBox(centre - CORE_VSS_STRAP / 2, rail.bottom, centre + CORE_VSS_STRAP / 2, cell_rail.top)
+            core_rect(d, core, "Metal4", strap)
+            core_via_fill(d, core, "Metal3", "Metal4", strap & cell_rail)
+            core_via_fill(d, core, "Metal3", "Metal4", strap & rail)
+
+    # --------------------------------------------------------------------------
+    # Tails: Metal3 bars across the gap under each cell
+    # --------------------------------------------------------------------------
+    for side, name in ((-1, "tail_i"), (+1, "tail_q")):
+        _, dac_tail = dac_ports[name]
+        _, cell_tail = ports[side]["tail"]
+        bar = db.DBox(min(dac_tail.left, cell_tail.left), dac_tail.top,
+                      max(dac_tail.right, cell_tail.right), cell_bottom - 1.0)
+        core_rect(d, core, "Metal3", bar)
+        core_rect(d, core, "Metal3", db.DBox(dac_tail.left, dac_tail.top - 1.0, dac_tail.right, bar.top))
+        core_rect(d, core, "Metal3", db.DBox(cell_tail.left, bar.bottom, cell_tail.right, cell_tail.bottom + 1.0))
+
+    # --------------------------------------------------------------------------
+    # DAC lines out to the core edges
+    # --------------------------------------------------------------------------
+    _, ndac = dac_ports["ndac"]
+    core_rect(d, core, "Metal2", db.DBox(-half, ndac.bottom, ndac.right, ndac.top))
+    core_label(d, core, "Metal2", "ndac", -half + 0.5, ndac.center().y, labels)
+    for side, prefix in ((-1, "steer"), (+1, "steerb")):
+        for bit in range(3):
+            _, line = dac_ports[f"{prefix}{bit}"]
+            line = line + db.DBox(side * half, line.bottom, side * half, line.top)
+            core_rect(d, core, "Metal3", line)
+            core_label(d, core, "Metal3", f"{prefix}{bit}", side * (half - 0.6), line.center().y, labels)
+
+    # --------------------------------------------------------------------------
+    # Cell edge ports: stubs to the core edge, trim and vss joins in the margin
+    # --------------------------------------------------------------------------
+    def column(side, offset):
+        return core_grid(side * (edge + offset))
+
+    def stub(side, name, reach):
+        layer, box = ports[side][name]
+        box = box + db.DBox(side * reach, box.bottom, side * reach, box.top)
+        core_rect(d, core, layer, box)
+        return layer, box
+
+    for side, nets in CORE_EDGE_NETS.items():
+        for name, net in nets.items():
+            if net is not None:
+                layer, box = stub(side, name, half)
+                core_label(d, core, layer, net, side * (half - 0.6), box.center().y, labels)
+
+    def lift(side, name, offset, top):
+        layer, box = ports[side][name]
+        if CORE_EDGE_NETS[side][name] is None:
+            stub(side, name, edge + offset + 0.35)
+        y = core_grid(box.center().y)
+        d.via(core, layer, top, column(side, offset), y)
+        return y
+
+    for name in ("tx1", "tx2"):
+        lift(-1, name, CORE_VSS_COLUMN, "Metal4")
+
+    # trim4 joins the Q cell's t4 and tx1, trimb4 its tx2 and the I cell's t4
+    trim4 = [lift(+1, name, CORE_TRIM4_COLUMN, "Metal4") for name in ("t4", "tx1")]
+    d.box(core, "Metal4", column(+1, CORE_TRIM4_COLUMN) - 0.3, min(trim4), column(+1, CORE_TRIM4_COLUMN) + 0.3, max(trim4))
+    top = lift(+1, "tx2", CORE_TRIMB4_COLUMN, "Metal4")
+    start = lift(-1, "t4", CORE_LIFT_COLUMN, "Metal5")
+    x = column(+1, CORE_TRIMB4_COLUMN)
+    d.via(core, "Metal4", "Metal5", x, start)
+    d.box(core, "Metal4", x - 0.3, min(start, top), x + 0.3, max(start, top))
+    d.box(core, "Metal5", column(-1, CORE_LIFT_COLUMN), start - 0.5, x, start + 0.5)
+
+    # nfol crosses on Metal5 at the height of its ports
+    y = lift(-1, "nfol", CORE_LIFT_COLUMN, "Metal5")
+    lift(+1, "nfol", CORE_LIFT_COLUMN, "Metal5")
+    d.box(core, "Metal5", column(-1, CORE_LIFT_COLUMN), y - 0.5, column(+1, CORE_LIFT_COLUMN), y + 0.5)
+
+    # --------------------------------------------------------------------------
+    # Output and vcf lines over the cells, inner port lowest
+    # --------------------------------------------------------------------------
+    level = cell_top + CORE_LINE_SPACE
+    lines = {}
+    for name, net in sorted((("op", "outp"), ("on", "outn"), ("vcf", "vcf")),
+                            key=lambda pair: abs(ports[-1][pair[0]][1].center().x)):
+        _, left = ports[-1][name]
+        _, right = ports[+1][name]
+        line = db.DBox(left.left, level, right.right, level + CORE_LINE)
+        core_rect(d, core, "Metal3", line)
+        for box in (left, right):
+            core_rect(d, core, "Metal3", db.DBox(box.left, box.bottom, box.right, line.top))
+        lines[net] = line
+        level += CORE_LINE + CORE_LINE_SPACE
+    row = level - CORE_LINE_SPACE
+
+    # --------------------------------------------------------------------------
+    # Loads, side by side on the axis, and the follower resistor
+    # --------------------------------------------------------------------------
+    # Each output line is tapped on the axis, so the I and Q routes to a load
+    # are equal; the jog to the load comes after the join.
+    load_y = row + 1.5
+    rail_y = row + 26.0
+    vdd = db.DBox(-half, rail_y, half, rail_y + 6.0)
+    core_rect(d, core, "Metal3", vdd)
+    out_top = vdd.top + 1.0
+    for side, net in ((-1, "outp"), (+1, "outn")):
+        centre = side * CORE_LOAD_X
+        lower, upper = core_resistor(d, core, CORE_LOAD, centre, load_y)
+        core_via_fill(d, core, "Metal1", "Metal4", lower)
+        line = lines[net]
+        tap = db.DBox(-0.8, line.bottom, 0.8, line.top)
+        core_via_fill(d, core, "Metal3", "Metal4", tap)
+        riser_x = (side * 1.5, side * 5.5)
+        core_rect(d, core, "Metal4", db.DBox(0.0, line.bottom, riser_x[1], line.top) + tap)
+        core_rect(d, core, "Metal4", db.DBox(riser_x[0], line.bottom, riser_x[1], lower.top))
+        core_rect(d, core, "Metal4", db.DBox(side * 2.5, lower.top, side * 4.5, out_top + 0.3))
+        core_label(d, core, "Metal4", net, side * 3.5, out_top, labels)
+
+        supply = db.DBox(side * 5.5, upper.bottom, side * 9.5, upper.top)
+        core_via_fill(d, core, "Metal1", "Metal3", supply)
+        core_rect(d, core, "Metal3", db.DBox(supply.left, supply.bottom, supply.right, vdd.bottom))
+    core_label(d, core, "Metal3", "vdd", 0.0, vdd.center().y, labels)
+
+    lower, upper = core_resistor(d, core, CORE_FOLLOWER_R, CORE_FOLLOWER_R_X, load_y)
+    core_via_fill(d, core, "Metal1", "Metal3", lower)
+    core_rect(d, core, "Metal3", db.DBox(lower.left, lines["vcf"].bottom, lower.right, lower.top))
+    core_via_fill(d, core, "Metal1", "Metal3", upper)
+    core_rect(d, core, "Metal3", db.DBox(upper.left, upper.bottom, upper.right, vdd.bottom))
+
+    # --------------------------------------------------------------------------
+    # Follower capacitor over the vcf line, vss bar on Metal5 through its plate
+    # --------------------------------------------------------------------------
+    cap_y = row + 1.2
+    d.place(core, d.device("cmim", **CORE_CAP), CORE_CAP_X - 15.0, cap_y)
+    tongue_y = core_grid(lines["vcf"].center().y)
+    d.box(core, "TopMetal1", CORE_CAP_X - 1.5, tongue_y - 0.82, CORE_CAP_X + 1.5, cap_y + 3.0)
+    d.via(core, "Metal5", "TopMetal1", CORE_CAP_X, tongue_y)
+    d.via(core, "Metal3", "Metal5", CORE_CAP_X, tongue_y)
+
+    bar = db.DBox(-half, row + 12.0, half, row + 16.0)
+    core_rect(d, core, "Metal5", bar)
+    for side in (-1, +1):
+        x = column(side, CORE_VSS_COLUMN)
+        strap = db.DBox(x - 1.5, rail.bottom, x + 1.5, bar.top)
+        core_rect(d, core, "Metal4", strap)
+        core_via_fill(d, core, "Metal3", "Metal4", strap & rail)
+        core_via_fill(d, core, "Metal4", "Metal5", strap & bar)
+    for x in (-12.0, 12.0, CORE_CAP_X - 18.0, CORE_FOLLOWER_R_X + 7.0):
+        core_tie(d, core, x, bar.center().y)
+
+    for name, x, y in labels:
+        d.label(core, "Metal2.text", name, x, y)
+    return core
 
 
 BLOCKS = {"dac": draw_dac, "gilbert_vga": draw_vga}
