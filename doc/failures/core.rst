@@ -160,7 +160,7 @@ negative codes, because each code also turns the quadrature by about
 0.42 deg.
 
 8. DAC via stacks off the drawing grid
-===============================
+======================================
 
 The first drawing of the DAC block failed the kit's DRC on the grid rule
 (3.1) with 2,560 Via1 cuts, 2,560 Via2 cuts and 128 Metal2 shapes off the
@@ -170,7 +170,7 @@ stacks, so the stack centres fell on arbitrary nanometres, and the cuts at
 0.205 um either side of a centre left the grid. The centres are now rounded
 to 10 nm. The same cell then passed DRC with no errors, and LVS matched with
 the 88 shorted dummy units dropped.
-=======
+
 9. Drawn VGA cell
 =================
 
