@@ -744,6 +744,7 @@ CORE_TAIL_GAP = 10.0                 # DAC top to the cells' bottom, holds the t
 CORE_MARGIN = 11.0                   # outer column for port stubs and the shared lines
 CORE_LINE = 4.0                      # output and vcf lines, 4 mA each
 CORE_LINE_SPACE = 1.5
+CORE_VCF_SPACE = 4.0
 CORE_LOAD_X = 5.5                    # load centres from the axis
 CORE_LOAD = {"w": "8u", "l": "2.8u", "b": 0}
 CORE_FOLLOWER_R = {"w": "8u", "l": "2.05u", "b": 0}
@@ -846,7 +847,6 @@ def draw_core(d):
 
     edge = CORE_AXIS_GAP + vga_box.width()
     half = edge + CORE_MARGIN
-    bottom_y = dac_box.bottom
     cell_bottom = dac_box.top + CORE_TAIL_GAP
     cell_top = cell_bottom + vga_box.height()
 
@@ -925,7 +925,8 @@ def draw_core(d):
 
     # trim4 joins the Q cell's t4 and tx1, trimb4 its tx2 and the I cell's t4
     trim4 = [lift(+1, name, CORE_TRIM4_COLUMN, "Metal4") for name in ("t4", "tx1")]
-    d.box(core, "Metal4", column(+1, CORE_TRIM4_COLUMN) - 0.3, min(trim4), column(+1, CORE_TRIM4_COLUMN) + 0.3, max(trim4))
+    x = column(+1, CORE_TRIM4_COLUMN)
+    d.box(core, "Metal4", x - 0.3, min(trim4), x + 0.3, max(trim4))
     top = lift(+1, "tx2", CORE_TRIMB4_COLUMN, "Metal4")
     start = lift(-1, "t4", CORE_LIFT_COLUMN, "Metal5")
     x = column(+1, CORE_TRIMB4_COLUMN)
@@ -939,12 +940,15 @@ def draw_core(d):
     d.box(core, "Metal5", column(-1, CORE_LIFT_COLUMN), y - 0.5, column(+1, CORE_LIFT_COLUMN), y + 0.5)
 
     # --------------------------------------------------------------------------
-    # Output and vcf lines over the cells, inner port lowest
+    # Output and vcf lines above the cells, inner port lowest
     # --------------------------------------------------------------------------
-    level = cell_top + CORE_LINE_SPACE
+    # The vcf line keeps a wider space, because its coupling loads only the
+    # output next to it.
+    level = cell_top
     lines = {}
     for name, net in sorted((("op", "outp"), ("on", "outn"), ("vcf", "vcf")),
                             key=lambda pair: abs(ports[-1][pair[0]][1].center().x)):
+        level += CORE_VCF_SPACE if net == "vcf" else CORE_LINE_SPACE
         _, left = ports[-1][name]
         _, right = ports[+1][name]
         line = db.DBox(left.left, level, right.right, level + CORE_LINE)
@@ -952,8 +956,8 @@ def draw_core(d):
         for box in (left, right):
             core_rect(d, core, "Metal3", db.DBox(box.left, box.bottom, box.right, line.top))
         lines[net] = line
-        level += CORE_LINE + CORE_LINE_SPACE
-    row = level - CORE_LINE_SPACE
+        level = line.top
+    row = level
 
     # --------------------------------------------------------------------------
     # Loads, side by side on the axis, and the follower resistor
@@ -961,8 +965,9 @@ def draw_core(d):
     # Each output line is tapped on the axis, so the I and Q routes to a load
     # are equal; the jog to the load comes after the join.
     load_y = row + 1.5
-    rail_y = row + 26.0
-    vdd = db.DBox(-half, rail_y, half, rail_y + 6.0)
+    cap_y = row + 1.2
+    bar = db.DBox(-half, row + 12.0, half, row + 16.0)
+    vdd = db.DBox(-half, row + 22.0, half, row + 32.0)
     core_rect(d, core, "Metal3", vdd)
     out_top = vdd.top + 1.0
     for side, net in ((-1, "outp"), (+1, "outn")):
@@ -992,14 +997,14 @@ def draw_core(d):
     # --------------------------------------------------------------------------
     # Follower capacitor over the vcf line, vss bar on Metal5 through its plate
     # --------------------------------------------------------------------------
-    cap_y = row + 1.2
     d.place(core, d.device("cmim", **CORE_CAP), CORE_CAP_X - 15.0, cap_y)
+
+    # top plate tongue down to the vcf line
     tongue_y = core_grid(lines["vcf"].center().y)
     d.box(core, "TopMetal1", CORE_CAP_X - 1.5, tongue_y - 0.82, CORE_CAP_X + 1.5, cap_y + 3.0)
     d.via(core, "Metal5", "TopMetal1", CORE_CAP_X, tongue_y)
     d.via(core, "Metal3", "Metal5", CORE_CAP_X, tongue_y)
 
-    bar = db.DBox(-half, row + 12.0, half, row + 16.0)
     core_rect(d, core, "Metal5", bar)
     for side in (-1, +1):
         x = column(side, CORE_VSS_COLUMN)
@@ -1007,6 +1012,16 @@ def draw_core(d):
         core_rect(d, core, "Metal4", strap)
         core_via_fill(d, core, "Metal3", "Metal4", strap & rail)
         core_via_fill(d, core, "Metal4", "Metal5", strap & bar)
+
+        # a short return from the capacitor to each cell's rail
+        _, cell_rail = ports[side]["vss"]
+        x = side * (edge - 8.0)
+        strap = db.DBox(x - CORE_VSS_STRAP / 2, cell_rail.bottom, x + CORE_VSS_STRAP / 2, bar.top)
+        core_rect(d, core, "Metal4", strap)
+        core_via_fill(d, core, "Metal3", "Metal4", strap & cell_rail)
+        core_via_fill(d, core, "Metal4", "Metal5", strap & bar)
+
+    # substrate ties beside the loads, the capacitor and the follower resistor
     for x in (-12.0, 12.0, CORE_CAP_X - 18.0, CORE_FOLLOWER_R_X + 7.0):
         core_tie(d, core, x, bar.center().y)
 
