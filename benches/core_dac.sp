@@ -25,13 +25,16 @@ vtb2     trimb2   0  {vddd}
 vtb3     trimb3   0  {vddd}
 vtb4     trimb4   0  {vddd}
 
-* Steering lines, changed by the control block
-vs0      steer0   0  0
-vs1      steer1   0  0
-vs2      steer2   0  0
-vsb0     steerb0  0  {vddd}
-vsb1     steerb1  0  {vddd}
-vsb2     steerb2  0  {vddd}
+* Steering lines at the logic level, each group chosen by a 0 or 1 V control
+vc0      c0       0  0
+vc1      c1       0  0
+vc2      c2       0  0
+bs0      steer0   0  v = v(c0)*v(vddd)
+bs1      steer1   0  v = v(c1)*v(vddd)
+bs2      steer2   0  v = v(c2)*v(vddd)
+bsb0     steerb0  0  v = (1 - v(c0))*v(vddd)
+bsb1     steerb1  0  v = (1 - v(c1))*v(vddd)
+bsb2     steerb2  0  v = (1 - v(c2))*v(vddd)
 
 * The bias block sets the DAC gate, follower sinks, base level and sign levels
 xbias    vdd vddd 0 iref pd sign_i sign_ib sign_q sign_qb ndac nfol vbase sip sin sqp sqn  bias
@@ -42,37 +45,32 @@ xcore    vdd 0 vbase vbase vbase vbase outp outn nfol ndac
 * One group at a time steered to the I cell, the rest to the Q cell. The tail
 * current of a cell is read as the drop across its two fixed degeneration
 * resistors, which are equal in both cells, so the share needs no resistance.
+* Each op starts a plot of its own (op1 to op3), where its share is kept.
 .control
-op
-let high = v(vddd)
-alter vs0 dc = $&high
-alter vsb0 dc = 0
+alter vc0 dc = 1
 op
 let ii = v(xcore.xvi.ep) + v(xcore.xvi.en) - 2*v(xcore.tail_i)
 let iq = v(xcore.xvq.ep) + v(xcore.xvq.en) - 2*v(xcore.tail_q)
 let share0 = ii/(ii + iq)
-alter vs0 dc = 0
-alter vsb0 dc = $&high
-alter vs1 dc = $&high
-alter vsb1 dc = 0
+alter vc0 dc = 0
+alter vc1 dc = 1
 op
 let ii = v(xcore.xvi.ep) + v(xcore.xvi.en) - 2*v(xcore.tail_i)
 let iq = v(xcore.xvq.ep) + v(xcore.xvq.en) - 2*v(xcore.tail_q)
 let share1 = ii/(ii + iq)
-alter vs1 dc = 0
-alter vsb1 dc = $&high
-alter vs2 dc = $&high
-alter vsb2 dc = 0
+alter vc1 dc = 0
+alter vc2 dc = 1
 op
 let ii = v(xcore.xvi.ep) + v(xcore.xvi.en) - 2*v(xcore.tail_i)
 let iq = v(xcore.xvq.ep) + v(xcore.xvq.en) - 2*v(xcore.tail_q)
 let share2 = ii/(ii + iq)
-let error0 = abs(share0*80/14 - 1)
-let error1 = abs(share1*80/26 - 1)
-let error2 = abs(share2*80/40 - 1)
+let share0 = op1.share0
+let share1 = op2.share1
+let error0 = abs(share0*80 - 14)
+let error1 = abs(share1*80 - 26)
+let error2 = abs(share2*80 - 40)
 let worst = error0 + (error1 - error0)*(error1 gt error0)
-let worst = worst + (error2 - worst)*(error2 gt worst)
-let share_error_pct = 100*worst
-print share0 share1 share2 share_error_pct
+let share_error_units = worst + (error2 - worst)*(error2 gt worst)
+print share0 share1 share2 share_error_units
 .endc
 .end

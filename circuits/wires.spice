@@ -2,7 +2,9 @@
 * wires.spice   estimated wire loads between the blocks
 * ==============================================================================
 * Kit parasitic capacitors, so the values follow the capacitance corner.
-* Estimates for routes of about 100 um on Metal4 and Metal5 over substrate.
+* Estimates for routes of about 100 um on Metal4 and Metal5 over substrate,
+* from the other blocks and the pins to the edge of the core. The wiring
+* inside the core is extracted from its layout.
 
 .subckt wires rfin_p rfin_n ip in qp qn outp outn vbase ndac nfol
 + sip sin sqp sqn vss
@@ -23,8 +25,8 @@ xc_outn    outn    vss  cparasitic c=10f
 
 * Bias lines
 xc_vbase   vbase   vss  cparasitic c=20f
-xc_ndac    ndac    vss  cparasitic c=40f
-xc_nfol    nfol    vss  cparasitic c=30f
+xc_ndac    ndac    vss  cparasitic c=12f
+xc_nfol    nfol    vss  cparasitic c=12f
 xc_sip     sip     vss  cparasitic c=12f
 xc_sin     sin     vss  cparasitic c=12f
 xc_sqp     sqp     vss  cparasitic c=12f

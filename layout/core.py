@@ -614,8 +614,8 @@ def draw_vga(d, labels):
     # ------------------------------------------------------------------
     fp_top = y_sink + 5.0 + 1.45
     y_bp = fp_top + 2.0
-    y_bn = y_bp + 3.0                   # makes the bp and bn routes equally long
-    y_return = y_bn + 1.0
+    y_bn = y_bp + 4.0                   # makes the bp and bn routes equally long
+    y_return = y_bn + 2.0               # 2 um clear of bn, which bp's return passes
     y_pair = y_return + 4.0
     y_xp = y_pair + 4.2                 # xp bus, Metal2, 4 um for 4 mA
     y_sn = y_xp + 5.2
@@ -636,7 +636,7 @@ def draw_vga(d, labels):
         x_base = follower["base"].center().x
         vga_box(d, cell, side, "Metal1", x_base - 0.5, y_return - 0.3, x_base + 0.5, follower["base"].top)
         vga_fill(d, cell, side, "Metal1", "Metal2", x_base - 0.5, y_return - 0.3, x_base + 0.5, y_return + 0.3)
-        d.path(cell, "Metal2", 0.6, [(vga_x(side, x_base), y_return), (vga_x(side, -1.5), y_return)])
+        d.path(cell, "Metal2", 0.6, [(vga_x(side, x_base), y_return), (vga_x(side, -2.0), y_return)])
 
         # ep trunk
         vga_box(d, cell, side, "Metal3", VGA_TRUNK[0], y_deg + 1.5, VGA_TRUNK[1], y_pair)
@@ -647,7 +647,7 @@ def draw_vga(d, labels):
         vga_box(d, cell, side, "Metal3", x_drop - 2.0, y_pair + 1.7, x_drop + 2.0, y_end)
 
     # Inputs: each line runs to the axis and turns back to its own follower
-    for name, y, x in (("bp", y_bp, -1.5), ("bn", y_bn, 1.5)):
+    for name, y, x in (("bp", y_bp, -2.0), ("bn", y_bn, 2.0)):
         d.path(cell, "Metal2", 0.6, [(-edge + 0.3, y), (x, y)])
         d.box(cell, "Metal3", x - 0.3, y - 0.3, x + 0.3, y_return + 0.3)
         d.via(cell, "Metal2", "Metal3", x, y, 1, 1)
