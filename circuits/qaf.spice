@@ -17,7 +17,7 @@ xcin_n   rfin_n  inn   cap_cmim w=20u  l=20u             ; 0.6 pF, as xcin_p
 * above Q, which R and C cannot undo. A resistor across each inductor lowers
 * the I output by that much, so the trim centres near code 0.
 xl1      inp     ip    inductor l=650p                    ; w^2 LC about 2 at 24 GHz with xc1
-xrl1     inp     ip    vss  rppd w=1u  l=2.6u  b=0         ; 740 ohm, balances I against Q
+xrl1     inp     ip    vss  rppd w=1u  l=1.1u  b=0         ; 360 ohm, balances I against Q with the drawn core
 xr1      ip      qp    vss  rppd w=2u  l=0.9u  b=0         ; 151 ohm, centres the chain's quadrature between slow and fast
 xc1      qp      inn   cap_cmim w=9.5u l=9.5u            ; 137 fF, plus 4 fF of follower base
 
@@ -25,7 +25,7 @@ xc1      qp      inn   cap_cmim w=9.5u l=9.5u            ; 137 fF, plus 4 fF of 
 * Branch 2: inn - L - in - R - qn - C - inp
 * ------------------------------------------------------------------------------
 xl2      inn     in    inductor l=650p                    ; as xl1
-xrl2     inn     in    vss  rppd w=1u  l=2.6u  b=0         ; as xrl1
+xrl2     inn     in    vss  rppd w=1u  l=1.1u  b=0         ; as xrl1
 xr2      in      qn    vss  rppd w=2u  l=0.9u  b=0         ; as xr1
 xc2      qn      inp   cap_cmim w=9.5u l=9.5u            ; as xc1
 
