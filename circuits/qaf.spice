@@ -13,11 +13,11 @@ xcin_n   rfin_n  inn   cap_cmim w=20u  l=20u             ; 0.6 pF, as xcin_p
 * ------------------------------------------------------------------------------
 * Branch 1: inp - L - ip - R - qp - C - inn
 * ------------------------------------------------------------------------------
-* The follower and wire capacitance at the four outputs lifts I about 1 dB
-* above Q, which R and C cannot undo. A resistor across each inductor lowers
-* the I output by that much, so the trim centres near code 0.
+* The follower and wire capacitance at the four outputs lifts I above Q,
+* which R and C cannot undo. A resistor across each inductor lowers the I
+* output by that much, so the trim centres near code 0 with the drawn core.
 xl1      inp     ip    inductor l=650p                    ; w^2 LC about 2 at 24 GHz with xc1
-xrl1     inp     ip    vss  rppd w=1u  l=1.1u  b=0         ; 360 ohm, balances I against Q with the drawn core
+xrl1     inp     ip    vss  rppd w=1u  l=1.1u  b=0         ; 360 ohm, balances I against Q
 xr1      ip      qp    vss  rppd w=2u  l=0.9u  b=0         ; 151 ohm, centres the chain's quadrature between slow and fast
 xc1      qp      inn   cap_cmim w=9.5u l=9.5u            ; 137 fF, plus 4 fF of follower base
 

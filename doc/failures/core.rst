@@ -238,3 +238,64 @@ cross. The xp bus therefore joins the two end devices across the whole row,
 while the xn bus joins only the middle two, and xp keeps about 4 fF more than
 xn. The quad emitters are low-impedance nodes (about 7 ohm at full current,
 26 ohm at 1 mA), where 4 fF places a pole above 1 THz.
+
+10. Trim at the end of its range with the extracted core
+========================================================
+
+With the core drawn and extracted, the states bench at typical chose trim
+code -16, the end of the range, with 0.11 dB of I/Q gain difference left and
+an RMS phase error of 3.38 deg (states bench, typical, extracted core, filter
+shunt 740 ohm). The extraction was exactly symmetric between the I and Q
+cells, so the cause lay in the filter. The core's input wiring loads the
+four filter outputs with about 12 fF each and 3.9 fF between ip and in,
+against the 8 fF of the earlier estimate, and this load lifts I above Q.
+
+The layout was mended first. In the VGA cell the return of the bp line ran
+1 um from the bn line. With 2 um between them and the two inputs 4 um apart,
+the ip to in coupling fell to 1.65 fF and each input to 10.7 fF, and the trim
+moved to -14 (3.33 deg). The estimates of wires.spice now cover only the
+routes outside the core, so the ndac and nfol lines dropped from 40 and
+30 fF to 12 fF, as the lines inside the core are extracted.
+
+The filter's shunt across each inductor was then lowered. The table below
+gives the states bench at typical on the extracted core for each length of
+that rppd (1 um wide).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shunt length (um)
+     - Trim code
+     - RMS phase error (deg)
+     - Average gain (dB)
+   * - 2.6 (740 ohm)
+     - -14
+     - 3.33
+     - 5.91
+   * - 2.2
+     - -12
+     - 2.82
+     - 5.76
+   * - 1.9
+     - -10
+     - 2.43
+     - 5.61
+   * - 1.6
+     - -7
+     - 2.06
+     - 5.42
+   * - 1.2
+     - -2
+     - 1.83
+     - 5.03
+   * - 0.9
+     - 3
+     - 1.87
+     - 4.57
+   * - 0.7
+     - 8
+     - 1.98
+     - 4.11
+
+The shunt is now 1.1 um long (about 360 ohm). The quadrature resistor xr1
+was not re-centred between slow and fast for the extracted core.
