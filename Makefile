@@ -12,7 +12,7 @@ KIT_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 KIT_VERILOG := $(KIT_CELLS)/verilog/sg13g2_udp.v $(KIT_CELLS)/verilog/sg13g2_stdcell.v
 KIT_LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all rtl gates layout benches sim test pytest signoff pending plots block crossings clean
+.PHONY: all rtl gates layout layout-plot benches sim test pytest signoff pending plots block crossings clean
 
 all: rtl gates layout benches
 
@@ -44,11 +44,22 @@ build/logic/phase_logic.spice: build/logic/phase_logic.v pewter_steer/gates.py
 # Drawn core, and its two blocks alone for their own DRC and LVS
 # ------------------------------------------------------------------------------
 LAYOUT := build/layout/core.gds build/layout/gilbert_vga.gds build/layout/dac.gds
+SCHEMATIC := circuits/core.spice circuits/gilbert_vga.spice circuits/dac.spice
 
-layout: $(LAYOUT)
+layout: $(LAYOUT) build/layout/core_merged.spice
 
 build/layout/%.gds: layout/core.py
 	$(PYTHON) layout/core.py $@ --cell $*
+
+# Magic's extraction of the core with the fingers of each device joined, which
+# the benches of the macro simulate
+build/layout/core_merged.spice: build/layout/core.gds build/layout/gilbert_vga.gds build/layout/dac.gds $(SCHEMATIC) pewter_steer/merge.py
+	signoff extract signoff/core.toml core
+	$(PYTHON) -m pewter_steer.merge build/extracted/core.spice $@ $(SCHEMATIC)
+
+# The datasheet's picture of the core
+layout-plot: build/layout/core.gds
+	$(PYTHON) layout/plot.py $< doc/plots/core_layout.png --width 700
 
 # ------------------------------------------------------------------------------
 # Generated benches
