@@ -12,7 +12,7 @@ KIT_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 KIT_VERILOG := $(KIT_CELLS)/verilog/sg13g2_udp.v $(KIT_CELLS)/verilog/sg13g2_stdcell.v
 KIT_LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all rtl gates layout layout-plot benches sim test pytest signoff pending plots block crossings clean
+.PHONY: all rtl gates gds layout layout-plot benches sim test pytest signoff pending plots block crossings clean
 
 all: rtl gates layout benches
 
@@ -46,7 +46,9 @@ build/logic/phase_logic.spice: build/logic/phase_logic.v pewter_steer/gates.py
 LAYOUT := build/layout/core.gds build/layout/gilbert_vga.gds build/layout/dac.gds
 SCHEMATIC := circuits/core.spice circuits/gilbert_vga.spice circuits/dac.spice
 
-layout: $(LAYOUT) build/layout/core_merged.spice
+gds: $(LAYOUT)
+
+layout: gds build/layout/core_merged.spice
 
 build/layout/%.gds: layout/core.py
 	$(PYTHON) layout/core.py $@ --cell $*

@@ -299,3 +299,25 @@ that rppd (1 um wide).
 
 The shunt is now 1.1 um long (about 360 ohm). The quadrature resistor xr1
 was not re-centred between slow and fast for the extracted core.
+
+11. Transient benches three times slower on the extracted core
+==============================================================
+
+Magic extracts every finger of a multi-finger MOS as a device of its own and
+keeps the 88 shorted dummy units of the DAC, so the extracted core held 554
+MOS against the schematic's 110. In the first CI check with the drawn core
+(commit a7661d8, stopped before its end) function_short at typical took
+17.3 minutes against about 5 minutes on the schematic, and function at
+typical was still running after 22 CPU-minutes, which would have taken the
+check well past its budget of 150 CPU-minutes.
+
+`make layout` now passes Magic's netlist through pewter_steer.merge, which
+joins the fingers of each schematic device into one instance with its widths,
+junction areas and perimeters added and ng counted, leaves out the dummies and
+keeps every capacitor. The 80 single-finger DAC units stay 80 devices, so
+each keeps its own mismatch. The macro's configuration simulates this netlist
+through its extracted key, and signoff compares it with the schematic and with
+Magic's capacitance in every run. function_short at typical then took 7.4
+minutes of wall time on a loaded machine (6.4 CPU-minutes with the
+extraction). The states bench at typical gave trim code 0 and 1.81 deg on the
+joined netlist against code -1 and 1.85 deg on Magic's own.
