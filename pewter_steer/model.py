@@ -458,6 +458,10 @@ def fit_filter(response, start=None):
 # ==============================================================================
 BENCH_LOAD = 50e-15
 OUTPUT_TOLERANCE = 0.05
+# Below this share a cell is taken as off. Its output is then the coupling of
+# the drawn wiring, about 90 dB down, which the sign does not turn, and the
+# weight fit leaves such shares out.
+CONDUCTING_SHARE = 0.05
 WEIGHT_TOLERANCE = 0.01
 
 
@@ -497,7 +501,7 @@ def fit_weight(shares, weights):
     weights = np.asarray(weights, dtype=complex)
     if shares.shape != weights.shape or not np.all(np.isfinite(shares)) or not np.all(np.isfinite(weights)):
         raise FitError("weight fit: shares and weights do not pair up or are not finite")
-    used = shares > 0.05
+    used = shares > CONDUCTING_SHARE
     if np.count_nonzero(used) < 3 or np.any(weights[used] == 0):
         raise FitError("weight fit: fewer than three conducting shares")
     x = shares[used]
@@ -508,6 +512,21 @@ def fit_weight(shares, weights):
     if worst > WEIGHT_TOLERANCE:
         raise FitError(f"weight fit: the law misses a weight by {100 * worst:.2f} %")
     return tuple(complex(term) for term in terms)
+
+
+def check_signs(cell, entries):
+    """The sign-0 entries of a cell, once the sign is seen to negate its
+    gain at every conducting share."""
+    used = [entry for entry in entries if entry["sign"] == 0]
+    flipped = [entry for entry in entries if entry["sign"] == 1]
+    if len(used) != len(flipped) or not used:
+        raise FitError(f"cell {cell}: the two signs were not simulated at the same shares")
+    for plain, other in zip(used, flipped):
+        if plain["steer"] != other["steer"]:
+            raise FitError(f"cell {cell}: the two signs were not simulated at the same shares")
+        if plain["share"] > CONDUCTING_SHARE and abs(plain["gain"] + other["gain"]) > 0.02 * abs(plain["gain"]):
+            raise FitError(f"cell {cell}: the sign does not negate the gain at steer {plain['steer']:03b}")
+    return used
 
 
 def weight(terms, share):
@@ -818,11 +837,7 @@ def fit_blocks(env, folder):
     load = 1 / (conductance + 1j * OMEGA * capacitance)
     terms = {}
     for cell, entries in cells.items():
-        used = [entry for entry in entries if entry["sign"] == 0]
-        flipped = [entry for entry in entries if entry["sign"] == 1]
-        for plain, other in zip(used, flipped):
-            if abs(plain["gain"] + other["gain"]) > 0.02 * abs(plain["gain"]) + 1e-6:
-                raise FitError(f"cell {cell}: the sign does not negate the gain at steer {plain['steer']:03b}")
+        used = check_signs(cell, entries)
         terms[cell] = fit_weight([entry["share"] for entry in used], [entry["gain"] / load for entry in used])
     groups = group_shares(cells["i"])
 

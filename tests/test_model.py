@@ -439,3 +439,28 @@ def test_limit_exponent_refuses_weights_that_cannot_tell_the_laws_apart():
         model.limit_exponent(0.25, -0.2, DEGENERATED, 0.5)
     with pytest.raises(model.FitError):
         model.limit_exponent(0.25, 0.2, DEGENERATED, 1.0)
+
+
+def sign_entries(leak):
+    entries = []
+    for steer, share, gain in ((0b111, 1.0, 0.8 + 0.3j), (0b100, 0.5, 0.45 + 0.1j), (0b000, 0.0, leak)):
+        entries.append({"steer": steer, "sign": 0, "share": share, "gain": gain})
+        entries.append({"steer": steer, "sign": 1, "share": share, "gain": -gain if share else leak})
+    return entries
+
+
+def test_sign_check_leaves_out_a_cell_that_is_off():
+    used = model.check_signs("i", sign_entries(3e-5 + 2e-5j))
+    assert [entry["steer"] for entry in used] == [0b111, 0b100, 0b000]
+
+
+def test_sign_check_fails_where_the_sign_does_not_turn_a_conducting_cell():
+    entries = sign_entries(0)
+    entries[3]["gain"] = 0.45 + 0.1j
+    with pytest.raises(model.FitError):
+        model.check_signs("i", entries)
+
+
+def test_sign_check_needs_both_signs():
+    with pytest.raises(model.FitError):
+        model.check_signs("i", [entry for entry in sign_entries(0) if entry["sign"] == 0])

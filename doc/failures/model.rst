@@ -237,3 +237,11 @@ their cause and fix.
        vlim (x w(1) / w(x))^plim, with plim found from the two limits (0.86 at
        typical, 0.48 at slow_hot). plim = 1 is a limit set by the tail
        current and plim = 0 one set at the cell's input.
+   * - With the extracted core the model bench stopped at every corner: the
+       sign of cell i did not negate its gain at steer 000 (CI check of
+       commit 1fb505c).
+     - At steer 000 the I cell carries no tail, and its output is the
+       coupling of the drawn wiring, about 3e-5 of the drive (90 dB down),
+       which the sign does not turn. The check allowed 1e-6 for an off cell.
+     - The sign is checked at the conducting shares alone (above 0.05), the
+       shares that the weight fit uses.
