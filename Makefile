@@ -73,7 +73,7 @@ benches:
 # ------------------------------------------------------------------------------
 # The 16 states at one corner
 # ------------------------------------------------------------------------------
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/phase_shifter.toml states --corner $(CORNER) --samples 0 --out build/sim/$(CORNER)
 	@cat build/sim/$(CORNER)/spec/states/$(CORNER)/states_table.txt
 
@@ -96,10 +96,11 @@ pending:
 	@cat signoff/pending
 
 # ------------------------------------------------------------------------------
-# Datasheet plots from a signoff run folder (needs requirements-docs.txt)
+# Datasheet plots from a signoff run folder (needs requirements-docs.txt).
+# LABEL names the run and the view, e.g. "extracted core, CI check of 0d4f065".
 # ------------------------------------------------------------------------------
 RUN ?= build/signoff/phase_shifter
-LABEL ?= $(notdir $(RUN))
+LABEL ?= extracted core, $(notdir $(RUN))
 plots:
 	$(PYTHON) -m pewter_steer.plots $(RUN) "$(LABEL)"
 
@@ -109,7 +110,7 @@ plots:
 CROSSINGS := fast_wcs_cold_high fast_wcs_hot_low slow_bcs_cold_low fast_hot_low
 CROSSING_BENCHES := states power stability
 
-crossings: rtl gates
+crossings: rtl gates layout
 	@status=0; for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner || status=1; \

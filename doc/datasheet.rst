@@ -14,10 +14,10 @@ of 22.5 degrees. A differential quadrature all-pass filter of R, L and C
 Arrays", Section III.A, Fig. 3(d)) splits the input into I and Q of equal
 amplitude. It is scaled to 100 ohm differential and runs above resonance
 (omega squared LC about 2 at 24 GHz), where its quadrature moves less with the
-R and C corners than at resonance. An rppd of about 740 ohm across each
-inductor balances the I output against the Q output, which the follower and
-wire capacitance would otherwise lift by about 1 dB, and damps the filter near
-the frequency where the followers show a negative input resistance. Emitter
+R and C corners than at resonance. An rppd of about 360 ohm across each
+inductor balances the I output against the Q output, which the followers and
+the core's input wiring would otherwise lift, and damps the filter near the
+frequency where the followers show a negative input resistance. Emitter
 followers at a constant 1 mA buffer the four filter outputs, so the filter
 load does not change with the state.
 
@@ -154,11 +154,13 @@ levels from it.
 4. Electrical characteristics
 -----------------------------
 
-The figures below come from the signoff run of commit 0c8c450 in a clean
-clone (CI check, 2026-12-20). Every block is a schematic with estimated wire
-loads, and the model rows compare the Verilog-A model with those schematics.
-The corners are given in the following table. The trim is the one found on
-the typical die, code 0, at every corner.
+The figures below come from the signoff run of commit 0d4f065 in a clean
+clone (CI check, 2026-12-21). The core is simulated as extracted from its
+layout (section 7). The filter, the bias block and the logic are schematics,
+with estimated wire loads for the routes outside the core, and the model rows
+compare the Verilog-A model with that circuit. The corners are given in the
+following table. The trim is the one found on the typical die, code 0, at
+every corner.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +202,7 @@ the typical die, code 0, at every corner.
      - 2.6 V, 1.32 V
      - -40 C
 
-The figures of the rows are listed below.
+The figures of the rows are listed below (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -214,32 +216,32 @@ The figures of the rows are listed below.
      - Cold, high
    * - RMS phase error after trim, 24 GHz (deg)
      - at most 9
-     - 1.00
-     - 4.59
-     - 4.50
-     - 4.05
-     - 4.57
+     - 1.81
+     - 3.98
+     - 4.79
+     - 4.48
+     - 3.95
    * - RMS gain error after trim (dB)
      - at most 1.5
-     - 0.34
-     - 0.53
-     - 0.45
+     - 0.50
      - 0.61
-     - 0.52
+     - 0.58
+     - 0.74
+     - 0.59
    * - Average differential gain (dB)
      - at least -4
-     - 8.46
-     - 7.43
-     - 8.87
-     - 5.23
-     - 7.90
+     - 4.60
+     - 3.69
+     - 4.85
+     - 1.07
+     - 4.16
    * - Worst S11, 23 to 25 GHz (dB)
      - at most -10
-     - -19.4
-     - -21.9
-     - -16.9
-     - -17.0
-     - -21.9
+     - -19.8
+     - -20.4
+     - -18.4
+     - -18.6
+     - -20.4
    * - Highest npn13G2 collector-emitter voltage, active (V)
      - at most 1.5
      - 0.95
@@ -249,16 +251,16 @@ The figures of the rows are listed below.
      - 0.98
    * - Wake-up, both tails within 2 % (ns)
      - at most 50
+     - 8.7
+     - 19.2
      - 13.8
-     - 22.1
-     - 13.7
-     - 17.8
-     - 11.3
+     - 15.0
+     - 12.0
    * - Power-down current, VDD and VDDD, logic clocked (uA)
      - at most 5
      - 1.06
      - 1.13
-     - 3.00
+     - 2.99
      - 1.19
      - 1.03
    * - Supply current (mA)
@@ -270,18 +272,18 @@ The figures of the rows are listed below.
      - 
    * - Highest npn13G2 collector-emitter voltage, entry and release (V)
      - at most 1.5
-     - 1.257
-     - 1.309
-     - 1.212
-     - 1.189
-     - 1.379
+     - 1.256
+     - 1.310
+     - 1.210
+     - 1.188
+     - 1.378
    * - Least mu factor, 1 to 300 GHz, 16 states
      - at least 1
-     - 1.032
-     - 1.033
-     - 1.030
-     - 1.042
-     - 1.033
+     - 1.015
+     - 1.016
+     - 1.014
+     - 1.019
+     - 1.016
    * - Codes in place, four-code transient
      - at least 4
      - 4
@@ -291,43 +293,55 @@ The figures of the rows are listed below.
      - 4
    * - Model phase less transistor phase, RMS (deg)
      - at most 2
+     - 0.57
      - 0.42
-     - 0.33
-     - 0.54
-     - 0.50
-     - 0.31
+     - 0.75
+     - not measured
+     - 0.39
    * - Input P1dB from the model, worst state (dBm, stretch)
      - at least -3
-     - -11.3
-     - -11.1
-     - -11.3
-     - -9.6
-     - -11.1
+     - -10.8
+     - -10.7
+     - -10.8
+     - not measured
+     - -10.7
 
-The project's own rows were met in the same run. The trim lies at least 6
-codes from either end of its range in all 30 mismatch samples (sample 11,
-code 9). VDD less V(IREF) is at least 0.818 V (slow). The oscillation left
+The project's own rows were met in the same run. The trim lies at least 3
+codes from either end of its range in all 30 mismatch samples (sample 20,
+code -13). VDD less V(IREF) is at least 0.818 V (slow). The oscillation left
 after a 10 mV input step is at most 1e-4 of the largest excursion. In state
-0010 at typical the model's input P1dB of -11.28 dBm lies 0.23 dB from that
-of a tone sweep of the whole transistor circuit, -11.05 dBm (compression
+0010 at typical the model's input P1dB of -10.85 dBm lies 0.20 dB from that
+of a tone sweep of the whole transistor circuit, -10.65 dBm (compression
 bench).
 
+At slow_hot the model bench stops in its weight fit, where the law
+a/x + b + c x misses one of the I cell's weights by 1.10 % against the bench's
+1 % tolerance, so the model rows have no figure there. The row stands in
+signoff/pending, and the attempt made so far is listed in "Behavioural model
+design failures", section 3. On the schematic the same fit held at slow_hot after the
+quads grew to Nx=3 (0.57 deg against the transistors).
+
 The 16-code transient at typical holds all 16 codes, the worst within
-1.53 deg of its ideal phase and 1.05 deg of its own AC phase. The four-code
-transient holds its codes within 4.05 deg of ideal (fast) and 1.15 deg of AC
-(slow) at every corner.
+2.50 deg of its ideal phase and 2.11 deg of its own AC phase. The four-code
+transient holds its codes within 4.08 deg of ideal (slow) and 2.29 deg of AC
+(slow_hot) at every corner.
 
 Over the 30 fixed-seed mismatch samples, each with its own trim, the RMS
-phase error reaches 4.66 deg at typical and 8.92 deg at slow, both in sample
-6, which trims at code -6. Its RMS gain error is 0.44 and 0.80 dB there. The
-slow figure leaves 0.08 deg under the limit: each trim code turns the
-quadrature by about 0.4 deg, and the slow corner already takes code 0011 to
--8.9 deg. The trim codes of the samples run from -8 to 9.
+phase error reaches 4.79 deg at typical and 8.17 deg at slow, both in sample
+20, which trims at code -13. Its RMS gain error is 0.51 and 0.72 dB there,
+and the worst RMS gain error of any sample is 0.72 dB. The slow figure leaves
+0.83 deg under the limit. The trim codes of the samples run from -13 to 6.
+The average gain at typical fell from 8.46 dB on the schematic (CI check of
+commit 0c8c450) to 4.60 dB.
+The extracted wiring (section 7) accounts for 2.55 dB of that with the filter
+unchanged (states bench at typical, run by hand on commit cdf4ec0 with Magic's
+netlist), and the lower filter shunt for the rest. The slow_hot corner keeps
+5.1 dB above the limit.
 
 The input P1dB stretch goal is missed by about 8 dB, because the lower pairs
 are degenerated for the gain law and not for linearity. The core compresses
 by 1 dB at about 0.2 V of differential peak drive at its follower bases at
-full share (model bench, input_limit_v 0.277 V at typical), and the model's
+full share (model bench, input_limit_v 0.285 V at typical), and the model's
 limit moves with the cell's share as the tone runs at full and half share
 show.
 
@@ -349,53 +363,54 @@ worst single state was 10 deg at every corner, and every state holds it.
      - 7
    * - typical
      - 0.00
-     - -1.38
-     - -0.89
-     - -0.28
-     - 0.92
-     - -0.93
-     - -1.15
-     - -1.27
+     - -2.87
+     - -1.52
+     - 0.99
+     - 2.30
+     - -1.67
+     - -1.84
+     - -1.22
    * - slow
      - 0.00
-     - -0.63
-     - -4.66
-     - -8.87
-     - -4.48
-     - -2.29
-     - -3.33
-     - -4.59
+     - -1.98
+     - -4.99
+     - -7.50
+     - -2.21
+     - -1.98
+     - -2.94
+     - -3.97
    * - fast
      - 0.00
-     - -2.13
-     - 3.44
-     - 8.80
-     - 7.05
-     - 1.84
-     - 1.58
-     - 1.56
+     - -3.67
+     - 2.50
+     - 9.80
+     - 7.47
+     - -0.03
+     - -0.23
+     - 1.09
    * - slow_hot
      - 0.00
-     - -1.08
-     - 2.40
-     - 6.53
-     - 7.76
-     - 3.29
-     - 1.45
-     - -0.60
+     - -2.96
+     - 1.53
+     - 8.22
+     - 8.38
+     - 1.15
+     - -0.41
+     - -0.83
    * - cold_high
      - 0.00
-     - -0.34
-     - -4.55
-     - -8.89
-     - -4.49
-     - -2.03
-     - -3.26
-     - -4.69
+     - -1.62
+     - -4.84
+     - -7.59
+     - -2.22
+     - -1.62
+     - -2.83
+     - -4.13
 
 The corner crossings of the specification's ranges are recorded in
 doc/crossings.rst, where every row that the states, power and stability
-benches print is met.
+benches print is met. They were run on the schematic before the core was
+drawn, and have not been run with the extracted core.
 
 .. image:: plots/states.png
 
@@ -425,7 +440,7 @@ The clock keeps running in power-down. Only the clock gate switches inside
 the logic, and the power-down current includes it. The power bench carries
 the logic as kit cells, synthesised from the RTL, with CLK at 100 MHz and code
 0001 loaded at 100 ns while PD is high. Its figures are listed below, from
-the signoff run of commit 0c8c450 (schematic, power-down window 150 to
+the signoff run of commit 0d4f065 (extracted core, power-down window 150 to
 195 ns).
 
 .. list-table::
@@ -440,27 +455,27 @@ the signoff run of commit 0c8c450 (schematic, power-down window 150 to
      - 0.19 uA
      - 0.86 uA
      - 1.06 uA
-     - 13.8 ns
+     - 8.7 ns
    * - slow
      - 0.15 uA
      - 0.93 uA
      - 1.13 uA
-     - 22.1 ns
+     - 19.2 ns
    * - fast
-     - 2.12 uA
+     - 2.11 uA
      - 0.89 uA
-     - 3.00 uA
-     - 13.7 ns
+     - 2.99 uA
+     - 13.8 ns
    * - slow_hot
      - 0.24 uA
      - 0.90 uA
      - 1.19 uA
-     - 17.8 ns
+     - 15.0 ns
    * - cold_high
      - 0.15 uA
      - 0.87 uA
      - 1.03 uA
-     - 11.3 ns
+     - 12.0 ns
 
 The follower base level comes from a replica of the follower and lower-pair
 V_BE over a foot resistor, and the foot's switch runs in triode, so its drop
@@ -478,8 +493,8 @@ and before release.
 The trim is found by pewter_steer.trim from the gains of the 0 and 90 degree
 states at the typical corner and 27 C, on the die in hand, and held at every
 corner. The search measures codes -16, 0 and 15, interpolates the balance and
-then measures the codes within two of it, so each die takes two runs of at
-most eight codes. Each trim unit is an rppd-switch-rppd branch between the two
+then measures that code and its two neighbours, and single codes after them
+until the best code's neighbours are both measured, at most six runs a die. Each trim unit is an rppd-switch-rppd branch between the two
 emitters of a lower pair, which carries no DC. Code 0 gives 16 units to each
 cell, and a code of n gives the I cell 16 + n and the Q cell 16 - n. The range
 is about -1.5 to +1.4 dB, short of the plan's 2.5 dB, and a code moves the
@@ -490,12 +505,111 @@ distance of the chosen code from the nearer end of the range
 (trim_margin_codes), which a project row holds at 2 codes or more in every
 mismatch sample.
 
-7. Verification
+7. Layout
+---------
+
+The core (both VGA cells, their loads, the follower collector resistor and
+its capacitor, and the DAC) is drawn by layout/core.py with klayout.db. Every
+device is a kit PCell of the SG13_dev library placed one at a time, and every
+wire, via and label is drawn by the script. The npn13G2 devices are the kit's
+PCell with Nx emitters (Nx=1, 3 and 4), because the fixed npn13G2 cell of
+sg13g2_pr.gds has a single emitter. `make layout` writes
+build/layout/core.gds, with the two blocks alone beside it for their own DRC
+and LVS, and `make layout-plot` draws the picture below from that file with
+layout/plot.py.
+
+signoff/core.toml judges the drawn core alone: DRC in the kit's deck, LVS of
+the core and of both blocks, Magic's extraction, and the share of each DAC
+steering group in the two tails (core_dac bench). The benches of the macro
+simulate Magic's extraction of the core with the fingers of each device
+joined into the device of the schematic and the shorted dummies left out,
+with every extracted capacitor kept (pewter_steer.merge). signoff compares
+that netlist with the schematic and with Magic's capacitance in every run.
+
+.. image:: plots/core_layout.png
+   :width: 60%
+
+The core measures 248 x 351 um (87,049 um2 by signoff's LVS). It is
+symmetric about the vertical output axis. The I cell lies left of the axis and
+the Q cell is its mirror image. The two load resistors stand side by side on
+the axis at the top, and the DAC lies below the cells on the axis. Inputs,
+sign levels, trim and steering lines enter at the left edge for the I side and
+at the right edge for the Q side. The lines shared by both sides (nfol, trim4
+and trimb4) cross the core on Metal5. The blocks are drawn in Metal1 to
+Metal3, and the top level routes on Metal3 to TopMetal1.
+
+The matching of the drawn parts is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Arrangement
+   * - DAC units
+     - 80 units in two rows of 40 at 2.4 um pitch, inside one row and one
+       column of dummies all around. Each row holds 20 units of group 2, 13
+       of group 1 and 3 plus 4 of the two group 0 subgroups (6 and 8 units).
+       The upper row is the lower one turned by 180 degrees about the array
+       centre, so every group and both subgroups have their centroid there.
+       The two subgroup drains join only at the group 0 switches
+   * - Steering switches
+     - The I-side pairs left of the axis and the Q-side pairs their mirror
+       image on the right
+   * - Sign quads
+     - One row q1 q3 q4 q2 in each cell, so the devices on xp sit at the
+       ends and those on xn in the middle, with a common centroid on the
+       cell's axis. The on and op collectors never cross
+   * - Lower pairs, followers, sinks, degeneration and trim
+     - Mirrored about each cell's own axis. Each trim switch lies on the
+       axis between its two resistors, and the trim lines and nfol cross the
+       whole cell, so both sides see them. The bp and bn routes are equal in
+       length
+   * - Loads and outputs
+     - Both loads side by side on the axis. Each output line is tapped on the
+       axis, so the routes from the I and Q cells to a load are mirror images
+
+The extracted wiring capacitance of the nets that carry the signal is given
+below, from Magic's extraction of the core in the CI check of commit 1fb505c
+(extracted, values to every other net added). The I and Q cells extract
+alike to the last digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - p side (fF)
+     - n side (fF)
+   * - Inputs ip, in (and qp, qn)
+     - 10.7
+     - 10.7
+   * - Follower emitters fp, fn
+     - 16.0
+     - 15.2
+   * - Lower-pair emitters ep, en
+     - 64.2
+     - 63.1
+   * - Quad emitters xp, xn
+     - 19.1
+     - 14.7
+   * - Outputs outp, outn
+     - 38.3
+     - 43.8
+
+The quad emitters differ because the devices on xp sit at both ends of the
+quad row, and the outputs because the on line of each cell runs further to the
+axis than the op line. Both pairs are mirrored between the I and Q cells. The
+tails carry 122 fF each. In the core_dac bench each steering group's share of
+the tails lies within 0.19 units of its 14, 26 or 40 units at typical and
+within 0.28 units at slow_hot (the row allows half a unit). The shift comes
+from the units' output conductance and is the same on the schematic.
+
+8. Verification
 ---------------
 
 Every row of the specification is a row of signoff/phase_shifter.toml, judged
-by `signoff run` at the five corners of section 4. The benches are listed
-below.
+by `signoff run` at the five corners of section 4, with the core extracted
+from its layout. signoff/core.toml judges the drawn core alone (section 7).
+The benches are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -537,15 +651,23 @@ below.
    * - flow
      - The kit's stock OpenROAD flow at 100 MHz with slow and fast corners and
        a 5% derate
+   * - core_dac (signoff/core.toml)
+     - The drawn core alone, biased by the bias block, with one steering group
+       at a time sent to the I cell. Each cell's tail is read from the drop
+       across its fixed degeneration, and each group's share of the two tails
+       is compared with its 14, 26 or 40 of 80 units
 
-Five faults are planted in copies of the project: crossed steer[0] and
-steer[1] in the encoder (caught by the logic bench and by function_short at
-typical), a decimal slip in a filter inductor (caught by the states bench), a
-typing slip in a follower sink width (caught by the supply current) and a
-copied line in the top level, where the Q-side driver of steering group 1
-takes steer[0] (caught by the model bench's agreement, because the model is
-fitted from blocks driven at the core's own control lines). The layout fault
-waits for the layout.
+Five faults are planted in copies of the project for signoff/phase_shifter.toml:
+crossed steer[0] and steer[1] in the encoder (caught by the logic bench and by
+function_short at typical), a decimal slip in a filter inductor (caught by the
+states bench), a typing slip in the width of the follower sink reference in
+the bias block (caught by the supply current) and a copied line in the top
+level, where the Q-side driver of steering group 1 takes steer[0] (caught by
+the model bench's agreement, because the model is fitted from blocks driven
+at the core's own control lines). Two more are aimed at signoff/core.toml: one
+DAC unit drawn with its drain left off its bus in layout/core.py, and a
+follower sink entered ten times too wide in the schematic of the VGA cell.
+LVS of the drawn core catches both.
 
 The corner crossings of the specification's ranges are run by `make
 crossings`, outside CI, and recorded in doc/crossings.rst.

@@ -54,15 +54,16 @@ named in the datasheet.
      - medium
      - A code is in place only within 3 deg of its own AC phase at the same
        corner and within half a step of the ideal.
-     - function_short, codes_in_place; planted fault not yet built
-     - open
+     - function_short, codes_in_place; the planted crossing of steer[0] and
+       steer[1]
+     - see 3
    * - R5
      - A drawn core with an open DAC drain passes kind models.
      - high
      - The drawn core gets a configuration of kind analog with DRC, LVS and
        extraction.
-     - core configuration, not yet built
-     - open
+     - signoff/core.toml; the planted open DAC drain
+     - see 3
    * - R6
      - S11 of a 50 ohm filter design against a 100 ohm source.
      - high
@@ -235,9 +236,11 @@ closed by the change and the test or run named beside it.
 3. Status at the last run
 -------------------------
 
-The status below is that of the signoff run of commit 0c8c450 in a clean
-clone (CI check, 2026-12-20), on schematics with estimated wire loads, at the
-five corners typical, slow, fast, slow_hot and cold_high.
+The status below is that of the signoff run of commit 0d4f065 in a clean
+clone (CI check, 2026-12-21), with the core extracted from its layout and the
+other blocks as schematics with estimated wire loads outside the core, at the
+five corners typical, slow, fast, slow_hot and cold_high. Figures are given in
+that order.
 
 .. list-table::
    :header-rows: 1
@@ -246,73 +249,77 @@ five corners typical, slow, fast, slow_hot and cold_high.
      - Status
      - Evidence
    * - R1
-     - closed on the schematic
-     - wake_up_ns 13.8, 22.1, 13.7, 17.8 and 11.3 ns
+     - closed, extracted
+     - wake_up_ns 8.7, 19.2, 13.8, 15.0 and 12.0 ns
    * - R2
-     - closed on the schematic
-     - power-down current 1.06, 1.13, 3.00, 1.19 and 1.03 uA with the
+     - closed, extracted
+     - power-down current 1.06, 1.13, 2.99, 1.19 and 1.03 uA with the
        clocked logic, IREF printed apart at 100 uA
    * - R3
-     - closed on the schematic
-     - vce_max_v through entry and release 1.257, 1.309, 1.212, 1.189 and
-       1.379 V
+     - closed, extracted
+     - vce_max_v through entry and release 1.256, 1.310, 1.210, 1.188 and
+       1.378 V
    * - R4
      - closed
      - function_short reads the control lines back in every window; the
        planted crossing of steer[0] and steer[1] is aimed at its typical run
    * - R5
-     - open
-     - the core is not drawn yet
-   * - R6
-     - closed on the schematic
-     - worst S11 -19.4, -21.9, -16.9, -17.0 and -21.9 dB
-   * - R7
-     - closed on the schematic
-     - per-state errors within 1.4 deg at typical
-   * - R8
-     - closed on the schematic
-     - RMS 1.00, 4.59, 4.50, 4.05 and 4.57 deg; code 0011 reaches -8.9 deg at
-       slow and cold_high and +8.8 deg at fast, inside the 10 deg line
-   * - R9
      - closed
-     - the CI check of commit 3e00584 took 1356 s of wall time on 8 cores
-       and 121 CPU-minutes of user time, and its simulation runs add up to
-       123 minutes, under the 150 of the plan
+     - signoff/core.toml (kind analog) passes DRC, LVS and extraction of the
+       drawn core and its two blocks, and the DAC share row. The planted open
+       drain of one DAC unit in layout/core.py fails LVS of the core there
+   * - R6
+     - closed, extracted
+     - worst S11 -19.8, -20.4, -18.4, -18.6 and -20.4 dB
+   * - R7
+     - closed, extracted
+     - per-state errors within 2.9 deg at typical
+   * - R8
+     - closed, extracted
+     - RMS 1.81, 3.98, 4.79, 4.48 and 3.95 deg; code 0011 reaches -7.6 deg at
+       slow and cold_high and +9.8 deg at fast, inside the 10 deg line
+   * - R9
+     - open
+     - with the extracted core the CI check of commit 0d4f065 took about
+       43 minutes of wall time on 8 cores, and its simulation runs add up to
+       about 202 minutes, over the 150 of the plan (signoff/pending)
    * - R10
-     - closed on the schematic
-     - per-state errors at typical within 1.4 deg with the Nx=3 quads
+     - closed, extracted
+     - per-state errors at typical within 2.9 deg with the Nx=3 quads
    * - R11
      - closed
      - test_settling_to_zero_fails and test_zero_tail_leaves_the_other_figures
    * - C1, S5, R15
-     - closed on the schematic
+     - closed, extracted
      - logic bench 0 failures over 16 codes with loads around power-down;
        power-down current includes 0.86 to 0.93 uA of VDDD
    * - C2
-     - closed on the schematic
-     - the gate-line driver keeps wake-up at 22.1 ns or less
+     - closed, extracted
+     - the gate-line driver keeps wake-up at 19.2 ns or less
    * - C3, S3
-     - closed on the schematic
-     - release Vce 1.379 V at cold_high, and 1.297 V at the fast, wcs,
-       -40 C, 2.6 V crossing (crossings run on commit 559c3a3)
+     - closed, extracted
+     - release Vce 1.378 V at cold_high; 1.297 V at the fast, wcs, -40 C,
+       2.6 V crossing on the schematic (crossings run on commit 559c3a3, not
+       repeated with the extracted core)
    * - S1, R13
-     - closed on the schematic
-     - typical die at code 0; 30 samples from -8 to 9, margin 6 codes or
-       more. The worst slow sample reaches 8.92 deg RMS, 0.08 deg under the
-       limit, which leaves no room for the extraction budget of 2 deg
+     - closed, extracted
+     - typical die at code 0; 30 samples from -13 to 6, margin 3 codes or
+       more. The worst slow sample reaches 8.17 deg RMS, 0.83 deg under the
+       limit
    * - S2, R12
-     - closed on the schematic
-     - slow_hot RMS gain error 0.61 dB, average gain 5.23 dB
+     - closed, extracted
+     - slow_hot RMS gain error 0.74 dB, average gain 1.07 dB
    * - S4
-     - closed on the schematic
-     - model P1dB 0.23 dB from the transistor tone sweep in state 0010
+     - closed, extracted at typical
+     - model P1dB 0.20 dB from the transistor tone sweep in state 0010
    * - S6, R14
-     - closed on the schematic
+     - closed, extracted
      - VDD less V(IREF) 0.818 V or more
    * - S7
-     - closed on the schematic
-     - least mu 1.030 or more at every corner, and 1.024 or more at the
-       crossings (commit 559c3a3), at 300 GHz; ringing 1e-4 or less
+     - closed, extracted
+     - least mu 1.014 or more at every corner, at 300 GHz; ringing 1e-4 or
+       less. The crossings (commit 559c3a3, schematic) gave 1.024 or more and
+       were not repeated with the extracted core
    * - R16
-     - closed in the schematic, drawing pending
-     - rppd l = 0.5 um; DRC comes with the drawn core
+     - closed, extracted
+     - rppd l = 0.5 um drawn, and the core passes the kit's DRC

@@ -35,7 +35,7 @@ def states_plot(run, out, label):
     for axis in (phase_axis, gain_axis):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=7)
-    figure.text(0.01, 0.01, f"schematic, states bench, {label}", fontsize=6)
+    figure.text(0.01, 0.01, f"states bench, {label}", fontsize=6)
     figure.tight_layout()
     figure.savefig(out / "states.png", dpi=110)
 
@@ -53,7 +53,7 @@ def wake_plot(run, out, label):
     axis.axvline(power.RELEASE_NS, color="grey", linewidth=0.5)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=6)
-    figure.text(0.01, 0.01, f"schematic, power bench, {label}", fontsize=6)
+    figure.text(0.01, 0.01, f"power bench, {label}", fontsize=6)
     figure.tight_layout()
     figure.savefig(out / "wake.png", dpi=110)
 
@@ -70,7 +70,7 @@ def stability_plot(run, out, label):
     axis.set(xlabel="frequency (GHz)", ylabel="mu", title="Edwards-Sinsky mu, code 0000")
     axis.grid(True, alpha=0.3, which="both")
     axis.legend(fontsize=6)
-    figure.text(0.01, 0.01, f"schematic, stability bench, {label}", fontsize=6)
+    figure.text(0.01, 0.01, f"stability bench, {label}", fontsize=6)
     figure.tight_layout()
     figure.savefig(out / "stability.png", dpi=110)
 

@@ -245,3 +245,16 @@ their cause and fix.
        which the sign does not turn. The check allowed 1e-6 for an off cell.
      - The sign is checked at the conducting shares alone (above 0.05), the
        shares that the weight fit uses.
+   * - With the extracted core the model bench stops at slow_hot in the weight
+       fit: the law misses one of the I cell's weights by 1.10 % against the
+       1 % tolerance (CI check of commit 0d4f065). Open.
+     - The I cell's phase moves by 17 deg between full share (-125.8 deg)
+       and 0.18 share (-142.9 deg) at slow_hot on the extracted core, where
+       the drawn wiring loads the emitter nodes, and the three complex terms
+       of the law follow the weight within 1.5 % only (model bench at
+       slow_hot, run by hand with the share of steer 010 added).
+     - Adding the share of steer 010 to the fit (five shares) gave a miss of
+       1.53 %, so it was not kept. A fourth term d/x^2 fits the same five
+       weights within 0.24 % (fit of that run's weights outside the bench),
+       but needs a term in the Verilog-A model and has not been built. The
+       row stands in signoff/pending.

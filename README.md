@@ -24,37 +24,38 @@ devices.
 
 ## Results
 
-Results of the signoff run of commit 0c8c450 in a clean clone (CI check, 2026-12-20), all from schematics with estimated wire loads (the core is not drawn yet). Worst is the worst value over the five corners (typical, slow, fast, slow_hot and cold_high), or over the 30 fixed-seed mismatch samples at typical and at slow where the row says so.
+Results of the signoff run of commit 0d4f065 in a clean clone (CI check, 2026-12-21). The core (both VGAs, the loads and the DAC) is simulated as extracted from its layout; the filter, bias block and logic are schematics with estimated wire loads for the routes outside the core. Worst is the worst value over the five corners (typical, slow, fast, slow_hot and cold_high), or over the 30 fixed-seed mismatch samples at typical and at slow where the row says so.
 
 | Row of the specification | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| RMS phase error after trim, 24 GHz | at most 9 deg | 4.59 deg | slow | met, schematic |
-| RMS phase error after trim, mismatch | at most 9 deg | 8.92 deg | slow, sample 6 | met, schematic |
-| RMS gain error after trim | at most 1.5 dB | 0.61 dB | slow_hot | met, schematic |
-| RMS gain error after trim, mismatch | at most 1.5 dB | 0.80 dB | slow, sample 6 | met, schematic |
-| Average differential gain | at least -4 dB | 5.23 dB | slow_hot | met, schematic |
-| S11 in every state, 23 to 25 GHz | at most -10 dB | -16.9 dB | fast | met, schematic |
-| npn13G2 collector-emitter voltage, active | at most 1.5 V | 1.09 V | fast | met, schematic |
-| Wake-up, both tails within 2% | at most 50 ns | 22.1 ns | slow | met, schematic |
-| Power-down current, VDD and VDDD, logic clocked | at most 5 uA | 3.00 uA | fast | met, schematic |
-| Supply current, typical | at most 16 mA | 12.7 mA | typical | met, schematic |
-| npn13G2 collector-emitter voltage, entry and release | at most 1.5 V | 1.379 V | cold_high | met, schematic |
-| Codes in place, 16-code transient with the logic | at least 16 | 16 | typical | met, schematic |
-| Codes in place, 4-code transient | at least 4 | 4 | every corner | met, schematic |
-| Least mu factor, 1 to 300 GHz, 16 states | at least 1 | 1.030 | fast | met, schematic |
-| Model against transistors, RMS phase difference | at most 2 deg | 0.54 deg | fast | met, model and schematic |
-| Input P1dB (stretch) | at least -3 dBm | -11.3 dBm | typical | missed, model |
+| RMS phase error after trim, 24 GHz | at most 9 deg | 4.79 deg | fast | met, extracted |
+| RMS phase error after trim, mismatch | at most 9 deg | 8.17 deg | slow, sample 20 | met, extracted |
+| RMS gain error after trim | at most 1.5 dB | 0.74 dB | slow_hot | met, extracted |
+| RMS gain error after trim, mismatch | at most 1.5 dB | 0.72 dB | slow, sample 20 | met, extracted |
+| Average differential gain | at least -4 dB | 1.07 dB | slow_hot | met, extracted |
+| S11 in every state, 23 to 25 GHz | at most -10 dB | -18.4 dB | fast | met, extracted |
+| npn13G2 collector-emitter voltage, active | at most 1.5 V | 1.09 V | fast | met, extracted |
+| Wake-up, both tails within 2% | at most 50 ns | 19.2 ns | slow | met, extracted |
+| Power-down current, VDD and VDDD, logic clocked | at most 5 uA | 2.99 uA | fast | met, extracted |
+| Supply current, typical | at most 16 mA | 12.7 mA | typical | met, extracted |
+| npn13G2 collector-emitter voltage, entry and release | at most 1.5 V | 1.378 V | cold_high | met, extracted |
+| Codes in place, 16-code transient with the logic | at least 16 | 16 | typical | met, extracted |
+| Codes in place, 4-code transient | at least 4 | 4 | every corner | met, extracted |
+| Least mu factor, 1 to 300 GHz, 16 states | at least 1 | 1.014 | fast | met, extracted |
+| Model against transistors, RMS phase difference | at most 2 deg | 0.75 deg | fast | met at four corners, model and extracted; no figure at slow_hot (pending) |
+| Input P1dB (stretch) | at least -3 dBm | -10.85 dBm | typical | missed, model; no figure at slow_hot |
 | Logic bench failures, codes checked, unknowns after reset | 0, 16, 0 | 0, 16, 0 | no corner | met |
 | Stock flow setup and hold slack, route violations | 0 ns, 0 ns, 0 | 6.63 ns, 0.088 ns, 0 | slow and fast library corners | met |
 
-The project's own rows were met in the same run: the trim lies 6 codes or more from either end of its range in every sample, VDD less V(IREF) is 0.818 V or more, the ringing after a small input step is 1e-4 or less of the response, and the model's input P1dB lies 0.23 dB from a transistor tone sweep in state 0010. The worst slow mismatch sample leaves 0.08 deg of the phase limit, so the extraction of the core has no room left in that row. The layout of the core, its DRC, LVS and extraction, and the layout fault are not built yet; `signoff/pending` lists them, and CI prints that list. The corner crossings run outside CI are recorded in doc/crossings.rst.
+The project's own rows were met in the same run: the trim lies 3 codes or more from either end of its range in every sample, VDD less V(IREF) is 0.818 V or more, the ringing after a small input step is 1e-4 or less of the response, and the model's input P1dB lies 0.20 dB from a transistor tone sweep in state 0010. The drawn core passes signoff/core.toml: zero DRC errors in the kit's deck, LVS of the core and its two blocks, extraction, and each DAC steering group's share of the tails within 0.28 of a unit at every corner. The core measures 248 x 351 um (87,049 um2). `signoff/pending` lists what is still unmet, and CI prints that list: the model rows at slow_hot, where the model bench stops in its weight fit, and the time of the CI check, whose simulation runs add up to about 202 CPU-minutes against the plan's 150. The corner crossings run outside CI on the schematic are recorded in doc/crossings.rst.
 
 ## Setting up and running
 
 The project needs the machine's EDA tools: ngspice 45 with its Icarus
-co-simulation library, Icarus Verilog, OpenVAF, OpenROAD-flow-scripts, the IHP
-SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every
-row of the specification. Only a last line of `SIGNOFF PASS` from `signoff run`
+co-simulation library, Icarus Verilog, OpenVAF, OpenROAD-flow-scripts, Magic
+and Netgen (which signoff runs), KLayout's Python module, the IHP SG13G2 PDK
+under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of
+the specification. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off; `SIGNOFF OPEN` means that the rows listed in `signoff/pending`
 still fail.
 
@@ -62,17 +63,18 @@ still fail.
     make sim        # the 16 states at the typical corner, with their table
     make test       # what CI runs: pytest, then signoff run on each configuration
 
-`make sim CORNER=slow` runs another corner. `make gates` synthesises the logic with Yosys and turns it into a netlist of kit cells for the power bench, and `make benches` writes the generated decks. `make crossings` runs the states, power and stability benches at the corner crossings of benches/crossings/crossings.toml, outside CI, and doc/crossings.rst records what they gave. `make plots` redraws the datasheet curves in doc/plots from a signoff run folder (with the packages of requirements-docs.txt). `make block DECK=benches/blocks/qaf_ac.sp CORNER=fast` runs one block bench by hand.
+`make sim CORNER=slow` runs another corner. `make layout` draws the core with layout/core.py (build/layout/core.gds, never committed) and writes the extracted netlist that the macro's benches simulate, and `make layout-plot` redraws its picture in doc/plots. `make gates` synthesises the logic with Yosys and turns it into a netlist of kit cells for the power bench, and `make benches` writes the generated decks. `make crossings` runs the states, power and stability benches at the corner crossings of benches/crossings/crossings.toml, outside CI, and doc/crossings.rst records what they gave. `make plots` redraws the datasheet curves in doc/plots from a signoff run folder (with the packages of requirements-docs.txt). `make block DECK=benches/blocks/qaf_ac.sp CORNER=fast` runs one block bench by hand.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit a block, and the top level |
+| layout/ | The KLayout script that draws the core, and its plot |
 | benches/ | The sign-off decks (`power.sp` and `stability.sp` are written by `make benches`), the crossing corners and hand-run block benches |
 | logic/ | RTL, its testbenches and the stock-flow set-up |
 | model/ | The Verilog-A model, compiled with OpenVAF by its bench |
 | pewter_steer/ | Measurements, trim, bench commands and the code table |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| signoff/ | Sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | doc/ | Datasheet, design review and notes on design failures |
 | tests/ | pytest tests, their cases and the planted faults |
