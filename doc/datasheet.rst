@@ -569,9 +569,9 @@ The matching of the drawn parts is given in the following table.
        axis, so the routes from the I and Q cells to a load are mirror images
 
 The extracted wiring capacitance of the nets that carry the signal is given
-below, from Magic's extraction of the core in the CI check of commit 1fb505c
-(extracted, values to every other net added). The I and Q cells extract
-alike to the last digit.
+below, from Magic's extraction of the core as drawn since commit cdf4ec0
+(`signoff extract`, extracted, values to every other net added). The nets of
+the I and Q cells extract alike within 0.01 fF.
 
 .. list-table::
    :header-rows: 1

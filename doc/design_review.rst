@@ -231,7 +231,7 @@ closed by the change and the test or run named beside it.
        minimum.
      - medium
      - l = 0.5 um, w = 22.3 um, 8.97 ohm.
-     - core DRC, once the core is drawn; states bench
+     - core DRC; states bench
 
 3. Status at the last run
 -------------------------

@@ -9,9 +9,10 @@ The filter is the differential all-pass network of Koh and Rebeiz,
 "0.13-um CMOS Phase Shifters for X-, Ku-, and K-Band Phased Arrays",
 Section III.A, scaled to 100 ohm differential. It uses two 650 pH inductors
 (lumped model with Q = 15 at 24 GHz), two 151 ohm rppd resistors, two 137 fF
-cap_cmim and two 0.6 pF input coupling cap_cmim. A 740 ohm rppd across each
+cap_cmim and two 0.6 pF input coupling cap_cmim. An rppd across each
 inductor balances the I output against the Q output under the follower and
-wire loads. The follower base level is
+wire loads: 740 ohm on the schematic, and 360 ohm since the core is drawn
+(see "Core design failures", section 10). The follower base level is
 fed through 2.1 kohm rppd resistors at the two input nodes.
 
 2. Failures
