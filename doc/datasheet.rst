@@ -529,7 +529,8 @@ that netlist with the schematic and with Magic's capacitance in every run.
 .. image:: plots/core_layout.png
    :width: 60%
 
-The core measures 248 x 351 um (87,049 um2 by signoff's LVS). It is
+The core measures 248 x 351 um (87,049 um2 by signoff's LVS in the CI check
+of commit dd5e625). It is
 symmetric about the vertical output axis. The I cell lies left of the axis and
 the Q cell is its mirror image. The two load resistors stand side by side on
 the axis at the top, and the DAC lies below the cells on the axis. Inputs,
@@ -598,10 +599,12 @@ the I and Q cells extract alike within 0.01 fF.
 The quad emitters differ because the devices on xp sit at both ends of the
 quad row, and the outputs because the on line of each cell runs further to the
 axis than the op line. Both pairs are mirrored between the I and Q cells. The
-tails carry 122 fF each. In the core_dac bench each steering group's share of
-the tails lies within 0.19 units of its 14, 26 or 40 units at typical and
-within 0.28 units at slow_hot (the row allows half a unit). The shift comes
-from the units' output conductance and is the same on the schematic.
+tails carry 122 fF each. In the core_dac bench (CI check of commit dd5e625,
+extracted) each steering group's share of the tails lies within 0.19 units of
+its 14, 26 or 40 units at typical and within 0.28 units at slow_hot (the row
+allows half a unit). The shift comes from the units' output conductance, and
+a hand run of the same bench on the schematic at typical gave the same
+shares.
 
 8. Verification
 ---------------
