@@ -320,7 +320,7 @@ each keeps its own mismatch. The macro's configuration simulates this netlist
 through its extracted key, and signoff compares it with the schematic and with
 Magic's capacitance in every run. function_short at typical then took 7.4
 minutes of wall time on a loaded machine (6.4 CPU-minutes with the
-extraction, run by hand on the tree of commit 1fb505c). The states bench at
+extraction, run by hand on the tree of commit 6b7ac1f). The states bench at
 typical gave trim code 0 and 1.81 deg on the joined netlist (run by hand on
 the same tree) against code -1 and 1.85 deg on Magic's own (CI check of
 a7661d8), both extracted.
