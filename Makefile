@@ -85,10 +85,17 @@ test: rtl pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, because the
+# core's short configuration would otherwise hold up the macro's long one.
+# Each log is printed whole once its run ends.
 signoff: rtl gates layout
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; pids=(); \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; index=0; for config in $(CONFIGS); do \
+	  wait $${pids[$$index]} || status=1; index=$$((index + 1)); \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 pending:

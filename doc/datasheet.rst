@@ -334,8 +334,8 @@ and the worst RMS gain error of any sample is 0.72 dB. The slow figure leaves
 The average gain at typical fell from 8.46 dB on the schematic (CI check of
 commit 0c8c450) to 4.60 dB.
 The extracted wiring (section 7) accounts for 2.55 dB of that with the filter
-unchanged (states bench at typical, run by hand on commit cdf4ec0 with Magic's
-netlist), and the lower filter shunt for the rest. The slow_hot corner keeps
+unchanged (states bench at typical, run outside CI with `signoff sim` on commit
+cdf4ec0 with Magic's netlist), and the lower filter shunt for the rest. The slow_hot corner keeps
 5.1 dB above the limit.
 
 The input P1dB stretch goal is missed by about 8 dB, because the lower pairs
@@ -603,8 +603,8 @@ tails carry 122 fF each. In the core_dac bench (CI check of commit dd5e625,
 extracted) each steering group's share of the tails lies within 0.19 units of
 its 14, 26 or 40 units at typical and within 0.28 units at slow_hot (the row
 allows half a unit). The shift comes from the units' output conductance, and
-a hand run of the same bench on the schematic at typical gave the same
-shares.
+the same bench on the schematic at typical (`signoff sim --schematic`
+outside CI, before commit ea4c38c) gave the same shares.
 
 8. Verification
 ---------------

@@ -9,7 +9,7 @@ Design review
 -----------
 
 The plan was read by reviewers who had no part in it and who were given only the
-requirements and the plan. They worked concrete cases through it by hand and
+requirements and the plan. They worked concrete cases through it step by step and
 reported faults that they could show. A second reading of the plan found cases
 C1 to C3. The table below gives each failing case, its severity, the fix in the
 design and the run that covers it. Status is the state at the last schematic run

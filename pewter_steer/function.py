@@ -1,8 +1,8 @@
 # ==============================================================================
 # function.py   function benches: deck writer and code check
 # ==============================================================================
-"""The logic loads codes at 100 MHz while a small 24 GHz tone runs through the
-macro. Each code's output phase over a window of the transient is held
+"""The logic loads codes at 100 MHz while small 24 GHz tone bursts run through
+the macro. Each code's output phase over a window of the transient is held
 against the phase of an AC run of the same code at the same corner and
 against the ideal step. The bench writes and runs both decks itself, because
 the co-simulated logic can serve only one analysis of an ngspice session."""
@@ -26,7 +26,10 @@ START_NS = 10.0            # first load edge, the first clock after reset
 HOLD_NS = 10.0             # one code every clock
 WINDOW_NS = (16.0, 19.5)   # after the load edge, where the phase is read
 TONE_MV = 20.0           # open-circuit differential amplitude
-STEP_PS = 2.5
+TONE_LEAD_NS = 1.5       # tone fully on before each window
+TONE_RAMP_NS = 0.3
+STEP_PS = 2.5            # output spacing
+MAX_STEP_PS = 20.0
 AC_LIMIT_DEG = 3.0
 IDEAL_LIMIT_DEG = codes.STEP_DEG / 2
 
@@ -53,6 +56,17 @@ def window_ns(index):
 
 def stop_ns(schedule):
     return window_ns(len(schedule) - 1)[1] + 1.0
+
+
+def envelope_points(schedule):
+    """The tone runs only around each window. Between windows the time step
+    is free to grow, so the transient costs about half of a steady tone."""
+    points = [(0, "0")]
+    for index in range(len(schedule)):
+        start, stop = window_ns(index)
+        points += [(start - TONE_LEAD_NS - TONE_RAMP_NS, "0"), (start - TONE_LEAD_NS, "1"),
+                   (stop, "1"), (stop + TONE_RAMP_NS, "0")]
+    return points
 
 
 # ------------------------------------------------------------------------------
@@ -87,9 +101,10 @@ def deck_text(name, root=simulate.ROOT):
         "iiref    irefs    iref  dc 100u",
         "vpd      pd       0  0",
         "",
-        "* 24 GHz tone through 100 ohm differential",
-        f"vsrcp    srcp     0  sin(0 {TONE_MV / 2:g}m 24g)",
-        f"vsrcn    srcn     0  sin(0 {-TONE_MV / 2:g}m 24g)",
+        "* 24 GHz tone bursts through 100 ohm differential",
+        f"venv     envelope 0  {simulate.pwl(envelope_points(schedule))}",
+        f"bsrcp    srcp     0  v = {TONE_MV / 2:g}m * v(envelope) * sin(2 * pi * 24g * time)",
+        f"bsrcn    srcn     0  v = {-TONE_MV / 2:g}m * v(envelope) * sin(2 * pi * 24g * time)",
         "rsrcp    srcp     rfin_p  50",
         "rsrcn    srcn     rfin_n  50",
         "",
@@ -130,7 +145,7 @@ def deck_text(name, root=simulate.ROOT):
         "",
         ".control",
         f"save {' '.join(VECTORS[1:])}",
-        f"tran {STEP_PS:g}p {stop_ns(schedule):g}n 0 {STEP_PS:g}p",
+        f"tran {STEP_PS:g}p {stop_ns(schedule):g}n 0 {MAX_STEP_PS:g}p",
         f"linearize {' '.join(VECTORS[1:])}",
         "set wr_vecnames",
         "set wr_singlescale",

@@ -62,6 +62,23 @@ def test_windows_follow_the_loads():
     assert first[1] < function.load_edge_ns(1) + function.CLOCK_NS
 
 
+def test_tone_is_on_over_every_window_and_off_between():
+    schedule = function.SCHEDULES["function"]
+    points = [(time, float(level)) for time, level in function.envelope_points(schedule)]
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+
+    def level(at):
+        return float(np.interp(at, times, [value for _, value in points]))
+
+    for index in range(len(schedule)):
+        start, stop = function.window_ns(index)
+        assert level(start - function.TONE_LEAD_NS) == 1.0 and level(stop) == 1.0
+        assert level((start + stop) / 2) == 1.0
+        assert level(stop + function.TONE_RAMP_NS + 0.5) == 0.0
+    assert level(function.window_ns(0)[0] - 3.0) == 0.0
+
+
 def test_transient_deck_takes_the_logic_from_the_root(tmp_path):
     text = function.deck_text("function_short", root=tmp_path)
     assert f'sim_args=["{tmp_path}/build/logic/phase_logic_cosim.vvp"]' in text

@@ -74,7 +74,7 @@ gave a least Edwards-Sinsky mu factor of -1.41 in states 0000, 0100, 1000 and
 1100, with the input reflection at 1.005 to 1.008 between 62 and 65 GHz. The
 followers, which drive the capacitive lower-pair bases, show a negative input
 resistance, and the filter's inductors near their resonance let it reach the
-input. A hand-run copy of the same bench with 30 or 60 ohm of rppd in series
+input. A copy of the same bench run outside CI before commit 9baf208, with 30 or 60 ohm of rppd in series
 with each follower base gave mu of 1.035 and a peak input reflection of 0.96
 or 0.92. The rppd resistors that now sit across the filter inductors, added
 to balance I against Q, also damp that resonance, and the same bench then
@@ -109,17 +109,19 @@ clock after reset and step at 2.5 ps instead of 2 ps. The CI check of commit
 why was not analysed.
 Every operating point of the states bench falls back to gmin stepping (32 a
 run), and .options itl1, noopiter, gmin, rshunt and nodesets on the
-sign-shifter latches did not remove it in a hand run of the states deck at
-typical. Nodesets on every node, taken from one operating point of the same
+sign-shifter latches did not remove it in runs of the states deck at
+typical outside CI before commit 53b1b7b. Nodesets on every node, taken from one operating point of the same
 die, did not remove it either: a state with other steering levels still fell
-back to gmin stepping in 3 to 5 of 5 hand-run operating points.
+back to gmin stepping in 3 to 5 of 5 operating points (runs outside CI
+before commit f125cab).
 
 The states bench then ran two operating points a state, one for the probes
 and one inside the AC run. With ngspice's keepopinfo the AC run keeps its
 own as a plot, and the probes now read it there. The trim search used to run
 five codes around its first guess, and now runs the guess and its two
 neighbours, then single codes until the best code's neighbours are all
-simulated. A states run at typical (schematic, hand run) fell from 44 to 35 s
+simulated. A states run at typical (schematic, `signoff sim` outside CI before commit
+f125cab) fell from 44 to 35 s
 with the same figures. With these changes and the function benches of note
 10, the CI check of commit 3e00584 took 1356 s of wall time on 8 cores and
 121 CPU-minutes of user time, and its run folders add up to 123 minutes.
@@ -136,7 +138,8 @@ thresholds, 0.3 and 0.7 of VDDD, and gives an unknown level between them. Each
 clock edge then reached the Verilog as 0 to x and x to 1, two rising edges, so
 the register took the code on the first and the encoder on the second. The
 bridge now has one threshold at half of VDDD. In a function_short run at
-typical after the change (schematic, hand run) the lines move 1.3 ns after
+typical after the change (schematic, `signoff sim` outside CI before commit
+3e00584) the lines move 1.3 ns after
 the clock edge that follows the load edge, one clock later than before.
 
 With the true latency known, the benches load one code every clock instead of

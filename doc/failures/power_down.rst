@@ -38,8 +38,8 @@ sign-off corners of the time.
    -40 C instead of 0.73 V. The follower restarts at 1.382 V there. The cause
    is given in the design failures of the bias block.
 5. The power-down current was split by supply branch at the fast corner, with
-   0 V sources in series with each branch of a hand run of the power bench
-   deck (schematic). The hold string was the largest term that the bias block
+   0 V sources in series with each branch of the power bench deck (schematic,
+   run outside CI before commit 23809b1). The hold string was the largest term that the bias block
    controls, so its sink on ndac went from about 1 uA to 0.2 uA (w = 0.5 um,
    l = 10 um). The PMOS hold diode keeps vbase up at that current.
 

@@ -1,3 +1,7 @@
+.. ==============================================================================
+.. qaf.rst   attempts on the quadrature all-pass filter
+.. ==============================================================================
+
 ===============================================
 QAF design failures
 ===============================================
@@ -65,8 +69,9 @@ their cause and fix.
        improves from -16.6 to -19.4 dB, and the gain falls by about 1.4 dB.
    * - With the trim at code 0 the chain's quadrature (90 degree state against
        the 0 degree state) was 87.0 deg at slow and 98.6 deg at fast, and
-       code 0011 reached -7.5 deg at slow and +10.5 deg at fast (hand runs of
-       the states decks at each corner, trim code 0, schematic).
+       code 0011 reached -7.5 deg at slow and +10.5 deg at fast (states decks
+       at each corner, trim code 0, schematic, run outside CI before commit
+       75a2828).
      - Each trim code moves the quadrature by about 0.42 deg, so moving the
        trim from -11 to 0 raised it by about 4.5 deg at every corner.
      - R went from 147 to 151 ohm (l = 0.9 um). Code 0011 is then -8.9 deg at
