@@ -79,11 +79,12 @@ xpr2  vbase pgate vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 as=8p ad=8p ps=40.8u pd
 xqf   vbase vbase rep_mid vss npn13G2 Nx=1  $ follower V_BE replica
 xql   rep_mid rep_mid rep_foot vss npn13G2 Nx=1  $ lower pair V_BE replica
 * The foot sets the headroom of the DAC sinks under the lower pair. Its switch
-* is narrow on purpose, so it drops about as much as a DAC unit needs for
-* saturation (0.13 V at -40 C up to 0.26 V with ss MOS at 105 C). An rppd foot
-* alone fell with bcs resistors at 105 C and left the sinks in triode.
+* is narrow on purpose and drops a little more than a DAC unit needs for
+* saturation (0.15 V at -40 C up to 0.31 V with ss MOS at 105 C). The excess
+* covers the steering switches and the follower base current, which both grow
+* at 105 C with ss MOS and wcs npn13G2, while the rppd part falls there.
 xrfoot rep_foot foot_sw vss rppd w=2u l={foot/260*2u} b=0  $ fixed part of the foot
-xsfoot foot_sw act vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u  $ triode, tracks the sink saturation voltage
+xsfoot foot_sw act vss vss sg13_hv_nmos w=3.4u l=1u ng=1 as=1.36p ad=1.36p ps=7.6u pd=7.6u  $ triode, tracks the sink saturation voltage
 xcbase vbase vss cap_cmim w=26u l=26u  $ about 1 pF
 
 * Hold in power-down. A PMOS diode from VDD keeps vbase 0.27 to 0.45 V under

@@ -41,15 +41,22 @@ xdut vdd vddd 0 rfin_p rfin_n rfout_p rfout_n iref pd steer0 steer1 steer2
 .control
 op
 
-* replica
+* ==============================================================================
+* Replica
+* ==============================================================================
 let rep_f_vbe = v(xdut.vbase) - v(xdut.xbias.rep_mid)
 let rep_l_vbe = v(xdut.xbias.rep_mid) - v(xdut.xbias.rep_foot)
 let rep_ic    = @q.xdut.xbias.xqf.qnpn13g2[ic]
 let rep_sum   = rep_f_vbe + rep_l_vbe
 let foot      = v(xdut.xbias.rep_foot)
 let foot_sw   = v(xdut.xbias.foot_sw)
+let foot_res  = foot - foot_sw
+let mirror_margin_mv = (@n.xdut.xbias.xpr1.nsg13_hv_pmos[vds] - @n.xdut.xbias.xpr1.nsg13_hv_pmos[vdss])*1000
+print rep_f_vbe rep_l_vbe rep_ic rep_sum foot foot_res foot_sw v(xdut.vbase) mirror_margin_mv
 
-* real stack, I cell, full tail
+* ==============================================================================
+* Real stack, I cell, full tail
+* ==============================================================================
 let base_drop = v(xdut.vbase) - v(xdut.ip)
 let fol_vbe   = v(xdut.ip) - v(xdut.xcore.xvi.fp)
 let fol_ic    = @q.xdut.xcore.xvi.xqfp.qnpn13g2[ic]
@@ -59,18 +66,42 @@ let low_icd   = low_ic / 4
 let re_drop   = v(xdut.xcore.xvi.ep) - v(xdut.xcore.tail_i)
 let real_sum  = fol_vbe + low_vbe
 let deficit   = real_sum - rep_sum
+print base_drop fol_vbe fol_ic low_vbe low_ic low_icd re_drop real_sum deficit
+
 let tail      = v(xdut.xcore.tail_i)
+let itail     = -@q.xdut.xcore.xvi.xqlp.qnpn13g2[ie] - @q.xdut.xcore.xvi.xqln.qnpn13g2[ie]
 let low_vbc   = v(xdut.xcore.xvi.fp) - v(xdut.xcore.xvi.xp)
 let low_vce   = v(xdut.xcore.xvi.xp) - v(xdut.xcore.xvi.ep)
+let low_vc    = v(xdut.xcore.xvi.xp)
 let fol_vce   = v(xdut.xcore.vcf) - v(xdut.xcore.xvi.fp)
 let fol_vbc   = v(xdut.ip) - v(xdut.xcore.vcf)
-let itail     = -@q.xdut.xcore.xvi.xqlp.qnpn13g2[ie] - @q.xdut.xcore.xvi.xqln.qnpn13g2[ie]
+let quad_vce  = v(rfout_n) - v(xdut.xcore.xvi.xp)
+let quad_vbc  = v(xdut.sip) - v(rfout_n)
 let idd       = -i(vdd)
-print rep_f_vbe rep_l_vbe rep_ic rep_sum foot foot_sw v(xdut.vbase)
-print base_drop fol_vbe fol_ic low_vbe low_ic low_icd re_drop real_sum deficit
-show n.xdut.xbias.xp0.nsg13_hv_pmos n.xdut.xbias.xpr1.nsg13_hv_pmos n.xdut.xbias.xpn1.nsg13_hv_pmos : ids vgs vds vdss vth
-show n.xdut.xcore.xdac.xu41.nsg13_hv_nmos n.xdut.xbias.xsfoot.nsg13_hv_nmos : ids vgs vds vdss vth
-let sink_vds = v(xdut.xcore.xdac.g2)
-print tail itail sink_vds low_vbc low_vce fol_vce fol_vbc v(xdut.ndac) idd
+print tail itail low_vbc low_vce low_vc fol_vce fol_vbc quad_vce quad_vbc v(xdut.ndac) idd
+
+* ==============================================================================
+* DAC units and steering switches
+* ==============================================================================
+* Every group steers to tail_i in state 0000. The units of one group share
+* gate, source and drain, so one unit a group stands for all.
+show n.xdut.xcore.xdac.xu01.nsg13_hv_nmos n.xdut.xcore.xdac.xu15.nsg13_hv_nmos n.xdut.xcore.xdac.xu41.nsg13_hv_nmos : ids vgs vds vdss vth
+show n.xdut.xcore.xdac.xsi2a.nsg13_lv_nmos n.xdut.xcore.xdac.xsi2b.nsg13_lv_nmos n.xdut.xbias.xsfoot.nsg13_hv_nmos : ids vgs vds vdss vth
+let margin0 = @n.xdut.xcore.xdac.xu01.nsg13_hv_nmos[vds] - @n.xdut.xcore.xdac.xu01.nsg13_hv_nmos[vdss]
+let margin1 = @n.xdut.xcore.xdac.xu15.nsg13_hv_nmos[vds] - @n.xdut.xcore.xdac.xu15.nsg13_hv_nmos[vdss]
+let margin2 = @n.xdut.xcore.xdac.xu41.nsg13_hv_nmos[vds] - @n.xdut.xcore.xdac.xu41.nsg13_hv_nmos[vdss]
+let sink_vds  = v(xdut.xcore.xdac.g2)
+let sink_vdss = @n.xdut.xcore.xdac.xu41.nsg13_hv_nmos[vdss]
+let switch_drop = tail - sink_vds
+let sink_margin_mv = margin0
+if margin1 < sink_margin_mv
+  let sink_margin_mv = margin1
+end
+if margin2 < sink_margin_mv
+  let sink_margin_mv = margin2
+end
+let sink_margin_mv = sink_margin_mv*1000
+print sink_vds sink_vdss switch_drop margin0 margin1 margin2
+print sink_margin_mv
 .endc
 .end
