@@ -1,4 +1,4 @@
-* bias_stack.sp   base level replica against the real stack, state 0000
+* bias_stack.sp   base level replica against the schematic stack, state 0000
 .include models.spice
 .include sg13g2_stdcell.spice
 .include ../../../circuits/inductor.spice
@@ -19,8 +19,8 @@ vddd    vddd    0  {vddd}
 virefs  irefs   0  {vdd}
 iiref   irefs   iref  dc 100u
 vpd     pd      0  0
-vsrcp   srcp    0  0
-vsrcn   srcn    0  0
+vsrcp   srcp    0  0  ac 0.5
+vsrcn   srcn    0  0  ac 0.5 180
 rsrcp   srcp    rfin_p  50
 rsrcn   srcn    rfin_n  50
 cloadp  rfout_p 0  50f
@@ -39,6 +39,9 @@ xdut vdd vddd 0 rfin_p rfin_n rfout_p rfout_n iref pd steer0 steer1 steer2
 + sign_i sign_q trim0 trim1 trim2 trim3 trim4 phase_shifter
 
 .control
+* The AC run goes first, so the figures of the op come last in the log.
+ac lin 1 24e9 24e9
+let gain_db = db(v(rfout_p) - v(rfout_n))
 op
 
 * ==============================================================================
@@ -87,21 +90,11 @@ print tail itail low_vbc low_vce low_vc fol_vce fol_vbc quad_vce quad_vbc v(xdut
 * gate, source and drain, so one unit a group stands for all.
 show n.xdut.xcore.xdac.xu01.nsg13_hv_nmos n.xdut.xcore.xdac.xu15.nsg13_hv_nmos n.xdut.xcore.xdac.xu41.nsg13_hv_nmos : ids vgs vds vdss vth
 show n.xdut.xcore.xdac.xsi2a.nsg13_lv_nmos n.xdut.xcore.xdac.xsi2b.nsg13_lv_nmos n.xdut.xbias.xsfoot.nsg13_hv_nmos : ids vgs vds vdss vth
-let margin0 = @n.xdut.xcore.xdac.xu01.nsg13_hv_nmos[vds] - @n.xdut.xcore.xdac.xu01.nsg13_hv_nmos[vdss]
-let margin1 = @n.xdut.xcore.xdac.xu15.nsg13_hv_nmos[vds] - @n.xdut.xcore.xdac.xu15.nsg13_hv_nmos[vdss]
-let margin2 = @n.xdut.xcore.xdac.xu41.nsg13_hv_nmos[vds] - @n.xdut.xcore.xdac.xu41.nsg13_hv_nmos[vdss]
-let sink_vds  = v(xdut.xcore.xdac.g2)
-let sink_vdss = @n.xdut.xcore.xdac.xu41.nsg13_hv_nmos[vdss]
+let sink_vds    = v(xdut.xcore.xdac.g2)
+let sink_vdss   = @n.xdut.xcore.xdac.xu41.nsg13_hv_nmos[vdss]
 let switch_drop = tail - sink_vds
-let sink_margin_mv = margin0
-if margin1 < sink_margin_mv
-  let sink_margin_mv = margin1
-end
-if margin2 < sink_margin_mv
-  let sink_margin_mv = margin2
-end
-let sink_margin_mv = sink_margin_mv*1000
-print sink_vds sink_vdss switch_drop margin0 margin1 margin2
-print sink_margin_mv
+print sink_vds sink_vdss switch_drop
+.include ../../../benches/blocks/sink_margin.ctl
+print ac1.gain_db
 .endc
 .end
