@@ -17,7 +17,7 @@ drawn from the replica foot by a long device on ndac. Each sign shifter is a
 VDD latch driving a steering pair into rppd levels. A 1.2 V to VDD latch makes
 the power-down controls of the sg13_hv switches. The replica foot is an rppd
 (the subcircuit parameter ``foot``, 1.75 kohm) in series with a narrow sg13_hv
-switch (w = 4 um, l = 1 um) that runs in triode, so the foot rises with
+switch (w = 3.4 um, l = 1 um) that runs in triode, so the foot rises with
 temperature and slow MOS as the saturation voltage of the DAC units does.
 
 2. Failures met
@@ -191,11 +191,112 @@ Supply current (mA)                 11.44 / 12.10 12.62 / 12.72 13.02 / 13.29 11
 npn13G2 V_CE at release (V)         1.256 / 1.189 1.280 / 1.257 1.305 / 1.212 1.312 / 1.309 1.382 / 1.379
 =================================== ============= ============= ============= ============= =============
 
+2.10 DAC units at the edge of saturation at slow_hot
+-----------------------------------------------------
+
+After the change of section 2.9 the DAC units still had 0.5 mV less drain
+voltage than their saturation voltage at slow_hot (bias_stack.sp, schematic
+core, commit 912f975). The tail of the full I cell needs the saturation
+voltage of a unit plus the drop of its steering switch pair, and the foot of
+the replica has to supply that plus the stack offset, the follower base drop
+in the filter and the drop across R_E. The terms at each corner are listed in
+the following table (bias_stack.sp, schematic core, state 0000, commit
+912f975).
+
+=================================== ======== ======== ======== ======== =========
+Quantity (V)                        typical  slow     fast     slow_hot cold_high
+=================================== ======== ======== ======== ======== =========
+Foot rppd drop                      0.320    0.303    0.315    0.263    0.344
+Foot switch drop                    0.183    0.129    0.244    0.264    0.136
+Stack less replica, V_BE            0.136    0.133    0.144    0.175    0.130
+Base drop in the filter             0.007    0.007    0.006    0.018    0.007
+R_E drop                            0.033    0.033    0.032    0.029    0.035
+Steering switch pair drop           0.028    0.034    0.026    0.043    0.020
+Unit saturation voltage             0.228    0.204    0.261    0.263    0.207
+Unit drain less saturation (mV)     +70      +20      +90      -1       +80
+=================================== ======== ======== ======== ======== =========
+
+The foot switch matched the unit's saturation voltage at slow_hot as
+intended. The shortfall lay in the rest of the foot, which fell short at
+slow_hot alone. There the rppd is at its lowest resistance (bcs, 105 C, 1.63
+kohm against 1.78 kohm at typical) and carries the second least current of
+the corners, 162 uA. The npn13G2 current gain is lowest with wcs at 105 C, so
+the four follower bases take 18.7 uA of the 180 uA fed into vbase, which drops
+18 mV in the filter's base resistors and cuts the rppd drop by about 30 mV.
+The same corner has the largest stack offset, and the sg13_lv steering
+switches drop most with ss MOS, 105 C and a 1.08 V gate. With the typical
+npn13G2 library in place of wcs, and the rest of slow_hot kept, the same
+bench gives +36 mV of margin on commit 912f975.
+
+The foot switch went from w = 4 um to 3.4 um, with ``foot`` left at 1.75
+kohm. The extra drop of a MOS switch in triode is largest with ss MOS at 105 C,
+where the steering switches and the base current take the most, and about half
+as large at -40 C, where the lower pair has its least base-collector reverse
+voltage. The results are in the following table (bias_stack.sp, schematic
+core, state 0000, commit 912f975 before and 69c5e1c after).
+
+=================================== =============== =============== =============== =============== ===============
+Quantity                            typical         slow            fast            slow_hot        cold_high
+=================================== =============== =============== =============== =============== ===============
+Unit drain less V_DSAT (mV)         +70 / +95       +20 / +31       +90 / +130      -1 / +30        +80 / +100
+Tail voltage (V)                    0.326 / 0.354   0.258 / 0.272   0.376 / 0.420   0.305 / 0.344   0.307 / 0.328
+Full tail current (mA)              7.41 / 7.47     6.84 / 6.89     7.78 / 7.86     7.05 / 7.18     7.25 / 7.30
+Foot switch drop (V)                0.183 / 0.217   0.129 / 0.150   0.244 / 0.292   0.264 / 0.313   0.136 / 0.160
+Mirror unit V_DS less V_DSAT (mV)   +95 / +65       -31 / -46       +267 / +221     +72 / +30       +109 / +87
+Lower pair V_BC (V)                 +0.008 / +0.038 +0.174 / +0.189 -0.225 / -0.179 +0.004 / +0.049 +0.051 / +0.073
+Lower pair V_CE (V)                 0.865 / 0.835   0.760 / 0.745   1.020 / 0.975   0.819 / 0.775   0.885 / 0.863
+Lower pair collector (V)            1.224 / 1.223   1.051 / 1.050   1.428 / 1.427   1.153 / 1.149   1.227 / 1.226
+Follower V_CE (V)                   0.948 / 0.918   0.849 / 0.834   1.092 / 1.046   0.966 / 0.923   0.979 / 0.957
+Quad V_CE (V)                       0.908 / 0.906   0.979 / 0.978   0.818 / 0.816   0.928 / 0.927   0.981 / 0.980
+VDD current (mA)                    12.66 / 12.74   11.77 / 11.82   13.23 / 13.34   12.01 / 12.15   12.43 / 12.49
+=================================== =============== =============== =============== =============== ===============
+
+The width trades the margin of the units against that of the PMOS mirror
+units feeding the replica (xpr1 and xpr2), whose gate is set by the mirror
+diode and whose drains sit at vbase. At slow_hot a width of 3.25 um gave
++39 mV on the units and +18 mV on the mirror, and 3 um gave +54 mV and -5 mV,
+so the mirror left saturation (bias_stack.sp, schematic core, runs of the
+bench outside CI with the width changed on commit 912f975). 3.4 um splits the
+room at about 30 mV each. At slow the mirror was already in triode before the
+change, and the units gain only 11 mV there because the replica current falls
+as vbase rises.
+
+The 24 GHz gain of state 0000, which bias_stack.sp prints from commit 76a8131
+on, moved by less than 0.04 dB at every corner, from -3.28 dB (the same AC
+line on the circuits of commit 912f975) to -3.31 dB at slow_hot, against
+0.54 dB at typical. The average gain at slow_hot is therefore not set by the
+DAC headroom. With the typical npn13G2 library in place of wcs at slow_hot it
+rises to -1.63 dB, and with bcs to -0.27 dB (bias_stack.sp on commit
+76a8131, hbt line of models.spice changed), so the gap comes from the wcs
+npn13G2 at 105 C.
+
+The states bench on the extracted core gives the following figures (signoff
+sim, states, --samples 0, commit 912f975 before and 69c5e1c after).
+
+=============================== =============== =============== ===============
+Figure                          slow_hot        typical         slow
+=============================== =============== =============== ===============
+RMS phase error (deg)           4.477 / 4.460   1.808 / 1.796   3.982 / 3.991
+RMS gain error (dB)             0.743 / 0.750   0.501 / 0.503   0.608 / 0.610
+Average gain (dB)               1.069 / 1.065   4.600 / 4.601   3.693 / 3.685
+Trim code                       0 / 0           0 / 0           0 / 0
+Trim margin (codes)             15 / 15         15 / 15         15 / 15
+Highest npn13G2 V_CE (V)        0.966 / 0.927   0.949 / 0.918   0.979 / 0.978
+=============================== =============== =============== ===============
+
+The power bench at cold_high (extracted core, same commits) gives 1.378 V
+before and 1.371 V after for the npn13G2 collector-emitter voltage at entry
+and release, 12.0 and 11.7 ns of wake-up, and 12.49 and 12.53 mA of supply
+current. In bias_pd.sp (schematic) vbase settles within 1% 0.5 ns later at
+typical, 0.6 ns later at slow_hot and 6.8 ns sooner at fast, and the tails
+settle as before at every corner.
+
 3. Results
 ==========
 
 The following table holds the figures of the schematic from bias_pd.sp at each
-corner (run with ``make block``). Times are from the PD falling edge, and the
+corner (run with ``make block``, the vbase rows and the active current on
+commit 76a8131). Times are from the PD falling edge, and the
 DAC drains of the load step 2 ns after release. The cold_ff column is ff MOS
 and HBT with wcs passives at 2.6 V and -40 C, which is no sign-off corner.
 
@@ -203,15 +304,15 @@ and HBT with wcs passives at 2.6 V and -40 C, which is no sign-off corner.
 Quantity                                typical  slow     fast     slow_hot cold_high cold_ff
 ======================================= ======== ======== ======== ======== ========= ========
 Power-down current, VDD and VDDD (uA)   0.17     0.15     0.20     0.19     0.15      0.15
-Active VDD current, block (mA)          1.01     0.94     1.05     0.97     1.00      1.06
+Active VDD current, block (mA)          1.01     0.94     1.05     0.96     1.00      1.06
 ndac within 1% of final (ns)            9.4      6.6      12.5     10.8     7.3       8.5
 ndac within 1 mV of final (ns)          17.5     13.9     21.6     20.9     14.6      15.5
 Tail current within 2% of final (ns)    13.9     11.1     16.7     15.8     11.8      12.7
 nfol within 1% of final (ns)            8.0      9.0      7.4      9.3      8.4       7.3
-vbase within 1% of final (ns)           10.3     12.3     11.3     10.4     12.5      10.1
-vbase active (V)                        2.123    2.177    2.016    2.016    2.233     2.224
+vbase within 1% of final (ns)           10.8     12.4     4.5      11.0     12.8      10.4
+vbase active (V)                        2.152    2.191    2.062    2.058    2.255     2.244
 vbase in power-down (V)                 2.127    1.950    2.327    2.027    2.150     2.247
-VDD minus vbase (V)                     0.38     0.22     0.58     0.38     0.37      0.38
+VDD minus vbase (V)                     0.35     0.21     0.54     0.34     0.34      0.36
 High sign level, below VDD (V)          0.338    0.354    0.317    0.289    0.371     0.395
 Low sign level, below VDD (V)           0.624    0.654    0.586    0.533    0.684     0.729
 Sign output within 1% of swing (ns)     2.8      3.3      2.6      3.5      2.9       2.5
@@ -234,7 +335,11 @@ ndac by about 3 mV for 1 ns, and the tails are back within 1% in about 1 ns.
 - In power-down vbase is held 0.31 V above its active level at the fast
   corner and 0.23 V below it at the slow corner, so it moves at release
   either way.
-- The lower pair of the full cell sits at zero base-collector voltage at
-  slow_hot and typical, and 0.17 V forward at slow (section 2.9).
+- The lower pair of the full cell is 0.04 to 0.05 V forward biased at
+  slow_hot and typical, and 0.19 V at slow (section 2.10).
+- The PMOS mirror units of the replica are in triode at slow (46 mV short of
+  saturation), and have 30 mV of margin at slow_hot (section 2.10).
+- The DAC units have 30 mV of margin at slow and at slow_hot, which
+  bias_stack.sp prints as ``sink_margin_mv``.
 - The crossing of the specification ranges and a mismatch run are not done
   on this block bench.

@@ -324,3 +324,16 @@ extraction, run by hand on the tree of commit 6b7ac1f). The states bench at
 typical gave trim code 0 and 1.81 deg on the joined netlist (run by hand on
 the same tree) against code -1 and 1.85 deg on Magic's own (CI check of
 a7661d8), both extracted.
+
+12. Average gain at slow_hot
+============================
+
+The average gain at slow_hot stays about 3.5 dB under the other corners
+(1.07 dB against 3.69 to 4.85 dB, states bench, extracted core, commit
+912f975). It is not caused by the DAC headroom. Giving the DAC units 30 mV of
+saturation margin there moved the average gain from 1.069 to 1.065 dB (states
+bench, extracted core, commit 69c5e1c). The gap follows the npn13G2 library.
+In bias_stack.sp at slow_hot (schematic core, commit 76a8131) state 0000 gives
+-3.31 dB with wcs, -1.63 dB with typical and -0.27 dB with bcs npn13G2 models,
+the rest of the corner kept, against 0.54 dB at typical. The headroom change is
+described in "Bias block: design failures and results", section 2.10.
