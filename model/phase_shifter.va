@@ -49,7 +49,9 @@ module phase_shifter(rfin_p, rfin_n, rfout_p, rfout_n, vss);
     parameter real group2    = 0.5     from [0:1];
 
     // --------------------------------------------------------------------------
-    // Cell law 1/w(x) = a/x + b + c x, in siemens, x the cell's tail share
+    // Cell law 1/w(x) = a/x + b + c x + d/x^2, in ohms, x the cell's tail
+    // share. d/x^2 is the emitter node's capacitance charged through the
+    // emitter resistance, which turns the weight's phase at low share.
     // --------------------------------------------------------------------------
     parameter real frequency = 24e9    from (0:inf);
     parameter real ia_re     = 20      from (-inf:inf);
@@ -58,12 +60,16 @@ module phase_shifter(rfin_p, rfin_n, rfout_p, rfout_n, vss);
     parameter real ib_im     = 0       from (-inf:inf);
     parameter real ic_re     = 0       from (-inf:inf);
     parameter real ic_im     = 0       from (-inf:inf);
+    parameter real id_re     = 0       from (-inf:inf);
+    parameter real id_im     = 0       from (-inf:inf);
     parameter real qa_re     = 20      from (-inf:inf);
     parameter real qa_im     = 0       from (-inf:inf);
     parameter real qb_re     = 50      from (-inf:inf);
     parameter real qb_im     = 0       from (-inf:inf);
     parameter real qc_re     = 0       from (-inf:inf);
     parameter real qc_im     = 0       from (-inf:inf);
+    parameter real qd_re     = 0       from (-inf:inf);
+    parameter real qd_im     = 0       from (-inf:inf);
 
     // --------------------------------------------------------------------------
     // Compression and output pole
@@ -90,8 +96,8 @@ module phase_shifter(rfin_p, rfin_n, rfout_p, rfout_n, vss);
         wi_re = 0.0;
         wi_im = 0.0;
         if (share_i > 0.0) begin
-            den_re = ia_re / share_i + ib_re + ic_re * share_i;
-            den_im = ia_im / share_i + ib_im + ic_im * share_i;
+            den_re = ia_re / share_i + ib_re + ic_re * share_i + id_re / (share_i * share_i);
+            den_im = ia_im / share_i + ib_im + ic_im * share_i + id_im / (share_i * share_i);
             den_sq = den_re * den_re + den_im * den_im;
             wi_re = den_re / den_sq;
             wi_im = -den_im / den_sq;
@@ -99,8 +105,8 @@ module phase_shifter(rfin_p, rfin_n, rfout_p, rfout_n, vss);
         wq_re = 0.0;
         wq_im = 0.0;
         if (share_q > 0.0) begin
-            den_re = qa_re / share_q + qb_re + qc_re * share_q;
-            den_im = qa_im / share_q + qb_im + qc_im * share_q;
+            den_re = qa_re / share_q + qb_re + qc_re * share_q + qd_re / (share_q * share_q);
+            den_im = qa_im / share_q + qb_im + qc_im * share_q + qd_im / (share_q * share_q);
             den_sq = den_re * den_re + den_im * den_im;
             wq_re = den_re / den_sq;
             wq_im = -den_im / den_sq;
@@ -109,10 +115,10 @@ module phase_shifter(rfin_p, rfin_n, rfout_p, rfout_n, vss);
         // A cell limits at the input level vlim at full share. At a share x its
         // input limit scales as (x w(1) / w(x))^plim: plim = 1 where the tail
         // current sets the limit, 0 where the cell's input does.
-        full_i = 1.0 / sqrt((ia_re + ib_re + ic_re) * (ia_re + ib_re + ic_re)
-                          + (ia_im + ib_im + ic_im) * (ia_im + ib_im + ic_im));
-        full_q = 1.0 / sqrt((qa_re + qb_re + qc_re) * (qa_re + qb_re + qc_re)
-                          + (qa_im + qb_im + qc_im) * (qa_im + qb_im + qc_im));
+        full_i = 1.0 / sqrt((ia_re + ib_re + ic_re + id_re) * (ia_re + ib_re + ic_re + id_re)
+                          + (ia_im + ib_im + ic_im + id_im) * (ia_im + ib_im + ic_im + id_im));
+        full_q = 1.0 / sqrt((qa_re + qb_re + qc_re + qd_re) * (qa_re + qb_re + qc_re + qd_re)
+                          + (qa_im + qb_im + qc_im + qd_im) * (qa_im + qb_im + qc_im + qd_im));
         mag_i = sqrt(wi_re * wi_re + wi_im * wi_im);
         mag_q = sqrt(wq_re * wq_re + wq_im * wq_im);
         isat_i = 0.0;

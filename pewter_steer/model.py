@@ -1,9 +1,11 @@
 # ==============================================================================
-# model.py   model bench: block fits, OpenVAF model, agreement
+# model.py   model bench: block decks, model card, OpenVAF model, agreement
 # ==============================================================================
 """Command bench of the Verilog-A model, fitted to block simulations at the
 run's own corner and compared there with the transistors. Trim code 0 is
-used in every run, blocks, model and whole circuit alike."""
+used in every run, blocks, model and whole circuit alike. The fits of the
+model's parameters are in model_fit.py; this file holds the block decks,
+the model card, the model and transistor runs and the bench."""
 
 import math
 import pathlib
@@ -14,6 +16,9 @@ import sys
 import numpy as np
 
 from . import codes, measure, netlist, simulate
+# FitError is raised here for compression.py, which names it model.FitError.
+from .model_fit import (FOLLOW_CORNER, WEIGHT_TERMS, FitError, check_signs, fit_filter, fit_limit, fit_output,
+                        fit_weight, group_shares, limit_exponent, output_elements)
 
 ROOT = simulate.ROOT
 SOURCE = ROOT / "model" / "phase_shifter.va"
@@ -23,20 +28,27 @@ TRIM = 0
 
 FILTER_SWEEP = (12e9, 36e9, 25)
 OUTPUT_SWEEP = (2e9, 40e9, 20)
-SHARE_STEERS = (0b111, 0b110, 0b100, 0b001, 0b000)
+# The core block runs the steer words of the code table with both signs, for
+# the sign check, and the DAC's other words with sign 0, so the weight fit
+# has more conducting shares (0.175, 0.325, 0.5 twice, 0.675, 0.825 and 1 for
+# each cell) than its law has terms.
+SIGN_STEERS = (0b111, 0b110, 0b100, 0b001, 0b000)
+WEIGHT_STEERS = (0b101, 0b011, 0b010)
+CORE_STATES = tuple((steer, sign) for steer in sorted(SIGN_STEERS + WEIGHT_STEERS, reverse=True)
+                    for sign in ((0, 1) if steer in SIGN_STEERS else (0,)))
 # Tone drives at the I follower bases, differential peak volts. The first sets
 # the small-signal gain, the rest span the compression of the core.
 TONE_DRIVES_V = (0.005, 0.04, 0.07, 0.1, 0.14, 0.19, 0.26, 0.36)
 TONE_STEERS = (0b111, 0b100)
 # The window holds whole periods, so harmonics do not leak into the fundamental.
 TONE = {"step": 1e-12, "stop": 0.4e-9, "window": (0.4e-9 - 4 / FREQUENCY, 0.4e-9)}
-# One level far below compression sets the small-signal gain, then 1 dB steps
-LEVELS_DBM = np.concatenate([[-50.0], np.arange(-35.0, 20.5, 1.0)])
+# One level far below compression sets the small-signal gain, three more show
+# the sweep starts linear, then 1 dB steps from -20 to +10 dBm, across every
+# state's compression (-11 to -7 dBm at the five corners) with 13 dB to spare
+# above the stretch goal of -3 dBm. The grid holds the levels of the
+# compression bench's transistor sweep from -30 dBm up.
+LEVELS_DBM = np.concatenate([[-50.0, -35.0, -30.0, -25.0], np.arange(-20.0, 10.5, 1.0)])
 TRANSIENT = {"step": 0.5e-12, "stop": 1.5e-9, "window": (1.0e-9, 1.5e-9)}
-
-
-class FitError(ValueError):
-    pass
 
 
 # ==============================================================================
@@ -238,8 +250,10 @@ def cell_currents(text):
 
 def run_core(env, folder):
     """Each cell's complex gain at 24 GHz from its follower bases to the
-    output, at every share the code table makes, with both signs. Then the
-    differential output impedance at code 0010."""
+    output, at the share of every steer word, with both signs where the
+    code table uses the word. Then the differential output impedance at
+    code 0010. The quad currents are printed after the first AC analysis of
+    a state, whose operating point they are, so no state solves a third."""
     vddd = float(env["vddd"])
     text = pathlib.Path(env["netlist"]).read_text()
     quads = cell_currents(text)
@@ -247,20 +261,19 @@ def run_core(env, folder):
     body = block_text(extra, block_levels(0), vddd)
 
     control, labels = [], []
-    for steer in SHARE_STEERS:
-        for sign in (0, 1):
-            label = f"core{steer}s{sign}"
-            labels.append((label, steer, sign))
-            control += level_alters(steer_levels(steer, sign), vddd)
-            control += ["op", f"echo begin {label}"]
-            control += [f"print @{device}[ic]" for cell in quads for device in quads[cell]]
-            control += [f"echo end {label}"]
-            for cell in DRIVES:
-                other = "q" if cell == "i" else "i"
-                control += drive_alters(other, 0) + drive_alters(cell, 0.5)
-                control += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-                            f"wrdata {label}{cell}.txt v(rfout_p) v(rfout_n) v(ip) v(in) v(qp) v(qn)",
-                            "destroy all"]
+    for steer, sign in CORE_STATES:
+        label = f"core{steer}s{sign}"
+        labels.append((label, steer, sign))
+        control += level_alters(steer_levels(steer, sign), vddd)
+        for cell in DRIVES:
+            other = "q" if cell == "i" else "i"
+            control += drive_alters(other, 0) + drive_alters(cell, 0.5)
+            control += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
+            if cell == "i":
+                control += [f"echo begin {label}"]
+                control += [f"print @{device}[ic]" for devices in quads.values() for device in devices]
+                control += [f"echo end {label}"]
+            control += [f"wrdata {label}{cell}.txt v(rfout_p) v(rfout_n) v(ip) v(in) v(qp) v(qn)", "destroy all"]
     control += drive_alters("i", 0) + drive_alters("q", 0) + level_alters(block_levels(2), vddd)
     control += ["alter iprobe acmag = 1", sweep(OUTPUT_SWEEP), "wrdata output.txt v(rfout_p) v(rfout_n)"]
     log = simulate.run(deck("core block", env, body, control), folder, "core")
@@ -322,315 +335,6 @@ def run_tone(env, folder):
             outputs.append(tone_amplitude(column(table, "time"), out, FREQUENCY, start, stop))
         curves[steer] = (np.array(TONE_DRIVES_V), np.array(outputs))
     return curves
-
-
-# ==============================================================================
-# Filter fit
-# ==============================================================================
-FILTER_NAMES = ("cpin", "cin", "rbias", "lind", "rind", "cwind", "rshunt", "rbranch", "cbranch", "cfollow",
-                "gfollow")
-FILTER_START = {"cpin": 15e-15, "cin": 0.6e-12, "rbias": 2e3, "lind": 600e-12, "rind": 6.0, "cwind": 3e-15,
-                "rshunt": 800.0, "rbranch": 150.0, "cbranch": 120e-15, "cfollow": 10e-15, "gfollow": 0.0}
-FILTER_ITERATIONS = 300
-FILTER_TOLERANCE = 0.02
-
-# The follower conductance acts above this corner only. A follower with a
-# capacitive emitter load has a negative input conductance at RF, which the
-# fit finds, and left flat down to DC it would make the model unstable.
-FOLLOW_CORNER = 2e9
-
-
-def filter_response(values, frequencies):
-    """Differential pin, I and Q voltages of the model's filter network,
-    driven by 1 V differential behind 100 ohm."""
-    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
-    found = {"pins": [], "i": [], "q": []}
-    for frequency in frequencies:
-        s = 2j * math.pi * frequency
-        high_pass = s / (s + 2 * math.pi * FOLLOW_CORNER)
-        matrix = np.zeros((8, 8), dtype=complex)
-
-        def stamp(a, b, admittance):
-            matrix[a, a] += admittance
-            if b is not None:
-                matrix[b, b] += admittance
-                matrix[a, b] -= admittance
-                matrix[b, a] -= admittance
-
-        # rfin_p rfin_n ap an ip in qp qn
-        follower = values["gfollow"] * high_pass + s * values["cfollow"]
-        for pin, a, i, q in ((0, 2, 4, 6), (1, 3, 5, 7)):
-            stamp(pin, None, 1 / 50 + s * values["cpin"])
-            stamp(pin, a, s * values["cin"])
-            stamp(a, None, 1 / values["rbias"])
-            stamp(a, i, 1 / (values["rind"] + s * values["lind"]) + s * values["cwind"] + 1 / values["rshunt"])
-            stamp(i, q, 1 / values["rbranch"])
-            stamp(i, None, follower)
-            stamp(q, None, follower)
-        stamp(6, 3, s * values["cbranch"])
-        stamp(7, 2, s * values["cbranch"])
-        source = np.zeros(8, dtype=complex)
-        source[0], source[1] = 0.5 / 50, -0.5 / 50
-        volts = np.linalg.solve(matrix, source)
-        found["pins"].append(volts[0] - volts[1])
-        found["i"].append(volts[4] - volts[5])
-        found["q"].append(volts[6] - volts[7])
-    return {name: np.array(value) for name, value in found.items()}
-
-
-def _values(point):
-    """Fit variables to element values: logarithms of the positive elements,
-    then the signed follower conductance in millisiemens."""
-    values = dict(zip(FILTER_NAMES[:-1], np.exp(point[:-1])))
-    values["gfollow"] = point[-1] * 1e-3
-    return values
-
-
-def _point(values):
-    return np.append(np.log([values[name] for name in FILTER_NAMES[:-1]]), values["gfollow"] * 1e3)
-
-
-def _log_ratio(model, measured):
-    ratio = np.concatenate([model[name] / measured[name] for name in ("pins", "i", "q")])
-    return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
-
-
-def levenberg(residual, start, iterations):
-    """Least squares by Levenberg-Marquardt with a forward-difference
-    Jacobian, at most the given count of steps."""
-    point = np.asarray(start, dtype=float)
-    errors = residual(point)
-    cost = float(errors @ errors)
-    damping = 1e-3
-    for _ in range(iterations):
-        jacobian = np.empty((errors.size, point.size))
-        for index in range(point.size):
-            moved = point.copy()
-            moved[index] += 1e-6
-            jacobian[:, index] = (residual(moved) - errors) / 1e-6
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ errors
-        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
-        trial = point + step
-        trial_errors = residual(trial)
-        trial_cost = float(trial_errors @ trial_errors)
-        if np.isfinite(trial_cost) and trial_cost < cost:
-            gain = cost - trial_cost
-            point, errors, cost = trial, trial_errors, trial_cost
-            damping = max(damping / 3, 1e-9)
-            if gain < 1e-12 * max(cost, 1e-30):
-                break
-        else:
-            damping *= 4
-            if damping > 1e9:
-                break
-    return point, cost
-
-
-def fit_filter(response, start=None):
-    """Element values of the filter network from its simulated response.
-    Fails when the fit leaves more than 2 % or about 1 degree anywhere."""
-    frequencies = np.asarray(response.get("frequency", []), dtype=float)
-    for name in ("pins", "i", "q"):
-        data = np.asarray(response.get(name, []), dtype=complex)
-        if data.size != frequencies.size or data.size < len(FILTER_NAMES) or not np.all(np.isfinite(data)) \
-                or np.any(data == 0):
-            raise FitError(f"filter fit: response {name} is missing, short or not finite")
-    start = start or FILTER_START
-    measured = {name: np.asarray(response[name], dtype=complex) for name in ("pins", "i", "q")}
-
-    def residual(point):
-        with np.errstate(all="ignore"):
-            return _log_ratio(filter_response(_values(point), frequencies), measured)
-
-    point, _ = levenberg(residual, _point(start), FILTER_ITERATIONS)
-    worst = float(np.max(np.abs(residual(point))))
-    if not np.isfinite(worst) or worst > FILTER_TOLERANCE:
-        raise FitError(f"filter fit: worst residual {worst:.4f} exceeds {FILTER_TOLERANCE}")
-    values = {name: float(value) for name, value in _values(point).items()}
-    if not all(np.isfinite(value) and 0 < value < 1e9 for name, value in values.items() if name != "gfollow"):
-        raise FitError(f"filter fit: element values run away: {values}")
-    return values, worst
-
-
-# ==============================================================================
-# Output, weight and compression fits
-# ==============================================================================
-BENCH_LOAD = 50e-15
-OUTPUT_TOLERANCE = 0.05
-# Below this share a cell is taken as off. Its output is then the coupling of
-# the drawn wiring, about 90 dB down, which the sign does not turn, and the
-# weight fit leaves such shares out.
-CONDUCTING_SHARE = 0.05
-WEIGHT_TOLERANCE = 0.01
-
-
-def fit_output(frequencies, impedance):
-    """Differential output conductance and capacitance, Y = G + j w C."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    impedance = np.asarray(impedance, dtype=complex)
-    if frequencies.size < 3 or impedance.shape != frequencies.shape or not np.all(np.isfinite(impedance)) \
-            or np.any(impedance == 0):
-        raise FitError("output fit: impedance missing, short or not finite")
-    admittance = 1 / impedance
-    omega = 2 * math.pi * frequencies
-    conductance = float(np.mean(admittance.real))
-    capacitance = float(np.sum(omega * admittance.imag) / np.sum(omega ** 2))
-    if not conductance > 0 or not capacitance > 0:
-        raise FitError(f"output fit: G {conductance:g} S and C {capacitance:g} F are not both positive")
-    fitted = 1 / (conductance + 1j * omega * capacitance)
-    worst = float(np.max(np.abs(fitted / impedance - 1)))
-    if worst > OUTPUT_TOLERANCE:
-        raise FitError(f"output fit: an RC leaves {worst:.3f} of the impedance unexplained")
-    return conductance, capacitance
-
-
-def output_elements(conductance, capacitance, bench_load=BENCH_LOAD):
-    """Per-side load resistance and capacitance, the bench's own load taken out."""
-    rload = 1 / (2 * conductance)
-    cout = 2 * capacitance - bench_load
-    if cout < 0:
-        raise FitError(f"output fit: {capacitance:g} F differential is less than the bench load")
-    return rload, cout
-
-
-def fit_weight(shares, weights):
-    """The law 1/w(x) = a/x + b + c x through a cell's complex weights,
-    by linear least squares. Returns (a, b, c) as complex numbers."""
-    shares = np.asarray(shares, dtype=float)
-    weights = np.asarray(weights, dtype=complex)
-    if shares.shape != weights.shape or not np.all(np.isfinite(shares)) or not np.all(np.isfinite(weights)):
-        raise FitError("weight fit: shares and weights do not pair up or are not finite")
-    used = shares > CONDUCTING_SHARE
-    if np.count_nonzero(used) < 3 or np.any(weights[used] == 0):
-        raise FitError("weight fit: fewer than three conducting shares")
-    x = shares[used]
-    basis = np.column_stack([1 / x, np.ones_like(x), x]).astype(complex)
-    terms, *_ = np.linalg.lstsq(basis, 1 / weights[used], rcond=None)
-    fitted = 1 / (basis @ terms)
-    worst = float(np.max(np.abs(fitted / weights[used] - 1)))
-    if worst > WEIGHT_TOLERANCE:
-        raise FitError(f"weight fit: the law misses a weight by {100 * worst:.2f} %")
-    return tuple(complex(term) for term in terms)
-
-
-def check_signs(cell, entries):
-    """The sign-0 entries of a cell, once the sign is seen to negate its
-    gain at every conducting share."""
-    used = [entry for entry in entries if entry["sign"] == 0]
-    flipped = [entry for entry in entries if entry["sign"] == 1]
-    if len(used) != len(flipped) or not used:
-        raise FitError(f"cell {cell}: the two signs were not simulated at the same shares")
-    for plain, other in zip(used, flipped):
-        if plain["steer"] != other["steer"]:
-            raise FitError(f"cell {cell}: the two signs were not simulated at the same shares")
-        if plain["share"] > CONDUCTING_SHARE and abs(plain["gain"] + other["gain"]) > 0.02 * abs(plain["gain"]):
-            raise FitError(f"cell {cell}: the sign does not negate the gain at steer {plain['steer']:03b}")
-    return used
-
-
-def weight(terms, share):
-    a, b, c = terms
-    return 1 / (a / share + b + c * share)
-
-
-def group_shares(entries):
-    """Tail share of each DAC group, from the I cell's measured shares at
-    steer 001, 100 and 110."""
-    found = {entry["steer"]: entry["share"] for entry in entries if entry["sign"] == 0}
-    if not {0b001, 0b100, 0b110} <= set(found):
-        raise FitError("group shares: steer words 001, 100 and 110 not all simulated")
-    return found[0b001], found[0b110] - found[0b100], found[0b100]
-
-
-def tanh_fundamental(level, points=256):
-    """Peak of the fundamental of tanh(level sin t), the describing function
-    of the model's limiter. Midpoint sampling of a period is exact to far
-    below the fit's needs at 256 points."""
-    level = np.atleast_1d(np.asarray(level, dtype=float))
-    angle = (np.arange(points) + 0.5) * 2 * math.pi / points
-    return 2 * np.mean(np.tanh(level[:, None] * np.sin(angle)) * np.sin(angle), axis=1)
-
-
-def compression_db(drives, outputs):
-    """Gain of each level less the gain of the first, in dB (negative once
-    the stage compresses)."""
-    drives = np.asarray(drives, dtype=float)
-    outputs = np.asarray(outputs, dtype=float)
-    return 20 * np.log10(outputs / drives) - 20 * math.log10(outputs[0] / drives[0])
-
-
-COMPRESSION_SPAN_DB = 3.0
-LIMIT_TOLERANCE_DB = 0.5
-
-
-def fit_limit(curves, iterations=60):
-    """Input level vlim of a limiter vlim tanh(v / vlim), scaled by each
-    curve's own gain, whose fundamental compresses as the measured tones do
-    down to 3 dB of compression. Every curve must pass 1 dB of compression.
-    The level is searched by golden section on a log scale. Returns the
-    level and the worst miss in dB over the points used."""
-    used = []
-    for drives, outputs in curves:
-        drives = np.asarray(drives, dtype=float)
-        outputs = np.asarray(outputs, dtype=float)
-        if drives.size < 4 or drives.shape != outputs.shape or not np.all(np.isfinite(drives)) \
-                or not np.all(np.isfinite(outputs)) or np.any(drives <= 0) or np.any(outputs <= 0):
-            raise FitError("limit fit: drives and outputs are missing, short, not finite or not positive")
-        if np.any(np.diff(drives) <= 0):
-            raise FitError("limit fit: drives do not rise")
-        measured = compression_db(drives, outputs)
-        if measured.min() > -1.0:
-            raise FitError(f"limit fit: no 1 dB compression up to a drive of {drives[-1]:g} V")
-        inside = measured >= -COMPRESSION_SPAN_DB
-        if np.count_nonzero(inside) < 3:
-            raise FitError("limit fit: fewer than three levels inside 3 dB of compression")
-        used.append((drives[inside], measured[inside], drives[0]))
-    if not used:
-        raise FitError("limit fit: no tone curve given")
-
-    def misses(log_level):
-        level = math.exp(log_level)
-        found = []
-        for drives, measured, first in used:
-            model = 20 * np.log10(tanh_fundamental(drives / level) * level / drives)
-            found.append(model - 20 * math.log10(tanh_fundamental(first / level)[0] * level / first) - measured)
-        return np.concatenate(found)
-
-    def cost(log_level):
-        return float(np.sum(misses(log_level) ** 2))
-
-    largest = max(float(drives[-1]) for drives, _, _ in used)
-    low, high = math.log(0.05 * largest), math.log(20 * largest)
-    ratio = (math.sqrt(5) - 1) / 2
-    left, right = high - ratio * (high - low), low + ratio * (high - low)
-    for _ in range(iterations):
-        if cost(left) < cost(right):
-            high, right = right, left
-            left = high - ratio * (high - low)
-        else:
-            low, left = left, right
-            right = low + ratio * (high - low)
-    log_level = 0.5 * (low + high)
-    worst = float(np.max(np.abs(misses(log_level))))
-    if worst > LIMIT_TOLERANCE_DB:
-        raise FitError(f"limit fit: a tanh limiter misses the measured compression by {worst:.2f} dB")
-    return math.exp(log_level), worst
-
-
-def limit_exponent(vlim_full, vlim_part, terms, share):
-    """Exponent p of the model's share law for the input limit,
-    vlim(x) = vlim(1) (x w(1) / w(x))^p, from the limits found at full share
-    and at one part share x."""
-    if not (vlim_full > 0 and vlim_part > 0 and 0 < share < 1):
-        raise FitError("limit law: limits must be positive and the part share inside (0, 1)")
-    ratio = share * abs(weight(terms, 1.0)) / abs(weight(terms, share))
-    if abs(math.log(ratio)) < 0.02:
-        raise FitError(f"limit law: the weights at shares 1 and {share:.3f} do not tell the laws apart")
-    exponent = math.log(vlim_part / vlim_full) / math.log(ratio)
-    if not -2 <= exponent <= 2:
-        raise FitError(f"limit law: exponent {exponent:.2f} lies outside -2 to 2")
-    return exponent
 
 
 # ==============================================================================
@@ -696,7 +400,9 @@ def card_values(filter_values, groups, terms, vlim, rload, cout, plim=0.0):
     values |= {f"group{index}": share for index, share in enumerate(groups)}
     values["frequency"] = FREQUENCY
     for cell in ("i", "q"):
-        for name, term in zip("abc", terms[cell]):
+        if len(terms[cell]) != len(WEIGHT_TERMS):
+            raise FitError(f"model card: cell {cell} has {len(terms[cell])} weight terms, not {len(WEIGHT_TERMS)}")
+        for name, term in zip(WEIGHT_TERMS, terms[cell]):
             values[f"{cell}{name}_re"] = term.real
             values[f"{cell}{name}_im"] = term.imag
     values |= {"vlim": vlim, "plim": plim, "rload": rload, "cout": cout}
@@ -835,10 +541,11 @@ def fit_blocks(env, folder):
     conductance, capacitance = fit_output(frequencies, impedance)
     rload, cout = output_elements(conductance, capacitance)
     load = 1 / (conductance + 1j * OMEGA * capacitance)
-    terms = {}
+    terms, weight_miss = {}, {}
     for cell, entries in cells.items():
-        used = check_signs(cell, entries)
-        terms[cell] = fit_weight([entry["share"] for entry in used], [entry["gain"] / load for entry in used])
+        used = check_signs(cell, entries, SIGN_STEERS)
+        terms[cell], weight_miss[cell] = fit_weight([entry["share"] for entry in used],
+                                                    [entry["gain"] / load for entry in used])
     groups = group_shares(cells["i"])
 
     curves = run_tone(env, folder)
@@ -849,7 +556,7 @@ def fit_blocks(env, folder):
     values = card_values(filter_values, groups, terms, vlim, rload, cout, plim)
     return values, {"filter_residual": filter_residual, "vlim": vlim, "plim": plim,
                     "limit_miss": max(miss for _, miss in limits.values()),
-                    "vlim_half": vlim_half, "groups": groups}
+                    "vlim_half": vlim_half, "groups": groups, "weight_miss": weight_miss}
 
 
 def main():
@@ -869,6 +576,8 @@ def main():
         print(f"state{code:02d}_circuit_phase_deg = {measure.wrap_deg(circuit_phases[code] - circuit_phases[0]):.3f}")
         print(f"state{code:02d}_input_p1db_dbm = {p1db[code]:.3f}")
     print(f"filter_fit_residual = {facts['filter_residual']:.5f}")
+    for cell, miss in facts["weight_miss"].items():
+        print(f"weight_fit_miss_{cell}_pct = {100 * miss:.3f}")
     print(f"input_limit_v = {facts['vlim']:.5f}")
     print(f"limit_share_exponent = {facts['plim']:.4f}")
     print(f"input_limit_half_share_v = {facts['vlim_half']:.5f}")

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_model.py   model fits, compression and agreement figures
+# test_model.py   model bench: results, block decks, compiled model, compression and agreement figures
 # ==============================================================================
 import math
 import pathlib
@@ -7,22 +7,13 @@ import pathlib
 import numpy as np
 import pytest
 
-from pewter_steer import codes, measure, model, simulate
+from pewter_steer import codes, measure, model, model_fit, simulate
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 FILTER_TRUE = {"cpin": 12e-15, "cin": 0.75e-12, "rbias": 1.4e3, "lind": 520e-12, "rind": 8.0, "cwind": 4e-15,
                "rshunt": 900.0, "rbranch": 180.0, "cbranch": 95e-15, "cfollow": 18e-15, "gfollow": -0.6e-3}
-SHARES = np.array([1.0, 0.82, 0.5, 0.18, 0.0])
 
-
-def synthetic_filter(values):
-    frequencies = np.linspace(*model.FILTER_SWEEP)
-    return {"frequency": frequencies, **model.filter_response(values, frequencies)}
-
-
-def law_weights(terms, shares):
-    return np.array([model.weight(terms, share) if share > 0 else 0j for share in shares])
 
 
 # ------------------------------------------------------------------------------
@@ -53,207 +44,8 @@ def test_missing_column_fails():
 
 
 # ------------------------------------------------------------------------------
-# Filter fit
+# Compression figures
 # ------------------------------------------------------------------------------
-def test_filter_fit_recovers_the_elements():
-    values, worst = model.fit_filter(synthetic_filter(FILTER_TRUE))
-    assert worst < 1e-3
-    for name in ("lind", "rbranch", "cbranch", "cin"):
-        assert values[name] == pytest.approx(FILTER_TRUE[name], rel=0.03), name
-    assert values["gfollow"] == pytest.approx(FILTER_TRUE["gfollow"], rel=0.1)
-
-
-def test_filter_fit_keeps_a_positive_follower_conductance_positive():
-    positive = FILTER_TRUE | {"gfollow": 0.4e-3}
-    values, _ = model.fit_filter(synthetic_filter(positive))
-    assert values["gfollow"] == pytest.approx(0.4e-3, rel=0.1)
-
-
-def test_filter_response_of_lossless_branches():
-    # With the coupling and loads out of the way each branch carries
-    # i = V / Z, Z = jwL + R + 1/(jwC), so V_I = V (1 - 2 jwL / Z) and
-    # V_Q = V_I - 2 R i.
-    lind, rbranch, cbranch = 650e-12, 150.0, 135e-15
-    ideal = {"cpin": 1e-21, "cin": 1e-9, "rbias": 1e12, "lind": lind, "rind": 0.0, "cwind": 1e-21, "rshunt": 1e15,
-             "rbranch": rbranch, "cbranch": cbranch, "cfollow": 1e-21, "gfollow": 0.0}
-    omega = 2 * math.pi * 24e9
-    branch = 1j * omega * lind + rbranch + 1 / (1j * omega * cbranch)
-    response = model.filter_response(ideal, [24e9])
-    pins = response["pins"][0]
-    assert response["i"][0] / pins == pytest.approx(1 - 2j * omega * lind / branch, rel=1e-3)
-    assert response["q"][0] / pins == pytest.approx(1 - 2 * (1j * omega * lind + rbranch) / branch, rel=1e-3)
-    assert pins == pytest.approx(branch / 2 / (branch / 2 + 100), rel=1e-3)
-
-
-def test_filter_fit_refuses_short_or_broken_data():
-    response = synthetic_filter(FILTER_TRUE)
-    with pytest.raises(model.FitError):
-        model.fit_filter({name: value[:4] for name, value in response.items()})
-    broken = dict(response)
-    broken["q"] = response["q"].copy()
-    broken["q"][3] = np.nan
-    with pytest.raises(model.FitError):
-        model.fit_filter(broken)
-    with pytest.raises(model.FitError):
-        model.fit_filter({"frequency": response["frequency"], "pins": response["pins"]})
-
-
-def test_filter_fit_refuses_a_response_no_network_gives():
-    response = synthetic_filter(FILTER_TRUE)
-    response["q"] = response["q"] * np.exp(1j * np.linspace(0, 0.5, response["q"].size))
-    with pytest.raises(model.FitError):
-        model.fit_filter(response)
-
-
-# ------------------------------------------------------------------------------
-# Output pole
-# ------------------------------------------------------------------------------
-def test_output_fit_recovers_load_and_capacitance():
-    frequencies = np.linspace(*model.OUTPUT_SWEEP)
-    impedance = 1 / (1 / 210.0 + 2j * math.pi * frequencies * 40e-15)
-    conductance, capacitance = model.fit_output(frequencies, impedance)
-    assert 1 / conductance == pytest.approx(210.0, rel=1e-6)
-    assert capacitance == pytest.approx(40e-15, rel=1e-6)
-    rload, cout = model.output_elements(conductance, capacitance)
-    assert rload == pytest.approx(105.0)
-    assert cout == pytest.approx(30e-15)
-
-
-def test_output_fit_refuses_an_inductive_output():
-    frequencies = np.linspace(*model.OUTPUT_SWEEP)
-    impedance = 200.0 + 2j * math.pi * frequencies * 1e-9
-    with pytest.raises(model.FitError):
-        model.fit_output(frequencies, impedance)
-
-
-def test_output_capacitance_below_the_bench_load_fails():
-    with pytest.raises(model.FitError):
-        model.output_elements(1 / 200.0, 20e-15)
-
-
-# ------------------------------------------------------------------------------
-# Cell weights
-# ------------------------------------------------------------------------------
-def test_weight_law_is_recovered():
-    terms = (8 + 20j, 28 + 28j, -2 + 8j)
-    found = model.fit_weight(SHARES, law_weights(terms, SHARES))
-    for got, wanted in zip(found, terms):
-        assert got == pytest.approx(wanted, rel=1e-6)
-
-
-def test_negated_weights_give_a_negated_law():
-    terms = (8 + 20j, 28 + 28j, -2 + 8j)
-    found = model.fit_weight(SHARES, -law_weights(terms, SHARES))
-    assert model.weight(found, 0.5) == pytest.approx(-model.weight(terms, 0.5), rel=1e-6)
-
-
-def test_weight_of_a_plain_degenerated_pair():
-    # g(x) = x / (2 V_T / I_T + R x) with 2 V_T / I_T = 10 ohm and R = 20 ohm
-    found = model.fit_weight(SHARES, SHARES / (10 + 20 * SHARES))
-    assert model.weight(found, 1.0) == pytest.approx(1 / 30, rel=1e-6)
-    assert model.weight(found, 0.2) == pytest.approx(0.2 / 14, rel=1e-6)
-
-
-def test_weight_fit_refuses_a_weight_off_its_law():
-    weights = law_weights((8 + 20j, 28 + 28j, 0j), SHARES)
-    weights[1] *= 1.2
-    weights = np.append(weights, model.weight((8 + 20j, 28 + 28j, 0j), 0.65))
-    with pytest.raises(model.FitError):
-        model.fit_weight(np.append(SHARES, 0.65), weights)
-
-
-def test_weight_fit_needs_three_conducting_shares():
-    with pytest.raises(model.FitError):
-        model.fit_weight([1.0, 0.5, 0.0], [0.03, 0.02, 0.0])
-    with pytest.raises(model.FitError):
-        model.fit_weight([1.0, 0.5, 0.2], [0.03, np.nan, 0.01])
-
-
-def test_group_shares_from_the_steer_words():
-    entries = [{"steer": steer, "sign": 0, "share": share}
-               for steer, share in ((0b111, 1.0), (0b110, 0.82), (0b100, 0.5), (0b001, 0.18), (0b000, 0.0))]
-    assert model.group_shares(entries) == pytest.approx((0.18, 0.32, 0.5))
-    with pytest.raises(model.FitError):
-        model.group_shares(entries[:2])
-
-
-# ------------------------------------------------------------------------------
-# Soft compression
-# ------------------------------------------------------------------------------
-def limiter_curve(drives, gain, level_v):
-    """Fundamental of gain * level * tanh(drive sin / level), taken from a
-    sampled wave as the bench takes it."""
-    time = np.linspace(0, model.TONE["stop"], 801)
-    outputs = []
-    for drive in drives:
-        wave = gain * level_v * np.tanh(drive * np.sin(2 * math.pi * 24e9 * time) / level_v)
-        outputs.append(model.tone_amplitude(time, wave, 24e9, *model.TONE["window"]))
-    return np.array(drives), np.array(outputs)
-
-
-def test_describing_function_of_tanh():
-    # Small drive passes, 1 dB of compression at 0.7127, a square wave of
-    # peak 1 (fundamental 4/pi) at large drive.
-    found = model.tanh_fundamental([1e-3, 0.7127, 200.0])
-    assert found[0] == pytest.approx(1e-3, rel=1e-5)
-    assert 20 * math.log10(found[1] / 0.7127) == pytest.approx(-1.0, abs=0.01)
-    assert found[2] == pytest.approx(4 / math.pi, rel=1e-3)
-
-
-def test_compression_of_a_linear_stage_is_zero():
-    drives = np.array(model.TONE_DRIVES_V)
-    assert model.compression_db(drives, 3 * drives) == pytest.approx(np.zeros(drives.size), abs=1e-12)
-
-
-def test_limit_fit_recovers_a_tanh_limiter():
-    curve = limiter_curve(model.TONE_DRIVES_V, 2.2, 0.19)
-    level, worst = model.fit_limit([curve])
-    assert level == pytest.approx(0.19, rel=2e-3)
-    assert worst < 0.02
-
-
-def test_limit_fit_ignores_the_gain_of_each_curve():
-    full = limiter_curve(model.TONE_DRIVES_V, 2.2, 0.19)
-    half = limiter_curve(model.TONE_DRIVES_V, 1.7, 0.19)
-    level, _ = model.fit_limit([full, half])
-    assert level == pytest.approx(0.19, rel=2e-3)
-
-
-def test_limit_fit_of_two_limits_lies_between_in_either_order():
-    low = limiter_curve(model.TONE_DRIVES_V, 2.2, 0.17)
-    high = limiter_curve(model.TONE_DRIVES_V, 2.2, 0.21)
-    first, _ = model.fit_limit([low, high])
-    second, _ = model.fit_limit([high, low])
-    assert first == pytest.approx(second, rel=1e-3)
-    assert 0.175 < first < 0.205
-
-
-def test_limit_fit_needs_one_decibel_of_compression():
-    drives = np.array(model.TONE_DRIVES_V)
-    with pytest.raises(model.FitError):
-        model.fit_limit([limiter_curve(drives, 2.2, 2.0)])
-
-
-def test_limit_fit_refuses_a_curve_no_tanh_follows():
-    # Gain expansion by 2 dB before a hard limit
-    drives = np.array(model.TONE_DRIVES_V)
-    outputs = np.minimum(drives * 10 ** (np.clip(drives / 0.1, 0, 1) * 2 / 20), 0.2)
-    with pytest.raises(model.FitError):
-        model.fit_limit([(drives, outputs)])
-
-
-def test_limit_fit_refuses_missing_or_garbled_curves():
-    drives, outputs = limiter_curve(model.TONE_DRIVES_V, 2.2, 0.19)
-    broken = outputs.copy()
-    broken[3] = np.nan
-    for curve in ((drives, broken), (drives[:3], outputs[:3]), (drives[::-1], outputs[::-1]),
-                  (drives, -outputs), ([], [])):
-        with pytest.raises(model.FitError):
-            model.fit_limit([curve])
-    with pytest.raises(model.FitError):
-        model.fit_limit([])
-
-
 def test_available_power_of_a_known_source():
     # 1 mW from 100 ohm: V_rms^2 / (4 R) = 1 mW at a peak of sqrt(0.8) V
     assert model.available_dbm(math.sqrt(0.8)) == pytest.approx(0.0, abs=1e-9)
@@ -364,103 +156,131 @@ def test_top_level_without_a_core_fails():
 
 
 # ------------------------------------------------------------------------------
+# Steer words of the core block and the model card
+# ------------------------------------------------------------------------------
+def test_core_block_runs_every_steer_word_and_signs_the_code_table_words():
+    used = {codes.controls(code).steer for code in codes.CODES}
+    assert set(model.SIGN_STEERS) == used
+    assert {steer for steer, _ in model.CORE_STATES} == set(range(8))
+    for steer in range(8):
+        signs = [sign for word, sign in model.CORE_STATES if word == steer]
+        assert signs == ([0, 1] if steer in used else [0]), steer
+    # Each cell's conducting shares at the nominal groups outnumber the terms.
+    groups = (0.175, 0.325, 0.5)
+    shares = [sum(group for bit, group in enumerate(groups) if steer >> bit & 1) for steer, _ in model.CORE_STATES]
+    for cell_shares in (shares, [1 - share for share in shares]):
+        on = [share for share in cell_shares if share > model_fit.CONDUCTING_SHARE]
+        assert model_fit.distinct_shares(on) > len(model_fit.WEIGHT_TERMS)
+
+
+def test_card_carries_the_four_terms_of_each_cell():
+    values = model.card_values(FILTER_TRUE, (0.18, 0.32, 0.5), TERMS, 0.1, 100.0, 20e-15, 0.5)
+    for cell in "iq":
+        for name, term in zip("abcd", TERMS[cell]):
+            assert (values[f"{cell}{name}_re"], values[f"{cell}{name}_im"]) == (term.real, term.imag)
+    card = model.model_card(values)
+    assert "+ id_im      = " in card and "+ qd_re      = " in card
+    # The model declares every parameter of the card.
+    source = model.SOURCE.read_text()
+    for name in values:
+        assert f"parameter real {name} " in source, name
+    with pytest.raises(model_fit.FitError):
+        model.card_values(FILTER_TRUE, (0.18, 0.32, 0.5), {"i": TERMS["i"][:3], "q": TERMS["q"]}, 0.1, 100.0,
+                          20e-15)
+
+
+def test_model_keeps_the_names_other_benches_use():
+    # compression.py names these through model
+    assert model.FitError is model_fit.FitError
+    for name in ("fit_blocks", "model_card", "compile_model", "run_model_compression", "input_p1db",
+                 "open_amplitude", "tone_amplitude", "read_table", "column", "FREQUENCY", "TRIM", "LEVELS_DBM"):
+        assert hasattr(model, name), name
+
+
+# ------------------------------------------------------------------------------
 # Compiled model against its own equations
 # ------------------------------------------------------------------------------
+# Laws whose d/x^2 turns the low-share weights by several degrees, as at
+# slow_hot, so a slip in d shows in the states at shares 0.18 and 0.32.
+TERMS = {"i": (15.5 + 30.6j, 16.9 + 30.6j, 7.8 + 12.9j, -2.1 + 0.8j),
+         "q": (-15 - 31j, -17 - 30j, -8 - 13j, 2.5 - 1.2j)}
+GROUPS = (0.18, 0.32, 0.5)
+
+
+def share_of(steer, groups=GROUPS):
+    return sum(group for bit, group in enumerate(groups) if steer >> bit & 1)
+
+
+def law(terms, share):
+    a, b, c, d = terms
+    return 1 / (a / share + b + c * share + d / share ** 2)
+
+
+def state_phases(terms, codes_used):
+    response = model_fit.filter_response(FILTER_TRUE, [model.FREQUENCY])
+    load = 2 / (1 / 100.0 + 1j * model.OMEGA * 70e-15)
+    found = {}
+    for code in codes_used:
+        state = codes.controls(code)
+        share = share_of(state.steer)
+        out = 0j
+        if share > 0:
+            out += (1 - 2 * state.sign_i) * law(terms["i"], share) * response["i"][0]
+        if share < 1:
+            out += (1 - 2 * state.sign_q) * law(terms["q"], 1 - share) * response["q"][0]
+        found[code] = measure.phase_deg(out * load, response["pins"][0])
+    return found
+
+
+def slipped(factor):
+    return {cell: (*terms[:3], factor * terms[3]) for cell, terms in TERMS.items()}
+
+
 def test_compiled_model_matches_its_equations(tmp_path):
-    terms = {"i": (8 + 20j, 28 + 28j, -2 + 8j), "q": (9 + 18j, 26 + 30j, -1 + 7j)}
-    values = model.card_values(FILTER_TRUE, (0.18, 0.32, 0.5), terms, 0.1, 100.0, 20e-15)
-    card = model.model_card(values)
+    card = model.model_card(model.card_values(FILTER_TRUE, GROUPS, TERMS, 0.1, 100.0, 20e-15))
     osdi = model.compile_model(tmp_path)
     phases = model.run_model_states(tmp_path, osdi, card)
 
-    response = model.filter_response(FILTER_TRUE, [model.FREQUENCY])
-    load = 2 / (1 / 100.0 + 1j * model.OMEGA * 70e-15)
-    for code in (0, 1, 4, 9, 14):
-        state = codes.controls(code)
-        share = sum(group for bit, group in enumerate((0.18, 0.32, 0.5)) if state.steer >> bit & 1)
+    checked = (0, 1, 2, 3, 4, 7, 9, 14)
+    wanted = state_phases(TERMS, checked)
+    for code in checked:
+        assert measure.wrap_deg(phases[code] - wanted[code]) == pytest.approx(0.0, abs=0.05), code
+    # A model whose d were doubled, turned or left out would miss by far more.
+    for factor in (2.0, -1.0, 0.0):
+        other = state_phases(slipped(factor), checked)
+        assert max(abs(measure.wrap_deg(phases[code] - other[code])) for code in checked) > 1.0, factor
+
+
+def limited_outputs(terms, plim, vlim, code, levels):
+    """Output tone of a state by the model's equations: each cell limits at
+    vlim (x w(1) / w(x))^plim at its bases."""
+    response = model_fit.filter_response(FILTER_TRUE, [model.FREQUENCY])
+    state = codes.controls(code)
+    share = share_of(state.steer)
+    outputs = []
+    for level in levels:
         out = 0j
-        if share > 0:
-            out += (1 - 2 * state.sign_i) * model.weight(terms["i"], share) * response["i"][0]
-        if share < 1:
-            out += (1 - 2 * state.sign_q) * model.weight(terms["q"], 1 - share) * response["q"][0]
-        wanted = measure.phase_deg(out * load, response["pins"][0])
-        assert measure.wrap_deg(phases[code] - wanted) == pytest.approx(0.0, abs=0.05), code
+        for cell, cell_share, sign in (("i", share, state.sign_i), ("q", 1 - share, state.sign_q)):
+            if cell_share > 0:
+                full = law(terms[cell], 1.0)
+                limit = vlim * (cell_share * abs(full) / abs(law(terms[cell], cell_share))) ** plim
+                drive = response[cell][0] * model.open_amplitude(level)
+                limited = limit * model_fit.tanh_fundamental(abs(drive) / limit)[0] / abs(drive)
+                out += (1 - 2 * sign) * law(terms[cell], cell_share) * drive * limited
+        outputs.append(abs(out))
+    return outputs
 
 
-def test_compiled_model_compresses_at_its_limit_at_every_share(tmp_path, monkeypatch):
-    # Each cell limits at vlim at its bases whatever its share, so a state's
-    # compression follows from the filter and the two weights alone.
+@pytest.mark.parametrize("plim", [0.0, 0.8])
+def test_compiled_model_compresses_at_its_limit_at_every_share(tmp_path, monkeypatch, plim):
+    # A cell's input limit is vlim at full share and follows the share law
+    # (x w(1) / w(x))^plim, so a state's compression
+    # follows from the filter, the two weights and the limit alone.
     monkeypatch.setattr(model, "LEVELS_DBM", np.concatenate([[-50.0], np.arange(-30.0, 0.5, 1.0)]))
-    terms = {"i": (8 + 20j, 28 + 28j, -2 + 8j), "q": (9 + 18j, 26 + 30j, -1 + 7j)}
-    groups, vlim = (0.18, 0.32, 0.5), 0.2
-    card = model.model_card(model.card_values(FILTER_TRUE, groups, terms, vlim, 100.0, 20e-15))
+    vlim = 0.2
+    card = model.model_card(model.card_values(FILTER_TRUE, GROUPS, TERMS, vlim, 100.0, 20e-15, plim))
     found = model.run_model_compression(tmp_path, model.compile_model(tmp_path), card)
 
-    response = model.filter_response(FILTER_TRUE, [model.FREQUENCY])
-    for code in (0, 2, 4):
-        state = codes.controls(code)
-        share = sum(group for bit, group in enumerate(groups) if state.steer >> bit & 1)
-        outputs = []
-        for level in model.LEVELS_DBM:
-            out = 0j
-            for cell, cell_share, sign in (("i", share, state.sign_i), ("q", 1 - share, state.sign_q)):
-                if cell_share > 0:
-                    drive = response[cell][0] * model.open_amplitude(level)
-                    limited = vlim * model.tanh_fundamental(abs(drive) / vlim)[0] / abs(drive)
-                    out += (1 - 2 * sign) * model.weight(terms[cell], cell_share) * drive * limited
-            outputs.append(abs(out))
-        assert found[code] == pytest.approx(model.input_p1db(model.LEVELS_DBM, outputs), abs=0.1), code
-
-
-# ------------------------------------------------------------------------------
-# Share law of the input limit
-# ------------------------------------------------------------------------------
-DEGENERATED = (10.0 + 0j, 40.0 + 0j, 0j)      # 1/w = 10/x + 40
-
-
-@pytest.mark.parametrize("exponent", [0.0, 0.6, 1.0])
-def test_limit_exponent_recovered(exponent):
-    # 1/w(1) = 50 and 1/w(0.5) = 60, so x w(1) / w(x) = 0.6 at x = 0.5
-    ratio = 0.6
-    found = model.limit_exponent(0.25, 0.25 * ratio ** exponent, DEGENERATED, 0.5)
-    assert found == pytest.approx(exponent, abs=1e-9)
-
-
-def test_limit_exponent_sign_follows_the_order_of_the_limits():
-    assert model.limit_exponent(0.25, 0.2, DEGENERATED, 0.5) > 0
-    assert model.limit_exponent(0.2, 0.25, DEGENERATED, 0.5) < 0
-
-
-def test_limit_exponent_refuses_weights_that_cannot_tell_the_laws_apart():
-    flat = (50.0 + 0j, 0j, 0j)                 # w proportional to x
-    with pytest.raises(model.FitError):
-        model.limit_exponent(0.25, 0.2, flat, 0.5)
-    with pytest.raises(model.FitError):
-        model.limit_exponent(0.25, -0.2, DEGENERATED, 0.5)
-    with pytest.raises(model.FitError):
-        model.limit_exponent(0.25, 0.2, DEGENERATED, 1.0)
-
-
-def sign_entries(leak):
-    entries = []
-    for steer, share, gain in ((0b111, 1.0, 0.8 + 0.3j), (0b100, 0.5, 0.45 + 0.1j), (0b000, 0.0, leak)):
-        entries.append({"steer": steer, "sign": 0, "share": share, "gain": gain})
-        entries.append({"steer": steer, "sign": 1, "share": share, "gain": -gain if share else leak})
-    return entries
-
-
-def test_sign_check_leaves_out_a_cell_that_is_off():
-    used = model.check_signs("i", sign_entries(3e-5 + 2e-5j))
-    assert [entry["steer"] for entry in used] == [0b111, 0b100, 0b000]
-
-
-def test_sign_check_fails_where_the_sign_does_not_turn_a_conducting_cell():
-    entries = sign_entries(0)
-    entries[3]["gain"] = 0.45 + 0.1j
-    with pytest.raises(model.FitError):
-        model.check_signs("i", entries)
-
-
-def test_sign_check_needs_both_signs():
-    with pytest.raises(model.FitError):
-        model.check_signs("i", [entry for entry in sign_entries(0) if entry["sign"] == 0])
+    for code in (0, 2, 3, 4):
+        wanted = model.input_p1db(model.LEVELS_DBM, limited_outputs(TERMS, plim, vlim, code, model.LEVELS_DBM))
+        assert found[code] == pytest.approx(wanted, abs=0.1), code
