@@ -13,7 +13,11 @@ pole. Every reactance is a ``ddt()`` on a node or a branch, because OpenVAF
 has no laplace filters. The model bench (``python3 -m pewter_steer.model``)
 fits every parameter at the run's own corner from three block simulations and
 then compares the model with the whole transistor circuit. Trim code 0 is used
-in the blocks, the model and the whole circuit.
+in the blocks, the model and the whole circuit. The fits are in
+``pewter_steer/model_fit.py``; the block decks, the model card, the model and
+transistor runs and the bench are in ``pewter_steer/model.py``, which also
+keeps the names that ``pewter_steer/compression.py`` uses through it
+(``model.FitError`` among them).
 
 The block simulations and the parameters fitted from them are listed below.
 The blocks take their instance lines from the top level, so they are wired
@@ -32,11 +36,13 @@ exactly as the macro is.
      - ``cpin``, ``cin``, ``rbias``, ``lind``, ``rind``, ``cwind``,
        ``rbranch``, ``cbranch``, ``cfollow``, ``gfollow`` (Levenberg-Marquardt,
        at most 300 steps)
-   * - Core driven at the follower bases, each steer word 111, 110, 100, 001
-       and 000 with both signs, AC at 24 GHz
-     - Each cell's complex gain and its share of the quad current
+   * - Core driven at the follower bases, AC at 24 GHz: the steer words of
+       the code table (111, 110, 100, 001, 000) with both signs, and the
+       DAC's other words (101, 011, 010) with sign 0
+     - Each cell's complex gain and its share of the quad current, read
+       after the state's first AC analysis
      - ``group0`` to ``group2``, and per cell the law
-       1/w(x) = a/x + b + c x (``ia_re`` to ``qc_im``)
+       1/w(x) = a/x + b + c x + d/x^2 (``ia_re`` to ``qd_im``)
    * - Core output with a differential test current, AC from 2 to 40 GHz
      - Differential output impedance
      - ``rload`` and ``cout`` (the bench's 50 fF taken out)
@@ -45,20 +51,37 @@ exactly as the macro is.
        drive levels from 5 mV to 0.36 V differential peak, a 0.4 ns transient
        at 1 ps each
      - Fundamental of the differential output over the last four periods
-     - ``vlim``, the input-referred level of tanh limiting
+     - ``vlim``, the input-referred level of tanh limiting at full share,
+       and ``plim``, its share law
+
+The weight of a cell is its gain over the fitted output load. Its law has four
+complex terms: a/x is the emitter resistance, which falls as the tail current
+rises, b the degeneration, c x the loss of gain towards full current, and
+d/x^2 the charging of the emitter node's capacitance (the drawn wiring's among
+it) through that emitter resistance, which turns the weight's phase at low
+share. The law is fitted by linear least squares on the relative miss (each
+share's row scaled by its weight) over every conducting share (above 0.05):
+0.175, 0.325, 0.5 (twice, steer 011 and 100), 0.675, 0.825 and 1 for each
+cell, six distinct shares for four terms. The fit needs more distinct
+conducting shares (more than 0.01 apart) than the law has terms, because
+four terms pass exactly through the four conducting shares that the code
+table alone gives a cell, and it fails where the law misses a weight by more
+than 1 %. The sign is checked at the code table's steer words, where both signs
+are simulated.
 
 Each cell's current is ``isat tanh(drive / isat)``, where ``drive`` is the
 complex weight applied at 24 GHz through the input and its time derivative,
-and ``isat`` is ``vlim`` times the magnitude of the cell's weight at its share.
-Each cell therefore limits at the same drive at its follower bases, whatever
-its share. ``vlim`` is chosen so that the fundamental of ``tanh(a sin wt)``
-compresses as the tone runs do, over every level within 3 dB of compression
-at both shares (golden-section search, the fit fails beyond 0.5 dB). The fit
-of each share alone is printed beside it as a check of the law.
+and ``isat`` is the magnitude of the cell's weight at its share times its
+input limit, ``vlim`` (x w(1) / w(x))^``plim``, w(1) taken with all four
+terms. For each of the two tone runs a tanh level is chosen so that the
+fundamental of ``tanh(a sin wt)`` compresses as the run does, over every
+level within 3 dB of compression (golden-section search, the fit fails
+beyond 0.5 dB): the full-share level is ``vlim``, and ``plim`` follows from
+the half-share level (failures below).
 
 The input 1 dB compression point comes from transients of the model alone, one
-source level at a time from -50 dBm and then from -35 to +20 dBm in 1 dB
-steps.
+source level at a time: -50 dBm for the small-signal gain, -35, -30 and
+-25 dBm, then from -20 to +10 dBm in 1 dB steps.
 
 The compression bench (``python3 -m pewter_steer.compression``) fits the model
 in the same way and then sweeps a 24 GHz tone through the whole transistor
@@ -71,54 +94,104 @@ source power.
 ==========
 
 The figures below come from the model bench, run through the sign-off tool
-with ``--samples 0`` on this revision, with every block simulated as a
-schematic. The phase difference compares the model with the schematic. The
+with ``--samples 0`` on commit 44ef06b (``signoff sim signoff/phase_shifter.toml
+model --corner NAME --samples 0``), with the core simulated as extracted from
+its layout (``make layout``) and the other blocks as schematics. The phase
+difference compares the model with the transistors at the same corner. The
 compression point comes from the model alone, and the limits from the core's
-tone runs (schematic). Run times are wall times on the shared machine.
+tone runs. The weight miss is the worst relative miss of the law over a
+cell's seven conducting shares (the I and Q cells give the same figure, as
+their shares mirror). CPU time is user and system time of the whole run, two
+corners at a time on the 8-core machine.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 18 18 16 16 16
+   :widths: 13 15 15 13 15 15 14
 
    * - Corner
-     - Phase difference, RMS (model against schematic)
+     - Phase difference, RMS (model against transistors)
      - Input P1dB, worst state (model)
-     - ``vlim``, both shares
-     - ``vlim``, full and half share alone
-     - Run time
+     - Weight miss
+     - ``vlim`` at full share, half-share limit, ``plim``
+     - Limit miss, filter residual
+     - CPU time (wall)
    * - typical
-     - 0.346 deg
-     - -12.34 dBm
-     - 0.1944 V
-     - 0.1941 V, 0.1951 V
-     - 130 s
+     - 0.179 deg
+     - -10.85 dBm
+     - 0.062 %
+     - 0.2846 V, 0.1949 V, 0.96
+     - 0.07 dB, 0.010
+     - 173 s (185 s)
    * - slow
-     - 0.242 deg
-     - -12.22 dBm
-     - 0.1981 V
-     - 0.1981 V, 0.1980 V
-     - 150 s
+     - 0.154 deg
+     - -10.70 dBm
+     - 0.079 %
+     - 0.2848 V, 0.2012 V, 0.77
+     - 0.22 dB, 0.008
+     - 248 s (255 s)
    * - fast
-     - 0.446 deg
-     - -12.04 dBm
-     - 0.2008 V
-     - 0.2028 V, 0.1960 V
-     - 188 s
+     - 0.210 deg
+     - -10.78 dBm
+     - 0.050 %
+     - 0.2718 V, 0.1943 V, 1.00
+     - 0.07 dB, 0.012
+     - 229 s (234 s)
+   * - slow_hot
+     - 0.081 deg
+     - -9.07 dBm
+     - 0.207 %
+     - 0.2811 V, 0.2358 V, 0.42
+     - 0.13 dB, 0.009
+     - 244 s (257 s)
    * - cold_high
-     - 0.230 deg
-     - -12.27 dBm
-     - 0.1970 V
-     - 0.1964 V, 0.1976 V
-     - 207 s
+     - 0.146 deg
+     - -10.66 dBm
+     - 0.077 %
+     - 0.2928 V, 0.2022 V, 0.81
+     - 0.21 dB, 0.008
+     - 200 s (212 s)
 
-The tanh limiter follows the tone runs within 0.17 dB at every level used.
-The phase difference meets the specification's limit of 2 deg at the four
-corners above. The input P1dB misses the stretch figure of -3 dBm by about
-9 dB. At slow_hot the bench stops in the weight fit, as listed under
-failures below.
+The phase difference meets the specification's limit of 2 deg at all five
+corners, well inside the plan's budget of 2 deg (filter fit 1, weights 0.5,
+loading 0.5). The input P1dB misses the stretch figure of -3 dBm by 6 to
+8 dB; it gates nothing.
+
+The same bench on the commit before (912f975), run the same way beside it,
+took more CPU at the three corners it was run at, because the core block
+solved a third operating point in every state and the model's compression
+sweep had 57 levels:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - CPU time, 912f975 and 44ef06b
+     - Core block (wall), 10 and 13 states
+     - Model compression (wall), 57 and 35 levels
+   * - typical
+     - 192 s and 173 s
+     - 34 s and 29 s
+     - 37 s and 24 s
+   * - slow
+     - 272 s and 248 s
+     - 71 s and 60 s
+     - 36 s and 26 s
+   * - fast
+     - 250 s and 229 s
+     - 68 s and 57 s
+     - 41 s and 24 s
+
+912f975 gave the same input P1dB at these corners (-10.85, -10.70 and
+-10.78 dBm), and phase differences of 0.565, 0.424 and 0.749 deg. The shorter
+level grid gives the same compression points to the last digit: the
+slow_hot levels of the 57-level sweep, read at the 35 levels kept, give
+-9.073 dBm in both.
 
 The compression bench at typical compares the model with the transistors in
-state 0010. Its figures are given below.
+state 0010. Its figures are given below (commit 44ef06b, the core extracted,
+``signoff sim signoff/phase_shifter.toml compression --corner typical
+--samples 0``, run alone).
 
 .. list-table::
    :header-rows: 1
@@ -128,16 +201,16 @@ state 0010. Its figures are given below.
      - Value
      - Source
    * - Input P1dB, tone sweep of the whole circuit
-     - -11.75 dBm
-     - schematic
+     - -10.65 dBm
+     - transistors
    * - Input P1dB of the fitted model
-     - -11.95 dBm
+     - -10.85 dBm
      - model
    * - Difference, at most 1 dB
      - 0.20 dB
-     - model and schematic
-   * - Run time
-     - 199 s
+     - model and transistors
+   * - CPU time (wall)
+     - 261 s (261 s)
      -
 
 3. Failures
@@ -245,16 +318,48 @@ their cause and fix.
        which the sign does not turn. The check allowed 1e-6 for an off cell.
      - The sign is checked at the conducting shares alone (above 0.05), the
        shares that the weight fit uses.
-   * - With the extracted core the model bench stops at slow_hot in the weight
-       fit: the law misses one of the I cell's weights by 1.10 % against the
-       1 % tolerance (CI check of commit 0d4f065). Open.
+   * - With the extracted core the model bench stopped at slow_hot in the
+       weight fit: the law a/x + b + c x missed one of the I cell's weights
+       by 1.10 % against the 1 % tolerance (CI check of commit 0d4f065;
+       design review R26).
      - The I cell's phase moves by 17 deg between full share (-125.8 deg)
        and 0.18 share (-142.9 deg) at slow_hot on the extracted core, where
-       the drawn wiring loads the emitter nodes, and the three complex terms
-       of the law follow the weight within 1.5 % only (model bench at
-       slow_hot, run by hand with the share of steer 010 added).
-     - Adding the share of steer 010 to the fit (five shares) gave a miss of
-       1.53 %, so it was not kept. A fourth term d/x^2 fits the same five
-       weights within 0.24 % (fit of that run's weights outside the bench),
-       but needs a term in the Verilog-A model and has not been built. The
-       row stands in signoff/pending.
+       the drawn wiring loads the emitter nodes: that capacitance, charged
+       through an emitter resistance that rises as the share falls, adds a
+       term in 1/x^2 that three terms do not follow. The code table gives a
+       cell only four conducting shares, so the three-term fit had one share
+       to spare, and a four-term fit through those four would pass whatever
+       the weights.
+     - Attempts, each with its figure:
+
+       1. The share of steer 010 added to the three-term fit (five shares):
+          miss 1.53 % (model bench at slow_hot, run by hand). Not kept.
+       2. A fourth term d/x^2, fitted outside the bench to that run's five
+          weights: miss 0.24 %. Not in the model, so not kept as it was.
+       3. The term d/x^2 in the fit and in the Verilog-A model (``id_re`` to
+          ``qd_im``), the core block running all eight steer words (the
+          DAC's 101, 011 and 010 with sign 0 only, so seven conducting shares,
+          six distinct, for four terms), the fit on the relative miss and
+          needing more distinct shares than terms: miss 0.207 %
+          at slow_hot, 0.050 to 0.079 % at the other corners, and the bench
+          meets model_agreement at all five corners (0.08 to 0.21 deg,
+          commit 44ef06b, table above). Kept.
+
+       With the seven shares of attempt 3, three terms miss by 1.08 %
+       (cold_high), 1.16 % (slow), 1.52 % (typical), 1.92 % (fast) and
+       2.13 % (slow_hot) on the relative miss, 0.99 to 1.96 % in the plain
+       least squares of the former fit, so the former law passed at four
+       corners only because it had one share to spare. The plain least
+       squares of four terms miss by 0.055 to 0.234 %, slightly more than
+       the relative fit kept (same runs, fitted outside the bench).
+   * - Seven more core states (attempt 3 above) would have added about a
+       third to the core block's run time.
+     - Each state solved three operating points: an ``op`` for the quad
+       currents and one in each of its two AC analyses.
+     - The quad currents are printed after the state's first AC analysis,
+       whose operating point they are (the same currents to ten digits as
+       an ``op`` after it, slow_hot, steer 111), and the states of steer
+       words outside the code table run with sign 0 alone. The model's
+       compression sweep keeps 1 dB steps from -20 to +10 dBm only. The
+       bench now takes 8 to 10 % less CPU than before at the three corners
+       compared (table above).
