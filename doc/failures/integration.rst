@@ -121,8 +121,7 @@ own as a plot, and the probes now read it there. The trim search used to run
 five codes around its first guess, and now runs the guess and its two
 neighbours, then single codes until the best code's neighbours are all
 simulated. A states run at typical (schematic, `signoff sim` outside CI before commit
-f125cab) fell from 44 to 35 s
-with the same figures. With these changes and the function benches of note
+f125cab) fell from 44 to 35 s with the same figures. With these changes and the function benches of note
 10, the CI check of commit 3e00584 took 1356 s of wall time on 8 cores and
 121 CPU-minutes of user time, and its run folders add up to 123 minutes.
 
@@ -139,11 +138,77 @@ clock edge then reached the Verilog as 0 to x and x to 1, two rising edges, so
 the register took the code on the first and the encoder on the second. The
 bridge now has one threshold at half of VDDD. In a function_short run at
 typical after the change (schematic, `signoff sim` outside CI before commit
-3e00584) the lines move 1.3 ns after
-the clock edge that follows the load edge, one clock later than before.
+3e00584) the lines move 1.3 ns after the clock edge that follows the load
+edge, one clock later than before.
 
 With the true latency known, the benches load one code every clock instead of
 every two. Each window closes 0.5 ns before the next code reaches the encoder,
 so the outputs have 6 ns to settle, as they had before for the gates. In that
 run all four codes were in place, within 0.9 deg of their AC phases, and the
 transient ends at 60.5 ns instead of 90.5 ns.
+
+11. CI over its wall-time aim on the extracted core
+---------------------------------------------------
+
+The specification aims CI at 30 minutes on 8 cores. The CI check of commit
+912f975 on the extracted core took 2289 s. signoff starts the runs in the
+order of the rows, and the locked rows of the states bench come first, so the
+16-code function transient at typical, the longest single run, started only
+after about 63 states runs had ended. The planted faults run after the rows,
+and the longest of them is a four-code transient at typical. The core's own
+configuration ran before the macro's.
+
+A profile of a 12 ns piece of the four-code transient at typical (perf,
+extracted core, commit 912f975) put 57 % of the time in the kit's PSP model
+and its maths library calls and under 0.2 % in the co-simulated logic. The
+24 GHz tone ran through the whole transient, so the time step stayed near
+2 ps between the windows too, where nothing is read. The tone now runs in
+bursts, fully on from 1.5 ns before each window to its end, with 0.3 ns ramps,
+and the largest time step is 20 ps instead of 2.5 ps. Between the windows the
+step grows. The figures of these runs are given below (outside CI with
+`signoff sim ... --samples 0`, extracted core). The burst runs of
+function_short used a copy of commit 912f975 with the burst source, and the
+16-code run commit 300a1fa. The steady runs at slow_hot and of the 16 codes
+are those of the CI check of commit 0d4f065.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+     - Worst to AC
+     - Worst to ideal
+   * - function_short, typical, steady tone
+     - 397 s
+     - 1.90 deg
+     - 2.22 deg
+   * - function_short, typical, bursts from 2.5 ns, 10 ps largest step
+     - 277 s
+     - 1.59 deg
+     - 2.40 deg
+   * - function_short, typical, bursts from 1.5 ns, 20 ps largest step
+     - 217 s
+     - 1.60 deg
+     - 2.40 deg
+   * - function_short, slow_hot, steady tone
+     - 
+     - 2.29 deg
+     - 
+   * - function_short, slow_hot, bursts from 1.5 ns
+     - 229 s
+     - 2.05 deg
+     - 2.18 deg
+   * - function, typical, steady tone
+     - 
+     - 2.11 deg
+     - 2.50 deg
+   * - function, typical, bursts from 1.5 ns
+     - 762 s
+     - 1.80 deg
+     - 2.54 deg
+
+The two burst settings give the same phases within 0.01 deg, so the windows
+see a settled tone. The phase against AC improves by about 0.3 deg, and why
+was not analysed. The two configurations also run side by side in
+`make signoff`, each into its own log, so the core's short check no longer
+waits in front of the macro's.
