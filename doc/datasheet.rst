@@ -479,9 +479,34 @@ the signoff run of commit 0d4f065 (extracted core, power-down window 150 to
 
 The follower base level comes from a replica of the follower and lower-pair
 V_BE over a foot resistor, and the foot's switch runs in triode, so its drop
-rises with the DAC units' saturation voltage. The tails then sit at 0.26 to
-0.38 V, and the DAC units are saturated at every corner, at slow_hot with
-1 mV to spare (bias_stack block bench, schematic).
+rises with the DAC units' saturation voltage. The switch is sized to drop a
+little more than a unit needs, which covers the steering switches and the
+follower base current at 105 C. The least saturation margin of the DAC units
+(drain-source voltage less the model's saturation voltage, one unit of each
+steering group, state 0000) is given below, from the bias_stack block bench
+(schematic core, run outside CI with `make block` on commit 76a8131).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - typical
+     - slow
+     - fast
+     - slow_hot
+     - cold_high
+   * - DAC unit saturation margin
+     - 95 mV
+     - 31 mV
+     - 130 mV
+     - 30 mV
+     - 100 mV
+
+The average gain at slow_hot stays about 3.5 dB below the other corners. It
+follows the npn13G2 library at 105 C and not the DAC, because the same block
+bench at slow_hot with typical or best-case npn13G2 models raises the gain
+of state 0000 by 1.7 and 3.0 dB ("Bias block: design failures and results", section
+2.10).
 
 In a power bench run at typical on commit 1c5b62d (signoff sim, schematic)
 the steering lines took code 0001 at 110.5 ns, one clock after the load edge
