@@ -233,7 +233,102 @@ closed by the change and the test or run named beside it.
      - l = 0.5 um, w = 22.3 um, 8.97 ohm.
      - core DRC; states bench
 
-3. Status at the last run
+3. Findings of the third revision
+---------------------------------
+
+The drawn core was read by a reviewer with no part in it, who worked from the
+specification, the plan, the layout script, the core's netlists, the merge of
+its extraction and the sign-off configurations, by reading and calculation
+without simulation. R17 to R19 come from the 60 mismatch samples of the
+signoff run of commit 912f975 and from one-factor runs at the typical corner,
+R20 to R25 from the reading, and R26 and R27 from both. R26 and R27 are
+closed in this revision. R17 to R25 are open and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The gain trim turns the quadrature by 0.39 to 0.43 deg a code, so the
+       worst mismatch sample at slow (code -13) reaches 8.17 deg.
+     - high
+     - A phase-neutral trim, under 0.1 deg a code at typical, slow and fast.
+     - states bench with the 90 deg state's phase across the trim range;
+       worst sample at slow at 6.5 deg or less (open)
+   * - R18
+     - The dies' trim codes spread from -13 to 6 (about 0.4 dB of I/Q gain).
+       The filter's rppd and the trim units are small.
+     - medium
+     - The largest mismatch contributors, found block by block, get area.
+     - contribution table in the datasheet (open)
+   * - R19
+     - The filter's quadrature follows the absolute rppd value, and hot, the
+       weak cell's weight follows g_m. The fast corner reaches 4.79 deg RMS.
+     - medium
+     - Filter re-centred between its passive extremes, weak-cell weight held
+       over temperature, 3.5 deg RMS at every corner.
+     - states bench at every corner (open)
+   * - R20
+     - Degeneration and trim resistors about 77 um of Metal3 from the
+       emitters, about 2 ohm a side against 8.97 ohm, outside the
+       capacitance-only extraction.
+     - high
+     - Emitter networks beside the emitters, the largest branch nearest.
+     - route table in the datasheet; core DRC and LVS (open)
+   * - R21
+     - One follower decoupling MIM for both cells, reached over 110 to 185 um,
+       and long base feeds, whose inductance is not simulated.
+     - high
+     - A MIM beside each cell's followers and short base feeds.
+     - stability row on the extracted core; block bench with route
+       inductances added (open)
+   * - R22
+     - The steering switches' 0.16 um Metal1 strips carry up to 0.25 mA,
+       about 1.5 mA/um against the kit's 1 mA/um.
+     - medium
+     - Every wire and via inside the kit's DC current density.
+     - current-density table from the script's widths (open)
+   * - R23
+     - The sign quads are one row q1 q3 q4 q2, so each pair's centroid is
+       5.7 um off the cell axis.
+     - medium
+     - Cross-quads, common-centroid.
+     - core DRC and LVS; layout picture (open)
+   * - R24
+     - No contacted substrate ring at any npn13G2; the nearest ties are 30
+       to 50 um away.
+     - medium
+     - Substrate ties beside the quads, lower pairs and followers.
+     - core DRC and LVS (open)
+   * - R25
+     - The extraction merge joins junction areas by parameter name on the
+       first finger's node order, and a blank line raises an exception.
+     - low
+     - Areas joined by terminal, blank lines kept.
+     - unit tests in both orders and with a blank line (open)
+   * - R26
+     - At slow_hot the model bench stopped in its weight fit (1.10 % against
+       1 %), so the model rows had no figure there.
+     - high
+     - The weight law gains a d/x^2 term, fitted over all eight steer words,
+       with more distinct shares than terms.
+     - model_agreement at every corner; test_model_fit
+   * - R27
+     - No check looks at the voltage across a MOS device. The bias block's
+       sg13_lv copy pair had its gate about 1.6 V above its bulk, and the
+       core's rppd print vmax warnings in every run.
+     - medium
+     - The states and power benches print every MOS's largest terminal-pair
+       voltage against the kit's rating, and project rows hold it at every
+       corner. The copy pair is mended.
+     - mos_stress rows of the states and power benches at every corner
+
+4. Status at the last run
 -------------------------
 
 The status below is that of the signoff run of commit 0d4f065 in a clean

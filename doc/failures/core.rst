@@ -1,3 +1,7 @@
+.. ==============================================================================
+.. core.rst   attempts on the drawn adder and DAC core
+.. ==============================================================================
+
 ==========================
 Core design failures
 ==========================
@@ -244,7 +248,7 @@ xn. The quad emitters are low-impedance nodes (about 7 ohm at full current,
 
 With the core drawn and extracted, the states bench at typical chose trim
 code -16, the end of the range, with 0.11 dB of I/Q gain difference left and
-an RMS phase error of 3.38 deg (states bench at typical, run by hand on
+an RMS phase error of 3.38 deg (states bench at typical, run outside CI on
 commit 043fb6c, extracted core with Magic's netlist, filter shunt 740 ohm). The extraction was exactly symmetric between the I and Q
 cells, so the cause lay in the filter. The core's input wiring loads the
 four filter outputs with about 12 fF each and 3.9 fF between ip and in,
@@ -253,13 +257,13 @@ against the 8 fF of the earlier estimate, and this load lifts I above Q.
 The layout was mended first. In the VGA cell the return of the bp line ran
 1 um from the bn line. With 2 um between them and the two inputs 4 um apart,
 the ip to in coupling fell to 1.65 fF and each input to 10.7 fF, and the trim
-moved to -14 (3.33 deg, the same bench run by hand on commit cdf4ec0). The estimates of wires.spice now cover only the
+moved to -14 (3.33 deg, the same bench run outside CI with `signoff sim` on commit cdf4ec0). The estimates of wires.spice now cover only the
 routes outside the core, so the ndac and nfol lines dropped from 40 and
 30 fF to 12 fF, as the lines inside the core are extracted.
 
 The filter's shunt across each inductor was then lowered. The table below
 gives the states bench at typical on the extracted core (Magic's netlist),
-run by hand on copies of commit cdf4ec0 with only the length of that rppd
+run outside CI with `signoff sim` on copies of commit cdf4ec0 with only the length of that rppd
 (1 um wide) changed.
 
 .. list-table::
@@ -320,8 +324,8 @@ each keeps its own mismatch. The macro's configuration simulates this netlist
 through its extracted key, and signoff compares it with the schematic and with
 Magic's capacitance in every run. function_short at typical then took 7.4
 minutes of wall time on a loaded machine (6.4 CPU-minutes with the
-extraction, run by hand on the tree of commit 6b7ac1f). The states bench at
-typical gave trim code 0 and 1.81 deg on the joined netlist (run by hand on
+extraction, run outside CI on the tree of commit 6b7ac1f). The states bench at
+typical gave trim code 0 and 1.81 deg on the joined netlist (run outside CI on
 the same tree) against code -1 and 1.85 deg on Magic's own (CI check of
 a7661d8), both extracted.
 

@@ -1,3 +1,7 @@
+.. ==============================================================================
+.. model.rst   attempts on the behavioural model and its fits
+.. ==============================================================================
+
 ===============================================
 Behavioural model design failures
 ===============================================
@@ -333,7 +337,8 @@ their cause and fix.
      - Attempts, each with its figure:
 
        1. The share of steer 010 added to the three-term fit (five shares):
-          miss 1.53 % (model bench at slow_hot, run by hand). Not kept.
+          miss 1.53 % (model bench at slow_hot, run outside CI with `signoff sim`
+          on the tree of commit 912f975). Not kept.
        2. A fourth term d/x^2, fitted outside the bench to that run's five
           weights: miss 0.24 %. Not in the model, so not kept as it was.
        3. The term d/x^2 in the fit and in the Verilog-A model (``id_re`` to
