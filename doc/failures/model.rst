@@ -338,7 +338,7 @@ their cause and fix.
 
        1. The share of steer 010 added to the three-term fit (five shares):
           miss 1.53 % (model bench at slow_hot, run outside CI with `signoff sim`
-          on the tree of commit 912f975). Not kept.
+          before commit 4d7031e). Not kept.
        2. A fourth term d/x^2, fitted outside the bench to that run's five
           weights: miss 0.24 %. Not in the model, so not kept as it was.
        3. The term d/x^2 in the fit and in the Verilog-A model (``id_re`` to
