@@ -654,8 +654,9 @@ The benches are listed below.
        Tail currents of both cells and every npn13G2 probed
    * - function, function_short
      - The RTL through d_cosim loads 16 (or 4) codes, one every clock at
-       100 MHz, with a 20 mV tone at 24 GHz. Each code is read in the last
-       3.5 ns before the next code reaches the encoder. It must be held by the
+       100 MHz, with 20 mV bursts of a 24 GHz tone that start 1.5 ns before
+       each window. Each code is read in the last 3.5 ns before the next code
+       reaches the encoder. It must be held by the
        control lines, lie within
        3 deg of the phase of an AC run of the same code, which the bench makes
        after the transient, and within 11.25 deg of code 0000 plus k steps
