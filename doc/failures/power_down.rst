@@ -74,3 +74,42 @@ IREF (uA)                                 100      100      100      100      10
 VDD less the iref pin, least (V)          1.014    0.818    1.209    0.820    1.018
 npn13G2 collector-emitter, highest (V)    1.280    1.312    1.305    1.256    1.382
 ========================================= ======== ======== ======== ======== =========
+
+6. At the crossing fast_wcs_cold_high the power bench printed -0.013 uA, with
+   VDD drawing 0.158 uA and about 0.17 uA returned at VDDD (`signoff sim
+   benches/crossings/crossings.toml power --corner fast_wcs_cold_high
+   --samples 0`, run outside CI on commit b229f92, extracted core with the
+   other blocks as schematics). No current flows from VDD to VDDD. Copies of that deck with
+   0 V sources in series with every VDDD branch show each branch drawing
+   current, and with the clock stopped after 115 ns VDDD draws 0.019 uA, of
+   which 0.016 uA is logic leakage. The negative figure comes from the bench's
+   sampling. The figures are means of samples that `linearize` puts on a 0.1 ns
+   grid, while the clock gate (sg13g2_lgcp_1) takes its charge in spikes about
+   50 ps wide. At each rising edge of CLK its two PMOS devices gated by CLK
+   return up to 66 uA into VDDD, the CLKBB inverter then draws up to 216 uA,
+   and CLKBB overshoots to 1.353 V, so that inverter returns 21 uA just at the
+   grid point. That one sample makes the mean negative at -40 C. The clock gate
+   takes 12.7 fC from VDDD in every clock period at -40 C, most of it on the
+   falling edge.
+
+   The following table gives the power-down figures in uA integrated over the
+   simulator's own time points in four whole clock periods (150 to 190 ns),
+   against what the bench prints. The fast row comes from `signoff sim
+   signoff/phase_shifter.toml power --corner fast --samples 0` on the same
+   commit and its traced copy.
+
+   ===================== ======= ================= ============ ======= ========
+   Corner                VDD     VDDD, clock gate  VDDD, rest   Total   Printed
+   ===================== ======= ================= ============ ======= ========
+   fast_wcs_cold_high    0.158   1.269             0.019        1.446   -0.013
+   fast (105 C)          2.107   1.350             0.841        4.298   2.987
+   ===================== ======= ================= ============ ======= ========
+
+   The current is the clock gate's own switching at 100 MHz, which the row
+   includes, and the macro is not at fault. The fault lies in the bench, which
+   prints the fast corner 1.31 uA low, so the margin against 5 uA is 0.70 uA
+   and not 2.01 uA. The mend belongs in the power bench. The averages should come from the
+   unlinearized vectors (ngspice's `meas avg` before `linearize`, or a
+   trapezoid over the raw points), over a whole number of clock periods,
+   because the window of 150 to 195 ns holds five rising edges and four
+   falling ones.
