@@ -171,3 +171,54 @@ def vce_max(collector, emitter, current, threshold=10e-6):
     if not np.any(active):
         raise MeasureError("vce: no device conducts, so no active voltage exists")
     return float(np.max((collector - emitter)[active]))
+
+
+# ------------------------------------------------------------------------------
+# Device voltages
+# ------------------------------------------------------------------------------
+MOS_PAIRS = {
+    "gate-source":  ("gate", "source"),
+    "gate-drain":   ("gate", "drain"),
+    "drain-source": ("drain", "source"),
+    "gate-bulk":    ("gate", "bulk"),
+}
+RESISTOR_PAIRS = {
+    "end-end":   ("first", "second"),
+    "first-body":  ("first", "body"),
+    "second-body": ("second", "body"),
+}
+
+
+def pair_voltages(terminals, pairs):
+    """Largest magnitude of each terminal-pair voltage of each device over
+    its samples, as {pair: array over devices}. Each terminal is an array of
+    device by sample."""
+    names = {name for pair in pairs.values() for name in pair}
+    missing = names - set(terminals)
+    if missing:
+        raise MeasureError(f"terminal voltages: no {', '.join(sorted(missing))}")
+    arrays = {name: _finite(np.atleast_2d(terminals[name]), f"{name} voltage") for name in names}
+    shapes = {array.shape for array in arrays.values()}
+    if len(shapes) != 1:
+        raise MeasureError("terminal voltages differ in shape")
+    return {label: np.max(np.abs(arrays[a] - arrays[b]), axis=1) for label, (a, b) in pairs.items()}
+
+
+def worst_stress(voltages, ratings):
+    """The largest terminal-pair voltage against its device's rating, as
+    (ratio, device index, pair). Ties go to the first device and pair."""
+    ratings = _finite(ratings, "ratings")
+    if np.any(ratings <= 0):
+        raise MeasureError("ratings: a rating of zero or less")
+    if not voltages:
+        raise MeasureError("stress: no terminal pairs")
+    best = None
+    for pair, volts in voltages.items():
+        volts = _finite(volts, f"{pair} voltage")
+        if volts.shape != ratings.shape:
+            raise MeasureError(f"stress: {volts.size} {pair} voltages for {ratings.size} ratings")
+        ratio = volts / ratings
+        device = int(np.argmax(ratio))
+        if best is None or ratio[device] > best[0]:
+            best = (float(ratio[device]), device, pair)
+    return best

@@ -1,13 +1,15 @@
 # ==============================================================================
-# netlist.py   npn13G2 instances of a SPICE hierarchy
+# netlist.py   npn13G2 and MOS instances of a SPICE hierarchy
 # ==============================================================================
-"""Finds every npn13G2 under a top instance, with the flat names ngspice gives
-its device and its collector and emitter nodes."""
+"""Finds every npn13G2 and every kit MOS under a top instance, with the flat
+names ngspice gives the device and its nodes."""
 
 import dataclasses
 import re
 
 DEVICE = "npn13g2"
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+RESISTOR = "rppd"
 GLOBAL_NODES = {"0", "gnd"}
 
 
@@ -21,6 +23,24 @@ class Transistor:
     collector: str
     base: str
     emitter: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Mosfet:
+    device: str       # flat instance name, for the log
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Resistor:
+    device: str       # flat instance name, as the model's warnings name it
+    first: str
+    second: str
+    body: str
 
 
 def _lines(text):
@@ -66,9 +86,9 @@ def _flat_name(segments, flat_from):
     return ".".join(segments[:flat_from]) + "." + "_".join(segments[flat_from:])
 
 
-def transistors(text, top_line, flat=()):
-    """The npn13G2 devices below the instance line top_line. Instances of the
-    cells in flat are named as their extracted netlist names them."""
+def _walk(text, top_line, flat, models, make):
+    """Every instance of a cell in models below top_line, made into a record
+    by make(flat name, cell, outer nodes, line)."""
     found = []
     cells = subcircuits(text)
     flat = {name.lower() for name in flat}
@@ -78,10 +98,8 @@ def transistors(text, top_line, flat=()):
         here = [*segments, name]
         outer = [mapping.get(node, node if node in GLOBAL_NODES or not segments else _flat_name([*segments, node], flat_from))
                  for node in nodes]
-        if cell == DEVICE:
-            if len(outer) < 3:
-                raise NetlistError(f"npn13G2 with fewer than three nodes: {line}")
-            found.append(Transistor(f"q.{_flat_name(here, flat_from)}.qnpn13g2", *outer[:3]))
+        if cell in models:
+            found.append(make(_flat_name(here, flat_from), cell, outer, line))
             return
         if cell not in cells:
             return
@@ -94,6 +112,46 @@ def transistors(text, top_line, flat=()):
             walk(child, here, inner, below)
 
     walk(top_line.lower(), [], {}, None)
+    return found
+
+
+def transistors(text, top_line, flat=()):
+    """The npn13G2 devices below the instance line top_line. Instances of the
+    cells in flat are named as their extracted netlist names them."""
+    def make(name, cell, outer, line):
+        if len(outer) < 3:
+            raise NetlistError(f"npn13G2 with fewer than three nodes: {line}")
+        return Transistor(f"q.{name}.qnpn13g2", *outer[:3])
+
+    found = _walk(text, top_line, flat, (DEVICE,), make)
     if not found:
         raise NetlistError("no npn13G2 below the top instance")
+    return found
+
+
+def mosfets(text, top_line, flat=()):
+    """The kit MOS devices below the instance line top_line, with drain, gate,
+    source and bulk in that order, named as transistors() names them."""
+    def make(name, cell, outer, line):
+        if len(outer) != 4:
+            raise NetlistError(f"{cell} without exactly four nodes: {line}")
+        return Mosfet(name, cell, *outer)
+
+    found = _walk(text, top_line, flat, MOS_MODELS, make)
+    if not found:
+        raise NetlistError("no MOS device below the top instance")
+    return found
+
+
+def resistors(text, top_line, flat=()):
+    """The rppd resistors below the instance line top_line, with both ends and
+    the body node."""
+    def make(name, cell, outer, line):
+        if len(outer) != 3:
+            raise NetlistError(f"rppd without exactly three nodes: {line}")
+        return Resistor(name, *outer)
+
+    found = _walk(text, top_line, flat, (RESISTOR,), make)
+    if not found:
+        raise NetlistError("no rppd below the top instance")
     return found

@@ -34,6 +34,11 @@ BLOCKS = ("qaf", "core", "gilbert_vga", "dac", "bias", "wires")
 # The deck probes the core as its extraction names it (xvi.ep becomes xvi_ep),
 # so it runs on the drawn core and not with --schematic.
 DRAWN = ("core",)
+DRAWN_CELLS = ("core", "gilbert_vga", "dac")
+# The MOS of the core are taken from its extraction, whose nets differ from
+# the schematic's in places, and the top level's kit cells from the kit.
+EXTRACTED_CORE = "build/layout/core_merged.spice"
+STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TAILS = {
     "tail_i": ("xdut.xcore.xvi_xqlp", "xdut.xcore.xvi_xqln"),
     "tail_q": ("xdut.xcore.xvq_xqlp", "xdut.xcore.xvq_xqln"),
@@ -48,6 +53,22 @@ def devices():
     files = [simulate.ROOT / "circuits" / f"{block}.spice" for block in BLOCKS]
     text = "\n".join(path.read_text() for path in [*files, *(simulate.ROOT / level for level in simulate.LEVELS)])
     return netlist.transistors(text, simulate.TOP, flat=DRAWN)
+
+
+def mos_devices():
+    """Every MOS below the top level, the drawn core as extracted."""
+    extracted = simulate.ROOT / EXTRACTED_CORE
+    if not extracted.exists():
+        raise PowerError(f"{EXTRACTED_CORE} is missing; make layout writes it")
+    try:
+        kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / STDCELLS
+    except KeyError:
+        raise PowerError("PDK_ROOT is not set, so the kit cells cannot be read") from None
+    if not kit.exists():
+        raise PowerError(f"no kit cells at {kit}")
+    files = [simulate.ROOT / "circuits" / f"{block}.spice" for block in BLOCKS if block not in DRAWN_CELLS]
+    paths = [extracted, *files, *(simulate.ROOT / level for level in simulate.LEVELS), kit]
+    return netlist.mosfets("\n".join(path.read_text() for path in paths), simulate.TOP)
 
 
 def current(device):
@@ -74,15 +95,18 @@ def logic_sources():
 
 def deck_text():
     found = devices()
+    mosfets = mos_devices()
     names = {device.device for device in found}
     for pair in TAILS.values():
         for path in pair:
             if f"q.{path}.qnpn13g2" not in names:
                 raise PowerError(f"no npn13G2 at {path} for the tail current")
-    nodes = sorted({node for device in found for node in (device.collector, device.emitter)} - {"0"})
+    nodes = {node for device in found for node in (device.collector, device.emitter)}
+    nodes = sorted((nodes | {node for device in mosfets for node in simulate.device_nodes(device)}) - {"0", "vdd", "iref"})
     controls = [f"v({name})" for name in codes.controls(CODE).levels()]
     vectors = ["i(vdd)", "i(vddd)", "i(virefs)", "v(vdd)", "v(iref)", *controls, *(f"v({node})" for node in nodes),
                *(current(device.device) for device in found)]
+    vectors = list(dict.fromkeys(vectors))
     trim = codes.trim_levels(0)
     pd_points = [(0, "{vddd}"), (RELEASE_NS, "{vddd}"), (RELEASE_NS + EDGE_NS, "0"),
                  (ENTRY_NS, "0"), (ENTRY_NS + EDGE_NS, "{vddd}")]
@@ -150,7 +174,7 @@ def window_mean(data, name, window_ns):
     return float(np.mean(window(data, name, window_ns)))
 
 
-def figures(data, found):
+def figures(data, found, mosfets=()):
     """Each figure, or the reason it cannot be had. One figure that fails to
     measure leaves the others standing, and signoff fails its rows alone."""
     for name in ("time", "i(vdd)", "i(vddd)", "i(virefs)"):
@@ -192,6 +216,16 @@ def figures(data, found):
     figure("vce_max_v", lambda: measure.vce_max([volts(device.collector) for device in found],
                                                 [volts(device.emitter) for device in found],
                                                 [data[current(device.device)] for device in found], CONDUCTING_A))
+
+    # Every MOS through entry, release and the active window
+    if mosfets:
+        try:
+            stress, line, table = simulate.mos_stress(list(mosfets), simulate.node_reader(data))
+            results |= stress
+            results["mos_stress_worst"] = line
+            results["mos_stress_table"] = table
+        except measure.MeasureError as error:
+            results["mos_stress_ratio_max"] = error
     return results
 
 
@@ -204,11 +238,17 @@ def main(arguments):
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     except KeyError:
         raise SystemExit("power: SIGNOFF_DIR is not set; run this through signoff") from None
-    for name, value in figures(read(folder / "power.txt"), devices()).items():
+    results = figures(read(folder / "power.txt"), devices(), mos_devices())
+    if "mos_stress_table" in results:
+        (folder / "mos_stress.txt").write_text(results.pop("mos_stress_table"))
+    worst = results.pop("mos_stress_worst", None)
+    for name, value in results.items():
         if isinstance(value, Exception):
             print(f"power: {name} not measured: {value}", file=sys.stderr)
         else:
             print(f"{name} = {value:.4f}")
+    if worst:
+        print(worst)
 
 
 if __name__ == "__main__":

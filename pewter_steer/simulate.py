@@ -135,16 +135,29 @@ def read_complex(path):
     return found
 
 
+def _hierarchy(cells):
+    return "\n".join(pathlib.Path(path).read_text() for path in [cells, *(ROOT / level for level in LEVELS)])
+
+
 def transistors(cells):
-    text = "\n".join(pathlib.Path(path).read_text() for path in [cells, *(ROOT / level for level in LEVELS)])
-    return netlist.transistors(text, TOP)
+    return netlist.transistors(_hierarchy(cells), TOP)
 
 
-def probe_lines(devices):
+def mosfets(cells):
+    return netlist.mosfets(_hierarchy(cells), TOP)
+
+
+def resistors(cells):
+    return netlist.resistors(_hierarchy(cells), TOP)
+
+
+def probe_lines(devices, others=()):
     """Print the collector and emitter voltages and the collector current of
-    every npn13G2 after an operating point."""
-    nodes = sorted({node for device in devices for node in (device.collector, device.emitter)} - {"0"})
-    lines = [f"print v({node})" for node in nodes]
+    every npn13G2 after an operating point, and every node of the other
+    devices (MOS and resistors)."""
+    nodes = {node for device in devices for node in (device.collector, device.emitter)}
+    nodes |= {node for device in others for node in device_nodes(device)}
+    lines = [f"print v({node})" for node in sorted(nodes - {"0"})]
     lines += [f"print @{device.device}[ic]" for device in devices]
     return lines
 
@@ -158,3 +171,114 @@ def vce_of(values, devices):
     emitter = [volts(device.emitter) for device in devices]
     current = [values[f"@{device.device}[ic]"] for device in devices]
     return measure.vce_max(collector, emitter, current)
+
+
+# ------------------------------------------------------------------------------
+# Voltages across MOS and rppd
+# ------------------------------------------------------------------------------
+# One rating covers every terminal pair of a MOS, because the kit states its
+# limits as V_GS alone. SG13G2 Process Specification, Rev. 1.2, Section 2
+# (Process Control Parameters):
+#   Sections 2.1 to 2.3, NMOS, PMOS and iNMOS    V_GS <= 1.65 V at 125 C
+#   Sections 2.4 to 2.6, HV-NMOS, HV-PMOS, HV-iNMOS  V_GS <= 3.3 V (maximum) at 27 C
+# Section 1 (General Information) gives the oxides as 1.2 V logic and 3.3 V
+# supply. The HV-NMOS limit is stated for gate lengths of 0.6 um and more,
+# and the short HV switches here see at most VDD.
+MOS_RATING_V = {
+    "sg13_lv": 1.65,
+    "sg13_hv": 3.3,
+}
+
+
+def device_nodes(device):
+    if isinstance(device, netlist.Mosfet):
+        return (device.drain, device.gate, device.source, device.bulk)
+    return (device.first, device.second, device.body)
+
+
+def rating_v(device):
+    family = device.model.rsplit("_", 1)[0]
+    if family not in MOS_RATING_V:
+        raise measure.MeasureError(f"{device.device}: no rating for {device.model}")
+    return MOS_RATING_V[family]
+
+
+def terminals(devices, volts, names):
+    """{terminal: device by sample array} from volts(node), an array over
+    the samples, for the named terminals of each device."""
+    return {name: np.array([np.atleast_1d(volts(getattr(device, name))) for device in devices]) for name in names}
+
+
+def node_reader(values):
+    """volts(node) over samples, from a list of {v(node): value} or a dict of
+    arrays; node 0 reads as zero."""
+    def volts(node):
+        if isinstance(values, dict):
+            if node == "0":
+                return np.zeros_like(next(iter(values.values())))
+            if f"v({node})" not in values:
+                raise measure.MeasureError(f"no voltage of {node}")
+            return values[f"v({node})"]
+        if node == "0":
+            return np.zeros(len(values))
+        missing = [index for index, sample in enumerate(values) if f"v({node})" not in sample]
+        if missing:
+            raise measure.MeasureError(f"no voltage of {node} in sample {missing[0]}")
+        return np.array([sample[f"v({node})"] for sample in values])
+    return volts
+
+
+PAIR_LABELS = {"gate-source": "vgs", "gate-drain": "vgd", "drain-source": "vds", "gate-bulk": "vgb"}
+
+
+def mos_stress(devices, volts):
+    """Figures of the terminal-pair voltages of every MOS, the worst device
+    for the log, and a table of every device."""
+    found = measure.pair_voltages(terminals(devices, volts, ("drain", "gate", "source", "bulk")), measure.MOS_PAIRS)
+    ratings = np.array([rating_v(device) for device in devices])
+    ratio, index, pair = measure.worst_stress(found, ratings)
+    figures = {"mos_stress_ratio_max": ratio}
+    for family in MOS_RATING_V:
+        members = np.array([device.model.startswith(family) for device in devices])
+        if not np.any(members):
+            raise measure.MeasureError(f"no {family} device")
+        short = family.split("_")[1]
+        for label, name in PAIR_LABELS.items():
+            figures[f"mos_{short}_{name}_max_v"] = float(np.max(found[label][members]))
+    worst = devices[index]
+    line = (f"largest MOS stress: {worst.device} ({worst.model}, d {worst.drain}, g {worst.gate}, "
+            f"s {worst.source}, b {worst.bulk}) {pair} {found[pair][index]:.4f} V, rating {ratings[index]:g} V")
+    rows = [f"{'device':<32} {'model':<13} {'vgs':>7} {'vgd':>7} {'vds':>7} {'vgb':>7} {'rating':>6} {'ratio':>6}"]
+    for at, device in enumerate(devices):
+        volts_row = " ".join(f"{found[label][at]:7.4f}" for label in PAIR_LABELS)
+        rows.append(f"{device.device:<32} {device.model:<13} {volts_row} {ratings[at]:6.2f} "
+                    f"{max(found[label][at] for label in PAIR_LABELS) / ratings[at]:6.3f}")
+    return figures, line, "\n".join(rows) + "\n"
+
+
+VMAX_WARNING = re.compile(r"(?m)^OSDI\(debug\) n\.(\S+)\.nr1: WARNING: V\((i[12]),c\) voltage is greater than specified by vmax")
+
+
+def vmax_warned(log):
+    """The rppd instances that the r3_cmc model warned about, by flat name."""
+    return sorted({name.lower() for name, _ in VMAX_WARNING.findall(log)})
+
+
+def resistor_voltages(resistors, warned, volts):
+    """Figures of the final operating point across the rppd that the model
+    warned about, and the worst one for the log."""
+    by_name = {resistor.device: resistor for resistor in resistors}
+    unknown = [name for name in warned if name not in by_name]
+    if unknown:
+        raise measure.MeasureError(f"vmax warning on {unknown[0]}, which is no rppd of the netlist")
+    figures = {"rppd_vmax_warned": len(warned)}
+    if not warned:
+        return figures, "no rppd vmax warnings"
+    chosen = [by_name[name] for name in warned]
+    found = measure.pair_voltages(terminals(chosen, volts, ("first", "second", "body")), measure.RESISTOR_PAIRS)
+    ratio, index, pair = measure.worst_stress(found, np.ones(len(chosen)))
+    figures["rppd_warned_voltage_max_v"] = ratio
+    worst = chosen[index]
+    line = (f"largest voltage across a warned rppd: {worst.device} (ends {worst.first}, {worst.second}, "
+            f"body {worst.body}) {pair} {ratio:.4f} V")
+    return figures, line

@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from . import codes, header, measure, simulate, trim
+from . import codes, header, measure, netlist, simulate, trim
 
 AC_SWEEP = "ac lin 5 23g 25g"
 
@@ -21,10 +21,10 @@ AC_SWEEP = "ac lin 5 23g 25g"
 KEEP_OPERATING_POINT = "option keepopinfo"
 
 
-def state_block(label, alters, devices, probe):
+def state_block(label, alters, devices, probe, others=()):
     lines = [*alters, AC_SWEEP, f"wrdata {label}.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)"]
     if probe:
-        lines += ["setplot op1", f"echo begin {label}", *simulate.probe_lines(devices), f"echo end {label}"]
+        lines += ["setplot op1", f"echo begin {label}", *simulate.probe_lines(devices, others), f"echo end {label}"]
     return [*lines, "destroy all"]
 
 
@@ -102,9 +102,12 @@ def main():
     code, gain_i, gain_q = find_trim(env, folder, vddd_typical)
 
     devices = simulate.transistors(env["netlist"])
+    mosfets = simulate.mosfets(env["netlist"])
+    resistors = simulate.resistors(env["netlist"])
     control = [KEEP_OPERATING_POINT]
     for state in codes.CODES:
-        control += state_block(f"state{state:02d}", simulate.alter_lines(state, code, vddd), devices, True)
+        control += state_block(f"state{state:02d}", simulate.alter_lines(state, code, vddd), devices, True,
+                               [*mosfets, *resistors])
     text = simulate.deck(pathlib.Path(env["header"]), env["netlist"], simulate.bench_text(), control)
     log = simulate.run(text, folder, "states")
 
@@ -112,9 +115,14 @@ def main():
     phases = [result["phase_deg"] for result in results]
     gains = [result["gain_db"] for result in results]
     errors = measure.state_phase_errors(phases)
-    vce = max(simulate.vce_of(section(log, f"state{state:02d}"), devices) for state in codes.CODES)
+    points = [section(log, f"state{state:02d}") for state in codes.CODES]
+    vce = max(simulate.vce_of(values, devices) for values in points)
+    volts = simulate.node_reader(points)
+    stress, stress_line, stress_table = simulate.mos_stress(mosfets, volts)
+    across, across_line = simulate.resistor_voltages(resistors, simulate.vmax_warned(log), volts)
 
     (folder / "states_table.txt").write_text(state_table(phases, errors, gains))
+    (folder / "mos_stress.txt").write_text(stress_table)
     print(f"trim_code = {code}")
     print(f"trim_margin_codes = {trim.margin(code)}")
     print(f"trim_gain_difference_db = {gain_i[code] - gain_q[code]:.4f}")
@@ -126,11 +134,18 @@ def main():
     print(f"average_gain_db = {measure.average_gain(gains):.4f}")
     print(f"s11_worst_db = {measure.worst([result['s11_db'] for result in results]):.3f}")
     print(f"vce_max_v = {vce:.4f}")
+    for name, value in stress.items():
+        print(f"{name} = {value:.4f}")
+    for name, value in across.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(stress_line)
+    print(across_line)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (simulate.SimulationError, measure.MeasureError, trim.TrimError, header.HeaderError) as error:
+    except (simulate.SimulationError, measure.MeasureError, trim.TrimError, header.HeaderError,
+            netlist.NetlistError) as error:
         print(f"states: {error}", file=sys.stderr)
         sys.exit(1)
