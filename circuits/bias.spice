@@ -30,11 +30,12 @@ xbf2n act pdh vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8
 xmref ndac ndac vss vss sg13_hv_nmos w=30u l=1u ng=1 as=12p ad=12p ps=60.8u pd=60.8u  $ exactly one DAC unit
 * Copy diode on top of the reference, so iref sits one V_GS above ndac. The
 * copy pair is sg13_lv for its low V_GS, which leaves the shared reference
-* 0.98 V under VDD at the slow corner (0.22 V with sg13_hv). Both gates sit
+* 0.90 V under VDD at the slow corner (0.22 V with sg13_hv). Both gates sit
 * at iref, above a bulk on vss, and the release kick lifts them further, so
-* the pair is wide and runs near weak inversion to keep that under the 1.65 V
-* of the thin oxide. At l = 8 um the gate load on iref slowed wake-up.
-xmcas iref iref ndac vss sg13_lv_nmos w=80u l=4u ng=4 as=27.2p ad=27.2p ps=162.72u pd=162.72u  $ wide for low V_GS, long for low output conductance
+* the pair is wide for a low V_GS to keep that under the 1.65 V of the thin
+* oxide. At l = 8 um the gate load on iref slowed wake-up, and at w = 80 um
+* the mirror reference's drain voltage moved the fast tails.
+xmcas iref iref ndac vss sg13_lv_nmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u  $ wide for low V_GS, long for low output conductance
 
 * ------------------------------------------------------------------------------
 * PMOS mirror from VDD
@@ -42,7 +43,7 @@ xmcas iref iref ndac vss sg13_lv_nmos w=80u l=4u ng=4 as=27.2p ad=27.2p ps=162.7
 * The mirror reference shares gate and source with the copy diode, so it takes
 * IREF without looking at ndac. A release kick on ndac moves both ends and
 * leaves the feed below unchanged, which a reference gated by ndac would not.
-xmc0  mcas  iref ndac vss sg13_lv_nmos w=80u l=4u ng=4 as=27.2p ad=27.2p ps=162.72u pd=162.72u  $ same device as xmcas
+xmc0  mcas  iref ndac vss sg13_lv_nmos w=40u l=4u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u  $ same device as xmcas
 xs0   pgate act  mcas vss sg13_hv_nmos w=80u l=0.5u ng=4 as=20p ad=20p ps=100u pd=100u  $ wide, keeps xmc0 saturated at slow
 xp0   pgate pgate vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 as=8p ad=8p ps=40.8u pd=40.8u  $ wide, low V_SG leaves headroom
 * mirror off in power-down
