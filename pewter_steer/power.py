@@ -34,10 +34,7 @@ BLOCKS = ("qaf", "core", "gilbert_vga", "dac", "bias", "wires")
 # The deck probes the core as its extraction names it (xvi.ep becomes xvi_ep),
 # so it runs on the drawn core and not with --schematic.
 DRAWN = ("core",)
-DRAWN_CELLS = ("core", "gilbert_vga", "dac")
-# The MOS of the core are taken from its extraction, whose nets differ from
-# the schematic's in places, and the top level's kit cells from the kit.
-EXTRACTED_CORE = "build/layout/core_merged.spice"
+# The kit cells of the top level are walked from the kit's own netlist
 STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TAILS = {
     "tail_i": ("xdut.xcore.xvi_xqlp", "xdut.xcore.xvi_xqln"),
@@ -56,19 +53,21 @@ def devices():
 
 
 def mos_devices():
-    """Every MOS below the top level, the drawn core as extracted."""
-    extracted = simulate.ROOT / EXTRACTED_CORE
-    if not extracted.exists():
-        raise PowerError(f"{EXTRACTED_CORE} is missing; make layout writes it")
+    """Every MOS below the top level, the core named as its extraction names
+    it. The I cell's spare trim switches have their gates on vss and sit on
+    nets that the drawing leaves unlabelled, so the deck cannot name them.
+    They are left out here; the labelled trim switches beside them see the
+    same voltages, and the states bench reads all of them."""
     try:
         kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / STDCELLS
     except KeyError:
         raise PowerError("PDK_ROOT is not set, so the kit cells cannot be read") from None
     if not kit.exists():
         raise PowerError(f"no kit cells at {kit}")
-    files = [simulate.ROOT / "circuits" / f"{block}.spice" for block in BLOCKS if block not in DRAWN_CELLS]
-    paths = [extracted, *files, *(simulate.ROOT / level for level in simulate.LEVELS), kit]
-    return netlist.mosfets("\n".join(path.read_text() for path in paths), simulate.TOP)
+    files = [simulate.ROOT / "circuits" / f"{block}.spice" for block in BLOCKS]
+    paths = [*files, *(simulate.ROOT / level for level in simulate.LEVELS), kit]
+    found = netlist.mosfets("\n".join(path.read_text() for path in paths), simulate.TOP, flat=DRAWN)
+    return [device for device in found if not (device.device.startswith("xdut.xcore.") and device.gate == "0")]
 
 
 def current(device):
