@@ -191,6 +191,49 @@ Supply current (mA)                 11.44 / 12.10 12.62 / 12.72 13.02 / 13.29 11
 npn13G2 V_CE at release (V)         1.256 / 1.189 1.280 / 1.257 1.305 / 1.212 1.312 / 1.309 1.382 / 1.379
 =================================== ============= ============= ============= ============= =============
 
+2.10 Copy pair gate above the thin-oxide rating
+-----------------------------------------------
+
+The copy pair (xmcas, xmc0) has its gate on the iref pin and its bulk on vss,
+so its gate-bulk voltage is the iref pin voltage, ndac plus one V_GS with body
+effect. The release kick on ndac lifts both for a few nanoseconds. With the
+pair at w = 20 um and l = 4 um the power bench gave 1.678 V from gate to bulk
+3.2 ns after release at slow_hot, 1.7 % over the 1.65 V rating of the thin
+oxide (SG13G2 Process Specification, Section 2.1), and 1.637 V at slow. Its
+steady level is 1.58 V at both corners (power bench, extracted core, tree of
+commit 95fb554). doc/failures/device_voltages.rst describes the measurement.
+
+The bulk must stay on vss, because the kit has no isolated sg13_lv NMOS
+model, and an sg13_hv pair leaves the iref pin too close to VDD (section
+2.7). The pair was widened instead, which lowers its V_GS at the same length
+and so keeps the output conductance that section 2.8 asked for. Two widths
+were compared with the power bench (extracted core), as listed in the
+following table. The width of 80 um was committed as 4179b1c first. The
+slow_hot runs of both wider pairs used their netlists before the comments
+were written, and the 40 um runs at slow and fast were repeated on commit
+0ebc8cf with the same figures.
+
+=================================== ================= ================= =================
+Quantity                            slow_hot          slow              fast
+                                    20 / 40 / 80 um   20 / 40 / 80 um   20 / 40 / 80 um
+=================================== ================= ================= =================
+Copy pair gate to bulk, largest (V) 1.678/1.541/1.412 1.637/1.548/1.457 1.551/1.406/1.276
+VDD less iref pin, least (V)        0.820/0.947/1.066 0.818/0.900/0.984 1.209/1.329/1.437
+Wake-up (ns)                        15.0/19.4/24.1    19.2/19.5/20.8    13.8/17.7/22.4
+Supply current (mA)                 12.10/12.24/12.44 11.85/11.86/11.93 13.29/13.61/14.12
+ndac, power-down to active (mV)     -3.7/-2.2/0.0     -5.2/-5.1/-4.4    +4.3/+7.4/+12.3
+=================================== ================= ================= =================
+
+A wider pair has a lower V_GS, so the copy diode's drain-source voltage falls
+while the mirror reference's stays near 0.82 V. At fast the difference grows
+from 0.24 V at 20 um to 0.35 V at 40 um and 0.45 V at 80 um (active window),
+and the mirror reference carries more than the copy. The feed then lifts ndac by 12.3 mV while active,
+adds 0.83 mA of supply current and 8.6 ns of wake-up at fast. The pair at
+40 um (commit 071d60b) keeps the gate 6.6 % under the rating at slow_hot and
+leaves the worst wake-up at 19.5 ns (slow) against 19.2 ns before. It costs
+3.1 mV of ndac shift and 0.32 mA of supply current at fast. The power-down
+current does not change (1.19 uA at slow_hot, 2.99 uA at fast).
+
 3. Results
 ==========
 
@@ -220,7 +263,8 @@ iref pin voltage, active (V)            1.49     1.58     1.39     1.58     1.58
 VDD minus iref pin, least (V)           1.01     0.82     1.21     0.82     1.02      1.20
 ======================================= ======== ======== ======== ======== ========= ========
 
-The ndac shift and the iref figures come from bias_op.sp. A sign change moves
+The ndac shift and the iref figures come from bias_op.sp, with the copy pair
+at w = 20 um; section 2.10 gives them for the wider pair. A sign change moves
 ndac by about 3 mV for 1 ns, and the tails are back within 1% in about 1 ns.
 
 4. Open points
@@ -238,3 +282,6 @@ ndac by about 3 mV for 1 ns, and the tails are back within 1% in about 1 ns.
   slow_hot and typical, and 0.17 V forward at slow (section 2.9).
 - The crossing of the specification ranges and a mismatch run are not done
   on this block bench.
+- With the wider copy pair, ndac while active sits 7.4 mV above its
+  power-down level at fast (section 2.10). A cascode on the mirror reference
+  would match its drain voltage to the copy diode's and has not been tried.
