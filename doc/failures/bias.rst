@@ -282,6 +282,9 @@ ndac by about 3 mV for 1 ns, and the tails are back within 1% in about 1 ns.
   slow_hot and typical, and 0.17 V forward at slow (section 2.9).
 - The crossing of the specification ranges and a mismatch run are not done
   on this block bench.
+- The copy pair's gate reaches 1.586 V from bulk after release at cold_high
+  (power bench, commit 43dec5b), 3.9 % under the 1.65 V rating, with no
+  mismatch sample run on that figure.
 - With the wider copy pair, ndac while active sits 7.4 mV above its
   power-down level at fast (section 2.10). A cascode on the mirror reference
   would match its drain voltage to the copy diode's and has not been tried.

@@ -72,7 +72,13 @@ states      slow_hot  0.879   bias xmcas              gate-bulk      1.450 V
 power       slow      0.938   bias xmcas              gate-bulk      1.548 V
 power       slow_hot  0.934   bias xmcas              gate-bulk      1.541 V
 power       fast      0.948   core xvi_xts1 (trim)    gate-drain     1.565 V
+states      cold_high 0.909   bias xmcas              gate-bulk      1.500 V
+power       cold_high 0.961   bias xmcas              gate-bulk      1.586 V
 =========== ========= ======= ======================= ============== ========
+
+The cold_high rows ran on commit 43dec5b, whose circuits are the same. The
+copy pair keeps the least margin there, 3.9 % under its rating 2 ns after
+release, because the thresholds are highest at -40 C.
 
 Before the copy pair of the bias block was widened (tree of commit 95fb554,
 same command), the states bench gave 0.901 at typical, 0.955 at slow_hot and
