@@ -45,11 +45,12 @@ cloadn   rfout_n  0  50f
 .control
 save i(vdd) i(vddd) i(virefs) v(vdd) v(iref) v(steer0) v(steer1) v(steer2) v(sign_i) v(sign_q) v(pd) v(rfout_n) v(rfout_p) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vddd) v(xdut.ndac) v(xdut.nfol) v(xdut.sign_in) v(xdut.sign_ip) v(xdut.sign_qn) v(xdut.sign_qp) v(xdut.sin) v(xdut.sip) v(xdut.sqn) v(xdut.sqp) v(xdut.steer_i0) v(xdut.steer_i1) v(xdut.steer_i2) v(xdut.steer_q0) v(xdut.steer_q1) v(xdut.steer_q2) v(xdut.trim_n0) v(xdut.trim_n1) v(xdut.trim_n2) v(xdut.trim_n3) v(xdut.trim_n4) v(xdut.trim_p0) v(xdut.trim_p1) v(xdut.trim_p2) v(xdut.trim_p3) v(xdut.trim_p4) v(xdut.vbase) v(xdut.xbias.act) v(xdut.xbias.drvd) v(xdut.xbias.feed) v(xdut.xbias.foot_sw) v(xdut.xbias.hold) v(xdut.xbias.latch_a) v(xdut.xbias.latch_b) v(xdut.xbias.mcas) v(xdut.xbias.pdh) v(xdut.xbias.pdn) v(xdut.xbias.pgate) v(xdut.xbias.rep_foot) v(xdut.xbias.rep_mid) v(xdut.xbias.xsgi.steer_n) v(xdut.xbias.xsgi.steer_p) v(xdut.xbias.xsgi.tail) v(xdut.xbias.xsgi.tail_sw) v(xdut.xbias.xsgq.steer_n) v(xdut.xbias.xsgq.steer_p) v(xdut.xbias.xsgq.tail) v(xdut.xbias.xsgq.tail_sw) v(xdut.xcore.tail_i) v(xdut.xcore.tail_q) v(xdut.xcore.vcf) v(xdut.xcore.xdac_g0) v(xdut.xcore.xdac_g1) v(xdut.xcore.xdac_g2) v(xdut.xcore.xdac_si0) v(xdut.xcore.xdac_si1) v(xdut.xcore.xdac_si2) v(xdut.xcore.xdac_sq0) v(xdut.xcore.xdac_sq1) v(xdut.xcore.xdac_sq2) v(xdut.xcore.xvi_en) v(xdut.xcore.xvi_ep) v(xdut.xcore.xvi_fn) v(xdut.xcore.xvi_fp) v(xdut.xcore.xvi_tn0) v(xdut.xcore.xvi_tn1) v(xdut.xcore.xvi_tn2) v(xdut.xcore.xvi_tn3) v(xdut.xcore.xvi_tn4) v(xdut.xcore.xvi_tp0) v(xdut.xcore.xvi_tp1) v(xdut.xcore.xvi_tp2) v(xdut.xcore.xvi_tp3) v(xdut.xcore.xvi_tp4) v(xdut.xcore.xvi_xn) v(xdut.xcore.xvi_xp) v(xdut.xcore.xvq_en) v(xdut.xcore.xvq_ep) v(xdut.xcore.xvq_fn) v(xdut.xcore.xvq_fp) v(xdut.xcore.xvq_tn0) v(xdut.xcore.xvq_tn1) v(xdut.xcore.xvq_tn2) v(xdut.xcore.xvq_tn3) v(xdut.xcore.xvq_tn4) v(xdut.xcore.xvq_tna) v(xdut.xcore.xvq_tnb) v(xdut.xcore.xvq_tp0) v(xdut.xcore.xvq_tp1) v(xdut.xcore.xvq_tp2) v(xdut.xcore.xvq_tp3) v(xdut.xcore.xvq_tp4) v(xdut.xcore.xvq_tpa) v(xdut.xcore.xvq_tpb) v(xdut.xcore.xvq_xn) v(xdut.xcore.xvq_xp) v(xdut.xgi0.b) v(xdut.xgi0.net1) v(xdut.xgi1.b) v(xdut.xgi1.net1) v(xdut.xgi2.b) v(xdut.xgi2.net1) v(xdut.xgq0.net1) v(xdut.xgq1.net1) v(xdut.xgq2.net1) v(xdut.xsip.net1) v(xdut.xsqp.net1) @q.xdut.xcore.xvi_xqfp.qnpn13g2[ic] @q.xdut.xcore.xvi_xqfn.qnpn13g2[ic] @q.xdut.xcore.xvi_xqlp.qnpn13g2[ic] @q.xdut.xcore.xvi_xqln.qnpn13g2[ic] @q.xdut.xcore.xvi_xq1.qnpn13g2[ic] @q.xdut.xcore.xvi_xq2.qnpn13g2[ic] @q.xdut.xcore.xvi_xq3.qnpn13g2[ic] @q.xdut.xcore.xvi_xq4.qnpn13g2[ic] @q.xdut.xcore.xvq_xqfp.qnpn13g2[ic] @q.xdut.xcore.xvq_xqfn.qnpn13g2[ic] @q.xdut.xcore.xvq_xqlp.qnpn13g2[ic] @q.xdut.xcore.xvq_xqln.qnpn13g2[ic] @q.xdut.xcore.xvq_xq1.qnpn13g2[ic] @q.xdut.xcore.xvq_xq2.qnpn13g2[ic] @q.xdut.xcore.xvq_xq3.qnpn13g2[ic] @q.xdut.xcore.xvq_xq4.qnpn13g2[ic] @q.xdut.xbias.xqf.qnpn13g2[ic] @q.xdut.xbias.xql.qnpn13g2[ic]
 tran 0.1n 450n 0 0.1n
-linearize
+* The simulator's own time points, not a linearized grid, which would
+* miss the clock gate's current spikes and short voltage peaks
 set wr_vecnames
 set wr_singlescale
 wrdata power.txt i(vdd) i(vddd) i(virefs) v(vdd) v(iref) v(steer0) v(steer1) v(steer2) v(sign_i) v(sign_q) v(pd) v(rfout_n) v(rfout_p) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vddd) v(xdut.ndac) v(xdut.nfol) v(xdut.sign_in) v(xdut.sign_ip) v(xdut.sign_qn) v(xdut.sign_qp) v(xdut.sin) v(xdut.sip) v(xdut.sqn) v(xdut.sqp) v(xdut.steer_i0) v(xdut.steer_i1) v(xdut.steer_i2) v(xdut.steer_q0) v(xdut.steer_q1) v(xdut.steer_q2) v(xdut.trim_n0) v(xdut.trim_n1) v(xdut.trim_n2) v(xdut.trim_n3) v(xdut.trim_n4) v(xdut.trim_p0) v(xdut.trim_p1) v(xdut.trim_p2) v(xdut.trim_p3) v(xdut.trim_p4) v(xdut.vbase) v(xdut.xbias.act) v(xdut.xbias.drvd) v(xdut.xbias.feed) v(xdut.xbias.foot_sw) v(xdut.xbias.hold) v(xdut.xbias.latch_a) v(xdut.xbias.latch_b) v(xdut.xbias.mcas) v(xdut.xbias.pdh) v(xdut.xbias.pdn) v(xdut.xbias.pgate) v(xdut.xbias.rep_foot) v(xdut.xbias.rep_mid) v(xdut.xbias.xsgi.steer_n) v(xdut.xbias.xsgi.steer_p) v(xdut.xbias.xsgi.tail) v(xdut.xbias.xsgi.tail_sw) v(xdut.xbias.xsgq.steer_n) v(xdut.xbias.xsgq.steer_p) v(xdut.xbias.xsgq.tail) v(xdut.xbias.xsgq.tail_sw) v(xdut.xcore.tail_i) v(xdut.xcore.tail_q) v(xdut.xcore.vcf) v(xdut.xcore.xdac_g0) v(xdut.xcore.xdac_g1) v(xdut.xcore.xdac_g2) v(xdut.xcore.xdac_si0) v(xdut.xcore.xdac_si1) v(xdut.xcore.xdac_si2) v(xdut.xcore.xdac_sq0) v(xdut.xcore.xdac_sq1) v(xdut.xcore.xdac_sq2) v(xdut.xcore.xvi_en) v(xdut.xcore.xvi_ep) v(xdut.xcore.xvi_fn) v(xdut.xcore.xvi_fp) v(xdut.xcore.xvi_tn0) v(xdut.xcore.xvi_tn1) v(xdut.xcore.xvi_tn2) v(xdut.xcore.xvi_tn3) v(xdut.xcore.xvi_tn4) v(xdut.xcore.xvi_tp0) v(xdut.xcore.xvi_tp1) v(xdut.xcore.xvi_tp2) v(xdut.xcore.xvi_tp3) v(xdut.xcore.xvi_tp4) v(xdut.xcore.xvi_xn) v(xdut.xcore.xvi_xp) v(xdut.xcore.xvq_en) v(xdut.xcore.xvq_ep) v(xdut.xcore.xvq_fn) v(xdut.xcore.xvq_fp) v(xdut.xcore.xvq_tn0) v(xdut.xcore.xvq_tn1) v(xdut.xcore.xvq_tn2) v(xdut.xcore.xvq_tn3) v(xdut.xcore.xvq_tn4) v(xdut.xcore.xvq_tna) v(xdut.xcore.xvq_tnb) v(xdut.xcore.xvq_tp0) v(xdut.xcore.xvq_tp1) v(xdut.xcore.xvq_tp2) v(xdut.xcore.xvq_tp3) v(xdut.xcore.xvq_tp4) v(xdut.xcore.xvq_tpa) v(xdut.xcore.xvq_tpb) v(xdut.xcore.xvq_xn) v(xdut.xcore.xvq_xp) v(xdut.xgi0.b) v(xdut.xgi0.net1) v(xdut.xgi1.b) v(xdut.xgi1.net1) v(xdut.xgi2.b) v(xdut.xgi2.net1) v(xdut.xgq0.net1) v(xdut.xgq1.net1) v(xdut.xgq2.net1) v(xdut.xsip.net1) v(xdut.xsqp.net1) @q.xdut.xcore.xvi_xqfp.qnpn13g2[ic] @q.xdut.xcore.xvi_xqfn.qnpn13g2[ic] @q.xdut.xcore.xvi_xqlp.qnpn13g2[ic] @q.xdut.xcore.xvi_xqln.qnpn13g2[ic] @q.xdut.xcore.xvi_xq1.qnpn13g2[ic] @q.xdut.xcore.xvi_xq2.qnpn13g2[ic] @q.xdut.xcore.xvi_xq3.qnpn13g2[ic] @q.xdut.xcore.xvi_xq4.qnpn13g2[ic] @q.xdut.xcore.xvq_xqfp.qnpn13g2[ic] @q.xdut.xcore.xvq_xqfn.qnpn13g2[ic] @q.xdut.xcore.xvq_xqlp.qnpn13g2[ic] @q.xdut.xcore.xvq_xqln.qnpn13g2[ic] @q.xdut.xcore.xvq_xq1.qnpn13g2[ic] @q.xdut.xcore.xvq_xq2.qnpn13g2[ic] @q.xdut.xcore.xvq_xq3.qnpn13g2[ic] @q.xdut.xcore.xvq_xq4.qnpn13g2[ic] @q.xdut.xbias.xqf.qnpn13g2[ic] @q.xdut.xbias.xql.qnpn13g2[ic]
-meas tran idle_vdd avg i(vdd) from=150n to=195n
-meas tran idle_vddd avg i(vddd) from=150n to=195n
+meas tran idle_vdd avg i(vdd) from=152.5n to=192.5n
+meas tran idle_vddd avg i(vddd) from=152.5n to=192.5n
 .endc
 .end

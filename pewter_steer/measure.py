@@ -159,6 +159,24 @@ def settling_time(time, signal, start, tolerance, final_window):
     return float(time[last_out + 1] - start)
 
 
+def window_average(time, signal, start, stop):
+    """Mean of a signal over a window by the trapezoidal rule on the
+    simulator's own time points, with the ends interpolated. A plain mean of
+    evenly spaced samples misses current spikes narrower than the spacing."""
+    time = _finite(time, "average time")
+    signal = _finite(signal, "average signal")
+    if time.shape != signal.shape or time.ndim != 1:
+        raise MeasureError("average: time and signal differ in shape")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("average: time runs backwards")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"average: window {start:g} to {stop:g} s lies outside the data")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]])
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
+
+
 def vce_max(collector, emitter, current, threshold=10e-6):
     """Highest collector-emitter voltage of devices whose collector current
     exceeds the threshold at the same moment. Arrays are device by sample."""

@@ -18,8 +18,11 @@ CODE = 1
 RELEASE_NS = 200.0
 ENTRY_NS = 350.0
 STOP_NS = 450.0
-PD_WINDOW_NS = (150.0, 195.0)      # power-down current, before release
-ACTIVE_WINDOW_NS = (290.0, 345.0)  # supply current and final tail currents
+# Whole clock periods, from the middle of one high phase to the middle of
+# another, because the clock gate takes its charge in spikes at the edges
+PD_WINDOW_NS = (152.5, 192.5)      # power-down current, before release
+ACTIVE_WINDOW_NS = (292.5, 342.5)  # supply current and final tail currents
+SUPPLIES = ("i(vdd)", "i(vddd)", "i(virefs)")
 CLOCK_NS = 10.0
 RESET_NS = 3.0
 LOAD_EDGE_NS = 100.0               # in power-down, clear of the current window
@@ -140,7 +143,8 @@ def deck_text():
         ".control",
         "save " + " ".join(vectors),
         f"tran 0.1n {STOP_NS:g}n 0 0.1n",
-        "linearize",
+        "* The simulator's own time points, not a linearized grid, which would",
+        "* miss the clock gate's current spikes and short voltage peaks",
         "set wr_vecnames",
         "set wr_singlescale",
         "wrdata power.txt " + " ".join(vectors),
@@ -170,13 +174,13 @@ def window(data, name, window_ns):
 
 
 def window_mean(data, name, window_ns):
-    return float(np.mean(window(data, name, window_ns)))
+    return measure.window_average(data["time"], data[name], window_ns[0] * 1e-9, window_ns[1] * 1e-9)
 
 
 def figures(data, found, mosfets=()):
     """Each figure, or the reason it cannot be had. One figure that fails to
     measure leaves the others standing, and signoff fails its rows alone."""
-    for name in ("time", "i(vdd)", "i(vddd)", "i(virefs)"):
+    for name in ("time", *SUPPLIES):
         if name not in data:
             raise PowerError(f"the data has no {name}")
     results = {}

@@ -189,3 +189,44 @@ def test_vce_worst_in_both_orders():
 def test_vce_with_nothing_conducting_fails():
     with pytest.raises(measure.MeasureError):
         measure.vce_max([[1.0]], [[0.0]], [[0.0]])
+
+
+def spike_train(period=10e-9, width=50e-12, base=-1e-6, peak=100e-6, periods=6):
+    """A base current with one narrow spike a period, sampled densely only on
+    the spikes, as a simulator steps."""
+    edges = np.arange(periods) * period
+    quiet = np.linspace(0, periods * period, 61)
+    spikes = np.concatenate([edge + np.array([0.0, 0.5, 1.0]) * width for edge in edges])
+    time = np.unique(np.concatenate([quiet, spikes, edges - 1e-15, edges + width + 1e-15]))
+    time = time[(time >= 0) & (time <= periods * period)]
+    signal = np.full_like(time, base)
+    for edge in edges:
+        signal[(time >= edge) & (time <= edge + width)] = peak
+    return time, signal
+
+
+def test_window_average_counts_narrow_spikes():
+    time, signal = spike_train()
+    expected = -1e-6 + (100e-6 + 1e-6) * 50e-12 / 10e-9
+    assert measure.window_average(time, signal, 5e-9, 45e-9) == pytest.approx(expected, rel=0.02)
+    grid = np.arange(0, 59e-9, 0.1e-9) + 0.07e-9
+    assert np.mean(np.interp(grid, time, signal)) == pytest.approx(-1e-6, rel=0.05)
+
+
+@pytest.mark.parametrize("level", [2.0, -3.0])
+def test_window_average_of_a_constant_and_a_ramp(level):
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    assert measure.window_average(time, np.full(4, level), 0.5, 3.5) == pytest.approx(level)
+    assert measure.window_average(time, time * level, 1.0, 3.0) == pytest.approx(2 * level)
+
+
+def test_window_average_outside_or_garbled_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.window_average(time, time, 0.5, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.window_average(time, np.append(time[:-1], np.nan), 0.1, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_average(time, time[:-1], 0.1, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_average(time[::-1], time, 0.1, 0.9)

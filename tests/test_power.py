@@ -70,3 +70,16 @@ def test_missing_supply_fails():
 
 def test_committed_deck_matches_the_writer():
     assert power.deck_text() == (power.simulate.ROOT / "benches" / "power.sp").read_text()
+
+
+def test_clock_spikes_count_in_the_power_down_current():
+    data, found = waveforms()
+    time = data["time"]
+    edges = np.arange(100, 200, power.CLOCK_NS) * 1e-9
+    spikes = np.concatenate([edge + np.array([-1e-15, 0.0, 25e-12, 50e-12, 50e-12 + 1e-15]) for edge in edges])
+    dense = np.unique(np.concatenate([time, spikes]))
+    spiked = {name: np.interp(dense, time, values) for name, values in data.items()}
+    for edge in edges:
+        spiked["i(vddd)"][(dense >= edge) & (dense <= edge + 50e-12)] = -100.5e-6
+    # 100 uA for 50 ps in every 10 ns period adds 0.5 uA
+    assert power.figures(spiked, found)["power_down_current_ua"] == pytest.approx(3.0, rel=0.01)

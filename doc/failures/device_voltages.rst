@@ -18,7 +18,8 @@ and entry again (0 to 450 ns). Both take the largest magnitude of the
 gate-source, gate-drain, drain-source and gate-bulk voltage of each device and
 divide it by the device's rating. The figure ``mos_stress_ratio_max`` is the
 largest of these ratios, so 1 is the limit, and the log names the device and
-the terminal pair. Each run folder holds ``mos_stress.txt`` with every device.
+the terminal pair. The power bench reads the voltages on the 0.1 ns grid that
+``linearize`` writes, so a peak narrower than that can be missed. Each run folder holds ``mos_stress.txt`` with every device.
 The project rows ``mos_stress_states`` and ``mos_stress_power`` hold the
 figure at 1 or less at every corner.
 

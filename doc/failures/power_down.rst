@@ -113,3 +113,11 @@ npn13G2 collector-emitter, highest (V)    1.280    1.312    1.305    1.256    1.
    trapezoid over the raw points), over a whole number of clock periods,
    because the window of 150 to 195 ns holds five rising edges and four
    falling ones.
+
+   The power bench now writes its vectors on the simulator's own time points
+   without ``linearize``, and takes the supply currents as trapezoidal means
+   over whole clock periods (152.5 to 192.5 ns in power-down and 292.5 to
+   342.5 ns while active). The same bench at fast then printed 4.298 uA
+   (`signoff sim signoff/phase_shifter.toml power --corner fast --samples 0`,
+   run outside CI on the tree of commit 9cda75f with the raw supply currents
+   averaged, extracted core), the figure of the trace above.
