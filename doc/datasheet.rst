@@ -699,7 +699,6 @@ follower sink entered ten times too wide in the schematic of the VGA cell.
 LVS of the drawn core catches both.
 
 The corner crossings of the specification's ranges are run by `make
-crossings`, outside CI, and recorded in doc/crossings.rst.
+crossings`, outside CI, and recorded in "Corner crossings".
 
-What has not been run is listed in signoff/pending and in the notes of
-doc/failures.
+What has not been run is listed in signoff/pending and in the failure notes.
