@@ -48,12 +48,16 @@ Transistors means MOS and HBT together, passives the rppd and MIM corners.
 2. Results
 ----------
 
-The figures below come from one `signoff sim` run of the states, power and
-stability benches at each crossing on commit 559c3a3, with no mismatch
-samples (schematic, estimated wire loads). The trim is the one found on the
-typical die, code 0, at every crossing. Every row of the specification and
-every project row that these benches print is met at all four crossings.
-The function, model and compression benches were not run at the crossings.
+The figures below come from one `signoff sim benches/crossings/crossings.toml
+states power stability --corner NAME --samples 0` run at each crossing,
+outside CI on commit bafa01f, with the core extracted from its layout and the
+other blocks as schematics with estimated wire loads. The trim is the one
+found on the typical die, code 0, at every crossing. Every row of the
+specification and every project row that these benches print is met at all
+four crossings. The function, model and compression benches were not run at
+the crossings, because the function benches take the longest of all and the
+model and compression rows compare the model with the transistors at the
+same corner, which the locked corners already do.
 
 .. list-table::
    :header-rows: 1
@@ -66,82 +70,100 @@ The function, model and compression benches were not run at the crossings.
      - fast_hot_low
    * - RMS phase error after trim
      - at most 9 deg
-     - 3.91
-     - 4.01
-     - 3.65
-     - 4.44
+     - 3.47
+     - 4.12
+     - 3.56
+     - 4.69
    * - RMS gain error after trim
      - at most 1.5 dB
-     - 0.40
-     - 0.37
-     - 0.58
-     - 0.46
+     - 0.45
+     - 0.51
+     - 0.68
+     - 0.60
    * - Average differential gain
      - at least -4 dB
-     - 11.18
-     - 8.24
-     - 7.69
-     - 8.51
+     - 7.65
+     - 4.53
+     - 3.73
+     - 4.60
    * - Worst S11, 23 to 25 GHz
      - at most -10 dB
-     - -22.0
-     - -21.7
-     - -17.2
-     - -16.9
+     - -20.4
+     - -20.5
+     - -18.5
+     - -18.4
    * - Highest npn13G2 collector-emitter voltage, active
      - at most 1.5 V
-     - 0.93
-     - 0.82
+     - 0.92
+     - 0.81
      - 0.97
-     - 0.91
+     - 0.86
    * - Wake-up, both tails within 2 %
      - at most 50 ns
-     - 8.5
-     - 16.6
-     - 20.1
-     - 16.0
+     - 13.2
+     - 19.1
+     - 18.3
+     - 18.9
    * - Power-down current, VDD and VDDD
      - at most 5 uA
-     - -0.01
-     - 3.53
-     - 1.13
-     - 3.53
+     - 1.45
+     - 3.83
+     - 1.14
+     - 3.83
    * - Supply current
      - at most 16 mA
-     - 13.35
-     - 13.04
-     - 11.74
-     - 12.96
+     - 13.69
+     - 13.34
+     - 11.82
+     - 13.29
    * - Highest npn13G2 collector-emitter voltage, entry and release
      - at most 1.5 V
-     - 1.297
-     - 1.062
-     - 1.312
-     - 1.100
+     - 1.282
+     - 1.042
+     - 1.300
+     - 1.071
    * - Least mu factor, 1 to 300 GHz, 16 states
      - at least 1
-     - 1.024
-     - 1.026
-     - 1.037
-     - 1.030
+     - 1.011
+     - 1.012
+     - 1.017
+     - 1.014
    * - Ringing after a 10 mV step
      - at most 0.01
-     - 1e-5
-     - 1e-5
-     - 6e-5
-     - 6e-5
+     - 1e-05
+     - 1e-05
+     - 6e-05
+     - 5e-05
    * - VDD less V(IREF)
      - at least 0.5 V
-     - 1.20
-     - 1.01
-     - 0.82
-     - 1.01
+     - 1.28
+     - 1.13
+     - 0.90
+     - 1.13
+   * - MOS stress, 16 states
+     - at most 1
+     - 0.800
+     - 0.768
+     - 0.906
+     - 0.768
+   * - MOS stress, power-down entry and release
+     - at most 1
+     - 0.940
+     - 0.843
+     - 0.939
+     - 0.843
 
 The least mu factor lies at 300 GHz at every crossing, where it is set by the
 output's reflection, and not near the filter's resonance.
 
-At fast_wcs_cold_high the power-down figure is slightly negative. VDD draws
-0.16 uA, and about 0.15 uA leaves the macro at its VDDD pin, so the sum of the
-two is close to zero. The path from VDD to VDDD at -40 C was not traced. It
-does not appear at 105 C, where the power-down row is judged, because VDDD
-draws 0.9 to 1.5 uA there.
+The largest MOS stress at fast_wcs_cold_high is on a kit logic cell that
+drives a steering line (drain-source 1.551 V against 1.65 V, power bench),
+at slow_bcs_cold_low on the bias block's copy pair (gate-bulk 1.549 V), and at
+both crossings at 105 C on a PMOS latch load of the power-down level shifter
+(gate-source 2.781 V against 3.3 V).
+
+The power-down current at fast_wcs_cold_high, 1.45 uA, is almost all the
+clock gate's own switching at 100 MHz. An earlier version of the power bench
+averaged the supply currents on a 0.1 ns grid, which missed the gate's
+current spikes and printed -0.01 uA there. "Power-down current and wake-up
+stress", note 6, gives the trace.
