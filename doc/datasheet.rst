@@ -154,7 +154,7 @@ levels from it.
 4. Electrical characteristics
 -----------------------------
 
-The figures below come from the signoff run of commit 0d4f065 in a clean
+The figures below come from the signoff run of commit 9c19c57 in a clean
 clone (CI check, 2026-12-21). The core is simulated as extracted from its
 layout (section 7). The filter, the bias block and the logic are schematics,
 with estimated wire loads for the routes outside the core, and the model rows
@@ -216,25 +216,25 @@ The figures of the rows are listed below (extracted core).
      - Cold, high
    * - RMS phase error after trim, 24 GHz (deg)
      - at most 9
-     - 1.81
-     - 3.98
-     - 4.79
-     - 4.48
-     - 3.95
+     - 1.75
+     - 3.99
+     - 4.70
+     - 4.44
+     - 3.97
    * - RMS gain error after trim (dB)
      - at most 1.5
      - 0.50
      - 0.61
      - 0.58
-     - 0.74
+     - 0.75
      - 0.59
    * - Average differential gain (dB)
      - at least -4
-     - 4.60
+     - 4.67
      - 3.69
-     - 4.85
-     - 1.07
-     - 4.16
+     - 5.03
+     - 1.13
+     - 4.20
    * - Worst S11, 23 to 25 GHz (dB)
      - at most -10
      - -19.8
@@ -244,39 +244,39 @@ The figures of the rows are listed below (extracted core).
      - -20.4
    * - Highest npn13G2 collector-emitter voltage, active (V)
      - at most 1.5
-     - 0.95
+     - 0.91
      - 0.98
-     - 1.09
-     - 0.97
+     - 1.02
+     - 0.93
      - 0.98
    * - Wake-up, both tails within 2 % (ns)
      - at most 50
-     - 8.7
-     - 19.2
-     - 13.8
-     - 15.0
-     - 12.0
+     - 16.4
+     - 19.9
+     - 17.9
+     - 19.8
+     - 14.1
    * - Power-down current, VDD and VDDD, logic clocked (uA)
      - at most 5
-     - 1.06
-     - 1.13
-     - 2.99
-     - 1.19
-     - 1.03
+     - 1.33
+     - 1.14
+     - 4.30
+     - 1.25
+     - 1.38
    * - Supply current (mA)
      - at most 16
-     - 12.72
+     - 12.96
      - 
      - 
      - 
      - 
    * - Highest npn13G2 collector-emitter voltage, entry and release (V)
      - at most 1.5
-     - 1.256
-     - 1.310
-     - 1.210
-     - 1.188
-     - 1.378
+     - 1.236
+     - 1.300
+     - 1.148
+     - 1.157
+     - 1.361
    * - Least mu factor, 1 to 300 GHz, 16 states
      - at least 1
      - 1.015
@@ -293,57 +293,55 @@ The figures of the rows are listed below (extracted core).
      - 4
    * - Model phase less transistor phase, RMS (deg)
      - at most 2
-     - 0.57
-     - 0.42
-     - 0.75
-     - not measured
-     - 0.39
+     - 0.18
+     - 0.16
+     - 0.22
+     - 0.09
+     - 0.15
    * - Input P1dB from the model, worst state (dBm, stretch)
      - at least -3
-     - -10.8
      - -10.7
-     - -10.8
-     - not measured
      - -10.7
+     - -10.7
+     - -9.0
+     - -10.6
 
-The project's own rows were met in the same run. The trim lies at least 3
-codes from either end of its range in all 30 mismatch samples (sample 20,
-code -13). VDD less V(IREF) is at least 0.818 V (slow). The oscillation left
-after a 10 mV input step is at most 1e-4 of the largest excursion. In state
-0010 at typical the model's input P1dB of -10.85 dBm lies 0.20 dB from that
-of a tone sweep of the whole transistor circuit, -10.65 dBm (compression
-bench).
+The project's own rows were met in the same run. The trim lies at least 2
+codes from either end of its range in all 30 mismatch samples, and sample 20,
+at code -14, sits on that limit. VDD less V(IREF) is at least 0.90 V (slow).
+The oscillation left after a 10 mV input step is at most 5e-5 of the largest
+excursion. The largest terminal-pair voltage of any MOS is 0.91 of its rating
+at the operating points of the 16 states (cold_high) and 0.96 through
+power-down entry and release (cold_high), both on the bias block's sg13_lv
+copy pair from gate to bulk. The ratings and the measurement are given in
+"Device voltages: MOS ratings and rppd vmax". In state 0010 at typical the
+model's input P1dB of -10.73 dBm lies 0.19 dB from that of a tone sweep of
+the whole transistor circuit (compression bench).
 
-At slow_hot the model bench stops in its weight fit, where the law
-a/x + b + c x misses one of the I cell's weights by 1.10 % against the bench's
-1 % tolerance, so the model rows have no figure there. The row stands in
-signoff/pending, and the attempt made so far is listed in "Behavioural model
-design failures", section 3. On the schematic the same fit held at slow_hot after the
-quads grew to Nx=3 (0.57 deg against the transistors).
+The model's weight law, 1/w(x) = a/x + b + c x + d/x^2 in each cell's tail
+share x, is fitted over the eight steer words of the DAC, so the fit has
+more distinct shares than terms, and it holds within the bench's 1 % at
+every corner ("Behavioural model design failures").
 
 The 16-code transient at typical holds all 16 codes, the worst within
-2.50 deg of its ideal phase and 2.11 deg of its own AC phase. The four-code
-transient holds its codes within 4.08 deg of ideal (slow) and 2.29 deg of AC
-(slow_hot) at every corner.
+2.52 deg of its ideal phase and 1.80 deg of its own AC phase. The four-code
+transient holds its codes within 4.15 deg of ideal (slow) and 1.99 deg of AC
+(slow_hot) at every corner. Both run with 20 mV bursts of the 24 GHz tone
+around each window.
 
 Over the 30 fixed-seed mismatch samples, each with its own trim, the RMS
-phase error reaches 4.79 deg at typical and 8.17 deg at slow, both in sample
-20, which trims at code -13. Its RMS gain error is 0.51 and 0.72 dB there,
-and the worst RMS gain error of any sample is 0.72 dB. The slow figure leaves
-0.83 deg under the limit. The trim codes of the samples run from -13 to 6.
-The average gain at typical fell from 8.46 dB on the schematic (CI check of
-commit 0c8c450) to 4.60 dB.
-The extracted wiring (section 7) accounts for 2.55 dB of that with the filter
-unchanged (states bench at typical, run outside CI with `signoff sim` on commit
-cdf4ec0 with Magic's netlist), and the lower filter shunt for the rest. The slow_hot corner keeps
-5.1 dB above the limit.
+phase error reaches 5.16 deg at typical and 8.48 deg at slow, both in sample
+20, which trims at code -14. Its RMS gain error is 0.72 dB at slow, the worst
+of any sample. The slow figure leaves 0.52 deg under the limit. At slow the
+30 samples have a mean of 4.70 deg and a standard deviation of 1.40 deg. The
+trim codes of the samples run from -14 to 6.
 
-The input P1dB stretch goal is missed by about 8 dB, because the lower pairs
-are degenerated for the gain law and not for linearity. The core compresses
-by 1 dB at about 0.2 V of differential peak drive at its follower bases at
-full share (model bench, input_limit_v 0.285 V at typical), and the model's
-limit moves with the cell's share as the tone runs at full and half share
-show.
+The input P1dB stretch goal is missed by about 6 to 8 dB, because the lower
+pairs are degenerated for the gain law and not for linearity. The core
+compresses by 1 dB at about 0.2 V of differential peak drive at its follower
+bases at full share (model bench, input_limit_v 0.290 V at typical), and the
+model's limit moves with the cell's share as the
+tone runs at full and half share show.
 
 The phase error of each state after trim is given below, in degrees, from the
 same run (states bench). Codes k and k + 8 give the same errors. The planned
@@ -363,54 +361,53 @@ worst single state was 10 deg at every corner, and every state holds it.
      - 7
    * - typical
      - 0.00
-     - -2.87
+     - -2.71
+     - -1.49
+     - 0.82
+     - 2.29
      - -1.52
-     - 0.99
-     - 2.30
-     - -1.67
-     - -1.84
-     - -1.22
+     - -1.81
+     - -1.36
    * - slow
      - 0.00
-     - -1.98
+     - -1.95
      - -4.99
-     - -7.50
-     - -2.21
-     - -1.98
-     - -2.94
-     - -3.97
+     - -7.55
+     - -2.22
+     - -1.95
+     - -2.92
+     - -4.01
    * - fast
      - 0.00
-     - -3.67
-     - 2.50
-     - 9.80
-     - 7.47
-     - -0.03
-     - -0.23
-     - 1.09
+     - -3.44
+     - 2.55
+     - 9.58
+     - 7.45
+     - 0.15
+     - -0.18
+     - 0.93
    * - slow_hot
      - 0.00
-     - -2.96
-     - 1.53
-     - 8.22
-     - 8.38
-     - 1.15
-     - -0.41
-     - -0.83
+     - -2.75
+     - 1.64
+     - 8.09
+     - 8.37
+     - 1.33
+     - -0.28
+     - -0.92
    * - cold_high
      - 0.00
-     - -1.62
-     - -4.84
-     - -7.59
+     - -1.51
+     - -4.82
+     - -7.70
      - -2.22
-     - -1.62
-     - -2.83
-     - -4.13
+     - -1.50
+     - -2.80
+     - -4.23
 
-The corner crossings of the specification's ranges are recorded in
-doc/crossings.rst, where every row that the states, power and stability
-benches print is met. They were run on the schematic before the core was
-drawn, and have not been run with the extracted core.
+The corner crossings of the specification's ranges are recorded in "Corner
+crossings", where every row that the states, power and stability benches
+print is met with the extracted core (run outside CI on commit bafa01f).
 
 .. image:: plots/states.png
 
@@ -439,9 +436,13 @@ and lower pairs at 105 C.
 The clock keeps running in power-down. Only the clock gate switches inside
 the logic, and the power-down current includes it. The power bench carries
 the logic as kit cells, synthesised from the RTL, with CLK at 100 MHz and code
-0001 loaded at 100 ns while PD is high. Its figures are listed below, from
-the signoff run of commit 0d4f065 (extracted core, power-down window 150 to
-195 ns).
+0001 loaded at 100 ns while PD is high. The clock gate takes its charge in
+spikes about 50 ps wide at the clock edges, so the bench averages the supply
+currents by the trapezoidal rule on the simulator's own time points, over
+four whole clock periods (152.5 to 192.5 ns). Its figures are listed below,
+from the signoff run of commit 9c19c57 (extracted core). At the fast corner
+about 1.35 uA of the VDDD current is the clock gate's switching and the rest
+is leakage ("Power-down current and wake-up stress", note 6).
 
 .. list-table::
    :header-rows: 1
@@ -453,29 +454,33 @@ the signoff run of commit 0d4f065 (extracted core, power-down window 150 to
      - Wake-up
    * - typical
      - 0.19 uA
-     - 0.86 uA
-     - 1.06 uA
-     - 8.7 ns
+     - 1.14 uA
+     - 1.33 uA
+     - 16.4 ns
    * - slow
      - 0.15 uA
-     - 0.93 uA
-     - 1.13 uA
-     - 19.2 ns
+     - 0.99 uA
+     - 1.14 uA
+     - 19.9 ns
    * - fast
      - 2.11 uA
-     - 0.89 uA
-     - 2.99 uA
-     - 13.8 ns
+     - 2.19 uA
+     - 4.30 uA
+     - 17.9 ns
    * - slow_hot
      - 0.24 uA
-     - 0.90 uA
-     - 1.19 uA
-     - 15.0 ns
+     - 1.01 uA
+     - 1.25 uA
+     - 19.8 ns
    * - cold_high
      - 0.15 uA
-     - 0.87 uA
-     - 1.03 uA
-     - 12.0 ns
+     - 1.23 uA
+     - 1.38 uA
+     - 14.1 ns
+
+The fast figure leaves 0.70 uA under the 5 uA limit. The plan gave leakage
+under 1 uA, and at fast the leakage alone, VDD and the static part of VDDD,
+is about 3.0 uA.
 
 The follower base level comes from a replica of the follower and lower-pair
 V_BE over a foot resistor, and the foot's switch runs in triode, so its drop
@@ -555,8 +560,7 @@ that netlist with the schematic and with Magic's capacitance in every run.
    :width: 60%
 
 The core measures 248 x 351 um (87,049 um2 by signoff's LVS in the CI check
-of commit dd5e625). It is
-symmetric about the vertical output axis. The I cell lies left of the axis and
+of commit 9c19c57). It is symmetric about the vertical output axis. The I cell lies left of the axis and
 the Q cell is its mirror image. The two load resistors stand side by side on
 the axis at the top, and the DAC lies below the cells on the axis. Inputs,
 sign levels, trim and steering lines enter at the left edge for the I side and
@@ -624,12 +628,13 @@ the I and Q cells extract alike within 0.01 fF.
 The quad emitters differ because the devices on xp sit at both ends of the
 quad row, and the outputs because the on line of each cell runs further to the
 axis than the op line. Both pairs are mirrored between the I and Q cells. The
-tails carry 122 fF each. In the core_dac bench (CI check of commit dd5e625,
-extracted) each steering group's share of the tails lies within 0.19 units of
-its 14, 26 or 40 units at typical and within 0.28 units at slow_hot (the row
-allows half a unit). The shift comes from the units' output conductance, and
-the same bench on the schematic at typical (`signoff sim --schematic`
-outside CI, before commit ea4c38c) gave the same shares.
+tails carry 122 fF each. In the core_dac bench (CI check of commit 9c19c57,
+extracted) each steering group's share of the tails lies within 0.16 units of
+its 14, 26 or 40 units at typical and within 0.22 units at slow, the worst
+corner (the row allows half a unit). The shift comes from the units' output
+conductance. The same bench on the schematic at typical (`signoff sim
+--schematic` outside CI, before commit ea4c38c, with the foot switch of that
+time) gave the same shares as the extraction did then.
 
 8. Verification
 ---------------
@@ -637,7 +642,9 @@ outside CI, before commit ea4c38c) gave the same shares.
 Every row of the specification is a row of signoff/phase_shifter.toml, judged
 by `signoff run` at the five corners of section 4, with the core extracted
 from its layout. signoff/core.toml judges the drawn core alone (section 7).
-The benches are listed below.
+`make test` runs both configurations side by side. The CI check of commit
+9c19c57 took 1526 s of wall time on 8 cores, inside the specification's aim of
+30 minutes, and 156 CPU-minutes of user time. The benches are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -647,11 +654,13 @@ The benches are listed below.
    * - states
      - Trim on the die at typical and 27 C, then the 16 states by AC from 23
        to 25 GHz at the run's corner, with the collector-emitter voltage of
-       every conducting npn13G2 in every state
+       every conducting npn13G2 and the terminal-pair voltages of every MOS
+       in every state
    * - power
      - The logic as kit cells, clocked at 100 MHz, loads code 0001 in
        power-down. Then release and entry, with IREF from a supply of its own.
-       Tail currents of both cells and every npn13G2 probed
+       Tail currents of both cells, every npn13G2 and the terminals of every
+       MOS probed on the simulator's own time points
    * - function, function_short
      - The RTL through d_cosim loads 16 (or 4) codes, one every clock at
        100 MHz, with 20 mV bursts of a 24 GHz tone that start 1.5 ns before
