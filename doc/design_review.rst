@@ -424,7 +424,7 @@ that order.
    * - R26
      - closed, extracted
      - model against transistors 0.18, 0.16, 0.22, 0.09 and 0.15 deg RMS;
-       weight fit within 0.21 % at worst (slow_hot); input P1dB printed at
+       weight fit within 0.24 % at worst (slow_hot); input P1dB printed at
        every corner
    * - R27
      - closed, extracted
