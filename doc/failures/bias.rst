@@ -339,6 +339,25 @@ leaves the worst wake-up at 19.5 ns (slow) against 19.2 ns before. It costs
 3.1 mV of ndac shift and 0.32 mA of supply current at fast. The power-down
 current does not change (1.19 uA at slow_hot, 2.99 uA at fast).
 
+2.12 Worst mismatch sample one trim code further out
+----------------------------------------------------
+
+In the CI check of commit 9c19c57 mismatch sample 20 trimmed at code -14
+instead of -13, two codes from the end of the range, which is the project
+row's limit, and its RMS phase error rose from 4.79 to 5.16 deg at typical
+and from 8.17 to 8.48 deg at slow. The states bench at typical with its 30
+samples was run outside CI (`signoff sim signoff/phase_shifter.toml states
+--corner typical`) on copies of commit 61bd622 with one change undone at a
+time. With the foot switch back at w = 4 um the sample trims at -13 again
+(4.79 deg), while the copy pair back at w = 20 um leaves it at -14 (5.16 deg).
+Samples 6 and 8 keep their codes in both runs. The sample's balance lies
+about half a code from -13 (0.031 dB left at -13, -0.036 dB at -14), so the
+few millivolts of tail headroom that the narrower foot switch adds tip the
+rounding. The phase follows the trim code at about 0.4 deg a code (design
+review R17), which the phase-neutral trim of the next revision removes. The
+foot switch stays at 3.4 um, because the DAC units need its margin at
+slow_hot.
+
 3. Results
 ==========
 
