@@ -26,8 +26,9 @@ Q. Each lower pair (npn13G2, Nx=4) is degenerated with rppd and takes the RF,
 and each upper quad (Nx=3, so the full-cell current stays below the kit
 model's high-injection knee) sets the sign. Their collector currents add in shared rppd loads of about
 99 ohm. A current DAC of 80 long-channel sg13_hv unit sinks on one gate line
-splits a constant tail of about 7.4 mA (core_ac block bench, typical,
-schematic) between the two cells in three steering
+splits a constant tail of about 7.5 mA (bias_stack block bench, typical,
+schematic core, run outside CI with `make block` on commit 76a8131) between
+the two cells in three steering
 groups of 14, 26 and 40 units, so the loads always carry the same current.
 The phase of a state is set by the ratio of the two cells' gains.
 
@@ -529,7 +530,8 @@ emitters of a lower pair, which carries no DC. Code 0 gives 16 units to each
 cell, and a code of n gives the I cell 16 + n and the Q cell 16 - n. The range
 is about -1.5 to +1.4 dB, short of the plan's 2.5 dB, and a code moves the
 quadrature by about 0.4 degrees, because the cell phase depends on its
-degeneration (core_ac block bench, typical, schematic). With the filter
+degeneration (core_ac block bench, typical, schematic, run outside CI with
+`make block` before commit 1ceddc7). With the filter
 balanced, the typical die takes code 0, and the states bench prints the
 distance of the chosen code from the nearer end of the range
 (trim_margin_codes), which a project row holds at 2 codes or more in every
