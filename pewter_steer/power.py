@@ -49,10 +49,15 @@ class PowerError(ValueError):
     pass
 
 
-def devices():
+def schematic_text(*extra):
+    """The blocks' schematics and the top level, then any extra files."""
     files = [simulate.ROOT / "circuits" / f"{block}.spice" for block in BLOCKS]
-    text = "\n".join(path.read_text() for path in [*files, *(simulate.ROOT / level for level in simulate.LEVELS)])
-    return netlist.transistors(text, simulate.TOP, flat=DRAWN)
+    paths = [*files, *(simulate.ROOT / level for level in simulate.LEVELS), *extra]
+    return "\n".join(path.read_text() for path in paths)
+
+
+def devices():
+    return netlist.transistors(schematic_text(), simulate.TOP, flat=DRAWN)
 
 
 def mos_devices():
@@ -67,9 +72,7 @@ def mos_devices():
         raise PowerError("PDK_ROOT is not set, so the kit cells cannot be read") from None
     if not kit.exists():
         raise PowerError(f"no kit cells at {kit}")
-    files = [simulate.ROOT / "circuits" / f"{block}.spice" for block in BLOCKS]
-    paths = [*files, *(simulate.ROOT / level for level in simulate.LEVELS), kit]
-    found = netlist.mosfets("\n".join(path.read_text() for path in paths), simulate.TOP, flat=DRAWN)
+    found = netlist.mosfets(schematic_text(kit), simulate.TOP, flat=DRAWN)
     return [device for device in found if not (device.device.startswith("xdut.xcore.") and device.gate == "0")]
 
 
