@@ -59,6 +59,8 @@ class Drawer:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.devices = {}
+        self.routes = []
+        self.currents = []
 
     def layer(self, name):
         return self.layout.layer(*LAYERS[name])
@@ -97,6 +99,26 @@ class Drawer:
         area of the metals between, so the least stack is 2 x 2."""
         stack = self.device("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows)
         return self.place(cell, stack, x, y)
+
+    # Records for the datasheet's route and current-density tables
+    def route(self, cell, name, net, layer, length, width, pins=()):
+        """A signal-path wire of the cell, length and width in um. pins names
+        the schematic terminals at its far end, as (instance, terminal), for
+        the bench that puts its resistance and inductance in series."""
+        self.routes.append({"cell": cell.name, "name": name, "net": net, "layer": layer,
+                            "length": float(length), "width": float(width), "pins": tuple(pins)})
+
+    def carries(self, cell, net, what, layer, width, current):
+        """A wire of the given width (um) that carries current (mA, the
+        largest DC current of any state at 105 C)."""
+        self.currents.append({"cell": cell.name, "net": net, "what": what, "layer": layer,
+                              "width": float(width), "current": float(current)})
+
+    def carries_via(self, cell, net, what, bottom, top, cuts, current):
+        """A via stack from bottom to top with cuts cuts in each of its cut
+        layers, carrying current (mA)."""
+        self.currents.append({"cell": cell.name, "net": net, "what": what, "layer": f"{bottom}-{top}",
+                              "cuts": int(cuts), "current": float(current)})
 
     def label(self, cell, layer, text, x, y):
         """A port name on Metal1 or Metal2 (layer "Metal1.text" or
