@@ -19,8 +19,8 @@ xrln vdd outn vss rppd w=8u l=2.8u b=0
 * ------------------------------------------------------------------------------
 * Drops about 0.3 V at 4 mA, so the followers stay near 1.2 V collector-emitter
 * at 2.6 V and 105 C while the node stays above their bases at 2.4 V and -40 C.
+* Each cell decouples its own followers.
 xrcf vdd vcf vss rppd w=8u l=2.05u b=0
-xccf vcf vss cap_cmim w=30u l=30u
 
 * ------------------------------------------------------------------------------
 * Cells

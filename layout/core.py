@@ -39,7 +39,7 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Metal1.text": (8, 25), "Metal2.text": (10, 25),
+    "Metal1.text": (8, 25), "Metal2.text": (10, 25), "TopMetal1.text": (126, 25),
 }
 # Least width and space of each routing metal, by the kit's rules (M1.a/b, Mn.a/b)
 MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20}
@@ -415,8 +415,21 @@ def draw_dac(d, labels):
 # the mirror image.
 VGA_EDGE = 55.5                 # half width, set by the 16-unit trim row
 VGA_INNER = 5.8                 # resistors start this far from the axis
-VGA_TRUNK = (-9.8, -5.8)        # p emitter trunk on Metal3, 4 mA
+VGA_TRUNK = (-16.5, -5.8)       # p emitter trunk on Metal3
 VGA_TRIM = [("t4", 16), ("t3", 8), ("t2", 4), ("t1", 2), ("t0", 1), ("tx1", 1), ("tx2", 1)]
+VGA_FOLLOWER_X = 4.5            # follower emitters from the axis
+VGA_LOWER_X = -19.15            # first emitter of the p lower pair
+VGA_FP_RISER = -23.0            # sink drain riser, Metal4
+VGA_TAIL = 5.0                  # tail riser width on the axis, Metal4
+VGA_MIM = (30.0, 16.0)          # follower capacitor, w and l
+VGA_MIM_GAP = 3.9               # lower pair row to the capacitor's plate
+VGA_PLATE_STRAP = 36.0          # bottom plate straps to the rail, Metal4
+VGA_QUAD_NX = 2                 # each quad device is two of these
+VGA_OP_X = 13.0                 # output risers, inner half
+VGA_ON_X = 18.5
+
+# Largest DC current of any state at 105 C, mA
+VGA_CURRENT = {"tail": 8.6, "lower": 4.3, "quad": 2.2, "follower": 1.1}
 
 
 def vga_x(side, x):
@@ -437,6 +450,7 @@ def vga_fill(d, cell, side, bottom, top, x1, y1, x2, y2):
     x = round((x1 + x2) / 0.01) * 0.005
     y = round((y1 + y2) / 0.01) * 0.005
     d.via(cell, bottom, top, vga_x(side, x), y, columns, rows)
+    return columns * rows
 
 
 def vga_place(d, cell, side, device, x, y):
@@ -569,6 +583,20 @@ def vga_trim(d, cell, gate, units, floor, ports):
     return max(top, y + 1.07 + plate)
 
 
+def vga_stack(d, cell, side, bottom, top, x, y, columns=2, rows=2):
+    """A via stack centred at p-side (x, y), on a 5 nm grid."""
+    d.via(cell, bottom, top, round(vga_x(side, x) / 0.005) * 0.005, round(y / 0.005) * 0.005, columns, rows)
+
+
+def vga_quad_columns(d):
+    """Origins of the four quad columns, left to right; each half device is
+    Nx=2, and the columns are 1 um apart."""
+    outline = d.device("npn13G2", Nx=VGA_QUAD_NX).dbbox()
+    pitch = outline.width() + 1.0
+    centre = outline.center().x
+    return [(index - 1.5) * pitch - centre for index in range(4)], outline
+
+
 def draw_vga(d, labels):
     """One VGA (the I cell; the Q cell is its mirror image); returns
     (cell, ports) as draw_dac does."""
@@ -576,185 +604,291 @@ def draw_vga(d, labels):
     edge = VGA_EDGE
     ports = {}
     texts = {}
+    current = VGA_CURRENT
 
     # ------------------------------------------------------------------
-    # vss rail, tail feed, degeneration
+    # vss rail and substrate ties
     # ------------------------------------------------------------------
-    d.box(cell, "Metal3", -edge, 0, edge - 11, 3)
+    d.box(cell, "Metal3", -edge, 0, edge, 3)
     tie = d.device("ptap1", w="1u", l="1u")
-    for x in (-50, -35, -15, 0, 15, 35):
+    for x in (-50, -35, -15, 15, 35, 50):
         d.place(cell, tie, x - 0.5, 1.0)
         d.via(cell, "Metal1", "Metal3", x, 1.5)
-    ports["vss"] = ("Metal3", db.DBox(-edge, 0, edge - 11, 3))
-
-    # The tail enters at the centre of the spreader and divides evenly to the
-    # two degeneration resistors, so the feed from the port on the right adds
-    # no p/n offset.
-    y_deg = 12.6
-    degeneration = d.device("rppd", w="22.3u", l="0.5u", b=0)
-    left = -VGA_INNER - 22.3
-    for side in (-1, 1):
-        vga_place(d, cell, side, degeneration, left, y_deg)
-        vga_fill(d, cell, side, "Metal1", "Metal2", left + 0.02, y_deg - 0.43, -VGA_INNER - 0.02, y_deg - 0.13)
-        vga_box(d, cell, side, "Metal2", left, 4.0, 0, y_deg - 0.18)
-        vga_fill(d, cell, side, "Metal1", "Metal2", left + 0.02, y_deg + 0.63, -VGA_INNER - 0.02, y_deg + 0.93)
-        vga_box(d, cell, side, "Metal2", left, y_deg + 0.68, -VGA_INNER, y_deg + 4.6)
-        vga_fill(d, cell, side, "Metal2", "Metal3", VGA_TRUNK[0], y_deg + 1.5, VGA_TRUNK[1], y_deg + 4.5)
-    vga_fill(d, cell, -1, "Metal2", "Metal3", -2.0, 4.5, 2.0, 11.5)
-    d.box(cell, "Metal3", -2.0, 4.0, edge, 12.0)
-    d.box(cell, "Metal3", edge - 10, 0, edge, 12.0)
-    ports["tail"] = ("Metal3", db.DBox(edge - 10, 0, edge, 12.0))
-    texts["tail"] = (left + 2.0, 8.0)
+    ports["vss"] = ("Metal3", db.DBox(-edge, 0, edge, 3))
 
     # ------------------------------------------------------------------
-    # Trim branches
+    # Follower sinks, beside the rail
     # ------------------------------------------------------------------
-    floor = y_deg + 5.2
-    for gate, units in VGA_TRIM:
-        floor = vga_trim(d, cell, gate, units, floor, ports) + 1.0
-
-    # ------------------------------------------------------------------
-    # Follower sinks
-    # ------------------------------------------------------------------
-    y_sink = floor + 2.2
+    # The sinks hang on the follower emitters as DC sources, so they sit
+    # far from the RF devices and reach them on Metal4.
+    y_sink = 6.2
     for side in (-1, 1):
         vga_sink(d, cell, side, -27.6, y_sink, strap_left=-31.5)
         vga_fill(d, cell, side, "Metal2", "Metal3", -31.5, y_sink - 2.2, -29.5, y_sink - 1.1)
+        vga_box(d, cell, side, "Metal3", -31.5, 0, -29.5, y_sink - 1.1)
+        d.carries(cell, "vss", "sink source strap", "Metal2", 1.1, current["follower"])
     d.path(cell, "Metal2", 0.6, [(-edge + 0.3, y_sink - 0.5), (edge - 1.8, y_sink - 0.5)])
     ports["nfol"] = ("Metal2", db.DBox(-edge, y_sink - 0.8, -edge + 1.5, y_sink - 0.2))
     texts["vss"] = (-30.5, y_sink - 1.65)
-
-    # vss drops; the n one passes under the tail feed on Metal2
-    d.box(cell, "Metal3", -31.5, 0, -29.5, y_sink - 1.1)
-    d.box(cell, "Metal3", 29.5, 12.6, 31.5, y_sink - 1.1)
-    vga_fill(d, cell, 1, "Metal2", "Metal3", -31.5, 12.6, -29.5, 13.6)
-    d.box(cell, "Metal2", 29.5, 2.0, 31.5, 13.6)
-    vga_fill(d, cell, 1, "Metal2", "Metal3", -31.5, 2.0, -29.5, 3.0)
+    fp_strap = y_sink + 5.0 + 0.95       # centre of the drain strap
 
     # ------------------------------------------------------------------
-    # Followers and lower pair
+    # Trim branches, smallest lowest
     # ------------------------------------------------------------------
-    fp_top = y_sink + 5.0 + 1.45
-    y_bp = fp_top + 2.0
-    y_bn = y_bp + 4.0                   # makes the bp and bn routes equally long
-    y_return = y_bn + 2.0               # 2 um clear of bn, which bp's return passes
-    y_pair = y_return + 4.0
-    y_xp = y_pair + 4.2                 # xp bus, Metal2, 4 um for 4 mA
-    y_sn = y_xp + 5.2
-    y_sp = y_sn + 1.2
-    y_xn = y_sp + 1.2                   # xn bus
+    floor = y_sink + 5.0 + 1.45 + 1.2
+    trim_floor = floor
+    for gate, units in reversed(VGA_TRIM):
+        floor = vga_trim(d, cell, gate, units, floor, ports) + 1.0
+
+    # ------------------------------------------------------------------
+    # Degeneration, between the 16-unit trim and the lower pair
+    # ------------------------------------------------------------------
+    # The tail rises on Metal4 along the axis and enters the spreader at its
+    # centre, so it divides evenly between the two resistors.
+    spread = (floor, floor + 1.6)
+    y_deg = spread[1] + 0.6
+    degeneration = d.device("rppd", w="22.3u", l="0.5u", b=0)
+    left = -VGA_INNER - 22.3
+    d.box(cell, "Metal2", left, spread[0], -left, y_deg - 0.18)
+    ep_top = y_deg + 2.6
     for side in (-1, 1):
-        follower = vga_npn(d, cell, side, 1, -24.0, y_pair)
-        lower = vga_npn(d, cell, side, 4, -12.25, y_pair)
+        vga_place(d, cell, side, degeneration, left, y_deg)
+        vga_fill(d, cell, side, "Metal1", "Metal2", left + 0.02, y_deg - 0.43, -VGA_INNER - 0.02, y_deg - 0.13)
+        vga_fill(d, cell, side, "Metal1", "Metal2", left + 0.02, y_deg + 0.63, -VGA_INNER - 0.02, y_deg + 0.93)
+        vga_box(d, cell, side, "Metal2", left, y_deg + 0.68, -VGA_INNER, ep_top)
+        vga_fill(d, cell, side, "Metal2", "Metal3", VGA_TRUNK[0], y_deg + 1.2, VGA_TRUNK[1], ep_top - 0.1)
+    d.box(cell, "Metal4", -VGA_TAIL / 2, 0, VGA_TAIL / 2, spread[1])
+    cuts = vga_fill(d, cell, -1, "Metal2", "Metal4", -VGA_TAIL / 2 + 0.1, spread[0] + 0.1, VGA_TAIL / 2 - 0.1,
+                    spread[1] - 0.1)
+    ports["tail"] = ("Metal4", db.DBox(-VGA_TAIL / 2, 0, VGA_TAIL / 2, 3))
+    texts["tail"] = (0, sum(spread) / 2)
+    d.carries(cell, "tail", "riser", "Metal4", VGA_TAIL, current["tail"])
+    d.carries_via(cell, "tail", "riser to spreader", "Metal2", "Metal4", cuts, current["tail"])
+    d.carries(cell, "tail", "spreader", "Metal2", spread[1] - spread[0], current["tail"] / 2)
 
-        # fp: follower emitter, lower base, sink drain
-        emitter = follower["emitter"]
-        vga_box(d, cell, side, "Metal3", emitter.left, y_sink + 5.45, emitter.right, y_pair)
-        vga_fill(d, cell, side, "Metal2", "Metal3", emitter.left, y_sink + 5.45, emitter.right, fp_top)
-        base = lower["base"]
-        vga_box(d, cell, side, "Metal1", base.left + 0.02, y_sink + 5.45, base.left + 1.02, base.top)
+    # ------------------------------------------------------------------
+    # Lower pair and followers
+    # ------------------------------------------------------------------
+    # Each follower sits inboard of its lower pair, so both base feeds from
+    # the outer edge stay short and equal, and the capacitor above feeds the
+    # two collectors alike.
+    y_bn = ep_top + 0.8
+    y_bp = y_bn + 1.4
+    y_pair = y_bp + 2.4 + 4.0
+    y_fp = y_pair - 2.5
+    x_follower = -VGA_FOLLOWER_X
+    for side in (-1, 1):
+        follower = vga_npn(d, cell, side, 1, x_follower, y_pair)
+        lower = vga_npn(d, cell, side, 4, VGA_LOWER_X, y_pair)
 
-        # Follower base down to its input line
-        x_base = follower["base"].center().x
-        vga_box(d, cell, side, "Metal1", x_base - 0.5, y_return - 0.3, x_base + 0.5, follower["base"].top)
-        vga_fill(d, cell, side, "Metal1", "Metal2", x_base - 0.5, y_return - 0.3, x_base + 0.5, y_return + 0.3)
-        d.path(cell, "Metal2", 0.6, [(vga_x(side, x_base), y_return), (vga_x(side, -2.0), y_return)])
+        # ep trunk from the degeneration straight up to the emitters
+        emitter = lower["emitter"]
+        vga_box(d, cell, side, "Metal3", VGA_TRUNK[0], trim_floor, VGA_TRUNK[1], y_deg + 2.0)
+        vga_box(d, cell, side, "Metal3", max(VGA_TRUNK[0], emitter.left), y_deg + 1.2,
+                min(VGA_TRUNK[1], emitter.right), emitter.top)
 
-        # ep trunk
-        vga_box(d, cell, side, "Metal3", VGA_TRUNK[0], y_deg + 1.5, VGA_TRUNK[1], y_pair)
+        # fp: follower emitter, lower base and the sink, on Metal4
+        vga_fill(d, cell, side, "Metal3", "Metal4", follower["emitter"].left, follower["emitter"].bottom,
+                 follower["emitter"].right, follower["emitter"].top)
+        vga_box(d, cell, side, "Metal4", follower["emitter"].left, y_fp - 0.4, follower["emitter"].right,
+                follower["emitter"].top)
+        x_base = lower["base"].left + 0.52
+        vga_box(d, cell, side, "Metal1", x_base - 0.5, y_fp - 0.4, x_base + 0.5, lower["base"].top)
+        vga_stack(d, cell, side, "Metal1", "Metal4", x_base, y_fp)
+        vga_box(d, cell, side, "Metal4", VGA_FP_RISER - 0.5, y_fp - 0.4, follower["emitter"].right, y_fp + 0.4)
+        vga_box(d, cell, side, "Metal4", VGA_FP_RISER - 0.5, fp_strap - 0.5, VGA_FP_RISER + 0.5, y_fp + 0.4)
+        vga_fill(d, cell, side, "Metal2", "Metal4", VGA_FP_RISER - 0.5, fp_strap - 0.5, VGA_FP_RISER + 0.5,
+                 fp_strap + 0.5)
+        d.carries(cell, "fp", "sink riser", "Metal4", 1.0, current["follower"])
+        d.carries(cell, "fp", "emitter bar", "Metal4", 0.8, current["follower"])
+        d.carries(cell, "ep", "trunk", "Metal3", VGA_TRUNK[1] - VGA_TRUNK[0], current["lower"])
 
-        # Collector drops of the lower pair, up to the xp bus and the xn bus
-        x_drop = lower["collector"].center().x
-        y_end = y_xp + 4.0 if side < 0 else y_xn + 4.0
-        vga_box(d, cell, side, "Metal3", x_drop - 2.0, y_pair + 1.7, x_drop + 2.0, y_end)
+        # Substrate tie between the follower and the lower pair, on the
+        # capacitor's bottom plate
+        x_tie = (x_follower - 3.35 + VGA_LOWER_X + 8.9) / 2
+        d.place(cell, d.device("ptap1", w="1u", l="1u"), vga_x(side, x_tie) - 0.5, y_pair - 0.5)
+        vga_stack(d, cell, side, "Metal1", "Metal5", x_tie, y_pair)
+        vga_box(d, cell, side, "Metal5", x_tie - 0.5, y_pair, x_tie + 0.5, y_pair + VGA_MIM_GAP + 0.5)
 
-    # Inputs: each line runs to the axis and turns back to its own follower
-    for name, y, x in (("bp", y_bp, -2.0), ("bn", y_bn, 2.0)):
-        d.path(cell, "Metal2", 0.6, [(-edge + 0.3, y), (x, y)])
-        d.box(cell, "Metal3", x - 0.3, y - 0.3, x + 0.3, y_return + 0.3)
-        d.via(cell, "Metal2", "Metal3", x, y, 1, 1)
-        d.via(cell, "Metal2", "Metal3", x, y_return, 1, 1)
+        # Follower collector to TopMetal1
+        collector = follower["collector"]
+        vga_stack(d, cell, side, "Metal3", "TopMetal1", collector.center().x, y_pair + 2.6)
+
+        # Collector of the lower pair up to its bus
+        ports[("drop", side)] = lower["collector"].center().x
+
+    # Base feeds: each runs to the axis on Metal2 and turns back on Metal3
+    # to its own follower, so the two are equally long
+    x_base = -VGA_FOLLOWER_X
+    for name, side, y, jog, turn in (("bp", -1, y_bp, 2.4, -0.8), ("bn", 1, y_bn, 0.8, 0.8)):
+        d.path(cell, "Metal2", 0.6, [(-edge + 0.3, y), (turn, y)])
+        d.via(cell, "Metal2", "Metal3", turn, y, 1, 1)
+        target = vga_x(side, x_base)
+        d.path(cell, "Metal3", 0.6, [(turn, y), (turn, y + jog), (target, y + jog)])
+        d.box(cell, "Metal1", target - 0.5, y + jog - 0.3, target + 0.5, y_pair - 1.02)
+        d.via(cell, "Metal1", "Metal3", target, y + jog)
         d.box(cell, "Metal2", -edge, y - 0.5, -edge + 1.5, y + 0.5)
         vga_fill(d, cell, -1, "Metal2", "Metal3", -edge, y - 0.5, -edge + 1.5, y + 0.5)
         d.box(cell, "Metal3", -edge, y - 0.5, -edge + 1.5, y + 0.5)
         ports[name] = ("Metal3", db.DBox(-edge, y - 0.5, -edge + 1.5, y + 0.5))
+        length = (turn + edge) + jog + abs(target - turn) + (y_pair - 1.26 - (y + jog))
+        d.route(cell, f"{name} base feed", name, "Metal2", length, 0.6, [("xqfp" if side < 0 else "xqfn", "b")])
 
     # ------------------------------------------------------------------
-    # Sign quad
+    # Follower capacitor above the followers
     # ------------------------------------------------------------------
-    # One row q1 q3 | q4 q2: the xp devices at the ends and the xn devices in
-    # the middle share the axis as centroid, while on (q1, q3) and op (q4, q2)
-    # keep to their own sides and never cross.
-    y_quad = y_xn + 4.0 + 3.9
-    y_top = y_quad + 8.6
-    outline = d.device("npn13G2", Nx=3).dbbox()
-    x_inner = -0.5 - outline.right
-    x_outer = x_inner - outline.width() - 1.0
+    mim_y = y_pair + VGA_MIM_GAP + 0.6
+    mim_w, mim_l = VGA_MIM
+    d.place(cell, d.device("cmim", w=f"{mim_w:g}u", l=f"{mim_l:g}u"), -mim_w / 2, mim_y)
+    d.box(cell, "TopMetal1", -VGA_FOLLOWER_X - 1.6, y_pair + 1.5, VGA_FOLLOWER_X + 1.6, mim_y + 1.0)
+    d.route(cell, "follower collector", "vcf", "TopMetal1", VGA_MIM_GAP + 3.0, 3.2, [("xqfp", "c"), ("xqfn", "c")])
+    d.carries(cell, "vcf", "collector tongue", "TopMetal1", 3.2, 2 * current["follower"])
+    d.carries_via(cell, "vcf", "follower collector", "Metal3", "TopMetal1", 4, current["follower"])
+
+    # ------------------------------------------------------------------
+    # Quad emitter buses
+    # ------------------------------------------------------------------
+    origins, outline = vga_quad_columns(d)
+    span = (origins[0] + outline.left - 0.5, origins[-1] + outline.right + 0.5)
+    y_xp = (y_pair + 4.4, y_pair + 7.0)
+    y_xn = (y_xp[1] + 0.6, y_xp[1] + 3.2)
+    buses = {"xp": y_xp, "xn": y_xn}
+    for net, (y1, y2) in buses.items():
+        d.box(cell, "Metal2", span[0], y1, span[1], y2)
+        d.carries(cell, net, "emitter bus", "Metal2", y2 - y1, current["lower"])
+    for side, net in ((-1, "xp"), (1, "xn")):
+        x_drop = ports.pop(("drop", side))
+        y1, y2 = buses[net]
+        vga_box(d, cell, side, "Metal3", x_drop - 2.0, y_pair + 1.7, x_drop + 2.0, y2)
+        cuts = vga_fill(d, cell, side, "Metal2", "Metal3", x_drop - 2.0, y1, x_drop - 0.2, y2)
+        d.carries(cell, net, "lower collector", "Metal3", 4.0, current["lower"])
+        d.carries_via(cell, net, "lower collector to bus", "Metal2", "Metal3", cuts, current["lower"])
+        d.route(cell, f"{net} lower collector", net, "Metal3", y2 - y_pair - 1.7, 4.0,
+                [("xqlp" if side < 0 else "xqln", "c")])
+
+    # ------------------------------------------------------------------
+    # Sign quad, cross-quad of half devices
+    # ------------------------------------------------------------------
+    # Row 0 holds q1 q2 q3 q4 and row 1 q4 q3 q2 q1, so each device's two
+    # halves sit point-symmetric about the centre of the quad.
+    y_lines0 = (y_xn[1] + 0.9, y_xn[1] + 1.9)          # sp, sn under row 0
+    y_row = [y_lines0[1] + 0.3 + 3.33 + 0.4]
+    y_lines1 = (y_row[0] + 6.2, y_row[0] + 7.2)        # sp, sn under row 1
+    y_row.append(y_lines1[1] + 0.3 + 3.33 + 0.4)
+    y_op = (y_row[1] + 4.4, y_row[1] + 6.8)            # op bus, Metal3
+    y_on = (y_op[1] + 0.6, y_op[1] + 3.0)              # on bus, Metal4
+    rows = [["q1", "q2", "q3", "q4"], ["q4", "q3", "q2", "q1"]]
+    nets = {"q1": ("on", "sp", "xp"), "q2": ("op", "sn", "xp"), "q3": ("on", "sn", "xn"), "q4": ("op", "sp", "xn")}
+    half = current["quad"]
+    for row, names in enumerate(rows):
+        y = y_row[row]
+        for column, name in enumerate(names):
+            collector_net, base_net, emitter_net = nets[name]
+            x0 = origins[column]
+            device = vga_npn(d, cell, -1, VGA_QUAD_NX, x0, y)
+            centre = device["emitter"].center().x
+            emitter, plate = device["emitter"], device["collector"]
+
+            # Base down to its line
+            lines = y_lines0 if row == 0 else y_lines1
+            y_line = lines[0] if base_net == "sp" else lines[1]
+            x_base = device["base"].left + 0.52
+            d.box(cell, "Metal1", x_base - 0.5, y_line - 0.3, x_base + 0.5, device["base"].top)
+            d.via(cell, "Metal1", "Metal2", round(x_base, 3), y_line)
+
+            # Emitter to its bus on Metal4: row 0 straight down, row 1 down the
+            # column's left side past row 0
+            vga_fill(d, cell, -1, "Metal3", "Metal4", emitter.left, emitter.bottom, emitter.right, emitter.top)
+            y1, y2 = buses[emitter_net]
+            if row == 0:
+                x1, x2 = emitter.left, emitter.right
+            else:
+                x1, x2 = centre - 3.9, centre - 2.5
+                d.box(cell, "Metal4", x1, emitter.bottom, centre, emitter.top)
+            d.box(cell, "Metal4", x1, y1, x2, emitter.top)
+            vga_fill(d, cell, -1, "Metal2", "Metal4", x1, y1, x2, y2)
+            d.carries(cell, emitter_net, f"{name} emitter drop", "Metal4", x2 - x1, half)
+
+            # Collector: row 1 straight up to its bus, row 0 up the column's
+            # right side past row 1
+            if row == 1:
+                if collector_net == "op":
+                    d.box(cell, "Metal3", plate.left, y + 1.7, plate.right, y_op[1])
+                else:
+                    vga_fill(d, cell, -1, "Metal3", "Metal4", plate.left, y + 1.7, plate.right, y + 3.5)
+                    d.box(cell, "Metal4", plate.left, y + 1.7, plate.right, y_on[1])
+            else:
+                x1, x2 = centre + 2.5, centre + 3.9
+                d.box(cell, "Metal3", plate.left, y + 1.7, x2, y + 3.6)
+                vga_fill(d, cell, -1, "Metal3", "Metal4", x1, y + 1.7, x2, y + 3.6)
+                top = y_on[1] if collector_net == "on" else y_op[1]
+                d.box(cell, "Metal4", x1, y + 1.7, x2, top)
+                if collector_net == "op":
+                    vga_fill(d, cell, -1, "Metal3", "Metal4", x1, y_op[0], x2, y_op[1])
+            d.carries(cell, collector_net, f"{name} collector", "Metal4", 1.4, half)
+
+    # Sign lines: the two rows' lines joined outside the quad, fed from the
+    # outer edge
+    x_join = {"sp": span[0] - 1.2, "sn": span[0] - 2.6}
+    for name, index in (("sp", 0), ("sn", 1)):
+        x = x_join[name]
+        for lines in (y_lines0, y_lines1):
+            d.path(cell, "Metal2", 0.6, [(x - 0.3, lines[index]), (span[1] - 0.5, lines[index])])
+            d.via(cell, "Metal2", "Metal3", x, lines[index], 1, 1)
+        d.box(cell, "Metal3", x - 0.3, y_lines0[index] - 0.3, x + 0.3, y_lines1[index] + 0.3)
+        y_port = y_lines0[index]
+        d.path(cell, "Metal2", 0.6, [(-edge + 0.3, y_port), (x, y_port)])
+        ports[name] = ("Metal2", db.DBox(-edge, y_port - 0.3, -edge + 1.5, y_port + 0.3))
+
+    # Substrate ties at the quad's ends, on the capacitor's bottom plate
     for side in (-1, 1):
-        outer = vga_npn(d, cell, side, 3, x_outer, y_quad)
-        inner = vga_npn(d, cell, side, 3, x_inner, y_quad)
-
-        # Emitters down to their buses
-        x_end = outer["emitter"].center().x
-        x_mid = inner["emitter"].center().x
-        vga_box(d, cell, side, "Metal3", x_end - 2.0, y_xp, x_end + 2.0, y_quad)
-        vga_fill(d, cell, side, "Metal2", "Metal3", x_end - 2.0, y_xp, x_end + 2.0, y_xp + 4.0)
-        vga_box(d, cell, side, "Metal3", x_mid - 2.0, y_xn, x_mid + 2.0, y_quad)
-        vga_fill(d, cell, side, "Metal2", "Metal3", x_mid - 2.0, y_xn, x_mid + 2.0, y_xn + 4.0)
-
-        # Bases: q1 and q4 on sp, q3 and q2 on sn
-        for device, y_line in ((outer, y_sp if side < 0 else y_sn), (inner, y_sn if side < 0 else y_sp)):
-            x_base = device["base"].left + 0.02
-            vga_box(d, cell, side, "Metal1", x_base, y_line - 0.3, x_base + 1.0, device["base"].top)
-            vga_fill(d, cell, side, "Metal1", "Metal2", x_base, y_line - 0.3, x_base + 1.0, y_line + 0.3)
-
-        # Collectors joined and up to the top edge
-        x_riser = (outer["collector"].center().x + inner["collector"].center().x) / 2
-        vga_box(d, cell, side, "Metal3", outer["collector"].left, y_quad + 1.7,
-                inner["collector"].right, y_quad + 5.7)
-        vga_box(d, cell, side, "Metal3", x_riser - 2.0, y_quad + 5.7, x_riser + 2.0, y_top)
-        name = "on" if side < 0 else "op"
-        ports[name] = ("Metal3", db.DBox(vga_x(side, x_riser - 2.0), y_top - 2.0, vga_x(side, x_riser + 2.0), y_top))
-        texts[name] = (vga_x(side, outer["collector"].center().x), y_quad + 2.6)
-
-    # xp bus joins the end devices and drops to the p collector; the xn bus
-    # joins the middle devices and its drop to the n collector passes the xp
-    # bus on Metal3
-    d.box(cell, "Metal2", x_end - 2.0, y_xp, -(x_end - 2.0), y_xp + 4.0)
-    vga_fill(d, cell, -1, "Metal2", "Metal3", x_drop - 2.0, y_xp, x_drop + 2.0, y_xp + 4.0)
-    d.box(cell, "Metal2", x_mid - 2.0, y_xn, -(x_drop - 2.0), y_xn + 4.0)
-    vga_fill(d, cell, 1, "Metal2", "Metal3", x_drop - 2.0, y_xn, x_mid - 2.4, y_xn + 4.0)
-
-    # Sign lines from the outer edge
-    x_sp = -(inner["base"].left + 0.52)
-    x_sn = -(outer["base"].left + 0.52)
-    for name, y, x in (("sp", y_sp, x_sp), ("sn", y_sn, x_sn)):
-        d.path(cell, "Metal2", 0.6, [(-edge + 0.3, y), (x, y)])
-        ports[name] = ("Metal2", db.DBox(-edge, y - 0.3, -edge + 1.5, y + 0.3))
+        x_tie = span[0] - 4.2
+        for y in y_row:
+            d.place(cell, d.device("ptap1", w="1u", l="1u"), vga_x(side, x_tie) - 0.5, y - 0.5)
+            vga_stack(d, cell, side, "Metal1", "Metal5", x_tie, y)
+        vga_box(d, cell, side, "Metal5", x_tie - 0.5, mim_y, x_tie + 0.5, y_row[1] + 0.5)
+        vga_box(d, cell, side, "Metal5", x_tie - 0.5, mim_y, -mim_w / 2, mim_y + 2.0)
 
     # ------------------------------------------------------------------
-    # Follower supply
+    # Output buses and ports
     # ------------------------------------------------------------------
-    # vcf runs over the quad on Metal2 and drops outside it to each follower;
-    # the p drop widens into the port.
-    x_vcf = follower["collector"]
-    y_bus = y_quad + 6.5
+    # Both output ports leave on the inner side, so the core's two output
+    # routes can be made equal
+    y_top = y_on[1] + 3.0
+    d.box(cell, "Metal3", span[0], y_op[0], span[1], y_op[1])
+    d.box(cell, "Metal4", span[0], y_on[0], VGA_ON_X + 2.0, y_on[1])
+    for name, layer, (y1, y2), x in (("on", "Metal4", y_on, VGA_ON_X), ("op", "Metal3", y_op, VGA_OP_X)):
+        d.box(cell, layer, x - 2.0, y1, x + 2.0, y_top)
+        if layer == "Metal4":
+            core_via_fill(d, cell, "Metal3", "Metal4", db.DBox(x - 2.0, y_top - 2.0, x + 2.0, y_top))
+            d.box(cell, "Metal3", x - 2.0, y_top - 2.0, x + 2.0, y_top)
+        ports[name] = ("Metal3", db.DBox(x - 2.0, y_top - 2.0, x + 2.0, y_top))
+        d.via(cell, "Metal2", "Metal3", x, y_top - 1.0)
+        texts[name] = (x, y_top - 1.0)
+        d.carries(cell, name, "output bus", layer, y2 - y1, 2 * half)
+        d.route(cell, f"{name} quad collectors", name, layer, (x - span[0]) + (y_top - y1), y2 - y1,
+                [(f"{quad}{part}", "c") for quad in (("xq1", "xq3") if name == "on" else ("xq2", "xq4"))
+                 for part in "ab"])
+
+    # vcf: the capacitor's top plate up to the top edge on TopMetal1
+    d.box(cell, "TopMetal1", -1.64, mim_y + 1.0, 1.64, y_top)
+    ports["vcf"] = ("TopMetal1", db.DBox(-1.64, y_top - 2.0, 1.64, y_top))
+    d.via(cell, "Metal2", "TopMetal1", 0, y_top - 1.0)
+    texts["vcf"] = (0, y_top - 1.0)
+
+    # Bottom plate down to the rail on Metal4, one strap a side
     for side in (-1, 1):
-        vga_box(d, cell, side, "Metal3", x_vcf.left, y_pair + 1.7, x_vcf.right, y_bus + 1.0)
-        vga_fill(d, cell, side, "Metal2", "Metal3", x_vcf.left, y_bus, x_vcf.right, y_bus + 1.0)
-    d.box(cell, "Metal2", x_vcf.left, y_bus, -x_vcf.left, y_bus + 1.0)
-    x_port = x_vcf.center().x
-    d.box(cell, "Metal3", x_port - 2.0, y_bus - 0.5, x_port + 2.0, y_top)
-    ports["vcf"] = ("Metal3", db.DBox(x_port - 2.0, y_top - 2.0, x_port + 2.0, y_top))
-    texts["vcf"] = (0, y_bus + 0.5)
+        vga_box(d, cell, side, "Metal5", -VGA_PLATE_STRAP - 1.5, mim_y, -mim_w / 2, mim_y + 3.0)
+        vga_stack(d, cell, side, "Metal4", "Metal5", -VGA_PLATE_STRAP, mim_y + 1.5, 3, 3)
+        vga_box(d, cell, side, "Metal4", -VGA_PLATE_STRAP - 1.5, 0, -VGA_PLATE_STRAP + 1.5, mim_y + 3.0)
+        vga_fill(d, cell, side, "Metal3", "Metal4", -VGA_PLATE_STRAP - 1.5, 0.1, -VGA_PLATE_STRAP + 1.5, 2.9)
 
     # ------------------------------------------------------------------
     # Labels
     # ------------------------------------------------------------------
     if labels:
         for name, (layer, box) in ports.items():
-            x, y = texts.get(name, (box.center().x, box.center().y))
-            d.label(cell, "Metal2.text", name, x, y)
+            d.label(cell, "Metal2.text", name, *texts.get(name, (box.center().x, box.center().y)))
     return cell, ports
 
 
@@ -766,13 +900,11 @@ CORE_TAIL_GAP = 10.0                 # DAC top to the cells' bottom, holds the t
 CORE_MARGIN = 11.0                   # outer column for port stubs and the shared lines
 CORE_LINE = 4.0                      # output and vcf lines, 4 mA each
 CORE_LINE_SPACE = 1.5
-CORE_VCF_SPACE = 4.0
 CORE_LOAD_X = 5.5                    # load centres from the axis
 CORE_LOAD = {"w": "8u", "l": "2.8u", "b": 0}
 CORE_FOLLOWER_R = {"w": "8u", "l": "2.05u", "b": 0}
 CORE_FOLLOWER_R_X = 30.0             # follower resistor centre, Q side
-CORE_CAP = {"w": "30u", "l": "30u"}
-CORE_CAP_X = -30.0                   # capacitor centre, I side
+CORE_LOAD_CURRENT = 4.5              # mA, the largest at 105 C
 CORE_VSS_STRAP = 4.0
 
 # Margin columns, outwards from a cell's outer edge (trim4 and trimb4 join on
@@ -811,7 +943,8 @@ def core_via_fill(d, cell, bottom, top, box, most=40):
         columns -= 1
     while rows > 2 and not fits(columns, rows):
         rows -= 1
-    return d.via(cell, bottom, top, x, y, columns, rows)
+    d.via(cell, bottom, top, x, y, columns, rows)
+    return columns * rows
 
 
 def core_rect(d, cell, layer, box):
@@ -892,8 +1025,8 @@ def draw_core(d):
             core_via_fill(d, core, "Metal3", "Metal4", strap & rail)
 
     # --------------------------------------------------------------------------
-    # Tails: Metal3 bars across the gap under each cell
-    # --------------------------------------------------------------------------
+    # Tails: Metal3 bars across the gap under each cell, up to the cell's
+    # riser on Metal4
     for side, name in ((-1, "tail_i"), (+1, "tail_q")):
         _, dac_tail = dac_ports[name]
         _, cell_tail = ports[side]["tail"]
@@ -901,7 +1034,11 @@ def draw_core(d):
                       max(dac_tail.right, cell_tail.right), cell_bottom - 1.0)
         core_rect(d, core, "Metal3", bar)
         core_rect(d, core, "Metal3", db.DBox(dac_tail.left, dac_tail.top - 1.0, dac_tail.right, bar.top))
-        core_rect(d, core, "Metal3", db.DBox(cell_tail.left, bar.bottom, cell_tail.right, cell_tail.bottom + 1.0))
+        riser = db.DBox(cell_tail.left, bar.bottom, cell_tail.right, cell_tail.bottom + 1.0)
+        core_rect(d, core, "Metal4", riser)
+        cuts = core_via_fill(d, core, "Metal3", "Metal4", riser & bar)
+        d.carries(core, name, "tail bar", "Metal3", bar.height(), VGA_CURRENT["tail"])
+        d.carries_via(core, name, "tail bar to riser", "Metal3", "Metal4", cuts, VGA_CURRENT["tail"])
 
     # --------------------------------------------------------------------------
     # DAC lines out to the core edges
@@ -962,15 +1099,15 @@ def draw_core(d):
     d.box(core, "Metal5", column(-1, CORE_LIFT_COLUMN), y - 0.5, column(+1, CORE_LIFT_COLUMN), y + 0.5)
 
     # --------------------------------------------------------------------------
-    # Output and vcf lines above the cells, inner port lowest
+    # Output lines above the cells, vcf on TopMetal1 above them
     # --------------------------------------------------------------------------
-    # The vcf line keeps a wider space, because its coupling loads only the
-    # output next to it.
+    # Each output line joins the two cells' ports, inner ports lowest, and is
+    # tapped on the axis, so the I and Q routes to a load are equal. The outn load sits further
+    # out by the ports' offset, so that outp and outn are equally long too.
     level = cell_top
     lines = {}
-    for name, net in sorted((("op", "outp"), ("on", "outn"), ("vcf", "vcf")),
-                            key=lambda pair: abs(ports[-1][pair[0]][1].center().x)):
-        level += CORE_VCF_SPACE if net == "vcf" else CORE_LINE_SPACE
+    for name, net in (("on", "outn"), ("op", "outp")):
+        level += CORE_LINE_SPACE
         _, left = ports[-1][name]
         _, right = ports[+1][name]
         line = db.DBox(left.left, level, right.right, level + CORE_LINE)
@@ -979,54 +1116,63 @@ def draw_core(d):
             core_rect(d, core, "Metal3", db.DBox(box.left, box.bottom, box.right, line.top))
         lines[net] = line
         level = line.top
+        d.carries(core, net, "output line", "Metal3", CORE_LINE, CORE_LOAD_CURRENT)
     row = level
+    offset = abs(ports[-1]["op"][1].center().x) - abs(ports[-1]["on"][1].center().x)
+    load_x = {"outp": -CORE_LOAD_X, "outn": CORE_LOAD_X + offset}
 
     # --------------------------------------------------------------------------
-    # Loads, side by side on the axis, and the follower resistor
+    # Loads and the follower resistor
     # --------------------------------------------------------------------------
-    # Each output line is tapped on the axis, so the I and Q routes to a load
-    # are equal; the jog to the load comes after the join.
     load_y = row + 1.5
-    cap_y = row + 1.2
     bar = db.DBox(-half, row + 12.0, half, row + 16.0)
     vdd = db.DBox(-half, row + 22.0, half, row + 32.0)
     core_rect(d, core, "Metal3", vdd)
     out_top = vdd.top + 1.0
-    for side, net in ((-1, "outp"), (+1, "outn")):
-        centre = side * CORE_LOAD_X
+    for net, side in (("outp", -1), ("outn", +1)):
+        centre = load_x[net]
         lower, upper = core_resistor(d, core, CORE_LOAD, centre, load_y)
         core_via_fill(d, core, "Metal1", "Metal4", lower)
         line = lines[net]
         tap = db.DBox(-0.8, line.bottom, 0.8, line.top)
         core_via_fill(d, core, "Metal3", "Metal4", tap)
-        riser_x = (side * 1.5, side * 5.5)
-        core_rect(d, core, "Metal4", db.DBox(0.0, line.bottom, riser_x[1], line.top) + tap)
-        core_rect(d, core, "Metal4", db.DBox(riser_x[0], line.bottom, riser_x[1], lower.top))
-        core_rect(d, core, "Metal4", db.DBox(side * 2.5, lower.top, side * 4.5, out_top + 0.3))
-        core_label(d, core, "Metal4", net, side * 3.5, out_top, labels)
+        jog = db.DBox(min(0.0, centre - 2.0), line.bottom, max(0.0, centre + 2.0), line.top)
+        core_rect(d, core, "Metal4", jog + tap)
+        core_rect(d, core, "Metal4", db.DBox(centre - 2.0, line.bottom, centre + 2.0, lower.top))
+        core_rect(d, core, "Metal4", db.DBox(centre - 1.0, lower.top, centre + 1.0, out_top + 0.3))
+        core_label(d, core, "Metal4", net, centre, out_top, labels)
+        d.carries(core, net, "load riser", "Metal4", 4.0, CORE_LOAD_CURRENT)
+        _, port = ports[-1]["op" if net == "outp" else "on"]
+        length = abs(port.center().x) + abs(centre) + (load_y - cell_top)
+        d.route(core, f"{net} cell port to load", net, "Metal3", length, CORE_LINE, [("xrlp" if net == "outp" else "xrln", "2")])
 
-        supply = db.DBox(side * 5.5, upper.bottom, side * 9.5, upper.top)
+        supply = db.DBox(centre - 4.0, upper.bottom, centre + 4.0, upper.top)
         core_via_fill(d, core, "Metal1", "Metal3", supply)
         core_rect(d, core, "Metal3", db.DBox(supply.left, supply.bottom, supply.right, vdd.bottom))
     core_label(d, core, "Metal3", "vdd", 0.0, vdd.center().y, labels)
 
-    lower, upper = core_resistor(d, core, CORE_FOLLOWER_R, CORE_FOLLOWER_R_X, load_y)
-    core_via_fill(d, core, "Metal1", "Metal3", lower)
-    core_rect(d, core, "Metal3", db.DBox(lower.left, lines["vcf"].bottom, lower.right, lower.top))
+    # vcf: each cell's TopMetal1 riser up to one TopMetal1 line under the
+    # follower resistor, which feeds it from vdd
+    vcf_y = (row + 1.0, row + 4.3)
+    for side in (-1, +1):
+        _, port = ports[side]["vcf"]
+        core_rect(d, core, "TopMetal1", db.DBox(port.left, port.bottom, port.right, vcf_y[1]))
+    line = db.DBox(ports[-1]["vcf"][1].left, vcf_y[0], ports[+1]["vcf"][1].right, vcf_y[1])
+    core_rect(d, core, "TopMetal1", line)
+    d.carries(core, "vcf", "vcf line", "TopMetal1", vcf_y[1] - vcf_y[0], 4 * VGA_CURRENT["follower"])
+    lower, upper = core_resistor(d, core, CORE_FOLLOWER_R, CORE_FOLLOWER_R_X, row + 6.0)
+    cuts = core_via_fill(d, core, "Metal1", "Metal3", lower)
+    feed = db.DBox(lower.left, vcf_y[0], lower.right, lower.top)
+    core_rect(d, core, "Metal3", feed)
+    d.via(core, "Metal3", "TopMetal1", CORE_FOLLOWER_R_X, core_grid(sum(vcf_y) / 2), 4, 3)
     core_via_fill(d, core, "Metal1", "Metal3", upper)
     core_rect(d, core, "Metal3", db.DBox(upper.left, upper.bottom, upper.right, vdd.bottom))
+    d.carries_via(core, "vcf", "follower resistor head", "Metal1", "Metal3", cuts, 4 * VGA_CURRENT["follower"])
+    d.carries_via(core, "vcf", "feed to line", "Metal3", "TopMetal1", 12, 4 * VGA_CURRENT["follower"])
 
     # --------------------------------------------------------------------------
-    # Follower capacitor over the vcf line, vss bar on Metal5 through its plate
+    # vss bar on Metal5 for the ties beside the loads and the resistor
     # --------------------------------------------------------------------------
-    d.place(core, d.device("cmim", **CORE_CAP), CORE_CAP_X - 15.0, cap_y)
-
-    # top plate tongue down to the vcf line
-    tongue_y = core_grid(lines["vcf"].center().y)
-    d.box(core, "TopMetal1", CORE_CAP_X - 1.5, tongue_y - 0.82, CORE_CAP_X + 1.5, cap_y + 3.0)
-    d.via(core, "Metal5", "TopMetal1", CORE_CAP_X, tongue_y)
-    d.via(core, "Metal3", "Metal5", CORE_CAP_X, tongue_y)
-
     core_rect(d, core, "Metal5", bar)
     for side in (-1, +1):
         x = column(side, CORE_VSS_COLUMN)
@@ -1034,17 +1180,7 @@ def draw_core(d):
         core_rect(d, core, "Metal4", strap)
         core_via_fill(d, core, "Metal3", "Metal4", strap & rail)
         core_via_fill(d, core, "Metal4", "Metal5", strap & bar)
-
-        # a short return from the capacitor to each cell's rail
-        _, cell_rail = ports[side]["vss"]
-        x = side * (edge - 8.0)
-        strap = db.DBox(x - CORE_VSS_STRAP / 2, cell_rail.bottom, x + CORE_VSS_STRAP / 2, bar.top)
-        core_rect(d, core, "Metal4", strap)
-        core_via_fill(d, core, "Metal3", "Metal4", strap & cell_rail)
-        core_via_fill(d, core, "Metal4", "Metal5", strap & bar)
-
-    # substrate ties beside the loads, the capacitor and the follower resistor
-    for x in (-12.0, 12.0, CORE_CAP_X - 18.0, CORE_FOLLOWER_R_X + 7.0):
+    for x in (-16.0, 22.0, -40.0, CORE_FOLLOWER_R_X + 7.0):
         core_tie(d, core, x, bar.center().y)
 
     for name, x, y in labels:
