@@ -7,7 +7,11 @@ its schematic and the transient benches run about three times longer. This
 writes the same netlist with the fingers of each schematic device joined into
 one instance, their widths, junction areas and perimeters added and ng
 counted, and with the dummies (all four terminals on one net) left out. Every
-other line, each capacitor among them, is kept.
+other line, each capacitor and each blank line among them, is kept.
+
+Magic lists a finger with its drain and source either way round, so each
+area and perimeter is added on the net it belongs to, and the joined device
+takes the node order of its first finger.
 
     python3 -m pewter_steer.merge EXTRACTED MERGED SCHEMATIC...
 
@@ -25,6 +29,8 @@ from . import netlist
 
 MOS = re.compile(r"(?i)^sg13_(lv|hv)_(nmos|pmos)$")
 SUMMED = ("w", "as", "ad", "ps", "pd")
+# Each junction figure and its counterpart on the other terminal
+JUNCTION = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -79,12 +85,24 @@ def schematic_devices(text, top):
     return found
 
 
+def figure(finger, nodes, name_of):
+    """The finger's value of parameter name_of, taken on the terminals of
+    nodes (the joined device's order): a finger listed with drain and source
+    the other way round gives its as for the joined ad."""
+    name, own, _, params = finger
+    if name_of in JUNCTION and own[0] != nodes[0]:
+        name_of = JUNCTION[name_of]
+    if name_of not in params:
+        raise MergeError(f"{name} has no {name_of} beside the other fingers of its device")
+    return params[name_of]
+
+
 def merge(text, devices):
     """The extracted text with its fingers joined; also the counts of
     fingers, devices written and dummies left out."""
     groups, kept, dummies = {}, [], 0
     for line in text.splitlines():
-        if line[:1] not in "Xx" or not MOS.match(split(line)[2]):
+        if not line.startswith(("X", "x")) or not MOS.match(split(line)[2]):
             kept.append(line)
             continue
         name, nodes, model, params = split(line)
@@ -118,7 +136,8 @@ def merge(text, devices):
             joined = dict(params)
             for name_of in SUMMED:
                 if name_of in params:
-                    joined[name_of] = f"{sum(number(finger[3][name_of]) for finger in chunk):.6g}"
+                    total = sum(number(figure(finger, nodes, name_of)) for finger in chunk)
+                    joined[name_of] = f"{total:.6g}"
             joined["ng"] = str(count)
             out.append(" ".join([name, *nodes, model, *(f"{name_of}={value}" for name_of, value in joined.items())]))
             written += 1

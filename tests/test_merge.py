@@ -42,3 +42,55 @@ def test_a_garbled_number_fails():
     text = (CASES / "merge_extracted.spice").read_text().replace("ad=0.2p pd=2.4u as=0.3p", "ad=0.2q pd=2.4u as=0.3p", 1)
     with pytest.raises(merge.MergeError):
         merge.merge(text, devices())
+
+
+# ------------------------------------------------------------------------------
+# Junction figures on their own nets
+# ------------------------------------------------------------------------------
+# X1 is listed source first. On net d the fingers have areas 0.5p, 0.7p and
+# 0.4p and perimeters 3u, 4u and 2.6u; on x1_mid 0.1p, 0.2p and 0.1p, 1u, 1.4u
+# and 1u. Adding by name instead would give 1.1p on d and 0.9p on x1_mid.
+ON_D = (1.6e-12, 9.6e-6)
+ON_MID = (0.4e-12, 3.4e-6)
+
+
+def junctions(line):
+    """{net: (area, perimeter)} of the drain and source of a joined line."""
+    _, nodes, _, params = merge.split(line)
+    return {nodes[0]: (float(params["ad"]), float(params["pd"])),
+            nodes[2]: (float(params["as"]), float(params["ps"]))}
+
+
+def swapped_case(first):
+    lines = (CASES / "merge_swapped.spice").read_text().splitlines()
+    fingers = [line for line in lines if line.startswith("X")]
+    fingers.sort(key=lambda line: line.split()[0] != first)
+    rest = iter(fingers)
+    return "\n".join(next(rest) if line.startswith("X") else line for line in lines) + "\n"
+
+
+@pytest.mark.parametrize("first, order", [("X0", ["d", "g", "x1_mid", "vss"]),
+                                          ("X1", ["x1_mid", "g", "d", "vss"])])
+def test_junction_areas_stay_on_their_nets(first, order):
+    text, fingers, written, _ = merge.merge(swapped_case(first), devices())
+    (line,) = [line for line in text.splitlines() if line.startswith("X")]
+    assert (fingers, written) == (3, 1)
+    assert merge.split(line)[0] == first
+    assert merge.split(line)[1] == order
+    found = junctions(line)
+    assert found["d"] == pytest.approx(ON_D, rel=1e-6)
+    assert found["x1_mid"] == pytest.approx(ON_MID, rel=1e-6)
+    assert float(merge.split(line)[3]["w"]) == pytest.approx(3e-6)
+
+
+def test_a_blank_line_is_kept():
+    text, _, _, _ = merge.merge((CASES / "merge_swapped.spice").read_text(), devices())
+    lines = text.splitlines()
+    assert lines.count("") == 1
+    assert lines[lines.index("") + 1] == "Cw0 d vss 1.5e-15"
+
+
+def test_a_finger_without_an_area_fails():
+    text = (CASES / "merge_swapped.spice").read_text().replace(" as=0.7p", "", 1)
+    with pytest.raises(merge.MergeError):
+        merge.merge(text, devices())
