@@ -12,7 +12,7 @@ KIT_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 KIT_VERILOG := $(KIT_CELLS)/verilog/sg13g2_udp.v $(KIT_CELLS)/verilog/sg13g2_stdcell.v
 KIT_LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all rtl gates gds layout layout-plot benches sim test pytest signoff pending plots block crossings clean
+.PHONY: all rtl gates gds layout layout-plot tables benches sim test pytest signoff pending plots block crossings clean
 
 all: rtl gates layout benches
 
@@ -62,6 +62,11 @@ build/layout/core_merged.spice: build/layout/core.gds build/layout/gilbert_vga.g
 # The datasheet's picture of the core
 layout-plot: build/layout/core.gds
 	$(PYTHON) layout/plot.py $< doc/plots/core_layout.png --width 700
+
+# The datasheet's route and current-density tables and the route list of the
+# benches, from the drawing's own records
+tables:
+	$(PYTHON) layout/tables.py
 
 # ------------------------------------------------------------------------------
 # Generated benches
