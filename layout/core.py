@@ -416,6 +416,7 @@ def draw_dac(d, labels):
 VGA_EDGE = 55.5                 # half width, set by the 16-unit trim row
 VGA_INNER = 5.8                 # resistors start this far from the axis
 VGA_TRUNK = (-16.5, -5.8)       # p emitter trunk on Metal3
+VGA_TRUNK_TOP = -18.9           # trunk's left edge under the lower pair
 VGA_TRIM = [("t4", 16), ("t3", 8), ("t2", 4), ("t1", 2), ("t0", 1), ("tx1", 1), ("tx2", 1)]
 VGA_FOLLOWER_X = 4.5            # follower emitters from the axis
 VGA_LOWER_X = -19.15            # first emitter of the p lower pair
@@ -425,6 +426,7 @@ VGA_MIM = (30.0, 16.0)          # follower capacitor, w and l
 VGA_MIM_GAP = 3.9               # lower pair row to the capacitor's plate
 VGA_PLATE_STRAP = 36.0          # bottom plate straps to the rail, Metal4
 VGA_QUAD_NX = 2                 # each quad device is two of these
+VGA_FEED = 1.2                  # follower base feeds
 VGA_OP_X = 13.0                 # output risers, inner half
 VGA_ON_X = 18.5
 
@@ -481,9 +483,10 @@ def vga_npn(d, cell, side, nx, x, y):
     emitter = vga_boxes(d, device, "Metal2")[0].moved(shift)
 
     vga_box(d, cell, side, "Metal1", collector.left, collector.bottom, collector.right, y + 3.6)
-    vga_fill(d, cell, side, "Metal1", "Metal3", collector.left, y + 1.7, collector.right, y + 3.5)
-    vga_fill(d, cell, side, "Metal2", "Metal3", emitter.left, emitter.bottom, emitter.right, emitter.top)
-    return {"base": base, "collector": collector, "emitter": emitter}
+    collector_cuts = vga_fill(d, cell, side, "Metal1", "Metal3", collector.left, y + 1.7, collector.right, y + 3.5)
+    emitter_cuts = vga_fill(d, cell, side, "Metal2", "Metal3", emitter.left, emitter.bottom, emitter.right, emitter.top)
+    return {"base": base, "collector": collector, "emitter": emitter,
+            "collector_cuts": collector_cuts, "emitter_cuts": emitter_cuts}
 
 
 def vga_sink(d, cell, side, x, y, strap_left):
@@ -580,7 +583,7 @@ def vga_trim(d, cell, gate, units, floor, ports):
     d.path(cell, "Metal2", 0.6, [(0, bottom - 0.6), (0, line)])
     d.path(cell, "Metal2", 0.6, [(-VGA_EDGE + 0.3, line), (VGA_EDGE - 1.8, line)])
     ports[gate] = ("Metal2", db.DBox(-VGA_EDGE, line - 0.3, -VGA_EDGE + 1.5, line + 0.3))
-    return max(top, y + 1.07 + plate)
+    return max(top, y + 1.07 + plate), y - 0.28 - plate / 2
 
 
 def vga_stack(d, cell, side, bottom, top, x, y, columns=2, rows=2):
@@ -637,15 +640,17 @@ def draw_vga(d, labels):
     # ------------------------------------------------------------------
     floor = y_sink + 5.0 + 1.45 + 1.2
     trim_floor = floor
+    trim_plates = {}
     for gate, units in reversed(VGA_TRIM):
-        floor = vga_trim(d, cell, gate, units, floor, ports) + 1.0
+        top, trim_plates[gate] = vga_trim(d, cell, gate, units, floor, ports)
+        floor = top + 1.0
 
     # ------------------------------------------------------------------
     # Degeneration, between the 16-unit trim and the lower pair
     # ------------------------------------------------------------------
     # The tail rises on Metal4 along the axis and enters the spreader at its
     # centre, so it divides evenly between the two resistors.
-    spread = (floor, floor + 1.6)
+    spread = (floor, floor + 2.4)
     y_deg = spread[1] + 0.6
     degeneration = d.device("rppd", w="22.3u", l="0.5u", b=0)
     left = -VGA_INNER - 22.3
@@ -664,7 +669,7 @@ def draw_vga(d, labels):
     texts["tail"] = (0, sum(spread) / 2)
     d.carries(cell, "tail", "riser", "Metal4", VGA_TAIL, current["tail"])
     d.carries_via(cell, "tail", "riser to spreader", "Metal2", "Metal4", cuts, current["tail"])
-    d.carries(cell, "tail", "spreader", "Metal2", spread[1] - spread[0], current["tail"] / 2)
+    d.carries(cell, "tail", "spreader", "Metal2", y_deg - 0.18 - spread[0], current["tail"] / 2)
 
     # ------------------------------------------------------------------
     # Lower pair and followers
@@ -672,8 +677,8 @@ def draw_vga(d, labels):
     # Each follower sits inboard of its lower pair, so both base feeds from
     # the outer edge stay short and equal, and the capacitor above feeds the
     # two collectors alike.
-    y_bn = ep_top + 0.8
-    y_bp = y_bn + 1.4
+    y_bn = ep_top + 1.1
+    y_bp = y_bn + 1.8
     y_pair = y_bp + 2.4 + 4.0
     y_fp = y_pair - 2.5
     x_follower = -VGA_FOLLOWER_X
@@ -684,8 +689,7 @@ def draw_vga(d, labels):
         # ep trunk from the degeneration straight up to the emitters
         emitter = lower["emitter"]
         vga_box(d, cell, side, "Metal3", VGA_TRUNK[0], trim_floor, VGA_TRUNK[1], y_deg + 2.0)
-        vga_box(d, cell, side, "Metal3", max(VGA_TRUNK[0], emitter.left), y_deg + 1.2,
-                min(VGA_TRUNK[1], emitter.right), emitter.top)
+        vga_box(d, cell, side, "Metal3", VGA_TRUNK_TOP, y_deg + 1.2, min(VGA_TRUNK[1], emitter.right), emitter.top)
 
         # fp: follower emitter, lower base and the sink, on Metal4
         vga_fill(d, cell, side, "Metal3", "Metal4", follower["emitter"].left, follower["emitter"].bottom,
@@ -699,9 +703,26 @@ def draw_vga(d, labels):
         vga_box(d, cell, side, "Metal4", VGA_FP_RISER - 0.5, fp_strap - 0.5, VGA_FP_RISER + 0.5, y_fp + 0.4)
         vga_fill(d, cell, side, "Metal2", "Metal4", VGA_FP_RISER - 0.5, fp_strap - 0.5, VGA_FP_RISER + 0.5,
                  fp_strap + 0.5)
-        d.carries(cell, "fp", "sink riser", "Metal4", 1.0, current["follower"])
-        d.carries(cell, "fp", "emitter bar", "Metal4", 0.8, current["follower"])
-        d.carries(cell, "ep", "trunk", "Metal3", VGA_TRUNK[1] - VGA_TRUNK[0], current["lower"])
+        ep, fp = ("ep", "fp") if side < 0 else ("en", "fn")
+        d.carries(cell, fp, "sink riser", "Metal4", 1.0, current["follower"])
+        d.carries(cell, fp, "emitter bar", "Metal4", 0.8, current["follower"])
+        d.carries_via(cell, fp, "follower emitter", "Metal2", "Metal3", follower["emitter_cuts"], current["follower"])
+        d.carries(cell, ep, "trunk", "Metal3", VGA_TRUNK[1] - VGA_TRUNK[0], current["lower"])
+        d.carries_via(cell, ep, "lower emitter", "Metal2", "Metal3", lower["emitter_cuts"], current["lower"])
+        d.carries(cell, "vss", "sink strip", "Metal1", 0.16, 2 * current["follower"] / 20)
+
+        # Emitter network routes, each branch from the emitter along the trunk
+        width = min(VGA_TRUNK[1], emitter.right) - VGA_TRUNK_TOP
+        lower_name, prefix = ("xqlp", "xtp") if side < 0 else ("xqln", "xtn")
+        d.route(cell, f"{ep} emitter to degeneration", ep, "Metal3", emitter.bottom - (y_deg + 1.85), width,
+                [(lower_name, "e")])
+        for gate, _ in VGA_TRIM:
+            branch = {"tx1": "a", "tx2": "b"}.get(gate, gate[1:])
+            d.route(cell, f"{ep} degeneration to {gate}", ep, "Metal3", y_deg + 1.85 - trim_plates[gate],
+                    VGA_TRUNK[1] - VGA_TRUNK[0], [(f"{prefix}{branch}", "1")])
+        d.carries_via(cell, "x" + ep[1], "lower collector", "Metal1", "Metal3", lower["collector_cuts"], current["lower"])
+        d.carries_via(cell, "vcf", "follower collector plate", "Metal1", "Metal3", follower["collector_cuts"],
+                      current["follower"])
 
         # Substrate tie between the follower and the lower pair, on the
         # capacitor's bottom plate
@@ -717,22 +738,24 @@ def draw_vga(d, labels):
         # Collector of the lower pair up to its bus
         ports[("drop", side)] = lower["collector"].center().x
 
-    # Base feeds: each runs to the axis on Metal2 and turns back on Metal3
+    # Base feeds: each runs past the axis on Metal2 and turns back on Metal3
     # to its own follower, so the two are equally long
     x_base = -VGA_FOLLOWER_X
-    for name, side, y, jog, turn in (("bp", -1, y_bp, 2.4, -0.8), ("bn", 1, y_bn, 0.8, 0.8)):
-        d.path(cell, "Metal2", 0.6, [(-edge + 0.3, y), (turn, y)])
-        d.via(cell, "Metal2", "Metal3", turn, y, 1, 1)
+    for name, side, y, jog, turn in (("bp", -1, y_bp, 2.4, 0.9), ("bn", 1, y_bn, 1.0, 2.5)):
+        d.path(cell, "Metal2", VGA_FEED, [(-edge + 0.3, y), (turn, y)])
+        d.via(cell, "Metal2", "Metal3", turn, y)
         target = vga_x(side, x_base)
-        d.path(cell, "Metal3", 0.6, [(turn, y), (turn, y + jog), (target, y + jog)])
+        d.path(cell, "Metal3", VGA_FEED, [(turn, y), (turn, y + jog), (target, y + jog)])
         d.box(cell, "Metal1", target - 0.5, y + jog - 0.3, target + 0.5, y_pair - 1.02)
         d.via(cell, "Metal1", "Metal3", target, y + jog)
-        d.box(cell, "Metal2", -edge, y - 0.5, -edge + 1.5, y + 0.5)
-        vga_fill(d, cell, -1, "Metal2", "Metal3", -edge, y - 0.5, -edge + 1.5, y + 0.5)
-        d.box(cell, "Metal3", -edge, y - 0.5, -edge + 1.5, y + 0.5)
-        ports[name] = ("Metal3", db.DBox(-edge, y - 0.5, -edge + 1.5, y + 0.5))
-        length = (turn + edge) + jog + abs(target - turn) + (y_pair - 1.26 - (y + jog))
-        d.route(cell, f"{name} base feed", name, "Metal2", length, 0.6, [("xqfp" if side < 0 else "xqfn", "b")])
+        d.box(cell, "Metal2", -edge, y - 0.6, -edge + 1.5, y + 0.6)
+        vga_fill(d, cell, -1, "Metal2", "Metal3", -edge, y - 0.6, -edge + 1.5, y + 0.6)
+        d.box(cell, "Metal3", -edge, y - 0.6, -edge + 1.5, y + 0.6)
+        ports[name] = ("Metal3", db.DBox(-edge, y - 0.6, -edge + 1.5, y + 0.6))
+        along = (turn + edge) + jog + abs(target - turn)
+        d.route(cell, f"{name} base feed", name, "Metal2", along, VGA_FEED, [("xqfp" if side < 0 else "xqfn", "b")])
+        d.route(cell, f"{name} base strap", name, "Metal1", y_pair - 1.26 - (y + jog), 1.0,
+                [("xqfp" if side < 0 else "xqfn", "b")])
 
     # ------------------------------------------------------------------
     # Follower capacitor above the followers
@@ -798,7 +821,10 @@ def draw_vga(d, labels):
 
             # Emitter to its bus on Metal4: row 0 straight down, row 1 down the
             # column's left side past row 0
-            vga_fill(d, cell, -1, "Metal3", "Metal4", emitter.left, emitter.bottom, emitter.right, emitter.top)
+            cuts = vga_fill(d, cell, -1, "Metal3", "Metal4", emitter.left, emitter.bottom, emitter.right, emitter.top)
+            d.carries_via(cell, emitter_net, f"{name} emitter", "Metal2", "Metal3", device["emitter_cuts"], half)
+            d.carries_via(cell, emitter_net, f"{name} emitter to drop", "Metal3", "Metal4", cuts, half)
+            d.carries_via(cell, collector_net, f"{name} collector", "Metal1", "Metal3", device["collector_cuts"], half)
             y1, y2 = buses[emitter_net]
             if row == 0:
                 x1, x2 = emitter.left, emitter.right
@@ -806,8 +832,9 @@ def draw_vga(d, labels):
                 x1, x2 = centre - 3.9, centre - 2.5
                 d.box(cell, "Metal4", x1, emitter.bottom, centre, emitter.top)
             d.box(cell, "Metal4", x1, y1, x2, emitter.top)
-            vga_fill(d, cell, -1, "Metal2", "Metal4", x1, y1, x2, y2)
+            cuts = vga_fill(d, cell, -1, "Metal2", "Metal4", x1, y1, x2, y2)
             d.carries(cell, emitter_net, f"{name} emitter drop", "Metal4", x2 - x1, half)
+            d.carries_via(cell, emitter_net, f"{name} drop to bus", "Metal2", "Metal4", cuts, half)
 
             # Collector: row 1 straight up to its bus, row 0 up the column's
             # right side past row 1
