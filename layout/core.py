@@ -168,6 +168,28 @@ DAC_STEER_LEVEL = {0: 2.0, 1: 5.0, 2: 8.0}  # steer lines over the lower device'
 # vss straps on Metal3 over the array (centre, width)
 DAC_STRAPS = [(0.0, 3.0), (17.75, 2.5), (30.75, 2.5), (42.75, 2.5), (48.75, 2.5)]
 
+# Largest DC current of any state at 105 C, mA: block bench core_currents.sp
+# on the schematic at commit 72d8adc, over the eight steer words and four
+# sign pairs, fast corner (above slow_hot in every branch). A group's figure
+# holds for its drain bus, its risers and either steering pair.
+DAC_CURRENT = {
+    "unit":  0.102,
+    "g0":    1.427,
+    "g1":    2.641,
+    "g2":    4.049,
+    "tail":  8.031,
+    "vss":   8.098,
+}
+
+# Steering device strips, drawn over the PCell's 0.16 um ones. A strip's
+# current grows towards the end where it leaves the device, so each strip is
+# widest over its exit third, where its neighbour, which leaves at the other
+# end, is narrow. The middle width stays at 0.3 um, because a wider line
+# needs the 0.22 um space of rule M1.e at the 0.51 um finger pitch.
+DAC_STRIP_EXIT = 0.40                # exit third and on to the bus
+DAC_STRIP_MIDDLE = 0.30              # middle third
+DAC_STRIP_STAGGER = 0.15             # middle part to the neighbour's exit part
+
 
 def dac_row_nets():
     """Nets of the lower row's 40 active units, left to right. Each column
@@ -182,20 +204,39 @@ def dac_row_nets():
     return nets
 
 
-def dac_strip(d, cell, x, y1, y2):
-    d.box(cell, "Metal1", x - 0.08, y1, x + 0.08, y2)
+def dac_strip(d, cell, x, y1, y2, width=0.16):
+    d.box(cell, "Metal1", x - width / 2, y1, x + width / 2, y2)
 
 
 def dac_via_bar(d, cell, bottom, top, x1, x2, y):
     """Via stacks of two rows along [x1, x2] at height y. Centres are put on
-    a 10 nm grid, so every cut stays on the kit's 5 nm grid."""
+    a 10 nm grid, so every cut stays on the kit's 5 nm grid. Returns each
+    stack's span and cut count."""
     x1, x2 = min(x1, x2), max(x1, x2)
     stacks = max(1, int((x2 - x1 + 0.6) // 4.6))
     width = (x2 - x1 - 0.6 * (stacks - 1)) / stacks
     columns = max(2, min(10, int((width + 0.12) // 0.41)))
+    spans = []
     for index in range(stacks):
         centre = x1 + width / 2 + index * (width + 0.6)
         d.via(cell, bottom, top, round(centre, 2), round(y, 2), columns, 2)
+        spans.append((centre - width / 2, centre + width / 2, columns * 2))
+    return spans
+
+
+def dac_peak_flow(sources, sinks):
+    """Largest current along a straight bus fed at sources and drained at
+    sinks, each a list of (x, mA)."""
+    flow = peak = 0.0
+    for _, current in sorted([*sources, *[(x, -current) for x, current in sinks]]):
+        flow += current
+        peak = max(peak, abs(flow))
+    return peak
+
+
+def dac_contacts(d, device, strips):
+    """Contacts of one source or drain strip of a PCell device."""
+    return d.shapes(device, "Cont").count() // strips
 
 
 def dac_tied_gate(d, cell, x, edge, direction):
@@ -207,11 +248,30 @@ def dac_tied_gate(d, cell, x, edge, direction):
     return centre
 
 
-def dac_switch_pair(d, cell, side, switch, bus_top, lower, tail):
+def dac_switch_strip(d, cell, x, bottom, length, down, reach):
+    """One source or drain strip of a steering device, leaving it downwards
+    (down) or upwards and running on to reach. Returns the width of each
+    part with the share of the strip's current at its exit end, exit first."""
+    exit_part = round(round(length / 3 / 0.05) * 0.05, 2)
+    top = bottom + length
+    if down:
+        dac_strip(d, cell, x, reach, bottom + exit_part, DAC_STRIP_EXIT)
+        dac_strip(d, cell, x, bottom + exit_part, top - exit_part - DAC_STRIP_STAGGER, DAC_STRIP_MIDDLE)
+    else:
+        dac_strip(d, cell, x, top - exit_part, reach, DAC_STRIP_EXIT)
+        dac_strip(d, cell, x, bottom + exit_part + DAC_STRIP_STAGGER, top - exit_part, DAC_STRIP_MIDDLE)
+    return [(DAC_STRIP_EXIT, 1.0), (DAC_STRIP_MIDDLE, 1.0 - exit_part / length),
+            (0.16, (exit_part + DAC_STRIP_STAGGER) / length)]
+
+
+def dac_switch_pair(d, cell, side, switch, bus_top, lower, tail, nets, current):
     """One steering pair on one side (-1 the I side, +1 the Q side): the
     lower device on the group's drain bus, the upper one on the tail bus.
-    Distances run outwards from the centre line. Returns the gate line's x."""
-    _, width, fingers, finger_width, inner, _ = switch
+    Distances run outwards from the centre line. nets names the drain bus,
+    the node between the devices and the tail; current is the group's.
+    Returns the gate line's x and the strips (x, mA) that meet the drain
+    bus and the tail bus."""
+    group, width, fingers, finger_width, inner, _ = switch
     outer = inner + DAC_FINGER_PITCH * fingers + 0.3
     upper = lower + finger_width + DAC_RUNG
     rung = (lower + finger_width + 0.3, upper - 0.3)
@@ -223,16 +283,29 @@ def dac_switch_pair(d, cell, side, switch, bus_top, lower, tail):
     for y in (lower, upper):
         d.place(cell, device, min(x(inner), x(outer)), y)
 
-    # strips, counted from the outer edge: even ones down, odd ones up
+    # strips, counted from the outer edge: even ones down, odd ones up; the
+    # end strips take one finger, the others two
+    strips = {"bus": [], "tail": []}
     for index in range(fingers + 1):
         centre = x(outer - 0.15 - DAC_FINGER_PITCH * index)
+        share = current / fingers * (1 if index in (0, fingers) else 2)
         if index % 2 == 0:
-            dac_strip(d, cell, centre, bus_top, lower)
-            dac_strip(d, cell, centre, rung[1], upper)
+            parts = dac_switch_strip(d, cell, centre, lower, finger_width, True, bus_top)
+            dac_switch_strip(d, cell, centre, upper, finger_width, True, rung[1])
+            strips["bus"].append((centre, share))
         else:
-            dac_strip(d, cell, centre, lower + finger_width, rung[0])
-            dac_strip(d, cell, centre, upper + finger_width, tail)
+            dac_switch_strip(d, cell, centre, lower, finger_width, False, rung[0])
+            dac_switch_strip(d, cell, centre, upper, finger_width, False, tail)
+            strips["tail"].append((centre, share))
     d.box(cell, "Metal1", x(inner), rung[0], x(outer), rung[1])
+
+    strip = 2 * current / fingers
+    contacts = dac_contacts(d, device, fingers + 1)
+    for net in nets:
+        for part, (strip_width, fraction) in zip(("exit", "middle", "far"), parts):
+            d.carries(cell, net, f"switch strip g{group}, {part} part", "Metal1", strip_width, strip * fraction)
+        d.carries_via(cell, net, f"switch strip contacts g{group}", "Activ", "Metal1", contacts, strip)
+    d.carries(cell, nets[1], f"switch rung g{group}", "Metal1", rung[1] - rung[0], strip)
 
     # gate buses under the lower device and over the upper one
     gate = x(outer + 0.8)
@@ -246,7 +319,7 @@ def dac_switch_pair(d, cell, side, switch, bus_top, lower, tail):
         d.via(cell, "GatPoly", "Metal1", gate, (y1 + y2) / 2)
         d.via(cell, "Metal1", "Metal2", gate, (y1 + y2) / 2)
     d.box(cell, "Metal2", gate - 0.25, sum(buses[0][1:]) / 2, gate + 0.25, sum(buses[1][1:]) / 2)
-    return gate
+    return gate, strips["bus"], strips["tail"]
 
 
 def draw_dac(d, labels):
@@ -346,6 +419,22 @@ def draw_dac(d, labels):
     for y1, y2 in bus_y.values():
         d.box(cell, "Metal2", origins[1] - 0.3, y1, origins[-2] + DAC_UNIT_WIDTH + 0.3, y2)
 
+    # unit drains along each bus and sources along each vss bar
+    drains = {net: [] for net in DAC_ROW_UNITS}
+    sources = {"vss_low": [], "vss_high": []}
+    for x, low_net, high_net in zip(origins[1:-1], lower_nets, upper_nets):
+        drains[low_net].append(x + DAC_RIGHT_STRIP)
+        drains[high_net].append(x + DAC_LEFT_STRIP)
+        sources["vss_low"].append(x + DAC_LEFT_STRIP)
+        sources["vss_high"].append(x + DAC_RIGHT_STRIP)
+    unit_current = DAC_CURRENT["unit"]
+    for net, (y1, y2) in bus_y.items():
+        group = net[:2]
+        d.carries(cell, group, f"unit drain strip {net}", "Metal1", 0.16, unit_current)
+        d.carries_via(cell, group, f"unit drain via {net}", "Metal1", "Metal2", 4, unit_current)
+        d.carries_via(cell, group, f"unit contacts {net}", "Activ", "Metal1", dac_contacts(d, unit, 2), unit_current)
+    d.carries(cell, "vss", "unit source strip", "Metal1", 0.16, unit_current)
+
     tie = d.device("ptap1", w=f"{2 * half:.2f}u", l="0.78u")
     for y1, y2 in (tie_bottom, vss_low, vss_high, tie_top):
         d.box(cell, "Metal1", -half, y1, half, y2)
@@ -356,11 +445,25 @@ def draw_dac(d, labels):
     rail = db.DBox(-edge, 0.0, edge, 10.0)
     d.box(cell, "Metal3", rail.left, rail.bottom, rail.right, rail.top)
     dac_via_bar(d, cell, "Metal1", "Metal3", -half, half, sum(tie_bottom) / 2)
-    for centre, width in DAC_STRAPS:
-        for x in sorted({-centre, centre}):
-            d.box(cell, "Metal3", x - width / 2, rail.top - 1.0, x + width / 2, vss_high[1])
-            for y1, y2 in (vss_low, vss_high):
-                dac_via_bar(d, cell, "Metal1", "Metal3", x - width / 2, x + width / 2, (y1 + y2) / 2)
+    d.carries(cell, "vss", "rail", "Metal3", rail.height(), DAC_CURRENT["vss"])
+    straps = sorted((x, width) for centre, width in DAC_STRAPS for x in {-centre, centre})
+    for index, (x, width) in enumerate(straps):
+        d.box(cell, "Metal3", x - width / 2, rail.top - 1.0, x + width / 2, vss_high[1])
+        # Each strap is given every unit up to its neighbours, which bounds
+        # the share that it takes from the bar on either side.
+        before = straps[index - 1][0] if index > 0 else -edge
+        after = straps[index + 1][0] if index + 1 < len(straps) else edge
+        strap_current = 0.0
+        for row, (y1, y2) in (("vss_low", vss_low), ("vss_high", vss_high)):
+            spans = dac_via_bar(d, cell, "Metal1", "Metal3", x - width / 2, x + width / 2, (y1 + y2) / 2)
+            reached = sum(before < source < after for source in sources[row]) * unit_current
+            segment = max(sum(x < source < after for source in sources[row]),
+                          sum(before < source < x for source in sources[row])) * unit_current
+            strap_current += reached
+            d.carries(cell, "vss", f"{row} bar", "Metal1", y2 - y1, segment)
+            d.carries_via(cell, "vss", f"{row} bar to strap", "Metal1", "Metal3",
+                          min(cuts for _, _, cuts in spans), reached)
+        d.carries(cell, "vss", "strap", "Metal3", width, strap_current)
 
     # --------------------------------------------------------------------------
     # Steering switches, I side on the left, Q side mirrored on the right
@@ -369,20 +472,41 @@ def draw_dac(d, labels):
     inner = min(switch[4] for switch in DAC_SWITCHES)
     ports = {"vss": ("Metal3", rail), "ndac": ("Metal2", ndac)}
     for side, tail_name, steer_name in ((-1, "tail_i", "steer"), (+1, "tail_q", "steerb")):
+        tail_strips = []
         for switch in DAC_SWITCHES:
             group, _, fingers, _, near, risers = switch
+            net = f"g{group}"
+            current = DAC_CURRENT[net]
             far = near + DAC_FINGER_PITCH * fingers + 0.3
             d.box(cell, "Metal1", side * near, switch_bus[0], side * far, switch_bus[1])
             d.box(cell, "Metal3", side * near, switch_bus[0], side * far, switch_bus[1])
-            dac_via_bar(d, cell, "Metal1", "Metal3", side * near, side * far, sum(switch_bus) / 2)
+            spans = dac_via_bar(d, cell, "Metal1", "Metal3", side * near, side * far, sum(switch_bus) / 2)
+            d.carries_via(cell, net, f"switch bus vias g{group}", "Metal1", "Metal3",
+                          min(cuts for _, _, cuts in spans), current)
 
             # risers from the drain channel; group 0's two subgroups join here
-            for net, centre, riser in risers:
+            units = sum(len(drains[bus]) for bus, _, _ in risers)
+            feeds = []
+            for bus, centre, riser in risers:
                 x1, x2 = side * (centre - riser / 2), side * (centre + riser / 2)
-                d.box(cell, "Metal3", x1, bus_y[net][0], x2, switch_bus[1])
-                dac_via_bar(d, cell, "Metal2", "Metal3", x1, x2, sum(bus_y[net]) / 2)
+                d.box(cell, "Metal3", x1, bus_y[bus][0], x2, switch_bus[1])
+                spans = dac_via_bar(d, cell, "Metal2", "Metal3", x1, x2, sum(bus_y[bus]) / 2)
+                share = current * len(drains[bus]) / units
+                flow = dac_peak_flow([(x, share / len(drains[bus])) for x in drains[bus]], [(side * centre, share)])
+                d.carries(cell, net, f"drain bus {bus}", "Metal2", bus_y[bus][1] - bus_y[bus][0], flow)
+                d.carries(cell, net, f"riser {bus}", "Metal3", riser, share)
+                d.carries_via(cell, net, f"riser vias {bus}", "Metal2", "Metal3",
+                              min(cuts for _, _, cuts in spans), share)
+                feeds.append((side * centre, share))
 
-            gate = dac_switch_pair(d, cell, side, switch, switch_bus[1], lower, tail)
+            rung = f"{'si' if side < 0 else 'sq'}{group}"
+            gate, bus_strips, strips = dac_switch_pair(d, cell, side, switch, switch_bus[1], lower, tail,
+                                                       (net, rung, tail_name), current)
+            tail_strips += strips
+            height = switch_bus[1] - switch_bus[0]
+            d.carries(cell, net, f"switch bus g{group}", "Metal3", height, dac_peak_flow(feeds, bus_strips))
+            d.carries(cell, net, f"switch bus g{group}, between vias", "Metal1", height,
+                      max(share for _, share in bus_strips))
             steer = lower + DAC_STEER_LEVEL[group]
             d.via(cell, "Metal2", "Metal3", gate, steer)
             line = db.DBox(side * edge, steer - 0.31, gate, steer + 0.31)
@@ -392,12 +516,19 @@ def draw_dac(d, labels):
             if labels:
                 d.label(cell, "Metal2.text", name, gate, steer)
 
-        # tail bus over the upper devices
+        # tail bus over the upper devices; each stack is given every strip
+        # that ends within its span or the gaps beside it
         d.box(cell, "Metal1", side * inner, tail, side * reach, tail + 1.2)
-        dac_via_bar(d, cell, "Metal1", "Metal3", side * inner, side * reach, tail + 0.6)
+        spans = dac_via_bar(d, cell, "Metal1", "Metal3", side * inner, side * reach, tail + 0.6)
         bus = db.DBox(side * inner, tail, side * reach, top)
         d.box(cell, "Metal3", bus.left, bus.bottom, bus.right, bus.top)
         ports[tail_name] = ("Metal3", bus)
+        stacks = [(cuts, sum(share for x, share in tail_strips if x1 - 0.6 <= x <= x2 + 0.6))
+                  for x1, x2, cuts in spans]
+        cuts, current = max(stacks, key=lambda stack: stack[1] / stack[0])
+        d.carries_via(cell, tail_name, "tail bus vias", "Metal1", "Metal3", cuts, current)
+        d.carries(cell, tail_name, "tail bus, between vias", "Metal1", 1.2, max(share for _, share in tail_strips))
+        d.carries(cell, tail_name, "tail bus", "Metal3", bus.width(), DAC_CURRENT["tail"])
         if labels:
             d.label(cell, "Metal1.text", tail_name, side * (inner + reach) / 2, tail + 0.6)
 
