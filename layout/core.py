@@ -561,8 +561,9 @@ VGA_FEED = 1.2                  # follower base feeds
 VGA_OP_X = 13.0                 # output risers, inner half
 VGA_ON_X = 18.5
 
-# Largest DC current of any state at 105 C, mA
-VGA_CURRENT = {"tail": 8.6, "lower": 4.3, "quad": 2.2, "follower": 1.1}
+# Largest DC current of any state at 105 C, mA, from the same run as
+# DAC_CURRENT; a quad figure is one half device's
+VGA_CURRENT = {"tail": 8.031, "lower": 4.015, "quad": 2.003, "follower": 1.145}
 
 
 def vga_x(side, x):
@@ -1023,7 +1024,7 @@ def draw_vga(d, labels):
         ports[name] = ("Metal3", db.DBox(x - 2.0, y_top - 2.0, x + 2.0, y_top))
         d.via(cell, "Metal2", "Metal3", x, y_top - 1.0)
         texts[name] = (x, y_top - 1.0)
-        d.carries(cell, name, "output bus", layer, y2 - y1, 2 * half)
+        d.carries(cell, name, "output bus", layer, y2 - y1, current["lower"])
         d.route(cell, f"{name} quad collectors", name, layer, (x - span[0]) + (y_top - y1), y2 - y1,
                 [(f"{quad}{part}", "c") for quad in (("xq1", "xq3") if name == "on" else ("xq2", "xq4"))
                  for part in "ab"])
@@ -1056,13 +1057,13 @@ def draw_vga(d, labels):
 CORE_AXIS_GAP = 2.0                  # each cell's inner edge from the axis
 CORE_TAIL_GAP = 10.0                 # DAC top to the cells' bottom, holds the tail bars
 CORE_MARGIN = 11.0                   # outer column for port stubs and the shared lines
-CORE_LINE = 4.0                      # output and vcf lines, 4 mA each
+CORE_LINE = 4.0                      # output lines
 CORE_LINE_SPACE = 1.5
 CORE_LOAD_X = 5.5                    # load centres from the axis
 CORE_LOAD = {"w": "8u", "l": "2.8u", "b": 0}
 CORE_FOLLOWER_R = {"w": "8u", "l": "2.05u", "b": 0}
 CORE_FOLLOWER_R_X = 30.0             # follower resistor centre, Q side
-CORE_LOAD_CURRENT = 4.5              # mA, the largest at 105 C
+CORE_LOAD_CURRENT = 4.039            # mA, the largest at 105 C, as VGA_CURRENT
 CORE_VSS_STRAP = 4.0
 
 # Margin columns, outwards from a cell's outer edge (trim4 and trimb4 join on

@@ -1,0 +1,74 @@
+# ==============================================================================
+# test_layout_core.py   the drawn core's currents, routes and bus flow
+# ==============================================================================
+import importlib.util
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("tables", ROOT / "layout/tables.py")
+tables = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(tables)
+
+
+@pytest.fixture(scope="module")
+def drawing():
+    return tables.draw()
+
+
+@pytest.fixture(scope="module")
+def core():
+    tables.draw()
+    return sys.modules["core"]
+
+
+# ------------------------------------------------------------------------------
+# Bus flow of the DAC
+# ------------------------------------------------------------------------------
+def test_peak_flow_of_a_bus_fed_at_both_ends(core):
+    # 1 mA in at x = 0 and 3 mA at x = 10, all 4 mA out at x = 4
+    assert core.dac_peak_flow([(0, 1.0), (10, 3.0)], [(4, 4.0)]) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_flow_in_either_order(core, order):
+    sources = [(0, 0.5), (2, 2.5)][::order]
+    assert core.dac_peak_flow(sources, [(1, 3.0)]) == pytest.approx(2.5)
+
+
+# ------------------------------------------------------------------------------
+# The drawing's own records
+# ------------------------------------------------------------------------------
+def test_every_wire_and_via_inside_the_kit_density(drawing):
+    routes, currents = drawing
+    figures = tables.kit_figures(tables.LEF.read_text())
+    rows = tables.density_rows(currents, figures)
+    assert len(rows) > 100
+    assert tables.over_limit(rows) == []
+
+
+def lengths(routes, names):
+    return [sum(route["length"] for route in routes if route["name"].startswith(name)) for name in names]
+
+
+def test_base_feeds_are_equally_long(drawing):
+    routes, _ = drawing
+    bp, bn = lengths(routes, ("bp base", "bn base"))
+    assert bp > 40
+    assert bp == pytest.approx(bn, abs=0.01)
+
+
+def test_output_routes_are_equally_long(drawing):
+    routes, _ = drawing
+    outp, outn = lengths(routes, ("outp cell port", "outn cell port"))
+    assert outp == pytest.approx(outn, abs=0.01)
+
+
+def test_largest_branch_nearest_the_emitter(drawing):
+    routes, _ = drawing
+    order = [route["length"] for route in routes if route["name"].startswith("ep degeneration to ")]
+    names = [route["name"].split()[-1] for route in routes if route["name"].startswith("ep degeneration to ")]
+    assert names[:2] == ["t4", "t3"]
+    assert order == sorted(order)
