@@ -49,7 +49,7 @@ def _drive(port_one):
             f"alter @v2p[acmag] = {two:g}", f"alter @v2n[acmag] = {two:g}"]
 
 
-def deck_text():
+def deck_text(sweep=SWEEP):
     def step(sign):
         return f"pwl(0 0 {STEP_AT_NS:g}n 0 {STEP_AT_NS + 0.005:g}n {sign * STEP_MV / 2000:g})"
 
@@ -92,7 +92,7 @@ def deck_text():
     ]
     for code in codes.CODES:
         for port in (1, 2):
-            lines += [*_alter_controls(code), *_drive(port == 1), SWEEP,
+            lines += [*_alter_controls(code), *_drive(port == 1), sweep,
                       f"wrdata port{port}_state{code:02d}.txt {' '.join(PORT_VECTORS)}", "destroy all"]
     for code in STEP_CODES:
         lines += [*_alter_controls(code), "options method=trap xmu=0.4",
@@ -127,20 +127,20 @@ def mu_factor(s):
     return (1 - np.abs(s["s11"]) ** 2) / (np.abs(s["s22"] - delta * np.conj(s["s11"])) + np.abs(s["s12"] * s["s21"]))
 
 
-def read_ports(path):
+def read_ports(path, band=BAND_HZ):
     data = simulate.read_complex(path)
     missing = [name for name in PORT_VECTORS if name not in data]
     if missing:
         raise StabilityError(f"{pathlib.Path(path).name} has no {', '.join(missing)}")
     frequency = np.real(data["frequency"])
-    if frequency.size < 10 or frequency[0] > BAND_HZ[0] * 1.01 or frequency[-1] < BAND_HZ[1] * 0.99:
-        raise StabilityError(f"{pathlib.Path(path).name} does not cover 1 to 300 GHz")
+    if frequency.size < 10 or frequency[0] > band[0] * 1.01 or frequency[-1] < band[1] * 0.99:
+        raise StabilityError(f"{pathlib.Path(path).name} does not cover {band[0] / 1e9:g} to {band[1] / 1e9:g} GHz")
     return frequency, (data["v(rfin_p)"] - data["v(rfin_n)"], data["v(rfout_p)"] - data["v(rfout_n)"])
 
 
-def state_mu(folder, code):
-    frequency, port_one = read_ports(pathlib.Path(folder) / f"port1_state{code:02d}.txt")
-    other, port_two = read_ports(pathlib.Path(folder) / f"port2_state{code:02d}.txt")
+def state_mu(folder, code, band=BAND_HZ):
+    frequency, port_one = read_ports(pathlib.Path(folder) / f"port1_state{code:02d}.txt", band)
+    other, port_two = read_ports(pathlib.Path(folder) / f"port2_state{code:02d}.txt", band)
     if frequency.shape != other.shape or not np.allclose(frequency, other):
         raise StabilityError(f"state {code}: the two sweeps differ in frequency")
     mu = mu_factor(s_parameters(port_one, port_two))
@@ -179,18 +179,11 @@ def step_ringing(folder, code):
                          tuple(value * 1e-9 for value in LATE_WINDOW_NS))
 
 
-def main(arguments):
-    if arguments[:1] == ["--write"]:
-        folder = pathlib.Path(arguments[1]) if len(arguments) > 1 else simulate.ROOT / "benches"
-        (folder / "stability.sp").write_text(deck_text())
-        return
-    try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    except KeyError:
-        raise SystemExit("stability: SIGNOFF_DIR is not set; run this through signoff") from None
+def report(folder, band=BAND_HZ):
+    """Print the figures of a finished run in folder."""
     worst = []
     for code in codes.CODES:
-        mu, frequency = state_mu(folder, code)
+        mu, frequency = state_mu(folder, code, band)
         print(f"state{code:02d}_mu_min = {mu:.4f}")
         worst.append((mu, frequency, code))
     mu, frequency, code = min(worst)
@@ -201,6 +194,18 @@ def main(arguments):
     for code, ring in zip(STEP_CODES, rings):
         print(f"state{code:02d}_ringing = {ring:.5f}")
     print(f"ringing_max = {measure.worst(rings):.5f}")
+
+
+def main(arguments):
+    if arguments[:1] == ["--write"]:
+        folder = pathlib.Path(arguments[1]) if len(arguments) > 1 else simulate.ROOT / "benches"
+        (folder / "stability.sp").write_text(deck_text())
+        return
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        raise SystemExit("stability: SIGNOFF_DIR is not set; run this through signoff") from None
+    report(folder)
 
 
 if __name__ == "__main__":
