@@ -12,7 +12,7 @@ KIT_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 KIT_VERILOG := $(KIT_CELLS)/verilog/sg13g2_udp.v $(KIT_CELLS)/verilog/sg13g2_stdcell.v
 KIT_LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all rtl gates gds layout layout-plot benches sim test pytest signoff pending plots block crossings clean
+.PHONY: all rtl gates gds layout layout-plot benches sim test pytest signoff pending plots block crossings routes clean
 
 all: rtl gates layout benches
 
@@ -122,6 +122,32 @@ crossings: rtl gates layout
 	  signoff sim benches/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner || status=1; \
 	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Routes' resistance and inductance in the core, outside CI:
+# make routes CORNER=typical [ROUTES=FILE.csv in place of layout/tables.py's]
+# ------------------------------------------------------------------------------
+ROUTES ?=
+ROUTE_TABLE = $(if $(ROUTES),$(ROUTES),build/layout/routes.csv)
+ROUTE_BENCHES := states_routes stability_routes
+ROUTE_RUNS := build/routes/$(CORNER)
+
+# The extracted and the routed core run side by side, one ngspice each.
+routes: rtl gates layout
+ifeq ($(ROUTES),)
+	@test -f layout/tables.py || { echo "routes: layout/tables.py is not in this tree, so there is no route table; give ROUTES=FILE.csv"; exit 1; }
+	$(PYTHON) layout/tables.py
+	@test -f $(ROUTE_TABLE) || { echo "routes: layout/tables.py wrote no $(ROUTE_TABLE)"; exit 1; }
+endif
+	$(PYTHON) -m pewter_steer.routes write $(ROUTE_TABLE) build/layout/core_merged.spice build/layout/core_routes.spice $(SCHEMATIC)
+	@mkdir -p $(ROUTE_RUNS); \
+	signoff sim benches/routes/routes.toml $(ROUTE_BENCHES) --corner $(CORNER) --samples 0 -j 1 \
+	  -D core_netlist=build/layout/core_merged.spice --out $(ROUTE_RUNS)/extracted > $(ROUTE_RUNS)/extracted.log 2>&1 & extracted=$$!; \
+	signoff sim benches/routes/routes.toml $(ROUTE_BENCHES) --corner $(CORNER) --samples 0 -j 1 \
+	  -D core_netlist=build/layout/core_routes.spice --out $(ROUTE_RUNS)/routed > $(ROUTE_RUNS)/routed.log 2>&1 & routed=$$!; \
+	status=0; wait $$extracted || status=1; wait $$routed || status=1; \
+	for view in extracted routed; do echo "== $$view core"; cat $(ROUTE_RUNS)/$$view.log; done; \
+	test $$status = 0 && $(PYTHON) -m pewter_steer.routes compare $(ROUTE_RUNS)/extracted $(ROUTE_RUNS)/routed --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Hand run of one block bench: make block DECK=benches/blocks/qaf_ac.sp CORNER=slow
