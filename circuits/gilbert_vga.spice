@@ -94,7 +94,7 @@ xq4b op sp xn vss npn13G2 Nx=2
 * ------------------------------------------------------------------------------
 * Follower decoupling
 * ------------------------------------------------------------------------------
-* Beside the followers, so their collectors see an RF ground a few um away
-xccf vcf vss cap_cmim w=30u l=16u
+* Under the followers, so their collectors see an RF ground a few um away
+xccf vcf vss cap_cmim w=22u l=22u
 
 .ends gilbert_vga

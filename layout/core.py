@@ -553,13 +553,15 @@ VGA_FOLLOWER_X = 4.5            # follower emitters from the axis
 VGA_LOWER_X = -19.15            # first emitter of the p lower pair
 VGA_FP_RISER = -23.0            # sink drain riser, Metal4
 VGA_TAIL = 5.0                  # tail riser width on the axis, Metal4
-VGA_MIM = (30.0, 16.0)          # follower capacitor, w and l
-VGA_MIM_GAP = 3.9               # lower pair row to the capacitor's plate
+VGA_MIM = (22.0, 22.0)          # follower capacitor, w and l
 VGA_PLATE_STRAP = 36.0          # bottom plate straps to the rail, Metal4
 VGA_QUAD_NX = 2                 # each quad device is two of these
-VGA_FEED = 1.2                  # follower base feeds
-VGA_OP_X = 13.0                 # output risers, inner half
-VGA_ON_X = 18.5
+VGA_FEED = 0.6                  # follower base feeds, narrow for the filter's load
+VGA_VCF_X = -27.0               # vcf riser, TopMetal1
+VGA_ON_X = 16.0                 # output risers, inner half
+VGA_OP_X = 23.0
+VGA_OUT_RISER = 2.2             # output risers, 4 mA
+VGA_BUS_SPLIT = {"on": 4.0, "op": 7.3}  # output buses narrow left of these
 
 # Largest DC current of any state at 105 C, mA, from the same run as
 # DAC_CURRENT; a quad figure is one half device's
@@ -810,9 +812,11 @@ def draw_vga(d, labels):
     # the outer edge stay short and equal, and the capacitor above feeds the
     # two collectors alike.
     y_bn = ep_top + 1.1
-    y_bp = y_bn + 1.8
+    y_bp = y_bn + 1.6
     y_pair = y_bp + 2.4 + 4.0
     y_fp = y_pair - 2.5
+    mim_w, mim_l = VGA_MIM
+    mim_y = y_pair - 1.6 - mim_l
     x_follower = -VGA_FOLLOWER_X
     for side in (-1, 1):
         follower = vga_npn(d, cell, side, 1, x_follower, y_pair)
@@ -856,12 +860,12 @@ def draw_vga(d, labels):
         d.carries_via(cell, "vcf", "follower collector plate", "Metal1", "Metal3", follower["collector_cuts"],
                       current["follower"])
 
-        # Substrate tie between the follower and the lower pair, on the
+        # Substrate tie between the follower and the lower pair, down to the
         # capacitor's bottom plate
         x_tie = (x_follower - 3.35 + VGA_LOWER_X + 8.9) / 2
         d.place(cell, d.device("ptap1", w="1u", l="1u"), vga_x(side, x_tie) - 0.5, y_pair - 0.5)
         vga_stack(d, cell, side, "Metal1", "Metal5", x_tie, y_pair)
-        vga_box(d, cell, side, "Metal5", x_tie - 0.5, y_pair, x_tie + 0.5, y_pair + VGA_MIM_GAP + 0.5)
+        vga_box(d, cell, side, "Metal5", x_tie - 0.5, mim_y + mim_l, x_tie + 0.5, y_pair)
 
         # Follower collector to TopMetal1
         collector = follower["collector"]
@@ -885,18 +889,21 @@ def draw_vga(d, labels):
         d.box(cell, "Metal3", -edge, y - 0.6, -edge + 1.5, y + 0.6)
         ports[name] = ("Metal3", db.DBox(-edge, y - 0.6, -edge + 1.5, y + 0.6))
         along = (turn + edge) + jog + abs(target - turn)
-        d.route(cell, f"{name} base feed", name, "Metal2", along, VGA_FEED, [("xqfp" if side < 0 else "xqfn", "b")])
-        d.route(cell, f"{name} base strap", name, "Metal1", y_pair - 1.26 - (y + jog), 1.0,
+        # The Metal1 strap up to the base is counted at the feed's width
+        strap = y_pair - 1.26 - (y + jog)
+        d.route(cell, f"{name} base feed", name, "Metal2", along + strap, VGA_FEED,
                 [("xqfp" if side < 0 else "xqfn", "b")])
 
     # ------------------------------------------------------------------
-    # Follower capacitor above the followers
+    # Follower capacitor under the followers
     # ------------------------------------------------------------------
-    mim_y = y_pair + VGA_MIM_GAP + 0.6
-    mim_w, mim_l = VGA_MIM
+    # It lies over the emitter network rather than the quad, because its
+    # bottom plate would load the quad's emitter nodes. The top plate reaches
+    # up over the followers to both collectors alike.
     d.place(cell, d.device("cmim", w=f"{mim_w:g}u", l=f"{mim_l:g}u"), -mim_w / 2, mim_y)
-    d.box(cell, "TopMetal1", -VGA_FOLLOWER_X - 1.6, y_pair + 1.5, VGA_FOLLOWER_X + 1.6, mim_y + 1.0)
-    d.route(cell, "follower collector", "vcf", "TopMetal1", VGA_MIM_GAP + 3.0, 3.2, [("xqfp", "c"), ("xqfn", "c")])
+    d.box(cell, "TopMetal1", -VGA_FOLLOWER_X - 1.6, mim_y + mim_l - 1.0, VGA_FOLLOWER_X + 1.6, y_pair + 3.5)
+    d.route(cell, "follower collector", "vcf", "TopMetal1", y_pair + 2.6 - (mim_y + mim_l), 3.2,
+            [("xqfp", "c"), ("xqfn", "c")])
     d.carries(cell, "vcf", "collector tongue", "TopMetal1", 3.2, 2 * current["follower"])
     d.carries_via(cell, "vcf", "follower collector", "Metal3", "TopMetal1", 4, current["follower"])
 
@@ -905,17 +912,23 @@ def draw_vga(d, labels):
     # ------------------------------------------------------------------
     origins, outline = vga_quad_columns(d)
     span = (origins[0] + outline.left - 0.5, origins[-1] + outline.right + 0.5)
-    y_xp = (y_pair + 4.4, y_pair + 7.0)
-    y_xn = (y_xp[1] + 0.6, y_xp[1] + 3.2)
+    # xp feeds the outer columns and xn the inner ones, so xn runs from the
+    # inner columns to the n lower pair only
+    y_xn = (y_pair + 4.4, y_pair + 6.6)
+    y_xp = (y_xn[1] + 2.0, y_xn[1] + 4.2)
     buses = {"xp": y_xp, "xn": y_xn}
+    extents = {"xp": span, "xn": (origins[1] + outline.center().x - 4.1, -VGA_LOWER_X - outline.center().x + 0.2)}
     for net, (y1, y2) in buses.items():
-        d.box(cell, "Metal2", span[0], y1, span[1], y2)
+        d.box(cell, "Metal2", extents[net][0], y1, extents[net][1], y2)
         d.carries(cell, net, "emitter bus", "Metal2", y2 - y1, current["lower"])
     for side, net in ((-1, "xp"), (1, "xn")):
         x_drop = ports.pop(("drop", side))
         y1, y2 = buses[net]
         vga_box(d, cell, side, "Metal3", x_drop - 2.0, y_pair + 1.7, x_drop + 2.0, y2)
-        cuts = vga_fill(d, cell, side, "Metal2", "Metal3", x_drop - 2.0, y1, x_drop - 0.2, y2)
+        # On the p side the column-0 drops land on xp beside the riser, so its
+        # vias fill the gap between them
+        x1, x2 = (x_drop - 0.2, x_drop + 1.1) if side < 0 else (x_drop - 2.0, x_drop + 2.0)
+        cuts = vga_fill(d, cell, side, "Metal2", "Metal3", x1, y1, x2, y2)
         d.carries(cell, net, "lower collector", "Metal3", 4.0, current["lower"])
         d.carries_via(cell, net, "lower collector to bus", "Metal2", "Metal3", cuts, current["lower"])
         d.route(cell, f"{net} lower collector", net, "Metal3", y2 - y_pair - 1.7, 4.0,
@@ -924,15 +937,16 @@ def draw_vga(d, labels):
     # ------------------------------------------------------------------
     # Sign quad, cross-quad of half devices
     # ------------------------------------------------------------------
-    # Row 0 holds q1 q2 q3 q4 and row 1 q4 q3 q2 q1, so each device's two
-    # halves sit point-symmetric about the centre of the quad.
-    y_lines0 = (y_xn[1] + 0.9, y_xn[1] + 1.9)          # sp, sn under row 0
+    # Row 0 holds q1 q3 q4 q2 and row 1 q2 q4 q3 q1, so each device's two
+    # halves sit point-symmetric about the centre of the quad, and each
+    # column has one emitter node (xp outside, xn inside).
+    y_lines0 = (y_xp[1] + 1.8, y_xp[1] + 2.8)          # sp, sn under row 0
     y_row = [y_lines0[1] + 0.3 + 3.33 + 0.4]
     y_lines1 = (y_row[0] + 6.2, y_row[0] + 7.2)        # sp, sn under row 1
     y_row.append(y_lines1[1] + 0.3 + 3.33 + 0.4)
-    y_op = (y_row[1] + 4.4, y_row[1] + 6.8)            # op bus, Metal3
-    y_on = (y_op[1] + 0.6, y_op[1] + 3.0)              # on bus, Metal4
-    rows = [["q1", "q2", "q3", "q4"], ["q4", "q3", "q2", "q1"]]
+    y_op = (y_row[1] + 4.4, y_row[1] + 6.6)            # op bus, Metal3
+    y_on = (y_op[1] + 2.0, y_op[1] + 4.2)              # on bus, Metal4
+    rows = [["q1", "q3", "q4", "q2"], ["q2", "q4", "q3", "q1"]]
     nets = {"q1": ("on", "sp", "xp"), "q2": ("op", "sn", "xp"), "q3": ("on", "sn", "xn"), "q4": ("op", "sp", "xn")}
     half = current["quad"]
     for row, names in enumerate(rows):
@@ -959,7 +973,7 @@ def draw_vga(d, labels):
             d.carries_via(cell, collector_net, f"{name} collector", "Metal1", "Metal3", device["collector_cuts"], half)
             y1, y2 = buses[emitter_net]
             if row == 0:
-                x1, x2 = emitter.left, emitter.right
+                x1, x2 = centre - 0.7, centre + 0.7
             else:
                 x1, x2 = centre - 3.9, centre - 2.5
                 d.box(cell, "Metal4", x1, emitter.bottom, centre, emitter.top)
@@ -975,16 +989,18 @@ def draw_vga(d, labels):
                     d.box(cell, "Metal3", plate.left, y + 1.7, plate.right, y_op[1])
                 else:
                     vga_fill(d, cell, -1, "Metal3", "Metal4", plate.left, y + 1.7, plate.right, y + 3.5)
-                    d.box(cell, "Metal4", plate.left, y + 1.7, plate.right, y_on[1])
+                    d.box(cell, "Metal4", plate.left, y + 1.7, plate.right, y + 3.6)
+                    d.box(cell, "Metal4", centre - 0.55, y + 1.7, centre + 0.55, y_on[1])
+                    d.carries(cell, collector_net, f"{name} collector stub", "Metal4", 1.1, half)
             else:
-                x1, x2 = centre + 2.5, centre + 3.9
+                x1, x2 = centre + 2.7, centre + 3.8
                 d.box(cell, "Metal3", plate.left, y + 1.7, x2, y + 3.6)
                 vga_fill(d, cell, -1, "Metal3", "Metal4", x1, y + 1.7, x2, y + 3.6)
                 top = y_on[1] if collector_net == "on" else y_op[1]
                 d.box(cell, "Metal4", x1, y + 1.7, x2, top)
                 if collector_net == "op":
                     vga_fill(d, cell, -1, "Metal3", "Metal4", x1, y_op[0], x2, y_op[1])
-            d.carries(cell, collector_net, f"{name} collector", "Metal4", 1.4, half)
+            d.carries(cell, collector_net, f"{name} collector", "Metal4", 1.1, half)
 
     # Sign lines: the two rows' lines joined outside the quad, fed from the
     # outer edge
@@ -999,47 +1015,60 @@ def draw_vga(d, labels):
         d.path(cell, "Metal2", 0.6, [(-edge + 0.3, y_port), (x, y_port)])
         ports[name] = ("Metal2", db.DBox(-edge, y_port - 0.3, -edge + 1.5, y_port + 0.3))
 
-    # Substrate ties at the quad's ends, on the capacitor's bottom plate
+    # Substrate ties at the quad's ends, out to the plate straps on Metal5
     for side in (-1, 1):
         x_tie = span[0] - 4.2
         for y in y_row:
             d.place(cell, d.device("ptap1", w="1u", l="1u"), vga_x(side, x_tie) - 0.5, y - 0.5)
             vga_stack(d, cell, side, "Metal1", "Metal5", x_tie, y)
-        vga_box(d, cell, side, "Metal5", x_tie - 0.5, mim_y, x_tie + 0.5, y_row[1] + 0.5)
-        vga_box(d, cell, side, "Metal5", x_tie - 0.5, mim_y, -mim_w / 2, mim_y + 2.0)
+            vga_box(d, cell, side, "Metal5", -VGA_PLATE_STRAP - 0.75, y - 0.5, x_tie + 0.5, y + 0.5)
+            vga_stack(d, cell, side, "Metal4", "Metal5", -VGA_PLATE_STRAP, y)
 
     # ------------------------------------------------------------------
     # Output buses and ports
     # ------------------------------------------------------------------
     # Both output ports leave on the inner side, so the core's two output
-    # routes can be made equal
+    # routes can be made equal. The op bus runs on past the end of the on bus
+    # to its riser, so the two never cross.
+    # Left of the third column a bus carries one half device at most, so it
+    # is drawn half as wide there.
     y_top = y_on[1] + 3.0
-    d.box(cell, "Metal3", span[0], y_op[0], span[1], y_op[1])
-    d.box(cell, "Metal4", span[0], y_on[0], VGA_ON_X + 2.0, y_on[1])
+    riser = VGA_OUT_RISER / 2
     for name, layer, (y1, y2), x in (("on", "Metal4", y_on, VGA_ON_X), ("op", "Metal3", y_op, VGA_OP_X)):
-        d.box(cell, layer, x - 2.0, y1, x + 2.0, y_top)
+        split = VGA_BUS_SPLIT[name]
+        middle = (y1 + y2) / 2
+        d.box(cell, layer, span[0], middle - 0.55, split, middle + 0.55)
+        d.box(cell, layer, split, y1, x + riser, y2)
+        d.carries(cell, name, "output bus, one half device", layer, 1.1, half)
+        d.box(cell, layer, x - riser, y1, x + riser, y_top)
         if layer == "Metal4":
-            core_via_fill(d, cell, "Metal3", "Metal4", db.DBox(x - 2.0, y_top - 2.0, x + 2.0, y_top))
-            d.box(cell, "Metal3", x - 2.0, y_top - 2.0, x + 2.0, y_top)
-        ports[name] = ("Metal3", db.DBox(x - 2.0, y_top - 2.0, x + 2.0, y_top))
+            core_via_fill(d, cell, "Metal3", "Metal4", db.DBox(x - riser, y_top - 2.0, x + riser, y_top))
+            d.box(cell, "Metal3", x - riser, y_top - 2.0, x + riser, y_top)
+        ports[name] = ("Metal3", db.DBox(x - riser, y_top - 2.0, x + riser, y_top))
         d.via(cell, "Metal2", "Metal3", x, y_top - 1.0)
         texts[name] = (x, y_top - 1.0)
         d.carries(cell, name, "output bus", layer, y2 - y1, current["lower"])
+        d.carries(cell, name, "output riser", layer, VGA_OUT_RISER, current["lower"])
         d.route(cell, f"{name} quad collectors", name, layer, (x - span[0]) + (y_top - y1), y2 - y1,
                 [(f"{quad}{part}", "c") for quad in (("xq1", "xq3") if name == "on" else ("xq2", "xq4"))
                  for part in "ab"])
 
-    # vcf: the capacitor's top plate up to the top edge on TopMetal1
-    d.box(cell, "TopMetal1", -1.64, mim_y + 1.0, 1.64, y_top)
-    ports["vcf"] = ("TopMetal1", db.DBox(-1.64, y_top - 2.0, 1.64, y_top))
-    d.via(cell, "Metal2", "TopMetal1", 0, y_top - 1.0)
-    texts["vcf"] = (0, y_top - 1.0)
+    # vcf: the capacitor's top plate out past the lower pair and up to the
+    # top edge on TopMetal1, clear of the quad's emitter nodes
+    x = VGA_VCF_X
+    d.box(cell, "TopMetal1", x - 1.64, mim_y + mim_l - 4.0, -mim_w / 2 + 1.0, mim_y + mim_l - 0.7)
+    d.box(cell, "TopMetal1", x - 1.64, mim_y + mim_l - 4.0, x + 1.64, y_top)
+    ports["vcf"] = ("TopMetal1", db.DBox(x - 1.64, y_top - 2.0, x + 1.64, y_top))
+    d.via(cell, "Metal2", "TopMetal1", x, y_top - 1.0)
+    texts["vcf"] = (x, y_top - 1.0)
+    d.carries(cell, "vcf", "vcf riser", "TopMetal1", 3.28, 2 * current["follower"])
 
     # Bottom plate down to the rail on Metal4, one strap a side
     for side in (-1, 1):
-        vga_box(d, cell, side, "Metal5", -VGA_PLATE_STRAP - 1.5, mim_y, -mim_w / 2, mim_y + 3.0)
-        vga_stack(d, cell, side, "Metal4", "Metal5", -VGA_PLATE_STRAP, mim_y + 1.5, 3, 3)
-        vga_box(d, cell, side, "Metal4", -VGA_PLATE_STRAP - 1.5, 0, -VGA_PLATE_STRAP + 1.5, mim_y + 3.0)
+        y_plate = mim_y + mim_l / 2
+        vga_box(d, cell, side, "Metal5", -VGA_PLATE_STRAP - 1.5, y_plate - 1.5, -mim_w / 2, y_plate + 1.5)
+        vga_stack(d, cell, side, "Metal4", "Metal5", -VGA_PLATE_STRAP, y_plate, 3, 3)
+        vga_box(d, cell, side, "Metal4", -VGA_PLATE_STRAP - 1.5, 0, -VGA_PLATE_STRAP + 1.5, y_row[1] + 1.0)
         vga_fill(d, cell, side, "Metal3", "Metal4", -VGA_PLATE_STRAP - 1.5, 0.1, -VGA_PLATE_STRAP + 1.5, 2.9)
 
     # ------------------------------------------------------------------
@@ -1057,12 +1086,13 @@ def draw_vga(d, labels):
 CORE_AXIS_GAP = 2.0                  # each cell's inner edge from the axis
 CORE_TAIL_GAP = 10.0                 # DAC top to the cells' bottom, holds the tail bars
 CORE_MARGIN = 11.0                   # outer column for port stubs and the shared lines
-CORE_LINE = 4.0                      # output lines
-CORE_LINE_SPACE = 1.5
+CORE_LINE = 2.4                      # output lines
+CORE_LINE_SPACE = 3.0
+CORE_CROSSING = 2.2                  # load riser where it crosses the other output line
 CORE_LOAD_X = 5.5                    # load centres from the axis
 CORE_LOAD = {"w": "8u", "l": "2.8u", "b": 0}
 CORE_FOLLOWER_R = {"w": "8u", "l": "2.05u", "b": 0}
-CORE_FOLLOWER_R_X = 30.0             # follower resistor centre, Q side
+CORE_FOLLOWER_R_X = 52.0             # follower resistor centre, Q side, past the output lines
 CORE_LOAD_CURRENT = 4.039            # mA, the largest at 105 C, as VGA_CURRENT
 CORE_VSS_STRAP = 4.0
 
@@ -1258,14 +1288,18 @@ def draw_core(d):
     d.box(core, "Metal5", column(-1, CORE_LIFT_COLUMN), y - 0.5, column(+1, CORE_LIFT_COLUMN), y + 0.5)
 
     # --------------------------------------------------------------------------
-    # Output lines above the cells, vcf on TopMetal1 above them
+    # Output lines above the cells, vcf on TopMetal1 along the cells' top
     # --------------------------------------------------------------------------
     # Each output line joins the two cells' ports, inner ports lowest, and is
-    # tapped on the axis, so the I and Q routes to a load are equal. The outn load sits further
-    # out by the ports' offset, so that outp and outn are equally long too.
-    level = cell_top
+    # tapped on the axis, so the I and Q routes to a load are equal. The load
+    # of the inner ports' line sits further out by the ports' offset, so that
+    # outp and outn are equally long too.
+    vcf_y = (cell_top - 2.0, cell_top + 1.3)
+    level = vcf_y[1]
     lines = {}
-    for name, net in (("on", "outn"), ("op", "outp")):
+    nets = {"op": "outp", "on": "outn"}
+    for name in sorted(nets, key=lambda name: abs(ports[-1][name][1].center().x)):
+        net = nets[name]
         level += CORE_LINE_SPACE
         _, left = ports[-1][name]
         _, right = ports[+1][name]
@@ -1277,8 +1311,8 @@ def draw_core(d):
         level = line.top
         d.carries(core, net, "output line", "Metal3", CORE_LINE, CORE_LOAD_CURRENT)
     row = level
-    offset = abs(ports[-1]["op"][1].center().x) - abs(ports[-1]["on"][1].center().x)
-    load_x = {"outp": -CORE_LOAD_X, "outn": CORE_LOAD_X + offset}
+    offset = abs(ports[-1]["on"][1].center().x) - abs(ports[-1]["op"][1].center().x)
+    load_x = {"outp": -CORE_LOAD_X - max(offset, 0.0), "outn": CORE_LOAD_X + max(-offset, 0.0)}
 
     # --------------------------------------------------------------------------
     # Loads and the follower resistor
@@ -1297,10 +1331,13 @@ def draw_core(d):
         core_via_fill(d, core, "Metal3", "Metal4", tap)
         jog = db.DBox(min(0.0, centre - 2.0), line.bottom, max(0.0, centre + 2.0), line.top)
         core_rect(d, core, "Metal4", jog + tap)
-        core_rect(d, core, "Metal4", db.DBox(centre - 2.0, line.bottom, centre + 2.0, lower.top))
+        # The lower line's riser crosses the upper line, narrow to cut the
+        # coupling between the outputs
+        riser = CORE_CROSSING if line.bottom == min(other.bottom for other in lines.values()) else 4.0
+        core_rect(d, core, "Metal4", db.DBox(centre - riser / 2, line.bottom, centre + riser / 2, lower.top))
         core_rect(d, core, "Metal4", db.DBox(centre - 1.0, lower.top, centre + 1.0, out_top + 0.3))
         core_label(d, core, "Metal4", net, centre, out_top, labels)
-        d.carries(core, net, "load riser", "Metal4", 4.0, CORE_LOAD_CURRENT)
+        d.carries(core, net, "load riser", "Metal4", riser, CORE_LOAD_CURRENT)
         _, port = ports[-1]["op" if net == "outp" else "on"]
         length = abs(port.center().x) + abs(centre) + (load_y - cell_top)
         d.route(core, f"{net} cell port to load", net, "Metal3", length, CORE_LINE, [("xrlp" if net == "outp" else "xrln", "2")])
@@ -1310,22 +1347,19 @@ def draw_core(d):
         core_rect(d, core, "Metal3", db.DBox(supply.left, supply.bottom, supply.right, vdd.bottom))
     core_label(d, core, "Metal3", "vdd", 0.0, vdd.center().y, labels)
 
-    # vcf: each cell's TopMetal1 riser up to one TopMetal1 line under the
-    # follower resistor, which feeds it from vdd
-    vcf_y = (row + 1.0, row + 4.3)
-    for side in (-1, +1):
-        _, port = ports[side]["vcf"]
-        core_rect(d, core, "TopMetal1", db.DBox(port.left, port.bottom, port.right, vcf_y[1]))
+    # vcf: one TopMetal1 line joins the cells' ports, fed from vdd through
+    # the follower resistor beyond the output lines' end
     line = db.DBox(ports[-1]["vcf"][1].left, vcf_y[0], ports[+1]["vcf"][1].right, vcf_y[1])
     core_rect(d, core, "TopMetal1", line)
     d.carries(core, "vcf", "vcf line", "TopMetal1", vcf_y[1] - vcf_y[0], 4 * VGA_CURRENT["follower"])
-    lower, upper = core_resistor(d, core, CORE_FOLLOWER_R, CORE_FOLLOWER_R_X, row + 6.0)
+    lower, upper = core_resistor(d, core, CORE_FOLLOWER_R, CORE_FOLLOWER_R_X, load_y)
     cuts = core_via_fill(d, core, "Metal1", "Metal3", lower)
     feed = db.DBox(lower.left, vcf_y[0], lower.right, lower.top)
     core_rect(d, core, "Metal3", feed)
     d.via(core, "Metal3", "TopMetal1", CORE_FOLLOWER_R_X, core_grid(sum(vcf_y) / 2), 4, 3)
     core_via_fill(d, core, "Metal1", "Metal3", upper)
     core_rect(d, core, "Metal3", db.DBox(upper.left, upper.bottom, upper.right, vdd.bottom))
+    d.carries(core, "vcf", "follower resistor feed", "Metal3", feed.width(), 4 * VGA_CURRENT["follower"])
     d.carries_via(core, "vcf", "follower resistor head", "Metal1", "Metal3", cuts, 4 * VGA_CURRENT["follower"])
     d.carries_via(core, "vcf", "feed to line", "Metal3", "TopMetal1", 12, 4 * VGA_CURRENT["follower"])
 
@@ -1339,7 +1373,7 @@ def draw_core(d):
         core_rect(d, core, "Metal4", strap)
         core_via_fill(d, core, "Metal3", "Metal4", strap & rail)
         core_via_fill(d, core, "Metal4", "Metal5", strap & bar)
-    for x in (-16.0, 22.0, -40.0, CORE_FOLLOWER_R_X + 7.0):
+    for x in (-24.0, 16.0, -40.0, CORE_FOLLOWER_R_X + 7.0):
         core_tie(d, core, x, bar.center().y)
 
     for name, x, y in labels:
