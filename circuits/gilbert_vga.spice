@@ -78,18 +78,14 @@ xtsb tpb tx2 tnb vss sg13_lv_nmos w={1*ts_w} l=0.13u ng=1 as={1*ts_w*0.34u} ad={
 * ------------------------------------------------------------------------------
 * Sign quad
 * ------------------------------------------------------------------------------
-* Each device is two Nx=2 halves, drawn as a cross-quad. Nx=4 keeps the
-* full-cell current (3.7 mA a device) far under the high-injection knee
-* (ikf 9 mA) and drops about 0.1 V across the collector resistance, so the on
-* device stays out of quasi-saturation.
-xq1a on sp xp vss npn13G2 Nx=2
-xq1b on sp xp vss npn13G2 Nx=2
-xq2a op sn xp vss npn13G2 Nx=2
-xq2b op sn xp vss npn13G2 Nx=2
-xq3a on sn xn vss npn13G2 Nx=2
-xq3b on sn xn vss npn13G2 Nx=2
-xq4a op sp xn vss npn13G2 Nx=2
-xq4b op sp xn vss npn13G2 Nx=2
+* Each device is two Nx=2 halves (m=2), drawn as a cross-quad. The four
+* emitters in all keep the full-cell current (3.7 mA a device) far under the
+* high-injection knee (ikf 9 mA) and drop about 0.1 V across the collector
+* resistance, so the on device stays out of quasi-saturation.
+xq1 on sp xp vss npn13G2 Nx=2 m=2
+xq2 op sn xp vss npn13G2 Nx=2 m=2
+xq3 on sn xn vss npn13G2 Nx=2 m=2
+xq4 op sp xn vss npn13G2 Nx=2 m=2
 
 * ------------------------------------------------------------------------------
 * Follower decoupling

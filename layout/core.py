@@ -877,7 +877,7 @@ def draw_vga(d, labels):
     # Base feeds: each runs past the axis on Metal2 and turns back on Metal3
     # to its own follower, so the two are equally long
     x_base = -VGA_FOLLOWER_X
-    for name, side, y, jog, turn in (("bp", -1, y_bp, 2.4, 0.9), ("bn", 1, y_bn, 1.0, 2.5)):
+    for name, side, y, jog, turn in (("bp", -1, y_bp, 2.4, 0.8), ("bn", 1, y_bn, 1.0, 2.5)):
         d.path(cell, "Metal2", VGA_FEED, [(-edge + 0.3, y), (turn, y)])
         d.via(cell, "Metal2", "Metal3", turn, y)
         target = vga_x(side, x_base)
@@ -1050,8 +1050,7 @@ def draw_vga(d, labels):
         d.carries(cell, name, "output bus", layer, y2 - y1, current["lower"])
         d.carries(cell, name, "output riser", layer, VGA_OUT_RISER, current["lower"])
         d.route(cell, f"{name} quad collectors", name, layer, (x - span[0]) + (y_top - y1), y2 - y1,
-                [(f"{quad}{part}", "c") for quad in (("xq1", "xq3") if name == "on" else ("xq2", "xq4"))
-                 for part in "ab"])
+                [(quad, "c") for quad in (("xq1", "xq3") if name == "on" else ("xq2", "xq4"))])
 
     # vcf: the capacitor's top plate out past the lower pair and up to the
     # top edge on TopMetal1, clear of the quad's emitter nodes

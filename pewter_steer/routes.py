@@ -105,15 +105,17 @@ def read_routes(text):
                 raise RouteError(f"line {number}: {column} is not a number: {fields[column]!r}") from None
             if not math.isfinite(values[column]) or values[column] <= 0:
                 raise RouteError(f"line {number}: {column} must be above zero, not {fields[column]}")
-        for column in ("cell", "name", "net"):
-            if not re.fullmatch(r"\w+", fields[column]):
+        # A route's name may hold single spaces, which become underscores in
+        # the names of its elements
+        for column, pattern in (("cell", r"\w+"), ("name", r"\w+( \w+)*"), ("net", r"\w+")):
+            if not re.fullmatch(pattern, fields[column]):
                 raise RouteError(f"line {number}: {column} {fields[column]!r} is not a name")
         pins = tuple(fields["pins"].lower().split())
         if not pins or any(not re.fullmatch(r"\w+(\.\w+)*\.\w+", pin) for pin in pins):
             raise RouteError(f"line {number}: pins must be instance.terminal names, not {fields['pins']!r}")
         if len(set(pins)) != len(pins):
             raise RouteError(f"line {number}: a pin is listed twice")
-        key = (fields["cell"].lower(), fields["name"].lower())
+        key = (fields["cell"].lower(), fields["name"].lower().replace(" ", "_"))
         if key in seen:
             raise RouteError(f"line {number}: {key[0]} has two routes named {key[1]}")
         seen.add(key)

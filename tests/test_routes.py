@@ -136,7 +136,7 @@ def test_a_net_the_block_lacks_fails():
     "pair,base,bp,Metal2,30,0.6,50,4.4,35,xqf",
     "pair,base,bp,Metal2,30,0.6,50,4.4,35,",
     "pair,base,bp,Metal2,30,0.6,50,4.4,35,xqf.b xqf.b",
-    "pair,ba se,bp,Metal2,30,0.6,50,4.4,35,xqf.b",
+    "pair,ba-se,bp,Metal2,30,0.6,50,4.4,35,xqf.b",
 ])
 def test_a_garbled_row_fails(row):
     with pytest.raises(routes.RouteError):
@@ -216,3 +216,16 @@ def test_a_run_without_its_figures_fails(tmp_path):
     (tmp_path / "command.log").write_text("mu_min = 1.02\n")
     with pytest.raises(routes.RouteError, match="mu_min_ghz"):
         routes.read_figures(tmp_path / "command.log", ["mu_min", "mu_min_ghz"])
+
+
+def test_a_name_with_spaces_names_its_elements_with_underscores():
+    rows = table("cell,name,net,layer,length_um,width_um,squares,r_ohm,l_ph,pins\n"
+                 "pair,bp base feed,bp,Metal2,30,0.6,50,5.2,35,xqf.b\n")
+    assert rows[0].name == "bp_base_feed"
+
+
+@pytest.mark.parametrize("name", ["bp  base", "bp/base", "bp.base"])
+def test_a_garbled_name_fails(name):
+    with pytest.raises(routes.RouteError):
+        table("cell,name,net,layer,length_um,width_um,squares,r_ohm,l_ph,pins\n"
+              f"pair,{name},bp,Metal2,30,0.6,50,5.2,35,xqf.b\n")
