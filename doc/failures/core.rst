@@ -341,3 +341,82 @@ In bias_stack.sp at slow_hot (schematic core, commit 76a8131) state 0000 gives
 -3.31 dB with wcs, -1.63 dB with typical and -0.27 dB with bcs npn13G2 models,
 the rest of the corner kept, against 0.54 dB at typical. The headroom change is
 described in "Bias block: design failures and results", section 2.10.
+
+13. Wiring capacitance of the first RF redraw
+=============================================
+
+The first redraw for the drawn core's RF details put the emitter networks
+beside the lower pairs, split each sign quad device into two Nx=2 halves in
+a cross-quad (rows q1 q2 q3 q4 and q4 q3 q2 q1), gave each cell a capacitor
+over its quad, and took both output ports out on the cell's inner side. It was
+DRC- and LVS-clean, but the states bench at typical on its extraction gave
+3.40 deg RMS phase error, 1.76 dB average gain and trim code -5, against
+1.75 deg, 4.67 dB and code 0 before (run outside CI, `signoff sim
+signoff/phase_shifter.toml states --corner typical`, on the working tree
+after commit 0c9fdaf, extracted). Magic's extraction showed why.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before (fF)
+     - First redraw (fF)
+   * - Quad emitters xp, xn
+     - 19.1, 14.7
+     - 42.5, 39.3
+   * - Outputs outp, outn
+     - 38.3, 43.8
+     - 75.7, 72.2
+   * - outp to outn
+     - 5.1
+     - 19.5
+   * - Inputs ip, in
+     - 10.7, 10.7
+     - 12.8, 14.1
+
+The capacitor's bottom plate lay on Metal5 over the quad's Metal4 emitter
+drops, and in every column an xp drop ran beside an xn drop. The output ports
+stood side by side, and the two output lines of the core were 1.5 um apart.
+The base feeds were 1.2 um wide, which loaded the filter and moved the trim.
+
+An intermediate drawing, with the capacitor already under the followers and
+the feeds narrow again, gave 2.62 deg and 2.83 dB. Its extraction was rerun
+with one group of capacitances scaled at a time (the states bench of the
+routes configuration, typical, run outside CI on that working tree). Scaling
+the quad emitter nodes by 0.55 moved state 0001 from -4.43 to -3.16 deg, while
+scaling the outputs by 0.6 or the follower emitters by 0.65 moved it by less
+than 0.15 deg. The quad emitter nodes set the phase of the weak cell, and the
+outputs set the gain.
+
+The capacitor was moved under the followers, over the emitter network, whose
+low impedance does not mind the plate. The quad rows became q1 q3 q4 q2 and
+q2 q4 q3 q1, which keeps every half point-symmetric about the quad's centre and
+gives each column one emitter node (xp in the outer columns, xn in the inner
+ones), so no xp drop runs beside an xn drop. The output buses are narrow where
+they carry one half device, the op bus runs past the end of the on bus to its
+riser, the core's output lines are 2.4 um wide and 3 um apart, and vcf runs on
+TopMetal1 along the cells' top with its resistor beyond the output lines. The
+base feeds went back to 0.6 um.
+
+After these changes the extraction gives 20.4 and 19.0 fF on xp and xn, 55.9
+and 56.8 fF on the outputs and 11.4 and 11.8 fF on the inputs. The states
+bench at typical gives 2.09 deg, 3.12 dB and code -3 (run outside CI on the
+tree of commit d3277bb, extracted), and at slow 3.82 deg with the worst of the
+30 mismatch samples at 7.38 deg (sample 11) and every sample at least 3 codes
+from the end of the trim range (run outside CI, `--samples 30`, same tree).
+The gain stays about 1.5 dB under the old drawing. Part of it is the devices
+themselves: with the quads at two Nx=2 halves the schematic gives 6.78 dB and
+1.50 deg at typical, against 7.47 dB and 1.36 deg with one Nx=3 device (both
+`--schematic`, run outside CI). The rest is the interleaved collectors of the
+cross-quad, which every common-centroid arrangement of the quad needs.
+
+14. Quad halves without names in the extraction
+===============================================
+
+With each quad device drawn as two PCells and written as two instances in
+the schematic, signoff's extraction joined each pair into one device with
+Nx=4 and gave it a number instead of the schematic's name (X591 and so on).
+The power bench probes every npn13G2 by its schematic name, so it could not
+have read the quads. Each quad device is now one instance with m=2 in the
+schematic. LVS still matches the two drawn halves, and the extraction keeps
+the names (Xvi_xq1 and so on).
