@@ -540,12 +540,12 @@ mismatch sample.
 7. Layout
 ---------
 
-The core (both VGA cells, their loads, the follower collector resistor and
-its capacitor, and the DAC) is drawn by layout/core.py with klayout.db. Every
-device is a kit PCell of the SG13_dev library placed one at a time, and every
-wire, via and label is drawn by the script. The npn13G2 devices are the kit's
-PCell with Nx emitters (Nx=1, 3 and 4), because the fixed npn13G2 cell of
-sg13g2_pr.gds has a single emitter. `make layout` writes
+The core (both VGA cells with their follower capacitors, the loads, the
+follower collector resistor and the DAC) is drawn by layout/core.py with
+klayout.db. Every device is a kit PCell of the SG13_dev library placed one at
+a time, and every wire, via and label is drawn by the script. The npn13G2
+devices are the kit's PCell with Nx emitters (Nx=1, 2 and 4), because the
+fixed npn13G2 cell of sg13g2_pr.gds has a single emitter. `make layout` writes
 build/layout/core.gds, with the two blocks alone beside it for their own DRC
 and LVS, and `make layout-plot` draws the picture below from that file with
 layout/plot.py.
@@ -555,20 +555,38 @@ the core and of both blocks, Magic's extraction, and the share of each DAC
 steering group in the two tails (core_dac bench). The benches of the macro
 simulate Magic's extraction of the core with the fingers of each device
 joined into the device of the schematic and the shorted dummies left out,
-with every extracted capacitor kept (pewter_steer.merge). signoff compares
-that netlist with the schematic and with Magic's capacitance in every run.
+with every extracted capacitor kept (pewter_steer.merge). The junction areas
+of a joined device are added terminal by terminal, whichever way round Magic
+lists a finger. signoff compares that netlist with the schematic and with
+Magic's capacitance in every run.
 
 .. image:: plots/core_layout.png
    :width: 60%
 
-The core measures 248 x 351 um (87,049 um2 by signoff's LVS in the CI check
-of commit 9c19c57). It is symmetric about the vertical output axis. The I cell lies left of the axis and
-the Q cell is its mirror image. The two load resistors stand side by side on
-the axis at the top, and the DAC lies below the cells on the axis. Inputs,
-sign levels, trim and steering lines enter at the left edge for the I side and
-at the right edge for the Q side. The lines shared by both sides (nfol, trim4
-and trimb4) cross the core on Metal5. The blocks are drawn in Metal1 to
-Metal3, and the top level routes on Metal3 to TopMetal1.
+The core measures 248 x 349 um (86,444 um2 by signoff's LVS, signoff run of
+signoff/core.toml outside CI on commit a1a2bb7). It is symmetric about the
+vertical output axis. The I cell lies left of the axis and the Q cell is its
+mirror image. The two load resistors stand side by side above the cells, and
+the DAC lies below them on the axis. Inputs, sign levels, trim and steering
+lines enter at the left edge for the I side and at the right edge for the Q
+side. The lines shared by both sides (nfol, trim4 and trimb4) cross the core
+on Metal5.
+
+Each cell is drawn about its own axis, from the bottom up: the vss rail, the
+follower sinks, the trim branches with the smallest lowest, the fixed
+degeneration, the lower pairs with the followers inboard of them, and the
+sign quad, with the output buses at the top. The tail rises on Metal4 along
+the cell's axis to the centre of the degeneration's spreader. The emitter
+trunk runs straight down from each lower-pair emitter to the degeneration and
+on to the 16-unit branch and the smaller ones, so the branch with the most
+conductance is the nearest. The follower capacitor (cap_cmim, 22 x 22 um) lies
+over the emitter network, under the followers, and its top plate reaches up
+over both followers to their collectors alike. Its bottom plate is strapped
+to the vss rail on Metal4 on both sides. vcf leaves the plate on TopMetal1
+past the lower pair and runs along the cells' tops to the follower resistor,
+which stands beyond the output lines. Substrate ties sit between each
+follower and its lower pair and at both ends of each quad row, on the
+capacitor's plate and the vss straps.
 
 The matching of the drawn parts is given in the following table.
 
@@ -586,23 +604,69 @@ The matching of the drawn parts is given in the following table.
        The two subgroup drains join only at the group 0 switches
    * - Steering switches
      - The I-side pairs left of the axis and the Q-side pairs their mirror
-       image on the right
+       image on the right. Each strip is widened over the third of its length
+       where it leaves the device
    * - Sign quads
-     - One row q1 q3 q4 q2 in each cell, so the devices on xp sit at the
-       ends and those on xn in the middle, with a common centroid on the
-       cell's axis. The on and op collectors never cross
+     - Each device is two Nx=2 halves in two rows, q1 q3 q4 q2 over q2 q4 q3
+       q1, so the two halves of every device sit point-symmetric about the
+       quad's centre. Each column has one emitter node, xp in the outer
+       columns and xn in the inner ones
    * - Lower pairs, followers, sinks, degeneration and trim
      - Mirrored about each cell's own axis. Each trim switch lies on the
        axis between its two resistors, and the trim lines and nfol cross the
-       whole cell, so both sides see them. The bp and bn routes are equal in
-       length
+       whole cell, so both sides see them. The bp and bn feeds are equal in
+       length (66.7 um, of which 2.7 and 5.7 um are the base straps)
    * - Loads and outputs
-     - Both loads side by side on the axis. Each output line is tapped on the
-       axis, so the routes from the I and Q cells to a load are mirror images
+     - Both loads side by side above the cells. Each output line is tapped on
+       the axis, so the routes from the I and Q cells to a load are mirror
+       images. The outn load sits 7 um further from the axis than the outp
+       load, which makes the outp and outn routes equal (62.5 um each)
+
+The wire resistance and inductance of the drawing are outside the
+capacitance-only extraction, so they are estimated from the script's own
+geometry and shown on a bench below. layout/tables.py draws the core in
+memory and lists every signal-path route that the script records, and every
+wire and via that carries DC, with the largest current of any state at 105 C
+(benches/blocks/core_currents.sp at the fast corner, schematic, commit
+72d8adc, which is above slow_hot in every branch). `make tables` writes the
+fragment that follows, and tests/test_layout_core.py fails if any record is
+over the kit's figure.
+
+.. include:: layout_tables.rst
+
+`make routes CORNER=typical` puts each route's resistance and inductance in
+series with the listed device terminals of the extracted core, with the
+extracted capacitances left where Magic put them (pewter_steer.routes), and
+runs the states bench and the stability bench swept to 500 GHz on both
+netlists. The figures below come from that run outside CI on commit 3fc9a72
+(extracted core, and extracted core with the estimated routes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Extracted
+     - With routes
+   * - Least mu factor, 1 to 500 GHz, 16 states
+     - 1.0079 (state 1100, 500 GHz)
+     - 1.0017 (state 0100, 500 GHz)
+   * - RMS phase error at 24 GHz
+     - 2.085 deg
+     - 1.913 deg
+   * - Largest change of a state's phase
+     -
+     - 0.36 deg (state 1110)
+
+The routes move the states with a weak Q cell (0001, 0010, 0101, 0110 and
+their mirrors) by 0.31 to 0.36 deg and every other state by 0.03 deg or less.
+The least mu stays at the top of the sweep in both netlists, where it is set by
+the output node. The estimate leaves out the contact and via resistance and
+the mutual inductance between routes, and counts each base strap at the
+feed's width on Metal2.
 
 The extracted wiring capacitance of the nets that carry the signal is given
-below, from Magic's extraction of the core as drawn since commit cdf4ec0
-(`signoff extract`, extracted, values to every other net added). The nets of
+below, from Magic's extraction of the core as drawn at commit 3fc9a72
+(`make layout`, run outside CI, values to every other net added). The nets of
 the I and Q cells extract alike within 0.01 fF.
 
 .. list-table::
@@ -612,31 +676,28 @@ the I and Q cells extract alike within 0.01 fF.
      - p side (fF)
      - n side (fF)
    * - Inputs ip, in (and qp, qn)
-     - 10.7
-     - 10.7
+     - 11.4
+     - 11.8
    * - Follower emitters fp, fn
-     - 16.0
-     - 15.2
+     - 24.0
+     - 23.4
    * - Lower-pair emitters ep, en
-     - 64.2
-     - 63.1
+     - 82.6
+     - 80.3
    * - Quad emitters xp, xn
-     - 19.1
-     - 14.7
+     - 20.4
+     - 19.0
    * - Outputs outp, outn
-     - 38.3
-     - 43.8
+     - 55.9
+     - 56.8
 
-The quad emitters differ because the devices on xp sit at both ends of the
-quad row, and the outputs because the on line of each cell runs further to the
-axis than the op line. Both pairs are mirrored between the I and Q cells. The
-tails carry 122 fF each. In the core_dac bench (CI check of commit 9c19c57,
-extracted) each steering group's share of the tails lies within 0.16 units of
-its 14, 26 or 40 units at typical and within 0.22 units at slow, the worst
-corner (the row allows half a unit). The shift comes from the units' output
-conductance. The same bench on the schematic at typical (`signoff sim
---schematic` outside CI, before commit ea4c38c, with the foot switch of that
-time) gave the same shares as the extraction did then.
+The outputs carry about 15 fF more than the single-row quads of the earlier
+drawing did, because the collectors of a cross-quad interleave ("Core design
+failures", section 13). The tails carry 179 fF each. In the core_dac bench
+each steering group's share of the tails lies within 0.22 units of its 14, 26
+or 40 units at every corner (the row allows half a unit), from the units'
+output conductance (signoff run of signoff/core.toml outside CI on commit
+a1a2bb7, extracted).
 
 8. Verification
 ---------------

@@ -905,7 +905,8 @@ def draw_vga(d, labels):
     d.route(cell, "follower collector", "vcf", "TopMetal1", y_pair + 2.6 - (mim_y + mim_l), 3.2,
             [("xqfp", "c"), ("xqfn", "c")])
     d.carries(cell, "vcf", "collector tongue", "TopMetal1", 3.2, 2 * current["follower"])
-    d.carries_via(cell, "vcf", "follower collector", "Metal3", "TopMetal1", 4, current["follower"])
+    d.carries_via(cell, "vcf", "follower collector", "Metal3", "Metal5", 4, current["follower"])
+    d.carries_via(cell, "vcf", "follower collector, TopVia1", "Metal5", "TopMetal1", 1, current["follower"])
 
     # ------------------------------------------------------------------
     # Quad emitter buses
@@ -1355,12 +1356,16 @@ def draw_core(d):
     cuts = core_via_fill(d, core, "Metal1", "Metal3", lower)
     feed = db.DBox(lower.left, vcf_y[0], lower.right, lower.top)
     core_rect(d, core, "Metal3", feed)
-    d.via(core, "Metal3", "TopMetal1", CORE_FOLLOWER_R_X, core_grid(sum(vcf_y) / 2), 4, 3)
+    # The kit's stack holds one TopVia1 whatever its size, so four stacks
+    # share the follower current
+    for offset in (-1.95, -0.65, 0.65, 1.95):
+        d.via(core, "Metal3", "TopMetal1", core_grid(CORE_FOLLOWER_R_X + offset), core_grid(sum(vcf_y) / 2))
     core_via_fill(d, core, "Metal1", "Metal3", upper)
     core_rect(d, core, "Metal3", db.DBox(upper.left, upper.bottom, upper.right, vdd.bottom))
     d.carries(core, "vcf", "follower resistor feed", "Metal3", feed.width(), 4 * VGA_CURRENT["follower"])
     d.carries_via(core, "vcf", "follower resistor head", "Metal1", "Metal3", cuts, 4 * VGA_CURRENT["follower"])
-    d.carries_via(core, "vcf", "feed to line", "Metal3", "TopMetal1", 12, 4 * VGA_CURRENT["follower"])
+    d.carries_via(core, "vcf", "feed to line", "Metal3", "Metal5", 16, 4 * VGA_CURRENT["follower"])
+    d.carries_via(core, "vcf", "feed to line, TopVia1", "Metal5", "TopMetal1", 4, 4 * VGA_CURRENT["follower"])
 
     # --------------------------------------------------------------------------
     # vss bar on Metal5 for the ties beside the loads and the resistor
