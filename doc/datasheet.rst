@@ -155,12 +155,12 @@ levels from it.
 4. Electrical characteristics
 -----------------------------
 
-The figures below come from the signoff run of commit 9c19c57 in a clean
+The figures below come from the signoff run of commit 3b500b6 in a clean
 clone (CI check, 2026-12-21). The core is simulated as extracted from its
 layout (section 7). The filter, the bias block and the logic are schematics,
 with estimated wire loads for the routes outside the core, and the model rows
 compare the Verilog-A model with that circuit. The corners are given in the
-following table. The trim is the one found on the typical die, code 0, at
+following table. The trim is the one found on the typical die, code -3, at
 every corner.
 
 .. list-table::
@@ -217,39 +217,39 @@ The figures of the rows are listed below (extracted core).
      - Cold, high
    * - RMS phase error after trim, 24 GHz (deg)
      - at most 9
-     - 1.75
-     - 3.99
-     - 4.70
-     - 4.44
-     - 3.97
+     - 2.08
+     - 3.82
+     - 5.06
+     - 5.02
+     - 3.77
    * - RMS gain error after trim (dB)
      - at most 1.5
-     - 0.50
-     - 0.61
      - 0.58
-     - 0.75
-     - 0.59
+     - 0.67
+     - 0.65
+     - 0.82
+     - 0.64
    * - Average differential gain (dB)
      - at least -4
-     - 4.67
-     - 3.69
-     - 5.03
-     - 1.13
-     - 4.20
+     - 3.12
+     - 2.14
+     - 3.49
+     - -0.40
+     - 2.65
    * - Worst S11, 23 to 25 GHz (dB)
      - at most -10
-     - -19.8
-     - -20.4
-     - -18.4
-     - -18.6
-     - -20.4
+     - -19.9
+     - -20.2
+     - -18.8
+     - -18.9
+     - -20.2
    * - Highest npn13G2 collector-emitter voltage, active (V)
      - at most 1.5
      - 0.91
-     - 0.98
+     - 0.96
      - 1.02
-     - 0.93
-     - 0.98
+     - 0.92
+     - 0.96
    * - Wake-up, both tails within 2 % (ns)
      - at most 50
      - 16.4
@@ -274,17 +274,17 @@ The figures of the rows are listed below (extracted core).
    * - Highest npn13G2 collector-emitter voltage, entry and release (V)
      - at most 1.5
      - 1.236
-     - 1.300
-     - 1.148
+     - 1.298
+     - 1.146
      - 1.157
-     - 1.361
+     - 1.362
    * - Least mu factor, 1 to 300 GHz, 16 states
      - at least 1
+     - 1.012
+     - 1.013
+     - 1.011
      - 1.015
-     - 1.016
-     - 1.014
-     - 1.019
-     - 1.016
+     - 1.013
    * - Codes in place, four-code transient
      - at least 4
      - 4
@@ -294,29 +294,30 @@ The figures of the rows are listed below (extracted core).
      - 4
    * - Model phase less transistor phase, RMS (deg)
      - at most 2
-     - 0.18
-     - 0.16
-     - 0.22
-     - 0.09
-     - 0.15
+     - 0.12
+     - 0.11
+     - 0.14
+     - 0.21
+     - 0.11
    * - Input P1dB from the model, worst state (dBm, stretch)
      - at least -3
      - -10.7
-     - -10.7
-     - -10.7
-     - -9.0
      - -10.6
+     - -10.7
+     - -8.9
+     - -10.5
 
 The project's own rows were met in the same run. The trim lies at least 2
-codes from either end of its range in all 30 mismatch samples, and sample 20,
-at code -14, sits on that limit. VDD less V(IREF) is at least 0.90 V (slow).
+codes from either end of its range in all 30 mismatch samples, and sample 11,
+at code -13, is 3 codes from its end. VDD less V(IREF) is at least 0.90 V
+(slow).
 The oscillation left after a 10 mV input step is at most 5e-5 of the largest
 excursion. The largest terminal-pair voltage of any MOS is 0.91 of its rating
 at the operating points of the 16 states (cold_high) and 0.96 through
 power-down entry and release (cold_high), both on the bias block's sg13_lv
 copy pair from gate to bulk. The ratings and the measurement are given in
 "Device voltages: MOS ratings and rppd vmax". In state 0010 at typical the
-model's input P1dB of -10.73 dBm lies 0.19 dB from that of a tone sweep of
+model's input P1dB of -10.72 dBm lies 0.19 dB from that of a tone sweep of
 the whole transistor circuit (compression bench).
 
 The model's weight law, 1/w(x) = a/x + b + c x + d/x^2 in each cell's tail
@@ -325,22 +326,22 @@ more distinct shares than terms, and it holds within the bench's 1 % at
 every corner ("Behavioural model design failures").
 
 The 16-code transient at typical holds all 16 codes, the worst within
-2.52 deg of its ideal phase and 1.80 deg of its own AC phase. The four-code
-transient holds its codes within 4.15 deg of ideal (slow) and 1.99 deg of AC
+3.89 deg of its ideal phase and 2.19 deg of its own AC phase. The four-code
+transient holds its codes within 4.16 deg of ideal (slow) and 2.51 deg of AC
 (slow_hot) at every corner. Both run with 20 mV bursts of the 24 GHz tone
 around each window.
 
 Over the 30 fixed-seed mismatch samples, each with its own trim, the RMS
-phase error reaches 5.16 deg at typical and 8.48 deg at slow, both in sample
-20, which trims at code -14. Its RMS gain error is 0.72 dB at slow, the worst
-of any sample. The slow figure leaves 0.52 deg under the limit. At slow the
-30 samples have a mean of 4.70 deg and a standard deviation of 1.40 deg. The
-trim codes of the samples run from -14 to 6.
+phase error reaches 4.17 deg at typical and 7.38 deg at slow, both in sample
+11, which trims at code -13. The worst RMS gain error of any sample is
+0.76 dB (slow, sample 27). The slow figure leaves 1.62 deg under the limit.
+At slow the 30 samples have a mean of 4.48 deg and a standard deviation of
+1.27 deg. The trim codes of the samples run from -13 to 4.
 
 The input P1dB stretch goal is missed by about 6 to 8 dB, because the lower
 pairs are degenerated for the gain law and not for linearity. The core
 compresses by 1 dB at about 0.2 V of differential peak drive at its follower
-bases at full share (model bench, input_limit_v 0.290 V at typical), and the
+bases at full share (model bench, input_limit_v 0.285 V at typical), and the
 model's limit moves with the cell's share as the
 tone runs at full and half share show.
 
@@ -440,8 +441,10 @@ the logic as kit cells, synthesised from the RTL, with CLK at 100 MHz and code
 0001 loaded at 100 ns while PD is high. The clock gate takes its charge in
 spikes about 50 ps wide at the clock edges, so the bench averages the supply
 currents by the trapezoidal rule on the simulator's own time points, over
-four whole clock periods (152.5 to 192.5 ns). Its figures are listed below,
-from the signoff run of commit 9c19c57 (extracted core). At the fast corner
+four whole clock periods (152.5 to 192.5 ns). Its figures are listed below
+(extracted core). The power-down current and the wake-up come from the
+signoff run of commit 3b500b6, and the split between VDD and VDDD from that of
+commit 9c19c57, whose totals were the same to 0.01 uA. At the fast corner
 about 1.35 uA of the VDDD current is the clock gate's switching and the rest
 is leakage ("Power-down current and wake-up stress", note 6).
 
@@ -706,8 +709,10 @@ Every row of the specification is a row of signoff/phase_shifter.toml, judged
 by `signoff run` at the five corners of section 4, with the core extracted
 from its layout. signoff/core.toml judges the drawn core alone (section 7).
 `make test` runs both configurations side by side. The CI check of commit
-9c19c57 took 1526 s of wall time on 8 cores, inside the specification's aim of
-30 minutes, and 156 CPU-minutes of user time. The benches are listed below.
+3b500b6 took 1444 s of wall time on 8 cores, inside the specification's aim of
+30 minutes. Its CPU time was not recorded; that of commit 9c19c57, with the
+same benches on the earlier drawing, was 156 CPU-minutes of user time. The
+benches are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -334,7 +334,7 @@ closed. R17 to R19 are open and stand in signoff/pending.
 4. Status at the last run
 -------------------------
 
-The status below is that of the signoff run of commit 9c19c57 in a clean
+The status below is that of the signoff run of commit 3b500b6 in a clean
 clone (CI check, 2026-12-21), with the core extracted from its layout and the
 other blocks as schematics with estimated wire loads outside the core, at the
 five corners typical, slow, fast, slow_hot and cold_high. Figures are given in
@@ -356,8 +356,8 @@ that order.
        own time points, IREF printed apart at 100 uA
    * - R3
      - closed, extracted
-     - vce_max_v through entry and release 1.236, 1.300, 1.148, 1.157 and
-       1.361 V
+     - vce_max_v through entry and release 1.236, 1.298, 1.146, 1.157 and
+       1.362 V
    * - R4
      - closed
      - function_short reads the control lines back in every window; the
@@ -369,45 +369,50 @@ that order.
        drain of one DAC unit in layout/core.py fails LVS of the core there
    * - R6
      - closed, extracted
-     - worst S11 -19.8, -20.4, -18.4, -18.6 and -20.4 dB
+     - worst S11 -19.9, -20.2, -18.8, -18.9 and -20.2 dB
    * - R7
      - closed, extracted
-     - per-state errors within 2.8 deg at typical
+     - per-state errors within 3.5 deg at typical
    * - R8
      - closed, extracted
-     - RMS 1.75, 3.99, 4.70, 4.44 and 3.97 deg; code 0011 reaches -7.7 deg at
-       cold_high and +9.6 deg at fast, inside the 10 deg line
+     - RMS 2.08, 3.82, 5.06, 5.02 and 3.77 deg; code 0011 reaches -7.3 deg
+       at cold_high, and code 1011 reaches +10.31 deg at fast, 0.31 deg over
+       the plan's 10 deg line for a single state (listed in signoff/pending).
+       The function rows' half-step window holds at every corner
    * - R9
      - closed
-     - the CI check of commit 9c19c57 took 1526 s of wall time on 8 cores
-       and 156 CPU-minutes of user time, inside the specification's aim of
-       30 minutes
+     - the CI check of commit 3b500b6 took 1444 s of wall time on 8 cores,
+       inside the specification's aim of 30 minutes; its CPU time was not
+       recorded (156 CPU-minutes of user time in the check of commit 9c19c57)
    * - R10
      - closed, extracted
-     - per-state errors at typical within 2.8 deg with the Nx=3 quads
+     - per-state errors at typical within 3.5 deg with each quad device as
+       two Nx=2 halves
    * - R11
      - closed
      - test_settling_to_zero_fails and test_zero_tail_leaves_the_other_figures
    * - C1, S5, R15
      - closed, extracted
      - logic bench 0 failures over 16 codes with loads around power-down;
-       power-down current includes 0.99 to 2.19 uA of VDDD, of which about
-       1.3 uA is the clock gate's switching
+       the power-down current of 1.14 to 4.30 uA includes the VDDD current
+       of the clocked logic, of which about 1.3 uA is the clock gate's
+       switching (split from the check of commit 9c19c57)
    * - C2
      - closed, extracted
      - the gate-line driver keeps wake-up at 19.9 ns or less
    * - C3, S3
      - closed, extracted
-     - release Vce 1.361 V at cold_high; 1.282 V at the fast, wcs, -40 C,
-       2.6 V crossing (crossings run outside CI on commit bafa01f)
+     - release Vce 1.362 V at cold_high; 1.282 V at the fast, wcs, -40 C,
+       2.6 V crossing (crossings run outside CI on commit bafa01f, before the
+       core's RF redraw)
    * - S1, R13
      - closed, extracted
-     - typical die at code 0; 30 samples from -14 to 6, margin 2 codes or
-       more, sample 20 on the limit. The worst slow sample reaches 8.48 deg
-       RMS, 0.52 deg under the limit
+     - typical die at code -3; 30 samples from -13 to 4, margin 3 codes or
+       more. The worst slow sample reaches 7.38 deg RMS (sample 11), 1.62 deg
+       under the limit
    * - S2, R12
      - closed, extracted
-     - slow_hot RMS gain error 0.75 dB, average gain 1.13 dB
+     - slow_hot RMS gain error 0.82 dB, average gain -0.40 dB
    * - S4
      - closed, extracted at typical
      - model P1dB 0.19 dB from the transistor tone sweep in state 0010
@@ -416,8 +421,9 @@ that order.
      - VDD less V(IREF) 0.90 V or more
    * - S7
      - closed, extracted
-     - least mu 1.014 or more at every corner, at 300 GHz; ringing 5e-5 or
-       less. The crossings (commit bafa01f, extracted) gave 1.011 or more
+     - least mu 1.011 or more at every corner, at 300 GHz; ringing 5e-5 or
+       less. The crossings (commit bafa01f, before the RF redraw, extracted)
+       gave 1.011 or more
    * - R16
      - closed, extracted
      - rppd l = 0.5 um drawn, and the core passes the kit's DRC
@@ -457,8 +463,8 @@ that order.
        both orders and with a blank line
    * - R26
      - closed, extracted
-     - model against transistors 0.18, 0.16, 0.22, 0.09 and 0.15 deg RMS;
-       weight fit within 0.24 % at worst (slow_hot); input P1dB printed at
+     - model against transistors 0.12, 0.11, 0.14, 0.21 and 0.11 deg RMS;
+       weight fit within 0.10 % at worst (cold_high); input P1dB printed at
        every corner
    * - R27
      - closed, extracted

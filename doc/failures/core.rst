@@ -420,3 +420,25 @@ The power bench probes every npn13G2 by its schematic name, so it could not
 have read the quads. Each quad device is now one instance with m=2 in the
 schematic. LVS still matches the two drawn halves, and the extraction keeps
 the names (Xvi_xq1 and so on).
+
+15. Corner figures after the RF redraw
+======================================
+
+The signoff run of commit 3b500b6 (CI check, extracted core) met every row,
+but the redraw moved the corners against the run of commit 9c19c57 on the
+earlier drawing. The RMS phase error went from 1.75, 3.99, 4.70, 4.44 and
+3.97 deg to 2.08, 3.82, 5.06, 5.02 and 3.77 deg (typical, slow, fast,
+slow_hot and cold_high), and the average gain fell by 1.2 to 1.5 dB at every
+corner, to -0.40 dB at slow_hot against the -4 dB limit. Code 1011 reaches
++10.31 deg at fast, 0.31 deg over the plan's 10 deg line for a single state,
+while the function rows' half-step window of 11.25 deg still holds. The
+worst mismatch sample at slow improved from 8.48 to 7.38 deg, because the
+typical die now trims at code -3 and the samples' codes run from -13 to 4
+instead of -14 to 6.
+
+The gain follows the output capacitance of the cross-quad and the quads'
+four emitters (section 13). The hot corners lose phase in the states with
+a weak I cell (1011 and 0011), where the filter's quadrature at bcs passives
+adds to the weak cell's lag, as design review R19 describes. The line for a
+single state stands in signoff/pending until the filter is re-centred
+between its passive extremes (R19).
