@@ -47,7 +47,7 @@ Results of the signoff run of commit 3b500b6 in a clean clone beside the shared 
 | Logic bench failures, codes checked, unknowns after reset | 0, 16, 0 | 0, 16, 0 | no corner | met |
 | Stock flow setup and hold slack, route violations | 0 ns, 0 ns, 0 | 6.63 ns, 0.088 ns, 0 | slow and fast library corners | met |
 
-The project's own rows were met in the same run: the trim lies 2 codes or more from either end of its range in every sample (sample 11 at code -13 is 3 codes from its end), VDD less V(IREF) is 0.90 V or more, the ringing after a small input step is 5e-5 or less of the response, the largest terminal-pair voltage of any MOS is 0.96 of its rating (the bias block's copy pair at cold_high, 2 ns after release), and the model's input P1dB lies 0.19 dB from a transistor tone sweep in state 0010. The drawn core passes signoff/core.toml: zero DRC errors in the kit's deck, LVS of the core and its two blocks, extraction, and each DAC steering group's share of the tails within 0.22 of a unit at every corner. The core measures 248 x 349 um (86,444 um2). Its route and current-density tables are generated from the drawing (datasheet, section 7), and every wire and via carries the largest current of any state at 105 C within the kit's figure. `signoff/pending` lists what is still open, and CI prints that list: the stretch P1dB row and the faults R17 to R19 of the third design review, which are not built yet. The corner crossings, run outside CI on the extracted core of commit bafa01f, before the core's RF redraw, are recorded in "Corner crossings".
+The project's own rows were met in the same run: the trim lies 2 codes or more from either end of its range in every sample (sample 11 at code -13 is 3 codes from its end), VDD less V(IREF) is 0.90 V or more, the ringing after a small input step is 5e-5 or less of the response, the largest terminal-pair voltage of any MOS is 0.96 of its rating (the bias block's copy pair at cold_high, 2 ns after release), and the model's input P1dB lies 0.19 dB from a transistor tone sweep in state 0010. The drawn core passes signoff/core.toml: zero DRC errors in the kit's deck, LVS of the core and its two blocks, extraction, and each DAC steering group's share of the tails within 0.22 of a unit at every corner. The core measures 248 x 349 um (86,444 um2). Its route and current-density tables are generated from the drawing (datasheet, section 7), and every wire and via carries the largest current of any state at 105 C within the kit's figure. `signoff/pending` lists what is still open, and CI prints that list: the stretch P1dB row, the plan's 10 deg line for a single state, which code 1011 misses at fast by 0.31 deg (the function rows hold), and the faults R17 to R19 of the third design review, which are not built yet. The corner crossings, run outside CI on the extracted core of commit bafa01f, before the core's RF redraw, are recorded in "Corner crossings".
 
 ## Setting up and running
 
