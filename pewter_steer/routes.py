@@ -409,7 +409,7 @@ def run_states(core):
 
 def run_stability(core):
     """The stability bench swept to 500 GHz. The deck is the CI bench's with
-    its wider sweep, and signoff's header and cells are included by hand
+    its wider sweep, and signoff's header and cells are written into the deck here,
     because a command bench gets them as files."""
     env, folder, path = _bench_cells("stability", core)
     title, *body = stability.deck_text(WIDE_SWEEP).replace("$ROOT", str(simulate.ROOT)).split("\n")
