@@ -535,7 +535,8 @@ is about -1.5 to +1.4 dB, short of the plan's 2.5 dB, and a code moves the
 quadrature by about 0.4 degrees, because the cell phase depends on its
 degeneration (core_ac block bench, typical, schematic, run outside CI with
 `make block` before commit 1ceddc7). With the filter
-balanced, the typical die takes code 0, and the states bench prints the
+balanced, the typical die takes code -3 on the extracted core (CI check of
+commit 3b500b6), and the states bench prints the
 distance of the chosen code from the nearer end of the range
 (trim_margin_codes), which a project row holds at 2 codes or more in every
 mismatch sample.

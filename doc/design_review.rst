@@ -158,7 +158,7 @@ closed by the change and the test or run named beside it.
      - high
      - The follower and wire capacitance at the filter outputs lifts I about
        1 dB above Q. An rppd across each filter inductor balances them, so
-       the typical die trims at code 0.
+       the typical die trims near code 0 (code -3 on the redrawn core).
      - states bench, trim_margin_codes over 30 samples (project row
        trim_margin, at least 2 codes)
    * - S2
