@@ -116,7 +116,11 @@ class Drawer:
 
     def carries_via(self, cell, net, what, bottom, top, cuts, current):
         """A via stack from bottom to top with cuts cuts in each of its cut
-        layers, carrying current (mA)."""
+        layers, carrying current (mA). The kit's stack holds one TopVia1
+        however many cuts it has below, so a stack up to TopMetal1 is
+        recorded in two parts, the TopVia1 from Metal5 apart."""
+        if top == "TopMetal1" and bottom != "Metal5":
+            raise ValueError(f"{cell.name} {net} ({what}): record the TopVia1 of a stack to TopMetal1 apart")
         self.currents.append({"cell": cell.name, "net": net, "what": what, "layer": f"{bottom}-{top}",
                               "cuts": int(cuts), "current": float(current)})
 
@@ -809,7 +813,7 @@ def draw_vga(d, labels):
     # Lower pair and followers
     # ------------------------------------------------------------------
     # Each follower sits inboard of its lower pair, so both base feeds from
-    # the outer edge stay short and equal, and the capacitor above feeds the
+    # the outer edge stay short and equal, and the capacitor below feeds the
     # two collectors alike.
     y_bn = ep_top + 1.1
     y_bp = y_bn + 1.6
@@ -818,6 +822,9 @@ def draw_vga(d, labels):
     mim_w, mim_l = VGA_MIM
     mim_y = y_pair - 1.6 - mim_l
     x_follower = -VGA_FOLLOWER_X
+    x_tie = (x_follower + d.device("npn13G2", Nx=1).dbbox().left
+             + VGA_LOWER_X + d.device("npn13G2", Nx=4).dbbox().right) / 2
+    drops = {}
     for side in (-1, 1):
         follower = vga_npn(d, cell, side, 1, x_follower, y_pair)
         lower = vga_npn(d, cell, side, 4, VGA_LOWER_X, y_pair)
@@ -862,7 +869,6 @@ def draw_vga(d, labels):
 
         # Substrate tie between the follower and the lower pair, down to the
         # capacitor's bottom plate
-        x_tie = (x_follower - 3.35 + VGA_LOWER_X + 8.9) / 2
         d.place(cell, d.device("ptap1", w="1u", l="1u"), vga_x(side, x_tie) - 0.5, y_pair - 0.5)
         vga_stack(d, cell, side, "Metal1", "Metal5", x_tie, y_pair)
         vga_box(d, cell, side, "Metal5", x_tie - 0.5, mim_y + mim_l, x_tie + 0.5, y_pair)
@@ -872,7 +878,7 @@ def draw_vga(d, labels):
         vga_stack(d, cell, side, "Metal3", "TopMetal1", collector.center().x, y_pair + 2.6)
 
         # Collector of the lower pair up to its bus
-        ports[("drop", side)] = lower["collector"].center().x
+        drops[side] = lower["collector"].center().x
 
     # Base feeds: each runs past the axis on Metal2 and turns back on Metal3
     # to its own follower, so the two are equally long
@@ -923,7 +929,7 @@ def draw_vga(d, labels):
         d.box(cell, "Metal2", extents[net][0], y1, extents[net][1], y2)
         d.carries(cell, net, "emitter bus", "Metal2", y2 - y1, current["lower"])
     for side, net in ((-1, "xp"), (1, "xn")):
-        x_drop = ports.pop(("drop", side))
+        x_drop = drops[side]
         y1, y2 = buses[net]
         vga_box(d, cell, side, "Metal3", x_drop - 2.0, y_pair + 1.7, x_drop + 2.0, y2)
         # On the p side the column-0 drops land on xp beside the riser, so its

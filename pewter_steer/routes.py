@@ -35,8 +35,8 @@ xvq.xqfp.c. The core's rows are laid in before the cells' rows, so a cell's
 route from one of its ports starts where the core's route to that port ends.
 
 Devices are found in the extraction by model and by their nodes as the
-schematic flattens them, so a device split into halves (xq1a, xq1b) or a
-capacitor added to a cell needs no change here, only in the route table.
+schematic flattens them, so a device added to a cell needs no change here,
+only in the route table.
 
 The states and stability commands are the benches of benches/routes. They
 simulate the macro with CORE in place of the core that signoff gives them."""

@@ -72,3 +72,13 @@ def test_largest_branch_nearest_the_emitter(drawing):
     names = [route["name"].split()[-1] for route in routes if route["name"].startswith("ep degeneration to ")]
     assert names[:2] == ["t4", "t3"]
     assert order == sorted(order)
+
+
+def test_a_stack_to_topmetal1_records_its_topvia1_apart(core):
+    drawer = core.Drawer()
+    cell = drawer.cell("probe")
+    with pytest.raises(ValueError):
+        drawer.carries_via(cell, "vcf", "feed", "Metal3", "TopMetal1", 4, 1.0)
+    drawer.carries_via(cell, "vcf", "feed", "Metal3", "Metal5", 4, 1.0)
+    drawer.carries_via(cell, "vcf", "feed, TopVia1", "Metal5", "TopMetal1", 1, 1.0)
+    assert [record["layer"] for record in drawer.currents] == ["Metal3-Metal5", "Metal5-TopMetal1"]
