@@ -619,12 +619,14 @@ The matching of the drawn parts is given in the following table.
      - Mirrored about each cell's own axis. Each trim switch lies on the
        axis between its two resistors, and the trim lines and nfol cross the
        whole cell, so both sides see them. The bp and bn feeds are equal in
-       length (66.7 um, of which 2.7 and 5.7 um are the base straps)
+       length (66.7 um, of which 2.7 and 5.7 um are the base straps, by the
+       tables below)
    * - Loads and outputs
      - Both loads side by side above the cells. Each output line is tapped on
        the axis, so the routes from the I and Q cells to a load are mirror
        images. The outn load sits 7 um further from the axis than the outp
-       load, which makes the outp and outn routes equal (62.5 um each)
+       load, which makes the outp and outn routes equal (62.5 um each, by
+       the tables below)
 
 The wire resistance and inductance of the drawing are outside the
 capacitance-only extraction, so they are estimated from the script's own

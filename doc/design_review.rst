@@ -435,19 +435,21 @@ that order.
      - the emitter trunk reaches the degeneration over 9.3 um of 6.2 um
        Metal3 (0.15 ohm a side, against about 2 ohm before) and the 16-unit
        branch 12.2 um further (0.12 ohm); the branches lie in order of size
-       from the emitters
+       from the emitters (layout tables of commit 6da444e)
    * - R21
      - closed, extracted with estimated routes
      - a 22 x 22 um cap_cmim in each cell under its followers, 4.2 um of
        TopMetal1 to both collectors; base feeds of 66.7 um of 0.6 um metal
-       (11.5 ohm and 71 pH estimated, against about 85 um before). With every
+       (11.5 ohm and 71 pH estimated in the layout tables of commit 6da444e,
+       against about 85 um before). With every
        route's estimate added, the least mu factor from 1 to 500 GHz is
        1.0017 at typical (`make routes`, outside CI, commit 3fc9a72)
    * - R22
      - closed, drawn
      - every wire and via at 0.92 of the kit's figure or less at the largest
        current of any state at 105 C; the steering strips at 0.71 after
-       their exit thirds were widened to 0.4 um
+       their exit thirds were widened to 0.4 um (layout tables of commit
+       6da444e)
    * - R23
      - closed, drawn
      - each quad device drawn as two Nx=2 halves, q1 q3 q4 q2 over q2 q4 q3

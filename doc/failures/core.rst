@@ -442,3 +442,31 @@ a weak I cell (1011 and 0011), where the filter's quadrature at bcs passives
 adds to the weak cell's lag, as design review R19 describes. The line for a
 single state stands in signoff/pending until the filter is re-centred
 between its passive extremes (R19).
+
+16. Current density and slips caught while drawing
+==================================================
+
+The current-density table caught two faults in the redraw before any run.
+The tail spreader carries half the tail current on Metal2. It was first
+drawn 2.0 um wide, about the kit's 2 mA/um at the estimate of the time
+(4.3 mA), and was made 2.8 um. The kit's
+via_stack PCell holds one TopVia1 whatever its size, so the 4x3 stack that
+fed the vcf line from the follower resistor put 4.58 mA on one cut, 3.3 times
+the kit's 1.4 mA. The table had counted the stack's twelve Via3 cuts for every
+layer. The feed is now four stacks, at 0.82 of the figure, and the Drawer
+refuses a stack record up to TopMetal1 unless its TopVia1 is recorded apart
+(tests/test_layout_core.py).
+
+LVS and DRC caught the drawing slips of the redraw, each mended in the
+script.
+- The row 1 emitter jogs ended short of the emitter's via pad, so four quad
+  halves had open emitters and left a Metal4 notch (M4.b).
+- Two via arrays overlapped on the same bus (V2.a, V2.b).
+- The two output lines crossed when the inner ports' line was not the lowest.
+- A substrate tie's stack landed in the outp load's vdd riser and shorted vdd
+  to vss.
+- The row 0 sign lines were placed from the lower emitter bus after the buses
+  changed places, and shorted sn to both buses.
+
+The tables in the datasheet come from the drawing of commit 6da444e, after
+these changes.
