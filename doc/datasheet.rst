@@ -713,9 +713,9 @@ by `signoff run` at the five corners of section 4, with the core extracted
 from its layout. signoff/core.toml judges the drawn core alone (section 7).
 `make test` runs both configurations side by side. The CI check of commit
 3b500b6 took 1444 s of wall time on 8 cores, inside the specification's aim of
-30 minutes. Its CPU time was not recorded; that of commit 9c19c57, with the
-same benches on the earlier drawing, was 156 CPU-minutes of user time. The
-benches are listed below.
+30 minutes. The CI check of commit 07a9a81, whose drawing and figures are the
+same, took 1321 s and 134.7 CPU-minutes of user time (2.4 of system) for the
+whole of CI, the build and the tests included. The benches are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -382,8 +382,9 @@ that order.
    * - R9
      - closed
      - the CI check of commit 3b500b6 took 1444 s of wall time on 8 cores,
-       inside the specification's aim of 30 minutes; its CPU time was not
-       recorded (156 CPU-minutes of user time in the check of commit 9c19c57)
+       inside the specification's aim of 30 minutes; the check of commit
+       07a9a81, with the same drawing and figures, took 1321 s and 134.7
+       CPU-minutes of user time for the whole of CI
    * - R10
      - closed, extracted
      - per-state errors at typical within 3.5 deg with each quad device as

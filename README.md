@@ -24,7 +24,7 @@ devices.
 
 ## Results
 
-Results of the signoff run of commit 3b500b6 in a clean clone beside the shared files (CI check, 2026-12-21, 1444 s of wall time on 8 cores). The core (both VGAs, the loads and the DAC) is simulated as extracted from its layout; the filter, bias block and logic are schematics with estimated wire loads for the routes outside the core. Worst is the worst value over the five corners (typical, slow, fast, slow_hot and cold_high), or over the 30 fixed-seed mismatch samples at typical and at slow where the row says so. Both configurations end in SIGNOFF PASS.
+Results of the signoff run of commit 3b500b6 in a clean clone beside the shared files (CI check, 2026-12-21, 1444 s of wall time on 8 cores). The CI check of commit 07a9a81, with the same drawing, gave the same figures in 1321 s and 134.7 CPU-minutes of user time for the whole of CI. The core (both VGAs, the loads and the DAC) is simulated as extracted from its layout; the filter, bias block and logic are schematics with estimated wire loads for the routes outside the core. Worst is the worst value over the five corners (typical, slow, fast, slow_hot and cold_high), or over the 30 fixed-seed mismatch samples at typical and at slow where the row says so. Both configurations end in SIGNOFF PASS.
 
 | Row of the specification | Limit | Worst | Where | Status |
 |---|---|---|---|---|
