@@ -12,7 +12,7 @@ KIT_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 KIT_VERILOG := $(KIT_CELLS)/verilog/sg13g2_udp.v $(KIT_CELLS)/verilog/sg13g2_stdcell.v
 KIT_LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all rtl gates gds layout layout-plot tables benches sim test pytest signoff pending plots block crossings routes clean
+.PHONY: all rtl gates gds layout layout-plot tables benches sim test pytest signoff pending plots block crossings routes contributors clean
 
 all: rtl gates layout benches
 
@@ -153,6 +153,40 @@ endif
 	status=0; wait $$extracted || status=1; wait $$routed || status=1; \
 	for view in extracted routed; do echo "== $$view core"; cat $(ROUTE_RUNS)/$$view.log; done; \
 	test $$status = 0 && $(PYTHON) -m pewter_steer.routes compare $(ROUTE_RUNS)/extracted $(ROUTE_RUNS)/routed --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Mismatch contributors outside CI, recorded in doc/contributors.rst:
+# make contributors CORNER=slow SEEDS="11 27 22" [GROUPS="followers quads"]
+# ------------------------------------------------------------------------------
+SEEDS  ?= 11 27 22
+GROUPS ?= filter_resistors filter_capacitors followers sinks lower_pairs degeneration trim quads dac \
+          loads collector_feed bias logic
+CONTRIBUTOR_RUNS := build/contributors/$(CORNER)
+
+# Each sample runs once with all its mismatch and once for each group. The
+# first also runs with none, which must give the figures of the run without
+# mismatch.
+CONTRIBUTOR_CASES := nominal seed$(firstword $(SEEDS))_none \
+                     $(foreach seed,$(SEEDS),$(foreach group,all $(GROUPS),seed$(seed)_$(group)))
+
+# The extraction is used as it stands, because make layout would extract the
+# core again.
+contributors:
+	@test -f build/layout/core_merged.spice || { echo "contributors: no build/layout/core_merged.spice; run make layout"; exit 1; }
+	rm -rf $(CONTRIBUTOR_RUNS)
+	mkdir -p $(CONTRIBUTOR_RUNS)
+	git describe --always --dirty > $(CONTRIBUTOR_RUNS)/commit
+	$(MAKE) --no-print-directory -j 3 $(CONTRIBUTOR_CASES:%=$(CONTRIBUTOR_RUNS)/%.done)
+	$(PYTHON) -m pewter_steer.contributors table $(CONTRIBUTOR_RUNS) --corner $(CORNER) --out doc/contributors.rst
+
+# One signoff run folder and one ngspice at a time for each case
+$(CONTRIBUTOR_RUNS)/%.done:
+	@run=$*; if [ $$run = nominal ]; then seed=none; group=all; \
+	else seed=$${run%%_*}; seed=$${seed#seed}; group=$${run#*_}; fi; \
+	/usr/bin/time -f "%U %S" -o $(@D)/$*.cpu \
+	  signoff sim benches/contributors/contributors.toml states_block --corner $(CORNER) --samples 0 -j 1 \
+	  -D seed=$$seed -D group=$$group --out $(@D)/$* > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }; \
+	touch $@; echo "== $* done"
 
 # ------------------------------------------------------------------------------
 # Hand run of one block bench: make block DECK=benches/blocks/qaf_ac.sp CORNER=slow

@@ -10,6 +10,8 @@ import re
 DEVICE = "npn13g2"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 RESISTOR = "rppd"
+# The kit's rppd without mismatch, as pewter_steer.contributors writes it
+NOMINAL_RESISTOR = "rppd_nominal"
 GLOBAL_NODES = {"0", "gnd"}
 
 
@@ -151,7 +153,7 @@ def resistors(text, top_line, flat=()):
             raise NetlistError(f"rppd without exactly three nodes: {line}")
         return Resistor(name, *outer)
 
-    found = _walk(text, top_line, flat, (RESISTOR,), make)
+    found = _walk(text, top_line, flat, (RESISTOR, NOMINAL_RESISTOR), make)
     if not found:
         raise NetlistError("no rppd below the top instance")
     return found
