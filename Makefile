@@ -165,8 +165,8 @@ CONTRIBUTOR_RUNS := build/contributors/$(CORNER)
 
 # Each sample runs once with all its mismatch and once for each group. The
 # first also runs with none, which must give the figures of the run without
-# mismatch.
-CONTRIBUTOR_CASES := nominal seed$(firstword $(SEEDS))_none \
+# mismatch, and with none and every rppd at the kit's mm_ok=0 (kit_rppd).
+CONTRIBUTOR_CASES := nominal kit_rppd seed$(firstword $(SEEDS))_none \
                      $(foreach seed,$(SEEDS),$(foreach group,all $(GROUPS),seed$(seed)_$(group)))
 
 # The extraction is used as it stands, because make layout would extract the
@@ -181,11 +181,17 @@ contributors:
 
 # One signoff run folder and one ngspice at a time for each case
 $(CONTRIBUTOR_RUNS)/%.done:
-	@run=$*; if [ $$run = nominal ]; then seed=none; group=all; \
-	else seed=$${run%%_*}; seed=$${seed#seed}; group=$${run#*_}; fi; \
+	@run=$*; rppd=nominal; \
+	case $$run in \
+	  nominal)  seed=none; group=all ;; \
+	  kit_rppd) seed=$(firstword $(SEEDS)); group=none; rppd=kit ;; \
+	  *)        seed=$${run%%_*}; seed=$${seed#seed}; group=$${run#*_} ;; \
+	esac; \
+	git describe --always --dirty > $(@D)/$*.commit; \
 	/usr/bin/time -f "%U %S" -o $(@D)/$*.cpu \
 	  signoff sim benches/contributors/contributors.toml states_block --corner $(CORNER) --samples 0 -j 1 \
-	  -D seed=$$seed -D group=$$group --out $(@D)/$* > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }; \
+	  -D seed=$$seed -D group=$$group -D rppd=$$rppd --out $(@D)/$* > $(@D)/$*.log 2>&1 \
+	  || { cat $(@D)/$*.log; exit 1; }; \
 	touch $@; echo "== $* done"
 
 # ------------------------------------------------------------------------------

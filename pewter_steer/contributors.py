@@ -23,6 +23,7 @@ import os
 import pathlib
 import re
 import sys
+import textwrap
 
 from . import header, measure, netlist, simulate, states, trim
 
@@ -283,8 +284,9 @@ def nominal_rppd(models):
     return re.sub(r"(?i)\.ends\s+rppd\b", f".ends {NOMINAL_RPPD}", body)
 
 
-def rewrite(cells, groups, chosen, models=None):
-    """The cells netlist with mismatch only in the chosen groups."""
+def rewrite(cells, groups, chosen, models=None, kit_rppd=False):
+    """The cells netlist with mismatch only in the chosen groups. With
+    kit_rppd, an rppd without mismatch keeps the kit's model at mm_ok=0."""
     lines = list(cells.lines)
     taken = {word.lower() for line in lines for word in _words(line)[:1]}
     after = {}
@@ -297,7 +299,7 @@ def rewrite(cells, groups, chosen, models=None):
             raise ContributorError(f"{device.cell}: the twin name {twin} is taken")
         ground = [_ground(cells, device.cell)] * len(device.nodes)
         params = _without_mm_ok(device.params)
-        if device.model == "rppd":
+        if device.model == "rppd" and not kit_rppd:
             lines[device.line] = " ".join([device.name, *device.written, NOMINAL_RPPD, *params])
             nominal = True
         else:
@@ -354,7 +356,7 @@ def sample_header(text, seed):
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
-def run_states(words, seed):
+def run_states(words, seed, kit_rppd=False):
     env = simulate.environment("states")
     folder = pathlib.Path(env["dir"])
     plain = pathlib.Path(env["header"]).read_text()
@@ -372,13 +374,14 @@ def run_states(words, seed):
 
     header_path, cells_path = folder / "contributors_header.spice", folder / "contributors_cells.spice"
     header_path.write_text(text)
-    cells_path.write_text(rewrite(cells, groups, chosen, models_folder(plain)))
+    cells_path.write_text(rewrite(cells, groups, chosen, models_folder(plain), kit_rppd))
     rows = [f"{'device':<24} {'cell':<16} {'model':<14} {'group':<18} mismatch"]
     rows += [f"{device.name:<24} {device.cell:<16} {device.model:<14} {group:<18} {'yes' if group in chosen else 'no'}"
              for device, group in groups.items()]
     (folder / "groups.txt").write_text("\n".join(rows) + "\n")
     kept = sum(group in chosen for group in groups.values())
-    print(f"mismatch in {words} at seed {seed}: {kept} of {len(groups)} kit devices")
+    print(f"mismatch in {words} at seed {seed}: {kept} of {len(groups)} kit devices"
+          + ", the others' rppd at the kit's mm_ok=0" * kit_rppd)
 
     os.environ["SIGNOFF_HEADER"] = str(header_path)
     os.environ["SIGNOFF_NETLIST"] = str(cells_path)
@@ -399,6 +402,7 @@ def count_groups(path):
 # Table
 # ------------------------------------------------------------------------------
 RUN_NAME = re.compile(r"seed(\d+)_(\w+)")
+EXTRA_RUNS = ("nominal", "kit_rppd")
 DESCRIPTIONS = {
     "filter_resistors":  "rppd of the quadrature filter",
     "filter_capacitors": "cap_cmim of the quadrature filter",
@@ -419,6 +423,11 @@ TITLES = {
     "state04_phase_error_deg": "Phase error of state 0100",
     "rms_phase_error_deg":     "RMS phase error",
 }
+PHRASES = {
+    "trim_code":               "trim code",
+    "state04_phase_error_deg": "phase error of state 0100 (90 deg) in degrees",
+    "rms_phase_error_deg":     "RMS phase error of the 16 states in degrees",
+}
 FORMATS = {"trim_code": "{:.0f}", "state04_phase_error_deg": "{:.2f}", "rms_phase_error_deg": "{:.2f}"}
 
 
@@ -434,11 +443,12 @@ def read_run(folder, corner):
 
 
 def read_runs(root, corner):
-    """The run without mismatch, and {seed: {group: figures}} of the others,
-    from folders named nominal and seedK_GROUP."""
+    """The run without mismatch, {seed: {group: figures}} of the samples, and
+    the run with the kit's rppd offset if there is one, from folders named
+    nominal, seedK_GROUP and kit_rppd."""
     root = pathlib.Path(root)
     samples = {}
-    for folder in sorted(path for path in root.iterdir() if path.is_dir() and path.name != "nominal"):
+    for folder in sorted(path for path in root.iterdir() if path.is_dir() and path.name not in EXTRA_RUNS):
         match = RUN_NAME.fullmatch(folder.name)
         if not match or match[2] not in (*GROUPS, "all", "none"):
             raise ContributorError(f"{folder} is no run of the form seedK_GROUP")
@@ -448,7 +458,8 @@ def read_runs(root, corner):
     lacking = [seed for seed, runs in samples.items() if "all" not in runs]
     if lacking:
         raise ContributorError(f"sample {lacking[0]} has no run with every group")
-    return read_run(root / "nominal", corner), samples
+    kit = read_run(root / "kit_rppd", corner) if (root / "kit_rppd").is_dir() else None
+    return read_run(root / "nominal", corner), samples, kit
 
 
 def check_none(nominal, samples):
@@ -460,8 +471,8 @@ def check_none(nominal, samples):
                                    f"not the figures of the run without mismatch, {nominal}")
 
 
-def commit_of(root):
-    path = pathlib.Path(root) / "commit"
+def commit_of(root, name="commit"):
+    path = pathlib.Path(root) / name
     if not path.exists():
         raise ContributorError(f"{path} was not written, so the runs name no commit")
     name = path.read_text().strip()
@@ -485,12 +496,11 @@ def _value(value, name):
     return "not run" if value is None else FORMATS[name].format(value)
 
 
-def _grid(header_row, rows):
-    widths = [max(len(row[column]) for row in [header_row, *rows]) for column in range(len(header_row))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(word.ljust(width) for word, width in zip(header_row, widths)).rstrip(), rule]
-    lines += ["  ".join(word.ljust(width) for word, width in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join([*lines, rule])
+def _list_table(header_row, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header_row, *rows]:
+        lines += [f"   {'*' if at == 0 else ' '} - {word}" for at, word in enumerate(row)]
+    return "\n".join(lines)
 
 
 def _heading(text, mark):
@@ -513,83 +523,131 @@ def ranking(nominal, samples, groups):
     return sorted(rows, key=lambda row: -row[3])
 
 
-def table_text(nominal, samples, corner, commit, cpu):
+def _paragraph(text):
+    return [textwrap.fill(text, 78), ""]
+
+
+def _groups_named(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def table_text(nominal, samples, corner, commit, cpu, kit=None, kit_commit=None):
     seeds = sorted(samples, key=lambda seed: -samples[seed]["all"]["rms_phase_error_deg"])
     groups = [name for name in GROUPS if any(name in samples[seed] for seed in seeds)]
     checked = [seed for seed in seeds if "none" in samples[seed]]
-    runs = 1 + sum(map(len, samples.values()))
-    listed = " ".join(map(str, seeds))
-    text = [
-        "..",
-        "   Generated by python3 -m pewter_steer.contributors table from the runs of make contributors.",
-        "   Edit the generator, not this file.",
-        "",
-        *_heading(f"Mismatch contributors at the {corner} corner", "="),
-        "The RMS phase error after trim under mismatch is the macro's main figure. Here single mismatch "
-        "samples are simulated again by the states bench with mismatch left in one group of devices and "
-        "removed from all others, so that the share of each group can be seen. The figures come from the "
-        "extracted core, with the filter, bias block and logic as schematics.",
-        "",
-        *_heading("1. Method", "-"),
+    runs = 1 + sum(map(len, samples.values())) + (kit is not None)
+    rule = ".. " + "=" * 78
+    text = [rule, ".. contributors.rst   mismatch share of each device group", rule,
+            ".. Generated by python3 -m pewter_steer.contributors table from the runs of make",
+            ".. contributors. Edit the generator, not this file.", ""]
+    text += _heading("Mismatch contributors", "=")
+    text += _paragraph(
+        "The RMS phase error after trim over the mismatch samples is the figure of the macro with the least "
+        "margin. Single samples are simulated again here by the states bench with mismatch left in one group "
+        "of devices and removed from all others, so that the share of each group can be seen and the largest "
+        "can be given area. The figures come from the extracted core, with the filter, bias block and logic "
+        "as schematics.")
+
+    text += _heading("1. Method", "-")
+    text += _paragraph(
         "Sample K is the sample of seed K, as signoff numbers the samples of a row. The bench takes the "
-        f"header of the {corner} corner, moves its MOS, resistor, capacitor and HBT libraries to their mismatch "
-        "sections and sets the seed, for the trim search at typical as well as for the states.",
-        "",
+        f"header of the {corner} corner, moves its MOS, resistor, capacitor and HBT libraries to their "
+        "mismatch sections and sets the seed, for the trim search at typical as well as for the states. "
+        "With every group mismatched the cells are left as signoff wrote them, so that run is the sample "
+        "itself.")
+    text += _paragraph(
         "A kit device with mm_ok=0 draws no random numbers, and every later device would then take other "
         "draws. Each device without mismatch is therefore followed by a copy with all terminals on ground "
         "that takes its draws, so the mismatched devices keep those of the sample. An rppd with mm_ok=0 "
         "still sits one standard deviation off, because the kit draws its mismatch factors with a mean of "
-        "one, so each rppd without mismatch takes the kit's rppd model of the libraries without mismatch.",
-        "",
-        f"The runs are those of commit {commit}, run outside CI with make contributors CORNER={corner} "
-        f"SEEDS=\"{listed}\": {runs} runs in {cpu:.1f} CPU-minutes."
-        + (f" With no group mismatched, sample {', '.join(map(str, checked))} gives exactly the figures of the "
-           "run without mismatch, and with every group it is the sample as signoff runs it." if checked else ""),
-        "",
-        *_heading("2. Groups", "-"),
-        "Every kit device falls in exactly one group, found from its model and nets (core nets without the "
-        "prefix of their cell, fp for xvi_fp).",
-        "",
-        _grid(["Group", "Devices"], [[name, DESCRIPTIONS[name]] for name in GROUPS]),
-        "",
-    ]
+        "one, so each rppd without mismatch takes the rppd model of the kit's libraries without mismatch.")
+    verified = (f" With no group mismatched, sample {', '.join(map(str, checked))} gives exactly the figures "
+                "of the run without mismatch." if checked else "")
+    text += _paragraph(
+        f"The figures are those of commit {commit}, run outside CI with make contributors CORNER={corner} "
+        f"SEEDS=\"{' '.join(map(str, sorted(samples)))}\", {runs} runs in {cpu:.1f} CPU-minutes." + verified)
+
+    text += _heading("2. Groups", "-")
+    text += _paragraph(
+        "Every kit device falls in exactly one group, found from its model and nets. Core nets are named "
+        "without the prefix of their cell (fp for xvi_fp and xvq_fp).")
+    text += [_list_table(["Group", "Devices"], [[name, DESCRIPTIONS[name]] for name in GROUPS]), ""]
 
     for number, name in enumerate(FIGURES, start=3):
-        title = TITLES[name] + (" (90 deg)" if name == "state04_phase_error_deg" else "")
-        unit = "" if name == "trim_code" else " deg"
-        text += _heading(f"{number}. {title}", "-")
-        text += [f"The table gives the {title[0].lower() + title[1:]} of each sample with mismatch in the group "
-                 f"of the row alone. Without mismatch it is {_value(nominal[name], name)}{unit}.", ""]
-        header_row = ["Mismatch in", *(f"Sample {seed}" for seed in seeds)]
+        text += _heading(f"{number}. {TITLES[name]}", "-")
+        text += _paragraph(f"The table gives the {PHRASES[name]} of each sample with mismatch in the group of "
+                           "the row alone.")
         rows = [["every group", *(_value(samples[seed]["all"][name], name) for seed in seeds)]]
-        rows += [[group, *(_value(samples[seed].get(group, {}).get(name), name) for seed in seeds)] for group in groups]
+        rows += [[group, *(_value(samples[seed].get(group, {}).get(name), name) for seed in seeds)]
+                 for group in groups]
+        rows.append(["no mismatch", *(_value(nominal[name], name) for seed in seeds)])
         complete = all(group in samples[seed] for seed in seeds for group in groups)
         if name != "rms_phase_error_deg" and complete:
             rows.append(["sum of the group shifts", *(
                 _value(nominal[name] + sum(samples[seed][group][name] - nominal[name] for group in groups), name)
                 for seed in seeds)])
-        text += [_grid(header_row, rows), ""]
+        text += [_list_table(["Mismatch in", *(f"Sample {seed}" for seed in seeds)], rows), ""]
         if name != "rms_phase_error_deg" and complete:
-            text += ["The last row adds the shift of each group from the run without mismatch to that run's "
-                     "figure, for comparison with the sample's own in the first row.", ""]
+            text += _paragraph("The last row adds the shift of each group from the run without mismatch to "
+                               "that run's figure, for comparison with the sample's own in the first row.")
 
-    number = 3 + len(FIGURES)
-    text += _heading(f"{number}. Groups ranked", "-")
-    text += ["The groups are ranked by the change of the RMS phase error from the run without mismatch, as an RMS "
-             "value over the samples. The shifts of the trim code and of state 0100 are RMS values over the "
-             "same samples.", ""]
-    rows = [[group, f"{trim_shift:.1f}", f"{state_shift:.2f}", f"{rise:.2f}"]
-            for group, trim_shift, state_shift, rise in ranking(nominal, samples, groups)]
-    text += [_grid(["Group", "Trim shift (codes)", "State 0100 shift (deg)", "RMS error change (deg)"], rows), ""]
-    return "\n".join(text)
+    text += _heading(f"{3 + len(FIGURES)}. Groups ranked", "-")
+    text += _paragraph(
+        "The groups are ranked by the change of the RMS phase error from the run without mismatch, taken as "
+        "an RMS value over the samples. The shifts of the trim code and of state 0100 are RMS values over "
+        "the same samples.")
+    ranked = ranking(nominal, samples, groups)
+    rows = [[group, f"{trim_shift:.1f}", f"{state_shift:.2f}", f"{change:.2f}"]
+            for group, trim_shift, state_shift, change in ranked]
+    text += [_list_table(["Group", "Trim shift (codes)", "State 0100 shift (deg)", "RMS error change (deg)"],
+                         rows), ""]
+    largest = [row[0] for row in ranked if row[3] >= 0.25 * ranked[0][3]]
+    most_trim = max(row[1] for row in ranked)
+    trimming = [row[0] for row in sorted(ranked, key=lambda row: -row[1]) if most_trim > 0 and row[1] >= 0.25 * most_trim]
+    summary = f"The RMS phase error is moved most by {_groups_named(largest)}"
+    summary += f", and the trim code by {_groups_named(trimming)}." if trimming else ", and no group moves the trim code."
+    if any(row[0] not in largest and row[0] not in trimming for row in ranked):
+        summary += (" Every other group changes the RMS phase error by less than a quarter of the largest change "
+                    "and shifts the trim code by less than a quarter of the largest shift.")
+    text += _paragraph(summary)
+
+    if kit is not None:
+        text += _heading(f"{4 + len(FIGURES)}. Offset of the kit's rppd", "-")
+        text += _paragraph(
+            "In every mismatch sample each rppd sits on average one standard deviation off its nominal value, "
+            "because the kit's mismatch factors have a mean of one. A run with no group mismatched and every "
+            "rppd at the kit's mm_ok=0 holds this offset alone, without any random draw"
+            + (f" (commit {kit_commit})" if kit_commit and kit_commit != commit else "")
+            + f". It trims at code {_value(kit['trim_code'], 'trim_code')} with "
+            f"{_value(kit['state04_phase_error_deg'], 'state04_phase_error_deg')} deg in state 0100 and "
+            f"{_value(kit['rms_phase_error_deg'], 'rms_phase_error_deg')} deg of RMS phase error, against "
+            f"{_value(nominal['trim_code'], 'trim_code')}, "
+            f"{_value(nominal['state04_phase_error_deg'], 'state04_phase_error_deg')} deg and "
+            f"{_value(nominal['rms_phase_error_deg'], 'rms_phase_error_deg')} deg without mismatch. Part of the "
+            "share of the resistor groups in the tables above comes from this offset of the kit's model and "
+            "not from random mismatch.")
+    return "\n".join(text).rstrip("\n") + "\n"
+
+
+def check_commits(root):
+    """The commit of the kit_rppd run, which may differ. Every other run that
+    records its commit must have run on the commit of the whole set."""
+    root = pathlib.Path(root)
+    commit = commit_of(root)
+    for path in sorted(root.glob("*.commit")):
+        if path.name != "kit_rppd.commit" and commit_of(root, path.name) != commit:
+            raise ContributorError(f"{path} names commit {commit_of(root, path.name)}, not {commit} of the other runs")
+    return commit_of(root, "kit_rppd.commit") if (root / "kit_rppd.commit").exists() else None
 
 
 def write_table(root, corner, out):
-    nominal, samples = read_runs(root, corner)
+    nominal, samples, kit = read_runs(root, corner)
     check_none(nominal, samples)
-    text = table_text(nominal, samples, corner, commit_of(root), cpu_minutes(root))
+    kit_commit = check_commits(root)
+    text = table_text(nominal, samples, corner, commit_of(root), cpu_minutes(root), kit, kit_commit)
     pathlib.Path(out).write_text(text)
-    print(f"contributors: {1 + sum(map(len, samples.values()))} runs of {len(samples)} samples, {out}")
+    runs = 1 + sum(map(len, samples.values())) + (kit is not None)
+    print(f"contributors: {runs} runs of {len(samples)} samples, {out}")
 
 
 # ------------------------------------------------------------------------------
@@ -602,6 +660,8 @@ def main(argv=None):
     runner = commands.add_parser("states")
     runner.add_argument("--group", required=True)
     runner.add_argument("--seed", required=True)
+    runner.add_argument("--rppd", choices=("nominal", "kit"), default="nominal",
+                        help="an rppd without mismatch as the kit's nominal model, or the kit's at mm_ok=0")
     tabler = commands.add_parser("table")
     tabler.add_argument("runs")
     tabler.add_argument("--corner", required=True)
@@ -611,7 +671,7 @@ def main(argv=None):
         if args.command == "groups":
             count_groups(args.cells)
         elif args.command == "states":
-            run_states(args.group, args.seed)
+            run_states(args.group, args.seed, args.rppd == "kit")
         else:
             write_table(args.runs, args.corner, args.out)
     except (ContributorError, OSError, simulate.SimulationError, measure.MeasureError, trim.TrimError,

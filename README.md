@@ -63,7 +63,7 @@ still fail.
     make sim        # the 16 states at the typical corner, with their table
     make test       # what CI runs: pytest, then signoff run on each configuration
 
-`make sim CORNER=slow` runs another corner. `make layout` draws the core with layout/core.py (build/layout/core.gds, never committed) and writes the extracted netlist that the macro's benches simulate, and `make layout-plot` redraws its picture in doc/plots. `make gates` synthesises the logic with Yosys and turns it into a netlist of kit cells for the power bench, and `make benches` writes the generated decks. `make crossings` runs the states, power and stability benches at the corner crossings of benches/crossings/crossings.toml, outside CI, and the document "Corner crossings" records what they gave. `make plots` redraws the datasheet curves in doc/plots from a signoff run folder (with the packages of requirements-docs.txt). `make block DECK=benches/blocks/qaf_ac.sp CORNER=fast` runs one block bench outside CI on the schematic core. `make tables` writes the route and current-density tables of the drawn core (doc/layout_tables.rst) from the drawing itself, and `make routes CORNER=typical` runs the states bench and a stability bench swept to 500 GHz on the extracted core with and without the estimated resistance and inductance of its routes, outside CI (benches/routes/routes.toml).
+`make sim CORNER=slow` runs another corner. `make layout` draws the core with layout/core.py (build/layout/core.gds, never committed) and writes the extracted netlist that the macro's benches simulate, and `make layout-plot` redraws its picture in doc/plots. `make gates` synthesises the logic with Yosys and turns it into a netlist of kit cells for the power bench, and `make benches` writes the generated decks. `make crossings` runs the states, power and stability benches at the corner crossings of benches/crossings/crossings.toml, outside CI, and the document "Corner crossings" records what they gave. `make plots` redraws the datasheet curves in doc/plots from a signoff run folder (with the packages of requirements-docs.txt). `make block DECK=benches/blocks/qaf_ac.sp CORNER=fast` runs one block bench outside CI on the schematic core. `make tables` writes the route and current-density tables of the drawn core (doc/layout_tables.rst) from the drawing itself, and `make routes CORNER=typical` runs the states bench and a stability bench swept to 500 GHz on the extracted core with and without the estimated resistance and inductance of its routes, outside CI (benches/routes/routes.toml). `make contributors CORNER=slow SEEDS="11 27 22"` runs mismatch samples again with mismatch in one device group at a time, outside CI and three runs at a time (benches/contributors/contributors.toml), and writes the document "Mismatch contributors" from the runs.
 
 `make signoff` runs the two configurations side by side, each into its own log under build/logs, and prints each log whole when its run ends, so the output of CI appears in two blocks near its end.
 
@@ -73,7 +73,7 @@ still fail.
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit a block, and the top level |
 | layout/ | The KLayout script that draws the core, and its plot |
-| benches/ | The sign-off decks (`power.sp` and `stability.sp` are written by `make benches`), the crossing corners and the block benches run outside CI |
+| benches/ | The sign-off decks (`power.sp` and `stability.sp` are written by `make benches`), and the crossing corners, route, contributor and block benches run outside CI |
 | logic/ | RTL, its testbenches and the stock-flow set-up |
 | model/ | The Verilog-A model, compiled with OpenVAF by its bench |
 | pewter_steer/ | Measurements, trim, bench commands and the code table |
