@@ -532,6 +532,7 @@ def _groups_named(names):
 
 
 def table_text(nominal, samples, corner, commit, cpu, kit=None, kit_commit=None):
+    kit_commit = kit_commit or commit
     seeds = sorted(samples, key=lambda seed: -samples[seed]["all"]["rms_phase_error_deg"])
     groups = [name for name in GROUPS if any(name in samples[seed] for seed in seeds)]
     checked = [seed for seed in seeds if "none" in samples[seed]]
@@ -563,9 +564,11 @@ def table_text(nominal, samples, corner, commit, cpu, kit=None, kit_commit=None)
         "one, so each rppd without mismatch takes the rppd model of the kit's libraries without mismatch.")
     verified = (f" With no group mismatched, sample {', '.join(map(str, checked))} gives exactly the figures "
                 "of the run without mismatch." if checked else "")
+    other = f", and the run of section {4 + len(FIGURES)} on commit {kit_commit}" if kit and kit_commit != commit else ""
     text += _paragraph(
-        f"The figures are those of commit {commit}, run outside CI with make contributors CORNER={corner} "
-        f"SEEDS=\"{' '.join(map(str, sorted(samples)))}\", {runs} runs in {cpu:.1f} CPU-minutes." + verified)
+        f"The runs were made outside CI by make contributors at the {corner} corner for samples "
+        f"{_groups_named([str(seed) for seed in seeds])}, on commit {commit}{other}: {runs} runs in "
+        f"{cpu:.1f} CPU-minutes." + verified)
 
     text += _heading("2. Groups", "-")
     text += _paragraph(
@@ -616,9 +619,8 @@ def table_text(nominal, samples, corner, commit, cpu, kit=None, kit_commit=None)
         text += _paragraph(
             "In every mismatch sample each rppd sits on average one standard deviation off its nominal value, "
             "because the kit's mismatch factors have a mean of one. A run with no group mismatched and every "
-            "rppd at the kit's mm_ok=0 holds this offset alone, without any random draw"
-            + (f" (commit {kit_commit})" if kit_commit and kit_commit != commit else "")
-            + f". It trims at code {_value(kit['trim_code'], 'trim_code')} with "
+            "rppd at the kit's mm_ok=0 holds this offset alone, without any random draw. "
+            f"It trims at code {_value(kit['trim_code'], 'trim_code')} with "
             f"{_value(kit['state04_phase_error_deg'], 'state04_phase_error_deg')} deg in state 0100 and "
             f"{_value(kit['rms_phase_error_deg'], 'rms_phase_error_deg')} deg of RMS phase error, against "
             f"{_value(nominal['trim_code'], 'trim_code')}, "

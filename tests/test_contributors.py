@@ -321,7 +321,7 @@ def test_table_names_commit_corner_and_samples(tmp_path):
     text = out.read_text()
     assert text.splitlines()[1] == ".. contributors.rst   mismatch share of each device group"
     flat = " ".join(text.split())
-    assert "commit 3ce7c9d" in flat and "CORNER=slow" in flat and "7 runs in 1.6 CPU-minutes" in flat
+    assert "at the slow corner for samples 11 and 22, on commit 3ce7c9d: 7 runs in 1.6 CPU-minutes" in flat
     assert "sample 11 gives exactly the figures of the run without mismatch" in flat
     groups, trim_codes, state, rms, ranked = list_tables(text)
     assert trim_codes[0] == ["Mismatch in", "Sample 11", "Sample 22"]
@@ -349,7 +349,8 @@ def test_kit_offset_run_has_its_section(tmp_path):
     contributors.write_table(tmp_path, "slow", out)
     flat = " ".join(out.read_text().split())
     assert "7. Offset of the kit's rppd" in out.read_text()
-    assert "(commit 9abc123). It trims at code -4 with -2.20 deg in state 0100 and 4.28 deg" in flat
+    assert "on commit 3ce7c9d, and the run of section 7 on commit 9abc123: 8 runs" in flat
+    assert "random draw. It trims at code -4 with -2.20 deg in state 0100 and 4.28 deg" in flat
     assert "against -3, -1.30 deg and 3.80 deg without mismatch" in flat
 
 
