@@ -155,7 +155,7 @@ endif
 	test $$status = 0 && $(PYTHON) -m pewter_steer.routes compare $(ROUTE_RUNS)/extracted $(ROUTE_RUNS)/routed --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
-# Mismatch contributors outside CI, recorded in doc/contributors.rst:
+# Mismatch contributors outside CI, recorded in "Mismatch contributors":
 # make contributors CORNER=slow SEEDS="11 27 22" [GROUPS="followers quads"]
 # ------------------------------------------------------------------------------
 SEEDS  ?= 11 27 22
