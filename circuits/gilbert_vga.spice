@@ -10,9 +10,11 @@
 * re_w re_l   fixed degeneration, about 8.8 ohm per side
 * tr_w tr_l   trim unit half-branch rppd
 * ts_w        trim unit switch width
+* tc_w tc_l   trim unit emitter capacitor, one a side
 .param re_w=22.3u re_l=0.5u
 .param tr_w=3u   tr_l=0.69u
-.param ts_w=8u
+.param ts_w=3.25u
+.param tc_w=1.5u tc_l=1.5u
 
 * ------------------------------------------------------------------------------
 * Emitter followers
@@ -45,35 +47,57 @@ xren en tail vss rppd w={re_w} l={re_l} b=0
 * Switched emitter-to-emitter branches. They carry signal only, so the switch
 * drop sets no DC level. Each branch scales rppd width and switch width
 * together, so the switch keeps one share of every branch.
+*
+* An off switch leaves its capacitance on the emitters, so a bare branch
+* turns the cell's phase by about 0.4 deg a code. Each branch therefore has
+* an NMOS capacitor from each emitter to its gate line, inverted only while
+* the branch is on (about 20 fF a unit, 3 fF off), and a narrow switch. The
+* capacitor's channel resistance is part of the balance, so tc_l is tuned,
+* not free. Both capacitors hang on one gate line, where their differential
+* currents cancel.
 xtp0 ep tp0 vss rppd w={1*tr_w} l={tr_l} b=0
 xtn0 en tn0 vss rppd w={1*tr_w} l={tr_l} b=0
 xts0 tp0 t0 tn0 vss sg13_lv_nmos w={1*ts_w} l=0.13u ng=1 as={1*ts_w*0.34u} ad={1*ts_w*0.34u} ps={2*ts_w+0.68u} pd={2*ts_w+0.68u}
+xtcp0 ep t0 ep vss sg13_lv_nmos w={1*tc_w} l={tc_l} ng=1 as={1*tc_w*0.34u} ad={1*tc_w*0.34u} ps={2*tc_w+0.68u} pd={2*tc_w+0.68u}
+xtcn0 en t0 en vss sg13_lv_nmos w={1*tc_w} l={tc_l} ng=1 as={1*tc_w*0.34u} ad={1*tc_w*0.34u} ps={2*tc_w+0.68u} pd={2*tc_w+0.68u}
 
 xtp1 ep tp1 vss rppd w={2*tr_w} l={tr_l} b=0
 xtn1 en tn1 vss rppd w={2*tr_w} l={tr_l} b=0
 xts1 tp1 t1 tn1 vss sg13_lv_nmos w={2*ts_w} l=0.13u ng=2 as={2*ts_w*0.34u} ad={2*ts_w*0.34u} ps={4*ts_w+1.36u} pd={4*ts_w+1.36u}
+xtcp1 ep t1 ep vss sg13_lv_nmos w={2*tc_w} l={tc_l} ng=1 as={2*tc_w*0.34u} ad={2*tc_w*0.34u} ps={4*tc_w+0.68u} pd={4*tc_w+0.68u}
+xtcn1 en t1 en vss sg13_lv_nmos w={2*tc_w} l={tc_l} ng=1 as={2*tc_w*0.34u} ad={2*tc_w*0.34u} ps={4*tc_w+0.68u} pd={4*tc_w+0.68u}
 
 xtp2 ep tp2 vss rppd w={4*tr_w} l={tr_l} b=0
 xtn2 en tn2 vss rppd w={4*tr_w} l={tr_l} b=0
 xts2 tp2 t2 tn2 vss sg13_lv_nmos w={4*ts_w} l=0.13u ng=4 as={4*ts_w*0.34u} ad={4*ts_w*0.34u} ps={8*ts_w+2.72u} pd={8*ts_w+2.72u}
+xtcp2 ep t2 ep vss sg13_lv_nmos w={4*tc_w} l={tc_l} ng=1 as={4*tc_w*0.34u} ad={4*tc_w*0.34u} ps={8*tc_w+0.68u} pd={8*tc_w+0.68u}
+xtcn2 en t2 en vss sg13_lv_nmos w={4*tc_w} l={tc_l} ng=1 as={4*tc_w*0.34u} ad={4*tc_w*0.34u} ps={8*tc_w+0.68u} pd={8*tc_w+0.68u}
 
 xtp3 ep tp3 vss rppd w={8*tr_w} l={tr_l} b=0
 xtn3 en tn3 vss rppd w={8*tr_w} l={tr_l} b=0
 xts3 tp3 t3 tn3 vss sg13_lv_nmos w={8*ts_w} l=0.13u ng=8 as={8*ts_w*0.34u} ad={8*ts_w*0.34u} ps={16*ts_w+5.44u} pd={16*ts_w+5.44u}
+xtcp3 ep t3 ep vss sg13_lv_nmos w={8*tc_w} l={tc_l} ng=1 as={8*tc_w*0.34u} ad={8*tc_w*0.34u} ps={16*tc_w+0.68u} pd={16*tc_w+0.68u}
+xtcn3 en t3 en vss sg13_lv_nmos w={8*tc_w} l={tc_l} ng=1 as={8*tc_w*0.34u} ad={8*tc_w*0.34u} ps={16*tc_w+0.68u} pd={16*tc_w+0.68u}
 
 xtp4 ep tp4 vss rppd w={16*tr_w} l={tr_l} b=0
 xtn4 en tn4 vss rppd w={16*tr_w} l={tr_l} b=0
 xts4 tp4 t4 tn4 vss sg13_lv_nmos w={16*ts_w} l=0.13u ng=16 as={16*ts_w*0.34u} ad={16*ts_w*0.34u} ps={32*ts_w+10.88u} pd={32*ts_w+10.88u}
+xtcp4 ep t4 ep vss sg13_lv_nmos w={16*tc_w} l={tc_l} ng=1 as={16*tc_w*0.34u} ad={16*tc_w*0.34u} ps={32*tc_w+0.68u} pd={32*tc_w+0.68u}
+xtcn4 en t4 en vss sg13_lv_nmos w={16*tc_w} l={tc_l} ng=1 as={16*tc_w*0.34u} ad={16*tc_w*0.34u} ps={32*tc_w+0.68u} pd={32*tc_w+0.68u}
 
 * Offset unit. The I cell ties both gates low, the Q cell drives them from a
 * trim bit and its complement so that exactly one is on and code 0 balances.
 xtpa ep tpa vss rppd w={1*tr_w} l={tr_l} b=0
 xtna en tna vss rppd w={1*tr_w} l={tr_l} b=0
 xtsa tpa tx1 tna vss sg13_lv_nmos w={1*ts_w} l=0.13u ng=1 as={1*ts_w*0.34u} ad={1*ts_w*0.34u} ps={2*ts_w+0.68u} pd={2*ts_w+0.68u}
+xtcpa ep tx1 ep vss sg13_lv_nmos w={1*tc_w} l={tc_l} ng=1 as={1*tc_w*0.34u} ad={1*tc_w*0.34u} ps={2*tc_w+0.68u} pd={2*tc_w+0.68u}
+xtcna en tx1 en vss sg13_lv_nmos w={1*tc_w} l={tc_l} ng=1 as={1*tc_w*0.34u} ad={1*tc_w*0.34u} ps={2*tc_w+0.68u} pd={2*tc_w+0.68u}
 
 xtpb ep tpb vss rppd w={1*tr_w} l={tr_l} b=0
 xtnb en tnb vss rppd w={1*tr_w} l={tr_l} b=0
 xtsb tpb tx2 tnb vss sg13_lv_nmos w={1*ts_w} l=0.13u ng=1 as={1*ts_w*0.34u} ad={1*ts_w*0.34u} ps={2*ts_w+0.68u} pd={2*ts_w+0.68u}
+xtcpb ep tx2 ep vss sg13_lv_nmos w={1*tc_w} l={tc_l} ng=1 as={1*tc_w*0.34u} ad={1*tc_w*0.34u} ps={2*tc_w+0.68u} pd={2*tc_w+0.68u}
+xtcnb en tx2 en vss sg13_lv_nmos w={1*tc_w} l={tc_l} ng=1 as={1*tc_w*0.34u} ad={1*tc_w*0.34u} ps={2*tc_w+0.68u} pd={2*tc_w+0.68u}
 
 * ------------------------------------------------------------------------------
 * Sign quad

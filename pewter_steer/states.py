@@ -53,17 +53,37 @@ def response(folder, label):
 FIRST_CODES = (-16, 0, 15)
 
 
-def trim_gains(env, folder, typical, trim_codes, vddd_typical, name):
+def trim_responses(env, folder, header, trim_codes, vddd, name):
+    """The 0 and 90 degree states at each trim code, from one ngspice run."""
     control = []
     for code in trim_codes:
         for state in (0, 4):
             label = f"{name}{code + 16:02d}s{state}"
-            control += state_block(label, simulate.alter_lines(state, code, vddd_typical), [], False)
-    text = simulate.deck(typical, env["netlist"], simulate.bench_text(), control)
+            control += state_block(label, simulate.alter_lines(state, code, vddd), [], False)
+    text = simulate.deck(header, env["netlist"], simulate.bench_text(), control)
     simulate.run(text, folder, name)
-    gain_i = {code: response(folder, f"{name}{code + 16:02d}s0")["gain_db"] for code in trim_codes}
-    gain_q = {code: response(folder, f"{name}{code + 16:02d}s4")["gain_db"] for code in trim_codes}
-    return gain_i, gain_q
+    state_i = {code: response(folder, f"{name}{code + 16:02d}s0") for code in trim_codes}
+    state_q = {code: response(folder, f"{name}{code + 16:02d}s4") for code in trim_codes}
+    return state_i, state_q
+
+
+def trim_gains(env, folder, typical, trim_codes, vddd_typical, name):
+    state_i, state_q = trim_responses(env, folder, typical, trim_codes, vddd_typical, name)
+    return ({code: state_i[code]["gain_db"] for code in trim_codes},
+            {code: state_q[code]["gain_db"] for code in trim_codes})
+
+
+def trim_quadrature(env, folder, vddd):
+    """Phase of the 90 degree state against the 0 degree state at the ends
+    and the middle of the trim range, at the run's own corner, and the larger
+    of the two slopes in degrees a code."""
+    state_i, state_q = trim_responses(env, folder, pathlib.Path(env["header"]), FIRST_CODES, vddd, "slope")
+    quadrature = {code: float(measure.wrap_deg(state_q[code]["phase_deg"] - state_i[code]["phase_deg"]))
+                  for code in FIRST_CODES}
+    low, middle, high = FIRST_CODES
+    slopes = ((quadrature[middle] - quadrature[low]) / (middle - low),
+              (quadrature[high] - quadrature[middle]) / (high - middle))
+    return quadrature, max(abs(slope) for slope in slopes)
 
 
 def find_trim(env, folder, vddd_typical):
@@ -100,6 +120,7 @@ def main():
     vddd_typical = float(header.typical_corner()["params"]["vddd"])
 
     code, gain_i, gain_q = find_trim(env, folder, vddd_typical)
+    quadrature, slope = trim_quadrature(env, folder, vddd)
 
     devices = simulate.transistors(env["netlist"])
     mosfets = simulate.mosfets(env["netlist"])
@@ -126,6 +147,9 @@ def main():
     print(f"trim_code = {code}")
     print(f"trim_margin_codes = {trim.margin(code)}")
     print(f"trim_gain_difference_db = {gain_i[code] - gain_q[code]:.4f}")
+    for trim_code, phase in quadrature.items():
+        print(f"trim_quadrature_{'m' if trim_code < 0 else ''}{abs(trim_code)}_deg = {phase:.3f}")
+    print(f"trim_phase_slope_deg_per_code = {slope:.4f}")
     for state in codes.CODES:
         print(f"state{state:02d}_phase_error_deg = {errors[state]:.3f}")
         print(f"state{state:02d}_gain_db = {gains[state]:.3f}")
