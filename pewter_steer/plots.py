@@ -40,6 +40,30 @@ def states_plot(run, out, label):
     figure.savefig(out / "states.png", dpi=110)
 
 
+def sample_figures(run, corner, name):
+    """One figure of every mismatch sample at a corner, in sample order."""
+    folders = sorted((run / "spec" / "states").glob(f"{corner}_sample_*"),
+                     key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
+    if not folders:
+        raise SystemExit(f"plots: {run} holds no mismatch samples at {corner}")
+    return [printed(folder / "command.log")[name] for folder in folders]
+
+
+def mismatch_plot(run, out, label):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.0), sharey=True)
+    for axis, corner in zip(axes, ("typical", "slow")):
+        values = sample_figures(run, corner, "rms_phase_error_deg")
+        axis.hist(values, bins=[0.25 * step for step in range(37)], color="tab:blue", edgecolor="white")
+        for limit, style in ((9.0, "-"), (6.5, "--")):
+            axis.axvline(limit, color="tab:red", linestyle=style, linewidth=0.8)
+        axis.set(xlabel="RMS phase error (deg)", title=f"{len(values)} mismatch samples, {corner}, worst {max(values):.2f}")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("samples")
+    figure.text(0.01, 0.01, f"states bench, {label}", fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out / "mismatch.png", dpi=110)
+
+
 def wake_plot(run, out, label):
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
@@ -83,6 +107,7 @@ def main(arguments):
     out = pathlib.Path("doc/plots")
     out.mkdir(parents=True, exist_ok=True)
     states_plot(run, out, label)
+    mismatch_plot(run, out, label)
     wake_plot(run, out, label)
     stability_plot(run, out, label)
 
