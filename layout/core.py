@@ -16,6 +16,7 @@ the DAC below.
 """
 
 import argparse
+import math
 import os
 import pathlib
 import sys
@@ -553,6 +554,9 @@ VGA_INNER = 5.8                 # resistors start this far from the axis
 VGA_TRUNK = (-16.5, -5.8)       # p emitter trunk on Metal3
 VGA_TRUNK_TOP = -18.9           # trunk's left edge under the lower pair
 VGA_TRIM = [("t4", 16), ("t3", 8), ("t2", 4), ("t1", 2), ("t0", 1), ("tx1", 1), ("tx2", 1)]
+VGA_SWITCH_FINGER = 3.25        # trim switch finger, one a unit
+VGA_CAP = (1.5, 1.5)            # trim capacitor of one unit, w and l
+VGA_CAP_INNER = 6.5             # capacitors' inner Activ end from the axis
 VGA_FOLLOWER_X = 4.5            # follower emitters from the axis
 VGA_LOWER_X = -19.15            # first emitter of the p lower pair
 VGA_FP_RISER = -23.0            # sink drain riser, Metal4
@@ -665,11 +669,12 @@ def vga_switch(d, cell, units, y_center):
     cell: even strips go to the p comb, odd strips to the n comb, and a poly
     frame round three sides joins the gates to one contact below. Returns
     the bottom and top of its Activ."""
-    device = d.device("nmos", w=f"{8 * units}u", l="0.13u", ng=units)
+    half = VGA_SWITCH_FINGER / 2
+    device = d.device("nmos", w=f"{VGA_SWITCH_FINGER * units:g}u", l="0.13u", ng=units)
     length = vga_boxes(d, device, "Activ")[0].width()
     bottom = y_center - length / 2
-    d.place(cell, device, 4.0, bottom, rotation=90)
-    turn = db.DTrans(1, False, db.DVector(4.0, bottom))
+    d.place(cell, device, half, bottom, rotation=90)
+    turn = db.DTrans(1, False, db.DVector(half, bottom))
     strips = sorted((box.transformed(turn) for box in vga_boxes(d, device, "Metal1")),
                     key=lambda box: box.bottom)
     for index, strip in enumerate(strips):
@@ -679,22 +684,85 @@ def vga_switch(d, cell, units, y_center):
             d.box(cell, "Metal1", strip.right, strip.bottom, 4.78, strip.top)
 
     # Poly frame and gate contact
-    d.box(cell, "GatPoly", -4.5, bottom - 0.95, -4.18, bottom + length - 0.3)
-    d.box(cell, "GatPoly", 4.18, bottom - 0.95, 4.5, bottom + length - 0.3)
-    d.box(cell, "GatPoly", -4.5, bottom - 0.95, 4.5, bottom - 0.25)
+    frame = (half + 0.18, half + 0.5)
+    d.box(cell, "GatPoly", -frame[1], bottom - 0.95, -frame[0], bottom + length - 0.3)
+    d.box(cell, "GatPoly", frame[0], bottom - 0.95, frame[1], bottom + length - 0.3)
+    d.box(cell, "GatPoly", -frame[1], bottom - 0.95, frame[1], bottom - 0.25)
     d.via(cell, "GatPoly", "Metal2", 0, bottom - 0.6)
     return bottom, bottom + length
+
+
+def vga_turned(d, cell, side, device, x, y):
+    """A PCell turned by 90 degrees with its origin at p-side (x, y), so that
+    its fingers run along the row; the n side is its mirror image."""
+    if side < 0:
+        d.place(cell, device, x, y, rotation=90)
+    else:
+        d.place(cell, device, -x, y, rotation=90, mirror=True)
+
+
+def vga_trim_capacitors(d, cell, units, activ, line):
+    """The two emitter capacitors of a branch, turned so that the gate runs
+    along the row with its Activ bottom at activ, and each end of the gate
+    a poly tab down to the gate line at line. Returns the top of the Activ
+    and the bottom of the upper strip's pad, where the emitter plate may
+    begin."""
+    capacitor = d.device("nmos", w=f"{VGA_CAP[0] * units:g}u", l=f"{VGA_CAP[1]:g}u", ng=1)
+    strips = vga_boxes(d, capacitor, "Metal1")
+    poly = vga_boxes(d, capacitor, "GatPoly")[0]
+    end = -poly.bottom                     # gate past the Activ ends
+    inner = -VGA_CAP_INNER
+    outer = inner - VGA_CAP[0] * units
+    gate = (activ + poly.left, activ + poly.right)
+    low = (activ - 0.35, activ + strips[0].right)
+    high = (activ + strips[-1].left, activ + strips[-1].left + 0.45)
+    tie = d.device("ptap1", w="1u", l="1u")
+    for side in (-1, 1):
+        vga_turned(d, cell, side, capacitor, inner, activ)
+
+        # Strips. The lower one, beside the gate line, joins the upper one
+        # on Metal1 round both ends of the gate, so that no emitter metal
+        # runs along the gate line; only the upper one rises to the plate.
+        vga_box(d, cell, side, "Metal1", outer, low[0], inner, low[1])
+        vga_box(d, cell, side, "Metal1", outer, high[0], inner, high[1])
+        vga_fill(d, cell, side, "Metal1", "Metal2", outer, high[0], inner, high[1])
+        for x in (outer - 0.5, inner):
+            vga_box(d, cell, side, "Metal1", x, low[0], x + 0.5, high[1])
+
+        # Gate tabs. The gate is contacted at both ends, which quarters the
+        # poly resistance in series with the long capacitors.
+        for x1, x2, tab in ((outer - end - 0.7, outer, outer - end - 0.7), (inner, inner + end + 0.7, inner + end)):
+            vga_box(d, cell, side, "GatPoly", x1, gate[0], x2, gate[1])
+            vga_box(d, cell, side, "GatPoly", tab, line - 0.35, tab + 0.7, gate[1])
+            vga_stack(d, cell, side, "GatPoly", "Metal2", tab + 0.35, line)
+
+        # Substrate tie beyond the outer tab (LU.b)
+        d.place(cell, tie, vga_x(side, outer - end - 1.7) - 0.5, (gate[0] + gate[1]) / 2 - 0.5)
+    return activ + vga_boxes(d, capacitor, "Activ")[0].width(), high[0]
 
 
 def vga_trim(d, cell, gate, units, floor, ports):
     """One trim branch in a row whose lowest edge is at floor: rp left of the
     switch, rn right of it, both resistors with their emitter terminal below
-    and their switch terminal above. Returns the top of the row."""
+    and their switch terminal above, and the emitter capacitors under the
+    emitter plates. Returns the top of the row and the plates' centre."""
     width = 3.0 * units
     plate = 1.0 + units / 8
-    switch = d.device("nmos", w=f"{8 * units}u", l="0.13u", ng=units)
+    left = -VGA_INNER - width
+    switch = d.device("nmos", w=f"{VGA_SWITCH_FINGER * units:g}u", l="0.13u", ng=units)
     length = vga_boxes(d, switch, "Activ")[0].width()
-    y = floor + max(2.0 + plate, 2.405 + length / 2)
+
+    # The capacitors lie under the emitter plate, just over the gate line,
+    # and the plate begins over their upper strips. Where the resistor
+    # reaches past the trunk, the plate is kept as tall as that of a branch
+    # without capacitors, so the plate resistance from the resistor head to
+    # the trunk stays as it was. The capacitors' Activ keeps 0.3 um from
+    # the resistor's pSD, which reaches 0.61 um below the resistor.
+    line = floor + 0.3
+    activ, base = vga_trim_capacitors(d, cell, units, floor + 1.19, line)
+    y = max(activ + 0.91, floor + 2.405 + length / 2)
+    if left < VGA_TRUNK[0]:
+        y = max(y, base + 0.38 + plate)
     bottom, top = vga_switch(d, cell, units, y + 0.345)
 
     # The switches are N+ Activ far from the rail, so each gets a substrate
@@ -703,25 +771,22 @@ def vga_trim(d, cell, gate, units, floor, ports):
 
     # Resistors, terminal plates and combs
     resistor = d.device("rppd", w=f"{width:g}u", l="0.69u", b=0)
-    left = -VGA_INNER - width
     for side in (-1, 1):
         vga_place(d, cell, side, resistor, left, y)
         vga_fill(d, cell, side, "Metal1", "Metal2", left + 0.02, y - 0.43, -VGA_INNER - 0.02, y - 0.13)
-        vga_box(d, cell, side, "Metal2", left, y - 0.38 - plate, -VGA_INNER, y - 0.18)
-        vga_fill(d, cell, side, "Metal2", "Metal3", max(left, VGA_TRUNK[0]), y - 0.38 - plate,
-                 -VGA_INNER, y - 0.18)
+        vga_box(d, cell, side, "Metal2", left, base, -VGA_INNER, y - 0.18)
+        vga_fill(d, cell, side, "Metal2", "Metal3", max(left, VGA_TRUNK[0]), base, -VGA_INNER, y - 0.18)
         vga_fill(d, cell, side, "Metal1", "Metal2", left + 0.02, y + 0.82, -VGA_INNER - 0.02, y + 1.12)
         vga_box(d, cell, side, "Metal2", left, y + 0.87, -4.78, y + 1.07 + plate)
         vga_box(d, cell, side, "Metal1", -5.28, min(bottom, y + 0.87), -4.78, max(top, y + 1.07 + plate))
         vga_fill(d, cell, side, "Metal1", "Metal2", -5.28, y + 0.87, -4.78, y + 1.07 + plate)
 
-    # Gate line to the outer edge. It runs on across the n half too, so that
-    # ep and en see the same line beside them.
-    line = floor + 0.3
+    # Gate line to the outer edge. It runs on across the n half too, where
+    # the n capacitor's gate meets it as the p one's does on the p half.
     d.path(cell, "Metal2", 0.6, [(0, bottom - 0.6), (0, line)])
     d.path(cell, "Metal2", 0.6, [(-VGA_EDGE + 0.3, line), (VGA_EDGE - 1.8, line)])
     ports[gate] = ("Metal2", db.DBox(-VGA_EDGE, line - 0.3, -VGA_EDGE + 1.5, line + 0.3))
-    return max(top, y + 1.07 + plate), y - 0.28 - plate / 2
+    return max(top, y + 1.07 + plate), (base + y - 0.18) / 2
 
 
 def vga_stack(d, cell, side, bottom, top, x, y, columns=2, rows=2):
@@ -781,7 +846,10 @@ def draw_vga(d, labels):
     trim_plates = {}
     for gate, units in reversed(VGA_TRIM):
         top, trim_plates[gate] = vga_trim(d, cell, gate, units, floor, ports)
-        floor = top + 1.0
+        # Rows start on a 10 nm grid, which keeps the cell's height on it.
+        # The core centres its via fills on that grid, and a tight fill
+        # shifted by 5 nm drops to 2 x 2 cuts.
+        floor = math.ceil(round(top * 100, 3)) / 100 + 1.0
 
     # ------------------------------------------------------------------
     # Degeneration, between the 16-unit trim and the lower pair
