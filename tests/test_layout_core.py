@@ -74,6 +74,22 @@ def test_largest_branch_nearest_the_emitter(drawing):
     assert order == sorted(order)
 
 
+def test_cell_below_the_base_feeds_is_its_own_mirror_image(core):
+    # The switches' strips alternate between the combs, and the lines run
+    # out to their ports on the p side only, so both are left out.
+    drawer = core.Drawer()
+    cell, ports = core.draw_vga(drawer, labels=False)
+    _, feed = ports["bn"]
+    edge = core.um(core.VGA_EDGE - 1.8)
+    window = core.db.Region()
+    for x1, x2 in ((-edge, -core.um(4.79)), (core.um(4.79), edge)):
+        window.insert(core.db.Box(x1, 0, x2, core.um(feed.bottom)))
+    layers = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
+    for layer in layers:
+        shapes = drawer.shapes(cell, layer) & window
+        assert (shapes ^ shapes.transformed(core.db.Trans(core.db.Trans.M90))).is_empty(), layer
+
+
 def test_a_stack_to_topmetal1_records_its_topvia1_apart(core):
     drawer = core.Drawer()
     cell = drawer.cell("probe")
