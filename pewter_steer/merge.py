@@ -13,6 +13,11 @@ Magic lists a finger with its drain and source either way round, so each
 area and perimeter is added on the net it belongs to, and the joined device
 takes the node order of its first finger.
 
+A MOS with its drain and source on one net (the trim's MOS capacitors) is
+listed by Magic with one strip's area and perimeter on the drain and, on
+the source, the whole net's Metal1 area and perimeter or nothing. The
+source is given the drain's figures, which holds for a single finger.
+
     python3 -m pewter_steer.merge EXTRACTED MERGED SCHEMATIC...
 
 The schematic files give the devices: fingers on the same nets and model are
@@ -111,6 +116,8 @@ def merge(text, devices):
         if len(set(nodes)) == 1:
             dummies += 1
             continue
+        if nodes[0] == nodes[2]:
+            params = {**params, "as": params.get("ad"), "ps": params.get("pd")}
         group = key(nodes, model)
         if group not in groups:
             groups[group] = []

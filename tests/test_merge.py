@@ -94,3 +94,14 @@ def test_a_finger_without_an_area_fails():
     text = (CASES / "merge_swapped.spice").read_text().replace(" as=0.7p", "", 1)
     with pytest.raises(merge.MergeError):
         merge.merge(text, devices())
+
+
+def test_a_capacitor_gets_its_drain_figures_on_its_source():
+    text = "\n".join(["* extracted", ".subckt top d g s vss",
+                      "X0 e g e vss sg13_lv_nmos ad=0.51p pd=3.68u as=91.6p ps=477u w=1.5u l=1.5u",
+                      "X1 f g f vss sg13_lv_nmos ad=1.02p pd=6.68u as=0 ps=0 w=3u l=1.5u", ".ends"]) + "\n"
+    merged, _, written, _ = merge.merge(text, {})
+    assert written == 2
+    first, second = (merge.split(line)[3] for line in merged.splitlines() if line.startswith("X"))
+    assert (first["as"], first["ps"]) == ("5.1e-13", "3.68e-06")
+    assert (second["as"], second["ps"]) == ("1.02e-12", "6.68e-06")
