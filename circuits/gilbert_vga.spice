@@ -13,7 +13,7 @@
 * tc_w tc_l   trim unit emitter capacitor, one a side
 .param re_w=22.3u re_l=0.5u
 .param tr_w=3u   tr_l=0.69u
-.param ts_w=3.25u
+.param ts_w=2.5u
 .param tc_w=1.5u tc_l=1.5u
 
 * ------------------------------------------------------------------------------

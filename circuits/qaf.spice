@@ -16,18 +16,18 @@ xcin_n   rfin_n  inn   cap_cmim w=20u  l=20u             ; 0.6 pF, as xcin_p
 * The follower and wire capacitance at the four outputs lifts I above Q,
 * which R and C cannot undo. A resistor across each inductor lowers the I
 * output by that much, so the trim centres near code 0 with the drawn core.
-xl1      inp     ip    inductor l=650p                    ; w^2 LC about 2 at 24 GHz with xc1
+xl1      inp     ip    inductor l=792p                    ; w^2 LC about 3 at 24 GHz with xc1, where C moves the quadrature least
 xrl1     inp     ip    vss  rppd w=2u  l=2.46u b=0         ; 354 ohm, balances I against Q; 4.9 um2 for matching
-xr1      ip      qp    vss  rppd w=4u  l=2.07u b=0         ; 152 ohm, centres the chain's quadrature between slow and fast; 8.3 um2 for matching
-xc1      qp      inn   cap_cmim w=9.5u l=9.5u            ; 137 fF, plus 4 fF of follower base
+xr1      ip      qp    vss  rppd w=4u  l=2.5u  b=0         ; 180 ohm, centres the quadrature between the passive extremes; 10 um2 for matching
+xc1      qp      inn   cap_cmim w=10.49u l=10.49u          ; 167 fF, plus 4 fF of follower base
 
 * ------------------------------------------------------------------------------
 * Branch 2: inn - L - in - R - qn - C - inp
 * ------------------------------------------------------------------------------
-xl2      inn     in    inductor l=650p                    ; as xl1
+xl2      inn     in    inductor l=792p                    ; as xl1
 xrl2     inn     in    vss  rppd w=2u  l=2.46u b=0         ; as xrl1
-xr2      in      qn    vss  rppd w=4u  l=2.07u b=0         ; as xr1
-xc2      qn      inp   cap_cmim w=9.5u l=9.5u            ; as xc1
+xr2      in      qn    vss  rppd w=4u  l=2.5u  b=0         ; as xr1
+xc2      qn      inp   cap_cmim w=10.49u l=10.49u          ; as xc1
 
 * ------------------------------------------------------------------------------
 * Follower base level

@@ -31,12 +31,12 @@ module phase_shifter(rfin_p, rfin_n, rfout_p, rfout_n, vss);
     parameter real cpin      = 15e-15  from [0:inf);
     parameter real cin       = 0.6e-12 from (0:inf);
     parameter real rbias     = 2.1e3   from (0:inf);
-    parameter real lind      = 650e-12 from (0:inf);
-    parameter real rind      = 6.5     from [0:inf);
+    parameter real lind      = 792e-12 from (0:inf);
+    parameter real rind      = 8.0     from [0:inf);
     parameter real cwind     = 3e-15   from [0:inf);
-    parameter real rshunt    = 740     from (0:inf);
-    parameter real rbranch   = 150     from (0:inf);
-    parameter real cbranch   = 140e-15 from (0:inf);
+    parameter real rshunt    = 354     from (0:inf);
+    parameter real rbranch   = 180     from (0:inf);
+    parameter real cbranch   = 170e-15 from (0:inf);
     parameter real cfollow   = 10e-15  from [0:inf);
     parameter real gfollow   = 0       from (-inf:inf);
     parameter real fcorner   = 2e9     from (0:inf);

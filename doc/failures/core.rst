@@ -470,3 +470,71 @@ script.
 
 The tables in the datasheet come from the drawing of commit 6da444e, after
 these changes.
+
+17. Trim that turned the quadrature
+===================================
+
+Across the mismatch samples the 90 deg state followed the die's trim code at
+about 0.4 deg a code, so a die that trimmed at code -13 carried about 4 deg of
+quadrature error from the trim alone (R17). The trim_phase block bench
+(schematic core, ideal quadrature drive, run outside CI with
+`python3 benches/blocks/trim_phase.py CORNER` on commit 21c3d97) gave the
+cause. In the I cell at typical the emitter network measured 8.07 - j2.37 ohm
+at code -16, 4.83 - j0.56 ohm at code 0 and 3.46 - j0.17 ohm at code 15. An
+off switch left its junction and overlap capacitance (about 4 fF a unit a
+side) on the emitters through its rppd, so the network lost capacitance as
+it gained conductance. The phase from the lower pair's base to its emitter
+current fell from +3.07 to -2.46 deg over the range, and the base phase by
+1.3 deg more. The slope was 0.41, 0.34 and 0.38 deg a code at typical, slow
+and fast.
+
+The attempts, all at typical with the same core and drive (the ideal
+capacitors and switches were bench copies of the cell, not kept):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 15 15
+
+   * - Change
+     - Slope (deg a code)
+     - Gain step (dB a code)
+   * - None (switch 8 um a unit)
+     - 0.404
+     - 0.098
+   * - Ideal capacitor across each rppd half, 5 to 100 fF a unit
+     - 0.39 to 0.33
+     - 0.10 to 0.12
+   * - Ideal switched capacitance, 40 fF a unit a side, 8 um switch
+     - 0.208
+     - 0.130
+   * - Switch 2 um a unit, no capacitor
+     - 0.130
+     - 0.062
+   * - Switch 4 um a unit, ideal switched 20 fF a unit a side
+     - 0.030
+     - 0.112
+   * - Switch 3.25 um a unit, NMOS capacitor 1.5 x 1.5 um a unit a side
+     - 0.050
+     - 0.121
+
+A capacitor across the rppd halves works through the switch's on
+resistance (about 150 ohm for 8 um at 1.2 V on the gate), which is most of a
+unit's branch, so it cannot lead the branch's admittance far enough. The
+off-state capacitance had to go first, by a narrow switch, and the unit
+needed capacitance that appears only while it is on. An NMOS whose source
+and drain sit on the emitter and whose gate is the branch's own gate line
+does that: 28 fF inverted and 3.7 fF off for 2 x 1 um at 1.2 V (a C-V deck
+at typical, run outside CI and not kept). The design keeps the 3.25 um switch and 1.5 x 1.5 um
+capacitors, at 0.059, 0.089 and 0.087 deg a code at typical, slow and fast on
+the block bench, and 0.057, 0.028 and 0.058 deg a code in the states bench
+(schematic, signoff sim on commit a7e390a). Wider capacitors moved the slow
+corner's slope up and the typical one down, so 1.5 um is the middle of the
+three corners, not a free choice.
+
+The capacitors cost the states with both cells on some phase: the three
+mixed states of the first quadrant lag by 3.2, 3.2 and 1.7 deg at typical
+with ideal drive, against 2.2, 2.0 and 1.4 deg before (core_ac block bench).
+With the emitter network's time constant (about 4 ps at code 0) above the
+lower pair's own, a cell at half current lags its full-current phase, where
+before it led by 0.5 deg. That part is left in the law and is counted in the
+corner figures.
