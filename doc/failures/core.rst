@@ -538,3 +538,86 @@ With the emitter network's time constant (about 4 ps at code 0) above the
 lower pair's own, a cell at half current lags its full-current phase, where
 before it led by 0.5 deg. That part is left in the law and is counted in the
 corner figures.
+
+18. Corner spread of the phase error
+====================================
+
+Design review R19 and the project row rms_phase_error_margin ask for 3.5 deg
+RMS at every corner. One-factor runs at typical (schematic, signoff sim with
+added corners, run outside CI on commit 01d9148) split the spread by a fit of
+each corner's 16 states to a quadrature error, an I/Q gain ratio and a
+weak-cell weight error:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 15
+
+   * - Factor against typical
+     - Quadrature (deg)
+     - Weak-cell weight
+     - RMS (deg)
+   * - None (typical)
+     - -3.1
+     - -2.4 %
+     - 2.77
+   * - rppd and MIM at bcs
+     - +2.6
+     - -3.2 %
+     - 2.90
+   * - rppd and MIM at wcs
+     - -8.2
+     - -1.6 %
+     - 5.51
+   * - 105 C
+     - -3.0
+     - -10.5 %
+     - 3.19
+   * - -40 C
+     - -3.4
+     - +8.3 %
+     - 3.02
+   * - MOS ff and ss
+     - -2.8 and -3.5
+     - -1.6 and -3.2 %
+     - 2.56 and 3.02
+   * - npn13G2 bcs and wcs
+     - -3.6 and -2.8
+     - -6.6 and +1.6 %
+     - 3.09 and 2.68
+
+The passives set the quadrature and the temperature sets the weak cell's
+weight. The filter's quadrature follows its branch resistance at about
+-5.45 deg for +10 %, the same at every omega squared LC, because an all-pass
+branch at quadrature holds R = omega L + 1/(omega C) and only the capacitor's
+share falls above resonance (a calculation of the ideal filter). At the
+passive extremes that alone is about 0.63 x 5 deg = 3.2 deg RMS. The fit's
+residual, mostly the lag of the states with both cells on, is about 1.8 deg
+at typical on the extracted core before the phase-neutral trim and 2.4 deg
+after it (section 17).
+
+The attempts:
+
+1. Fixed degeneration in rsil (10 x 11.3 um, +3100 ppm/K) in place of rppd,
+   so that it follows V_T. At -40 C the weak-cell weight moved from +8.3 % to
+   +7.2 % and the slow corner went from 6.15 to 6.33 deg (schematic). The
+   trim branches and the devices' own emitter resistance carry most of the
+   AC degeneration, so the fixed resistor's coefficient hardly reaches the
+   law. Dropped.
+2. The filter further above resonance, omega squared LC about 3 (L 792 pH,
+   C 167 fF), which cuts the capacitor's share of the quadrature. The 90 deg
+   state's spread from slow to fast went from 11.4 to 10.2 deg (schematic,
+   commit a7e390a), at 0.6 dB less gain. Kept.
+3. The filter re-centred between its passive extremes by its branch
+   resistance, 0.52 deg for each 1 % (schematic). On the extracted core the
+   90 deg state then sits at +2.8 deg at typical, -0.6 deg at slow and
+   +6.6 deg at fast, and the RMS phase error is 2.84, 4.08, 4.71, 4.79 and
+   3.91 deg at typical, slow, fast, slow_hot and cold_high (signoff sim on
+   commit 8ee9c91, extracted), against 2.08, 3.82, 5.06, 5.02 and 3.77 deg
+   before this revision. In a linear estimate from the same states, no shift
+   of the quadrature alone brings every corner under 4.4 deg.
+
+The row stays unmet, with its best figure in signoff/pending. Holding it
+needs a quadrature network whose phase does not follow the absolute
+resistance (a polyphase stage, for example) and a weak-cell weight that holds
+over temperature, such as a tail with a share that follows absolute
+temperature, which the bias block does not have.
