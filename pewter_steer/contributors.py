@@ -211,6 +211,8 @@ def _core_groups(device, trim_nets):
     if model == "sg13_lv_nmos":
         if nets[0] in trim_nets and nets[2] in trim_nets:
             matches.append("trim")
+        if nets[0] == nets[2] and EMITTERS.fullmatch(nets[0]):
+            matches.append("trim")
         if STEERING.fullmatch(nets[1]):
             matches.append("dac")
     if model == "sg13_hv_nmos":
@@ -410,7 +412,7 @@ DESCRIPTIONS = {
     "sinks":             "sg13_hv_nmos from fp or fn to vss, gate on nfol",
     "lower_pairs":       "npn13G2 with the emitter on ep or en",
     "degeneration":      "rppd from ep or en to the tail",
-    "trim":              "rppd from ep or en to a trim branch, and the branch switches",
+    "trim":              "rppd from ep or en to a trim branch, the branch switches and the emitter capacitors",
     "quads":             "npn13G2 with the emitter on xp or xn",
     "dac":               "sg13_hv_nmos units on ndac, and the steering switches",
     "loads":             "rppd from vdd to outp or outn",

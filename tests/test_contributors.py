@@ -67,6 +67,12 @@ def test_magic_named_trim_branch_is_trim():
     assert (found["X8"], found["X9"], found["X10"]) == ("trim", "trim", "trim")
 
 
+def test_emitter_capacitor_is_trim():
+    capacitor = "X90 xvq_en trim4 xvq_en vss sg13_lv_nmos ad=8e-12 pd=5e-05 as=8e-12 ps=5e-05 w=2.4e-05 l=1.5u ng=1\n"
+    text = cells_text().replace("X7 ", capacitor + "X7 ", 1)
+    assert groups(text)["X90"] == "trim"
+
+
 def test_plain_elements_and_other_cells_are_no_devices():
     names = {device.name for device in read().devices}
     assert not names & {"Cw0", "Cw1", "Rfloat0", "xl1", "xwire", "xc_a"}
