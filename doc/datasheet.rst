@@ -528,18 +528,60 @@ The trim is found by pewter_steer.trim from the gains of the 0 and 90 degree
 states at the typical corner and 27 C, on the die in hand, and held at every
 corner. The search measures codes -16, 0 and 15, interpolates the balance and
 then measures that code and its two neighbours, and single codes after them
-until the best code's neighbours are both measured, at most six runs a die. Each trim unit is an rppd-switch-rppd branch between the two
-emitters of a lower pair, which carries no DC. Code 0 gives 16 units to each
-cell, and a code of n gives the I cell 16 + n and the Q cell 16 - n. The range
-is about -1.5 to +1.4 dB, short of the plan's 2.5 dB, and a code moves the
-quadrature by about 0.4 degrees, because the cell phase depends on its
-degeneration (core_ac block bench, typical, schematic, run outside CI with
-`make block` before commit 1ceddc7). With the filter
-balanced, the typical die takes code -3 on the extracted core (CI check of
-commit 3b500b6), and the states bench prints the
-distance of the chosen code from the nearer end of the range
-(trim_margin_codes), which a project row holds at 2 codes or more in every
-mismatch sample.
+until the best code's neighbours are both measured, at most six runs a die.
+Code 0 gives 16 units to each cell, and a code of n gives the I cell 16 + n
+and the Q cell 16 - n.
+
+Each trim unit is a branch between the two emitters of a lower pair, which
+carries no DC: an rppd half (3 x 0.69 um), an sg13_lv switch of 2.5 um and
+the other rppd half. Beside each branch an NMOS of 1.5 x 1.5 um a unit hangs
+from each emitter to the branch's gate line, with its source and drain on
+the emitter. It is inverted while the branch is on (about 20 fF a unit) and
+nearly absent when it is off (about 3 fF). A bare branch leaves its switch's
+capacitance on the emitters when it is off, so the emitter network lost
+capacitance as it gained conductance and the quadrature moved by 0.41, 0.34
+and 0.38 deg a code at typical, slow and fast (trim_phase block bench,
+schematic, commit 21c3d97). The capacitors and the narrow switch hold the
+network's time constant across the range. The table gives the trim_phase
+block bench on the schematic and the states bench on the extracted core,
+all run outside CI: `python3 benches/blocks/trim_phase.py CORNER` on commit
+a7e390a, `signoff sim` on the drawing of commit 0210251 with the filter
+above resonance before its re-centring (a working tree, not committed), and
+`signoff sim` on commit 8ee9c91 as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quadrature slope (deg a code)
+     - typical
+     - slow
+     - fast
+   * - Before, block bench, schematic
+     - 0.41
+     - 0.34
+     - 0.38
+   * - Block bench, schematic, 3.25 um switch
+     - 0.059
+     - 0.089
+     - 0.087
+   * - States bench, extracted, 3.25 um switch
+     - 0.139
+     - 0.112
+     - 0.134
+   * - States bench, extracted, 2.5 um switch (as built)
+     - 0.076
+     - 0.054
+     - 0.074
+
+The drawn gate lines add about 13 fF of fixed capacitance to each emitter,
+which the narrower switch balances. The states bench prints the 90 degree
+state's phase against the 0 degree state at codes -16, 0 and 15 at its own
+corner (trim_quadrature_*), and the larger of the two slopes, which a project
+row holds at 0.1 deg a code or less at typical, slow and fast. A code moves
+the I/Q gain by about 0.1 dB. The states bench prints the distance of the
+chosen code from the nearer end of the range (trim_margin_codes), which a
+project row holds at 2 codes or more in every mismatch sample.
 
 7. Layout
 ---------
@@ -567,8 +609,9 @@ Magic's capacitance in every run.
 .. image:: plots/core_layout.png
    :width: 60%
 
-The core measures 248 x 349 um (86,444 um2 by signoff's LVS, signoff run of
-signoff/core.toml outside CI on commit a1a2bb7). It is symmetric about the
+The core measures 248 x 355 um (88,150 um2 by signoff's LVS, `signoff run
+signoff/core.toml --only drc,lvs` outside CI on the drawing of commit
+8ee9c91). It is symmetric about the
 vertical output axis. The I cell lies left of the axis and the Q cell is its
 mirror image. The two load resistors stand side by side above the cells, and
 the DAC lies below them on the axis. Inputs, sign levels, trim and steering
@@ -579,7 +622,10 @@ on Metal5.
 Each cell is drawn about its own axis, from the bottom up: the vss rail, the
 follower sinks, the trim branches with the smallest lowest, the fixed
 degeneration, the lower pairs with the followers inboard of them, and the
-sign quad, with the output buses at the top. The tail rises on Metal4 along
+sign quad, with the output buses at the top. Each trim row holds its
+switch on the cell axis, its rppd halves either side, and its two emitter
+capacitors under the rppd's emitter plates, with their gates tied at both
+ends to the row's gate line. The tail rises on Metal4 along
 the cell's axis to the centre of the degeneration's spreader. The emitter
 trunk runs straight down from each lower-pair emitter to the degeneration and
 on to the 16-unit branch and the smaller ones, so the branch with the most

@@ -241,8 +241,9 @@ specification, the plan, the layout script, the core's netlists, the merge of
 its extraction and the sign-off configurations, by reading and calculation
 without simulation. R17 to R19 come from the 60 mismatch samples of the
 signoff run of commit 912f975 and from one-factor runs at the typical corner,
-R20 to R25 from the reading, and R26 and R27 from both. R20 to R27 are
-closed. R17 to R19 are open and stand in signoff/pending.
+R20 to R25 from the reading, and R26 and R27 from both. R17 and R20 to R27
+are closed. R18 is closed for the filter and open for the npn13G2 groups, and
+R19 is open, both in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -258,21 +259,24 @@ closed. R17 to R19 are open and stand in signoff/pending.
        worst mismatch sample at slow (code -13) reaches 8.17 deg.
      - high
      - A phase-neutral trim, under 0.1 deg a code at typical, slow and fast.
-     - states bench with the 90 deg state's phase across the trim range;
-       worst sample at slow at 6.5 deg or less (open)
+     - project rows trim_phase_slope (states bench, trim_quadrature at codes
+       -16, 0 and 15) and rms_phase_error_mismatch_margin (30 samples at
+       slow, 6.5 deg or less); trim_phase block bench
    * - R18
      - The dies' trim codes spread from -13 to 6 (about 0.4 dB of I/Q gain).
        The filter's rppd and the trim units are small.
      - medium
      - The largest mismatch contributors, found block by block, get area.
-     - contribution table in the datasheet (open)
+     - make contributors (benches/contributors), "Mismatch contributors" and
+       datasheet section 4
    * - R19
      - The filter's quadrature follows the absolute rppd value, and hot, the
        weak cell's weight follows g_m. The fast corner reaches 4.79 deg RMS.
      - medium
      - Filter re-centred between its passive extremes, weak-cell weight held
        over temperature, 3.5 deg RMS at every corner.
-     - states bench at every corner (open)
+     - project row rms_phase_error_margin, states bench at every corner
+       (open)
    * - R20
      - Degeneration and trim resistors about 77 um of Metal3 from the
        emitters, about 2 ohm a side against 8.97 ohm, outside the
@@ -428,9 +432,29 @@ that order.
    * - R16
      - closed, extracted
      - rppd l = 0.5 um drawn, and the core passes the kit's DRC
-   * - R17 to R19
+   * - R17
+     - closed, extracted
+     - each trim branch has an NMOS capacitor a side on its gate line and a
+       2.5 um switch; the quadrature moves 0.076, 0.054 and 0.074 deg a code
+       at typical, slow and fast (project row trim_phase_slope), against
+       0.41, 0.34 and 0.38 before (trim_phase block bench); the worst of the
+       30 samples at slow is 5.93 deg (sample 19) against 7.38 (sample 11)
+       before (signoff sim on commit 8ee9c91, extracted). Core design
+       failures, section 17
+   * - R18
+     - closed for the filter, open for the npn13G2 groups
+     - samples 19, 11 and 22 rerun at slow with mismatch in one group at a
+       time ("Mismatch contributors"). The filter's rppd have four times the
+       area (xr 4 x 2.5 um, xrl 2 x 2.46 um). The followers, lower pairs and
+       quads lead the table, but the kit draws one 10 % area factor for each
+       npn13G2 instance whatever its Nx, so area given to them changes no
+       simulated sample (signoff/pending)
+   * - R19
      - open
-     - listed in signoff/pending
+     - filter above resonance and re-centred between its passive extremes;
+       the rsil degeneration tried for the weak cell was dropped. RMS phase
+       error 2.84, 4.08, 4.71, 4.79 and 3.91 deg against the row's 3.5 deg
+       (signoff/pending, core design failures, section 18)
    * - R20
      - closed, drawn
      - the emitter trunk reaches the degeneration over 9.3 um of 6.2 um
