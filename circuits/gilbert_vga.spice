@@ -54,7 +54,8 @@ xren en tail vss rppd w={re_w} l={re_l} b=0
 * the branch is on (about 20 fF a unit, 3 fF off), and a narrow switch. The
 * capacitor's channel resistance is part of the balance, so tc_l is tuned,
 * not free. Both capacitors hang on one gate line, where their differential
-* currents cancel.
+* currents cancel. A capacitor is at most four units (6 um) wide, so that its
+* gate poly adds well under an ohm against its 13 ohm at 24 GHz.
 xtp0 ep tp0 vss rppd w={1*tr_w} l={tr_l} b=0
 xtn0 en tn0 vss rppd w={1*tr_w} l={tr_l} b=0
 xts0 tp0 t0 tn0 vss sg13_lv_nmos w={1*ts_w} l=0.13u ng=1 as={1*ts_w*0.34u} ad={1*ts_w*0.34u} ps={2*ts_w+0.68u} pd={2*ts_w+0.68u}
@@ -76,14 +77,22 @@ xtcn2 en t2 en vss sg13_lv_nmos w={4*tc_w} l={tc_l} ng=1 as={4*tc_w*0.34u} ad={4
 xtp3 ep tp3 vss rppd w={8*tr_w} l={tr_l} b=0
 xtn3 en tn3 vss rppd w={8*tr_w} l={tr_l} b=0
 xts3 tp3 t3 tn3 vss sg13_lv_nmos w={8*ts_w} l=0.13u ng=8 as={8*ts_w*0.34u} ad={8*ts_w*0.34u} ps={16*ts_w+5.44u} pd={16*ts_w+5.44u}
-xtcp3 ep t3 ep vss sg13_lv_nmos w={8*tc_w} l={tc_l} ng=1 as={8*tc_w*0.34u} ad={8*tc_w*0.34u} ps={16*tc_w+0.68u} pd={16*tc_w+0.68u}
-xtcn3 en t3 en vss sg13_lv_nmos w={8*tc_w} l={tc_l} ng=1 as={8*tc_w*0.34u} ad={8*tc_w*0.34u} ps={16*tc_w+0.68u} pd={16*tc_w+0.68u}
+xtcp3a ep t3 ep vss sg13_lv_nmos w={4*tc_w} l={tc_l} ng=1 as={4*tc_w*0.34u} ad={4*tc_w*0.34u} ps={8*tc_w+0.68u} pd={8*tc_w+0.68u}
+xtcp3b ep t3 ep vss sg13_lv_nmos w={4*tc_w} l={tc_l} ng=1 as={4*tc_w*0.34u} ad={4*tc_w*0.34u} ps={8*tc_w+0.68u} pd={8*tc_w+0.68u}
+xtcn3a en t3 en vss sg13_lv_nmos w={4*tc_w} l={tc_l} ng=1 as={4*tc_w*0.34u} ad={4*tc_w*0.34u} ps={8*tc_w+0.68u} pd={8*tc_w+0.68u}
+xtcn3b en t3 en vss sg13_lv_nmos w={4*tc_w} l={tc_l} ng=1 as={4*tc_w*0.34u} ad={4*tc_w*0.34u} ps={8*tc_w+0.68u} pd={8*tc_w+0.68u}
 
 xtp4 ep tp4 vss rppd w={16*tr_w} l={tr_l} b=0
 xtn4 en tn4 vss rppd w={16*tr_w} l={tr_l} b=0
 xts4 tp4 t4 tn4 vss sg13_lv_nmos w={16*ts_w} l=0.13u ng=16 as={16*ts_w*0.34u} ad={16*ts_w*0.34u} ps={32*ts_w+10.88u} pd={32*ts_w+10.88u}
-xtcp4 ep t4 ep vss sg13_lv_nmos w={16*tc_w} l={tc_l} ng=1 as={16*tc_w*0.34u} ad={16*tc_w*0.34u} ps={32*tc_w+0.68u} pd={32*tc_w+0.68u}
-xtcn4 en t4 en vss sg13_lv_nmos w={16*tc_w} l={tc_l} ng=1 as={16*tc_w*0.34u} ad={16*tc_w*0.34u} ps={32*tc_w+0.68u} pd={32*tc_w+0.68u}
+xtcp4a ep t4 ep vss sg13_lv_nmos w={4*tc_w} l={tc_l} ng=1 as={4*tc_w*0.34u} ad={4*tc_w*0.34u} ps={8*tc_w+0.68u} pd={8*tc_w+0.68u}
+xtcp4b ep t4 ep vss sg13_lv_nmos w={4*tc_w} l={tc_l} ng=1 as={4*tc_w*0.34u} ad={4*tc_w*0.34u} ps={8*tc_w+0.68u} pd={8*tc_w+0.68u}
+xtcp4c ep t4 ep vss sg13_lv_nmos w={4*tc_w} l={tc_l} ng=1 as={4*tc_w*0.34u} ad={4*tc_w*0.34u} ps={8*tc_w+0.68u} pd={8*tc_w+0.68u}
+xtcp4d ep t4 ep vss sg13_lv_nmos w={4*tc_w} l={tc_l} ng=1 as={4*tc_w*0.34u} ad={4*tc_w*0.34u} ps={8*tc_w+0.68u} pd={8*tc_w+0.68u}
+xtcn4a en t4 en vss sg13_lv_nmos w={4*tc_w} l={tc_l} ng=1 as={4*tc_w*0.34u} ad={4*tc_w*0.34u} ps={8*tc_w+0.68u} pd={8*tc_w+0.68u}
+xtcn4b en t4 en vss sg13_lv_nmos w={4*tc_w} l={tc_l} ng=1 as={4*tc_w*0.34u} ad={4*tc_w*0.34u} ps={8*tc_w+0.68u} pd={8*tc_w+0.68u}
+xtcn4c en t4 en vss sg13_lv_nmos w={4*tc_w} l={tc_l} ng=1 as={4*tc_w*0.34u} ad={4*tc_w*0.34u} ps={8*tc_w+0.68u} pd={8*tc_w+0.68u}
+xtcn4d en t4 en vss sg13_lv_nmos w={4*tc_w} l={tc_l} ng=1 as={4*tc_w*0.34u} ad={4*tc_w*0.34u} ps={8*tc_w+0.68u} pd={8*tc_w+0.68u}
 
 * Offset unit. The I cell ties both gates low, the Q cell drives them from a
 * trim bit and its complement so that exactly one is on and code 0 balances.

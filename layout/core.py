@@ -556,6 +556,8 @@ VGA_TRUNK_TOP = -18.9           # trunk's left edge under the lower pair
 VGA_TRIM = [("t4", 16), ("t3", 8), ("t2", 4), ("t1", 2), ("t0", 1), ("tx1", 1), ("tx2", 1)]
 VGA_SWITCH_FINGER = 2.5         # trim switch finger, one a unit
 VGA_CAP = (1.5, 1.5)            # trim capacitor of one unit, w and l
+VGA_CAP_PIECE = 4               # units in one capacitor, for its gate poly
+VGA_CAP_GAP = 5.0               # between pieces: two gate tabs and a tie
 VGA_CAP_INNER = 6.5             # capacitors' inner Activ end from the axis
 VGA_FOLLOWER_X = 4.5            # follower emitters from the axis
 VGA_LOWER_X = -19.15            # first emitter of the p lower pair
@@ -702,16 +704,24 @@ def vga_turned(d, cell, side, device, x, y):
 
 
 def vga_trim_capacitors(d, cell, units, activ, line):
-    """The two emitter capacitors of a branch, turned so that the gate runs
-    along the row with its Activ bottom at activ, and each end of the gate
-    a poly tab down to the gate line at line. Returns the top of the Activ
-    and the bottom of the upper strip's pad, where the emitter plate may
-    begin."""
+    """The emitter capacitors of a branch, in pieces of at most
+    VGA_CAP_PIECE units, turned so that each gate runs along the row with
+    its Activ bottom at activ, and each end of a gate a poly tab down to the
+    gate line at line. Returns the top of the Activ and the bottom of the
+    upper strip's pad, where the emitter plate may begin."""
+    piece = min(units, VGA_CAP_PIECE)
+    for index in range(units // piece):
+        top, base = vga_trim_capacitor(d, cell, piece, -VGA_CAP_INNER - index * (VGA_CAP[0] * piece + VGA_CAP_GAP),
+                                       activ, line)
+    return top, base
+
+
+def vga_trim_capacitor(d, cell, units, inner, activ, line):
+    """One capacitor a side, its Activ from inner outwards."""
     capacitor = d.device("nmos", w=f"{VGA_CAP[0] * units:g}u", l=f"{VGA_CAP[1]:g}u", ng=1)
     strips = vga_boxes(d, capacitor, "Metal1")
     poly = vga_boxes(d, capacitor, "GatPoly")[0]
     end = -poly.bottom                     # gate past the Activ ends
-    inner = -VGA_CAP_INNER
     outer = inner - VGA_CAP[0] * units
     gate = (activ + poly.left, activ + poly.right)
     low = (activ - 0.35, activ + strips[0].right)
