@@ -714,7 +714,21 @@ their mirrors) by 0.31 to 0.36 deg and every other state by 0.03 deg or less.
 The least mu stays at the top of the sweep in both netlists, where it is set by
 the output node. The estimate leaves out the contact and via resistance and
 the mutual inductance between routes, and counts each base strap at the
-feed's width on Metal2.
+feed's width on Metal2. The trim's emitter capacitors are not among the
+route table's terminals.
+
+The gate poly of the trim's emitter capacitors is outside the extraction as
+well. It is salicided n+ gate poly, at 7 ohm a square (SG13G2 Process
+Specification, section 2.7, which gives Rsil on the same material). A piece
+of four units is 6 um of 1.5 um gate, four squares contacted at both ends,
+about 2.3 ohm, so the 16-unit branch's four pieces in parallel put about
+0.6 ohm in series with its capacitors' 13 ohm at 24 GHz. These figures are
+estimated, not extracted. In a copy of the trim_phase block bench with these
+resistances added (schematic, typical, slow and fast, not kept) the slope
+moved by 0.016 deg a code at most. The same copy with each capacitor drawn
+as one device (9.3 ohm for the 16-unit one) showed a step of 2 deg in the
+quadrature where the 16-unit branch switches, which the slope over the two
+halves of the range does not show, so the capacitors are drawn in pieces.
 
 The extracted wiring capacitance of the nets that carry the signal is given
 below, from Magic's extraction of the core as drawn at commit 3fc9a72

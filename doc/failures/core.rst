@@ -539,6 +539,15 @@ lower pair's own, a cell at half current lags its full-current phase, where
 before it led by 0.5 deg. That part is left in the law and is counted in the
 corner figures.
 
+On the extracted core the 3.25 um switch gave 0.139, 0.112 and 0.134 deg a
+code at typical, slow and fast (states bench, drawing of commit 0210251),
+because the drawn gate lines add about 13 fF of fixed capacitance to each
+emitter. The switch went to 2.5 um a unit, which gave 0.076, 0.054 and
+0.074 (commit 8ee9c91). A 16-unit capacitor drawn as one 24 um device has
+about 9.3 ohm of gate poly, which a bench copy showed as a 2 deg step where
+the 16-unit branch switches, so every capacitor is now at most four units
+wide (commit 706c009, 0.081, 0.059 and 0.078 deg a code, extracted).
+
 18. Corner spread of the phase error
 ====================================
 
