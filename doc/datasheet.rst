@@ -690,7 +690,7 @@ over the kit's figure.
 series with the listed device terminals of the extracted core, with the
 extracted capacitances left where Magic put them (pewter_steer.routes), and
 runs the states bench and the stability bench swept to 500 GHz on both
-netlists. The figures below come from that run outside CI on commit 3fc9a72
+netlists. The figures below come from that run outside CI on commit d10e68f
 (extracted core, and extracted core with the estimated routes).
 
 .. list-table::
@@ -703,14 +703,19 @@ netlists. The figures below come from that run outside CI on commit 3fc9a72
      - 1.0079 (state 1100, 500 GHz)
      - 1.0017 (state 0100, 500 GHz)
    * - RMS phase error at 24 GHz
-     - 2.085 deg
-     - 1.913 deg
+     - 2.845 deg
+     - 2.655 deg
+   * - Trim slope, 90 deg state (deg a code)
+     - 0.081
+     - 0.097
    * - Largest change of a state's phase
      -
-     - 0.36 deg (state 1110)
+     - 0.35 deg (state 0110)
 
 The routes move the states with a weak Q cell (0001, 0010, 0101, 0110 and
-their mirrors) by 0.31 to 0.36 deg and every other state by 0.03 deg or less.
+their mirrors) by about 0.3 deg and every other state by 0.06 deg or less,
+and they raise the trim slope at typical to 0.097 deg a code, inside the
+project row's 0.1.
 The least mu stays at the top of the sweep in both netlists, where it is set by
 the output node. The estimate leaves out the contact and via resistance and
 the mutual inductance between routes, and counts each base strap at the
