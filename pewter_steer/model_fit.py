@@ -19,8 +19,8 @@ class FitError(ValueError):
 # ==============================================================================
 FILTER_NAMES = ("cpin", "cin", "rbias", "lind", "rind", "cwind", "rshunt", "rbranch", "cbranch", "cfollow",
                 "gfollow")
-FILTER_START = {"cpin": 15e-15, "cin": 0.6e-12, "rbias": 2e3, "lind": 600e-12, "rind": 6.0, "cwind": 3e-15,
-                "rshunt": 800.0, "rbranch": 150.0, "cbranch": 120e-15, "cfollow": 10e-15, "gfollow": 0.0}
+FILTER_START = {"cpin": 15e-15, "cin": 0.6e-12, "rbias": 2e3, "lind": 790e-12, "rind": 8.0, "cwind": 2e-15,
+                "rshunt": 350.0, "rbranch": 180.0, "cbranch": 170e-15, "cfollow": 10e-15, "gfollow": 0.0}
 FILTER_ITERATIONS = 300
 FILTER_TOLERANCE = 0.02
 

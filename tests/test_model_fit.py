@@ -8,8 +8,9 @@ import pytest
 
 from pewter_steer import model, model_fit
 
-FILTER_TRUE = {"cpin": 12e-15, "cin": 0.75e-12, "rbias": 1.4e3, "lind": 520e-12, "rind": 8.0, "cwind": 4e-15,
-               "rshunt": 900.0, "rbranch": 180.0, "cbranch": 95e-15, "cfollow": 18e-15, "gfollow": -0.6e-3}
+# A filter some 10 to 25 % away from the fit's start in each element
+FILTER_TRUE = {"cpin": 12e-15, "cin": 0.75e-12, "rbias": 1.4e3, "lind": 685e-12, "rind": 10.0, "cwind": 3e-15,
+               "rshunt": 394.0, "rbranch": 216.0, "cbranch": 135e-15, "cfollow": 18e-15, "gfollow": -0.6e-3}
 
 
 def synthetic_filter(values):

@@ -630,3 +630,37 @@ needs a quadrature network whose phase does not follow the absolute
 resistance (a polyphase stage, for example) and a weak-cell weight that holds
 over temperature, such as a tail with a share that follows absolute
 temperature, which the bias block does not have.
+
+19. Rows lost in the CI check of commit 560b3f4
+================================================
+
+The CI check of commit 560b3f4 (clean clone, extracted core) ended in SIGNOFF
+FAIL for phase_shifter.toml, with three causes.
+
+The model's filter fit ran away at four corners (rbias to 4e20 ohm), because
+its start values still described the filter at omega squared LC about 2.
+The start moved to the filter as built (790 pH, 170 fF, 180 ohm, 350 ohm
+across the inductor), and the unit test's synthetic filter moved with it, to
+the same 10 to 25 % from the start in each element as before. The model bench
+then fitted at every corner (signoff sim, run outside CI on the tree of
+commit 560b3f4 with that change).
+
+The worst of the 30 samples at slow reached 8.13 deg (sample 4) against the
+project row's 6.5. The same circuit before its capacitors were split into
+pieces gave 5.93 deg at worst (sample 19, commit 8ee9c91). The pieces are
+extra devices, so every sample after them takes other random draws, and the
+two runs are different sets of dies. In sample 4 the 90 deg state sits at
+-7.88 deg, and the contributors bench with mismatch in the followers alone
+puts it at -6.78 deg (make contributors' bench, seed 4, run outside CI). The
+kit draws one 10 % area factor for each npn13G2 instance, and each follower is
+one Nx=1 device at 1 mA, near half its knee current, where its phase at
+24 GHz follows its area. Followers at a lower current density, as separate
+instances, are the next attempt. The row stands in signoff/pending after two
+attempts (the phase-neutral trim, section 17, and the split capacitors).
+
+Code 1010 of the four-code transient lay 3.24 deg from its own AC phase at
+slow_hot, against 3 deg (1.67 deg from ideal). The same code sits 2.3 to
+3.2 deg from its AC phase at every corner, and the other three codes 0.1 to
+1.9 deg, against 2.51 deg at worst before the trim's capacitors. The cause was
+not found in this revision, and the locked row function_corners stands in
+signoff/pending.
