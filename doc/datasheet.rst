@@ -155,12 +155,12 @@ levels from it.
 4. Electrical characteristics
 -----------------------------
 
-The figures below come from the signoff run of commit 3b500b6 in a clean
+The figures below come from the signoff run of commit da8fd8f in a clean
 clone (CI check, 2026-12-21). The core is simulated as extracted from its
 layout (section 7). The filter, the bias block and the logic are schematics,
 with estimated wire loads for the routes outside the core, and the model rows
 compare the Verilog-A model with that circuit. The corners are given in the
-following table. The trim is the one found on the typical die, code -3, at
+following table. The trim is the one found on the typical die, code 1, at
 every corner.
 
 .. list-table::
@@ -217,32 +217,32 @@ The figures of the rows are listed below (extracted core).
      - Cold, high
    * - RMS phase error after trim, 24 GHz (deg)
      - at most 9
-     - 2.08
-     - 3.82
-     - 5.06
-     - 5.02
-     - 3.77
+     - 2.84
+     - 4.08
+     - 4.71
+     - 4.79
+     - 3.91
    * - RMS gain error after trim (dB)
      - at most 1.5
-     - 0.58
-     - 0.67
-     - 0.65
+     - 0.66
+     - 0.76
+     - 0.68
      - 0.82
-     - 0.64
+     - 0.73
    * - Average differential gain (dB)
      - at least -4
-     - 3.12
-     - 2.14
-     - 3.49
-     - -0.40
-     - 2.65
+     - 2.67
+     - 1.94
+     - 2.83
+     - -0.94
+     - 2.29
    * - Worst S11, 23 to 25 GHz (dB)
      - at most -10
-     - -19.9
-     - -20.2
-     - -18.8
-     - -18.9
-     - -20.2
+     - -19.5
+     - -18.6
+     - -20.8
+     - -20.5
+     - -18.6
    * - Highest npn13G2 collector-emitter voltage, active (V)
      - at most 1.5
      - 0.91
@@ -252,11 +252,11 @@ The figures of the rows are listed below (extracted core).
      - 0.96
    * - Wake-up, both tails within 2 % (ns)
      - at most 50
-     - 16.4
-     - 19.9
-     - 17.9
-     - 19.8
-     - 14.1
+     - 16.8
+     - 21.1
+     - 17.7
+     - 20.0
+     - 16.0
    * - Power-down current, VDD and VDDD, logic clocked (uA)
      - at most 5
      - 1.33
@@ -277,7 +277,7 @@ The figures of the rows are listed below (extracted core).
      - 1.298
      - 1.146
      - 1.157
-     - 1.362
+     - 1.364
    * - Least mu factor, 1 to 300 GHz, 16 states
      - at least 1
      - 1.012
@@ -290,34 +290,41 @@ The figures of the rows are listed below (extracted core).
      - 4
      - 4
      - 4
-     - 4
+     - 3 (open)
      - 4
    * - Model phase less transistor phase, RMS (deg)
      - at most 2
+     - 0.13
      - 0.12
-     - 0.11
      - 0.14
-     - 0.21
-     - 0.11
+     - 0.23
+     - 0.12
    * - Input P1dB from the model, worst state (dBm, stretch)
      - at least -3
-     - -10.7
-     - -10.6
-     - -10.7
-     - -8.9
-     - -10.5
+     - -11.0
+     - -11.2
+     - -10.8
+     - -9.3
+     - -10.9
 
-The project's own rows were met in the same run. The trim lies at least 2
-codes from either end of its range in all 30 mismatch samples, and sample 11,
-at code -13, is 3 codes from its end. VDD less V(IREF) is at least 0.90 V
-(slow).
+The project's own rows were met in the same run, except three that stand
+in signoff/pending. The trim lies at least 6 codes from either end of its
+range in all 30 mismatch samples, whose codes run from -4 to 9. The trim
+moves the 90 deg state by 0.081, 0.059 and 0.078 deg a code at typical, slow
+and fast (trim_phase_slope, at most 0.1). VDD less V(IREF) is at least 0.90 V
+(slow). The RMS phase error misses the project's 3.5 deg at four corners
+(rms_phase_error_margin, core design failures, section 18), the worst of the
+30 samples at slow misses the project's 6.5 deg (section 19), and code 1010
+of the four-code transient lies 3.24 deg from its own AC phase at slow_hot,
+0.24 deg over the locked 3 deg (section 19), while it is 1.67 deg from its
+ideal phase.
 The oscillation left after a 10 mV input step is at most 5e-5 of the largest
 excursion. The largest terminal-pair voltage of any MOS is 0.91 of its rating
 at the operating points of the 16 states (cold_high) and 0.96 through
 power-down entry and release (cold_high), both on the bias block's sg13_lv
 copy pair from gate to bulk. The ratings and the measurement are given in
 "Device voltages: MOS ratings and rppd vmax". In state 0010 at typical the
-model's input P1dB of -10.72 dBm lies 0.19 dB from that of a tone sweep of
+model's input P1dB of -11.03 dBm lies 0.18 dB from that of a tone sweep of
 the whole transistor circuit (compression bench).
 
 The model's weight law, 1/w(x) = a/x + b + c x + d/x^2 in each cell's tail
@@ -326,17 +333,35 @@ more distinct shares than terms, and it holds within the bench's 1 % at
 every corner ("Behavioural model design failures").
 
 The 16-code transient at typical holds all 16 codes, the worst within
-3.89 deg of its ideal phase and 2.19 deg of its own AC phase. The four-code
-transient holds its codes within 4.16 deg of ideal (slow) and 2.51 deg of AC
-(slow_hot) at every corner. Both run with 20 mV bursts of the 24 GHz tone
+4.75 deg of its ideal phase and 2.66 deg of its own AC phase. The four-code
+transient holds its codes within 4.34 deg of ideal (slow) at every corner,
+and within 3 deg of AC at every corner but slow_hot, where code 1010 lies
+3.24 deg from it. Both run with 20 mV bursts of the 24 GHz tone
 around each window.
 
 Over the 30 fixed-seed mismatch samples, each with its own trim, the RMS
-phase error reaches 4.17 deg at typical and 7.38 deg at slow, both in sample
-11, which trims at code -13. The worst RMS gain error of any sample is
-0.76 dB (slow, sample 27). The slow figure leaves 1.62 deg under the limit.
-At slow the 30 samples have a mean of 4.48 deg and a standard deviation of
-1.27 deg. The trim codes of the samples run from -13 to 4.
+phase error reaches 5.16 deg at typical and 8.13 deg at slow, both in sample
+4, which trims at code -4. The worst RMS gain error of any sample is
+0.81 dB (slow, sample 26). The slow figure leaves 0.87 deg under the
+specification's limit and misses the project's 6.5 deg. At slow the 30
+samples have a mean of 4.40 deg and a standard deviation of 1.26 deg, and at
+typical 3.23 and 0.56 deg. The trim codes of the samples run from -4 to 9.
+The histograms below are of the same run.
+
+.. image:: plots/mismatch.png
+
+Samples 19, 11 and 22 were run again at slow with mismatch left in one group
+of devices at a time ("Mismatch contributors", make contributors on commit
+35a6f96, extracted core). The followers move the RMS phase error most (0.77
+deg, an RMS over the three samples, and 1.71 deg in the 90 deg state), then
+the quads (0.25 deg) and the filter's rppd (0.19 deg). The followers, the
+lower pairs and the filter's rppd move the trim code (1.7, 1.6 and 0.8 codes).
+Every other group moves the RMS phase error by 0.07 deg or less. The filter's
+rppd have four times their former area. The kit draws one 10 % area factor for
+each npn13G2 instance whatever its Nx, so area does not reduce the draw of a
+follower, lower pair or quad; those stand in signoff/pending. In sample 4,
+outside that table, the followers alone put the 90 deg state at -6.78 deg of
+its -7.88 deg (core design failures, section 19).
 
 The input P1dB stretch goal is missed by about 6 to 8 dB, because the lower
 pairs are degenerated for the gain law and not for linearity. The core
@@ -346,8 +371,9 @@ model's limit moves with the cell's share as the
 tone runs at full and half share show.
 
 The phase error of each state after trim is given below, in degrees, from the
-same run (states bench). Codes k and k + 8 give the same errors. The planned
-worst single state was 10 deg at every corner, and every state holds it.
+same run (states bench). Codes k and k + 8 give the same errors within
+0.28 deg. The planned worst single state was 10 deg at every corner, and
+every state holds it (code 1011 at +9.19 deg at fast is the worst).
 
 .. list-table::
    :header-rows: 1
@@ -363,53 +389,54 @@ worst single state was 10 deg at every corner, and every state holds it.
      - 7
    * - typical
      - 0.00
-     - -2.71
-     - -1.49
-     - 0.82
-     - 2.29
-     - -1.52
-     - -1.81
-     - -1.36
+     - -4.49
+     - -3.22
+     - 1.19
+     - 2.79
+     - -2.97
+     - -3.38
+     - -1.37
    * - slow
      - 0.00
-     - -1.95
-     - -4.99
-     - -7.55
-     - -2.22
-     - -1.95
-     - -2.92
-     - -4.01
+     - -3.80
+     - -6.35
+     - -6.63
+     - -0.56
+     - -2.47
+     - -3.39
+     - -3.39
    * - fast
      - 0.00
-     - -3.44
-     - 2.55
-     - 9.58
-     - 7.45
-     - 0.15
-     - -0.18
-     - 0.93
+     - -5.05
+     - 0.42
+     - 9.01
+     - 6.61
+     - -2.41
+     - -2.93
+     - 0.36
    * - slow_hot
      - 0.00
-     - -2.75
-     - 1.64
-     - 8.09
-     - 8.37
-     - 1.33
-     - -0.28
-     - -0.92
+     - -4.80
+     - -0.09
+     - 8.72
+     - 7.76
+     - -1.46
+     - -2.86
+     - -0.85
    * - cold_high
      - 0.00
-     - -1.51
-     - -4.82
-     - -7.70
-     - -2.22
-     - -1.50
-     - -2.80
-     - -4.23
+     - -3.08
+     - -5.90
+     - -6.87
+     - -0.51
+     - -1.70
+     - -3.00
+     - -3.75
 
 The corner crossings of the specification's ranges are recorded in "Corner
 crossings", where every row that the states, power and stability benches
-print is met with the extracted core (run outside CI on commit bafa01f).
+print is met with the extracted core (run outside CI on commit bafa01f,
+before the RF redraw and the phase-neutral trim, and not run again since).
 
 .. image:: plots/states.png
 
@@ -547,7 +574,7 @@ block bench on the schematic and the states bench on the extracted core,
 all run outside CI: `python3 benches/blocks/trim_phase.py CORNER` on commit
 a7e390a, `signoff sim` on the drawing of commit 0210251 with the filter
 above resonance before its re-centring (a working tree, not committed), and
-`signoff sim` on commit 8ee9c91 as built.
+`signoff sim` on commit 8ee9c91, and the CI check of commit da8fd8f.
 
 .. list-table::
    :header-rows: 1
@@ -569,10 +596,15 @@ above resonance before its re-centring (a working tree, not committed), and
      - 0.139
      - 0.112
      - 0.134
-   * - States bench, extracted, 2.5 um switch (as built)
+   * - States bench, extracted, 2.5 um switch
      - 0.076
      - 0.054
      - 0.074
+   * - States bench, extracted, capacitors in pieces (as built, CI check of
+       commit da8fd8f)
+     - 0.081
+     - 0.059
+     - 0.078
 
 The drawn gate lines add about 13 fF of fixed capacitance to each emitter,
 which the narrower switch balances. The states bench prints the 90 degree
@@ -777,10 +809,11 @@ Every row of the specification is a row of signoff/phase_shifter.toml, judged
 by `signoff run` at the five corners of section 4, with the core extracted
 from its layout. signoff/core.toml judges the drawn core alone (section 7).
 `make test` runs both configurations side by side. The CI check of commit
-3b500b6 took 1444 s of wall time on 8 cores, inside the specification's aim of
-30 minutes. The CI check of commit 07a9a81, whose drawing and figures are the
-same, took 1321 s and 134.7 CPU-minutes of user time (2.4 of system) for the
-whole of CI, the build and the tests included. The benches are listed below.
+da8fd8f took 1449 s of wall time on 8 cores, inside the specification's aim of
+30 minutes, and 148.0 CPU-minutes of user time (1.9 of system) for the whole
+of CI, the build and the tests included. It ends in SIGNOFF PASS for the core
+and SIGNOFF OPEN for the macro, whose failing rows all stand in
+signoff/pending. The benches are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -788,8 +821,9 @@ whole of CI, the build and the tests included. The benches are listed below.
    * - Bench
      - What it does
    * - states
-     - Trim on the die at typical and 27 C, then the 16 states by AC from 23
-       to 25 GHz at the run's corner, with the collector-emitter voltage of
+     - Trim on the die at typical and 27 C, the 0 and 90 deg states at trim
+       codes -16, 0 and 15 at the run's corner, then the 16 states by AC from
+       23 to 25 GHz at the run's corner, with the collector-emitter voltage of
        every conducting npn13G2 and the terminal-pair voltages of every MOS
        in every state
    * - power

@@ -241,9 +241,10 @@ specification, the plan, the layout script, the core's netlists, the merge of
 its extraction and the sign-off configurations, by reading and calculation
 without simulation. R17 to R19 come from the 60 mismatch samples of the
 signoff run of commit 912f975 and from one-factor runs at the typical corner,
-R20 to R25 from the reading, and R26 and R27 from both. R17 and R20 to R27
-are closed. R18 is closed for the filter and open for the npn13G2 groups, and
-R19 is open, both in signoff/pending.
+R20 to R25 from the reading, and R26 and R27 from both. R20 to R27 are
+closed. R17 is closed for the trim's slope and open for the worst mismatch
+sample, R18 is closed for the filter and open for the npn13G2 groups, and R19
+is open, each in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -385,10 +386,9 @@ that order.
        The function rows' half-step window holds at every corner
    * - R9
      - closed
-     - the CI check of commit 3b500b6 took 1444 s of wall time on 8 cores,
-       inside the specification's aim of 30 minutes; the check of commit
-       07a9a81, with the same drawing and figures, took 1321 s and 134.7
-       CPU-minutes of user time for the whole of CI
+     - the CI check of commit da8fd8f took 1449 s of wall time on 8 cores,
+       inside the specification's aim of 30 minutes, and 148.0 CPU-minutes of
+       user time for the whole of CI
    * - R10
      - closed, extracted
      - per-state errors at typical within 3.5 deg with each quad device as
@@ -433,14 +433,14 @@ that order.
      - closed, extracted
      - rppd l = 0.5 um drawn, and the core passes the kit's DRC
    * - R17
-     - closed, extracted
-     - each trim branch has an NMOS capacitor a side on its gate line and a
-       2.5 um switch; the quadrature moves 0.076, 0.054 and 0.074 deg a code
-       at typical, slow and fast (project row trim_phase_slope), against
-       0.41, 0.34 and 0.38 before (trim_phase block bench); the worst of the
-       30 samples at slow is 5.93 deg (sample 19) against 7.38 (sample 11)
-       before (signoff sim on commit 8ee9c91, extracted). Core design
-       failures, section 17
+     - slope closed, extracted; worst sample open
+     - each trim branch has NMOS capacitors on its gate line, in pieces of
+       at most four units, and a 2.5 um switch. The quadrature moves 0.081,
+       0.059 and 0.078 deg a code at typical, slow and fast (project row
+       trim_phase_slope), against 0.41, 0.34 and 0.38 before (trim_phase
+       block bench). The worst of the 30 samples at slow is 8.13 deg
+       (sample 4, followers) against the project row's 6.5 deg, in
+       signoff/pending. Core design failures, sections 17 and 19
    * - R18
      - closed for the filter, open for the npn13G2 groups
      - samples 19, 11 and 22 rerun at slow with mismatch in one group at a

@@ -24,30 +24,30 @@ devices.
 
 ## Results
 
-Results of the signoff run of commit 3b500b6 in a clean clone beside the shared files (CI check, 2026-12-21, 1444 s of wall time on 8 cores). The CI check of commit 07a9a81, with the same drawing, gave the same figures in 1321 s and 134.7 CPU-minutes of user time for the whole of CI. The core (both VGAs, the loads and the DAC) is simulated as extracted from its layout; the filter, bias block and logic are schematics with estimated wire loads for the routes outside the core. Worst is the worst value over the five corners (typical, slow, fast, slow_hot and cold_high), or over the 30 fixed-seed mismatch samples at typical and at slow where the row says so. Both configurations end in SIGNOFF PASS.
+Results of the signoff run of commit da8fd8f in a clean clone beside the shared files (CI check, 2026-12-21, 1449 s of wall time on 8 cores and 148.0 CPU-minutes of user time for the whole of CI). The core (both VGAs, the loads and the DAC) is simulated as extracted from its layout; the filter, bias block and logic are schematics with estimated wire loads for the routes outside the core. Worst is the worst value over the five corners (typical, slow, fast, slow_hot and cold_high), or over the 30 fixed-seed mismatch samples at typical and at slow where the row says so. signoff/core.toml ends in SIGNOFF PASS and signoff/phase_shifter.toml in SIGNOFF OPEN: one locked row (function_corners, at slow_hot) and two project rows fail, and all three stand in signoff/pending.
 
 | Row of the specification | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| RMS phase error after trim, 24 GHz | at most 9 deg | 5.06 deg | fast | met, extracted |
-| RMS phase error after trim, mismatch | at most 9 deg | 7.38 deg | slow, sample 11 | met, extracted |
+| RMS phase error after trim, 24 GHz | at most 9 deg | 4.79 deg | slow_hot | met, extracted |
+| RMS phase error after trim, mismatch | at most 9 deg | 8.13 deg | slow, sample 4 | met, extracted |
 | RMS gain error after trim | at most 1.5 dB | 0.82 dB | slow_hot | met, extracted |
-| RMS gain error after trim, mismatch | at most 1.5 dB | 0.76 dB | slow, sample 27 | met, extracted |
-| Average differential gain | at least -4 dB | -0.40 dB | slow_hot | met, extracted |
-| S11 in every state, 23 to 25 GHz | at most -10 dB | -18.8 dB | fast | met, extracted |
+| RMS gain error after trim, mismatch | at most 1.5 dB | 0.81 dB | slow, sample 26 | met, extracted |
+| Average differential gain | at least -4 dB | -0.94 dB | slow_hot | met, extracted |
+| S11 in every state, 23 to 25 GHz | at most -10 dB | -18.6 dB | cold_high | met, extracted |
 | npn13G2 collector-emitter voltage, active | at most 1.5 V | 1.02 V | fast | met, extracted |
-| Wake-up, both tails within 2% | at most 50 ns | 19.9 ns | slow | met, extracted |
+| Wake-up, both tails within 2% | at most 50 ns | 21.1 ns | slow | met, extracted |
 | Power-down current, VDD and VDDD, logic clocked | at most 5 uA | 4.30 uA | fast | met, extracted |
 | Supply current, typical | at most 16 mA | 12.96 mA | typical | met, extracted |
-| npn13G2 collector-emitter voltage, entry and release | at most 1.5 V | 1.362 V | cold_high | met, extracted |
+| npn13G2 collector-emitter voltage, entry and release | at most 1.5 V | 1.364 V | cold_high | met, extracted |
 | Codes in place, 16-code transient with the logic | at least 16 | 16 | typical | met, extracted |
-| Codes in place, 4-code transient | at least 4 | 4 | every corner | met, extracted |
+| Codes in place, 4-code transient | at least 4 | 3 | slow_hot (code 1010, 3.24 deg from its AC phase) | missed, extracted, in signoff/pending |
 | Least mu factor, 1 to 300 GHz, 16 states | at least 1 | 1.011 | fast | met, extracted |
-| Model against transistors, RMS phase difference | at most 2 deg | 0.21 deg | slow_hot | met at every corner, model and extracted |
-| Input P1dB (stretch) | at least -3 dBm | -10.72 dBm | typical | missed, model |
+| Model against transistors, RMS phase difference | at most 2 deg | 0.23 deg | slow_hot | met at every corner, model and extracted |
+| Input P1dB (stretch) | at least -3 dBm | -11.24 dBm | slow | missed, model |
 | Logic bench failures, codes checked, unknowns after reset | 0, 16, 0 | 0, 16, 0 | no corner | met |
 | Stock flow setup and hold slack, route violations | 0 ns, 0 ns, 0 | 6.63 ns, 0.088 ns, 0 | slow and fast library corners | met |
 
-The project's own rows were met in the same run: the trim lies 2 codes or more from either end of its range in every sample (sample 11 at code -13 is 3 codes from its end), VDD less V(IREF) is 0.90 V or more, the ringing after a small input step is 5e-5 or less of the response, the largest terminal-pair voltage of any MOS is 0.96 of its rating (the bias block's copy pair at cold_high, 2 ns after release), and the model's input P1dB lies 0.19 dB from a transistor tone sweep in state 0010. The drawn core passes signoff/core.toml: zero DRC errors in the kit's deck, LVS of the core and its two blocks, extraction, and each DAC steering group's share of the tails within 0.22 of a unit at every corner. The core measures 248 x 349 um (86,444 um2). Its route and current-density tables are generated from the drawing (datasheet, section 7), and every wire and via carries the largest current of any state at 105 C within the kit's figure. `signoff/pending` lists what is still open, and CI prints that list: the stretch P1dB row, the plan's 10 deg line for a single state, which code 1011 misses at fast by 0.31 deg (the function rows hold), and the faults R17 to R19 of the third design review, which are not built yet. The corner crossings, run outside CI on the extracted core of commit bafa01f, before the core's RF redraw, are recorded in "Corner crossings".
+The project's own rows in the same run: the trim lies 6 codes or more from either end of its range in every sample, and moves the 90 deg state by 0.081, 0.059 and 0.078 deg a code at typical, slow and fast against the project's 0.1 (the phase-neutral trim, datasheet section 6); VDD less V(IREF) is 0.90 V or more, the ringing after a small input step is 5e-5 or less of the response, the largest terminal-pair voltage of any MOS is 0.96 of its rating (the bias block's copy pair at cold_high, after release), and the model's input P1dB lies 0.18 dB from a transistor tone sweep in state 0010. Two project rows are missed: the RMS phase error at every corner against 3.5 deg (4.79 deg at slow_hot, after three recorded attempts, design review R19) and the worst mismatch sample at slow against 6.5 deg (8.13 deg, sample 4, where the followers' mismatch alone moves the 90 deg state by about 6 deg). The drawn core passes signoff/core.toml: zero DRC errors in the kit's deck, LVS of the core and its two blocks, extraction, and each DAC steering group's share of the tails within 0.22 of a unit at every corner. The core measures 248 x 355 um (88,150 um2). Its route and current-density tables are generated from the drawing (datasheet, section 7), and every wire and via carries the largest current of any state at 105 C within the kit's figure. The mismatch contributions of each device group are tabulated in "Mismatch contributors" (make contributors). `signoff/pending` lists what is still open, and CI prints that list: the stretch P1dB row, the three rows above, and the part of design review R18 that area cannot mend under the kit's mismatch model of npn13G2. The corner crossings, run outside CI on the extracted core of commit bafa01f, before the core's RF redraw, are recorded in "Corner crossings".
 
 ## Setting up and running
 
