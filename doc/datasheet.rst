@@ -346,7 +346,8 @@ phase error reaches 5.16 deg at typical and 8.13 deg at slow, both in sample
 specification's limit and misses the project's 6.5 deg. At slow the 30
 samples have a mean of 4.40 deg and a standard deviation of 1.26 deg, and at
 typical 3.23 and 0.56 deg. The trim codes of the samples run from -4 to 9.
-The histograms below are of the same run.
+The histograms below are of the same run. The dashed line is the project's
+6.5 deg and the solid one the specification's 9 deg.
 
 .. image:: plots/mismatch.png
 
