@@ -661,6 +661,10 @@ attempts (the phase-neutral trim, section 17, and the split capacitors).
 Code 1010 of the four-code transient lay 3.24 deg from its own AC phase at
 slow_hot, against 3 deg (1.67 deg from ideal). The same code sits 2.3 to
 3.2 deg from its AC phase at every corner, and the other three codes 0.1 to
-1.9 deg, against 2.51 deg at worst before the trim's capacitors. The cause was
-not found in this revision, and the locked row function_corners stands in
-signoff/pending.
+1.9 deg, against 2.51 deg at worst before the trim's capacitors. On the
+schematic core at slow_hot the code lies 1.87 deg from its AC phase with the
+capacitors and 1.77 deg with them removed (function_short, signoff sim
+--schematic, run outside CI on commit 6c88b90, the second with a copy of the
+cell), so the capacitors themselves are not the cause, and the difference
+comes with the drawn core. The cause was not found in this revision, and the
+locked row function_corners stands in signoff/pending.
