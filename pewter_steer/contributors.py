@@ -435,13 +435,7 @@ FORMATS = {"trim_code": "{:.0f}", "state04_phase_error_deg": "{:.2f}", "rms_phas
 
 def read_run(folder, corner):
     path = pathlib.Path(folder) / "spec" / "states_block" / corner / "command.log"
-    if not path.exists():
-        raise ContributorError(f"{path} was not written")
-    values = simulate.printed(path.read_text())
-    missing = [name for name in FIGURES if name not in values]
-    if missing:
-        raise ContributorError(f"{path} prints no {', '.join(missing)}")
-    return {name: values[name] for name in FIGURES}
+    return simulate.figures(path, FIGURES, ContributorError)
 
 
 def read_runs(root, corner):

@@ -440,14 +440,7 @@ def read_table(path):
 
 
 def read_figures(path, names):
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise RouteError(f"{path} was not written")
-    values = simulate.printed(path.read_text())
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise RouteError(f"{path} prints no {', '.join(missing)}")
-    return {name: values[name] for name in names}
+    return simulate.figures(path, names, RouteError)
 
 
 def run_figures(folder, corner):

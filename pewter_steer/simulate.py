@@ -110,6 +110,19 @@ def printed(log):
     return values
 
 
+def figures(path, names, error=SimulationError):
+    """The named figures that a run printed in its log at path. A missing
+    log or figure raises error, so that each bench reports it as its own."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise error(f"{path} was not written")
+    values = printed(path.read_text())
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise error(f"{path} prints no {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
 def read_complex(path):
     """Columns of a wrdata file with vector names, as {name: array}. ngspice
     names a complex vector twice, once over its real and once over its
