@@ -611,8 +611,10 @@ The drawn gate lines add about 13 fF of fixed capacitance to each emitter,
 which the narrower switch balances. The states bench prints the 90 degree
 state's phase against the 0 degree state at codes -16, 0 and 15 at its own
 corner (trim_quadrature_*), and the larger of the two slopes, which a project
-row holds at 0.1 deg a code or less at typical, slow and fast. A code moves
-the I/Q gain by about 0.1 dB. The states bench prints the distance of the
+row holds at 0.1 deg a code or less at typical, slow and fast. The I/Q
+gain runs from -1.96 dB at code -16 to +1.83 dB at code 15, about 0.12 dB a
+code (trim_phase block bench, typical, schematic, run outside CI on commit
+bbe764c). The states bench prints the distance of the
 chosen code from the nearer end of the range (trim_margin_codes), which a
 project row holds at 2 codes or more in every mismatch sample.
 
