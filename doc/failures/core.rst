@@ -668,3 +668,20 @@ capacitors and 1.77 deg with them removed (function_short, signoff sim
 cell), so the capacitors themselves are not the cause, and the difference
 comes with the drawn core. The cause was not found in this revision, and the
 locked row function_corners stands in signoff/pending.
+
+20. Extraction and drawing slips of the trim capacitors
+========================================================
+
+Magic lists a MOS whose drain and source are one net (the trim's emitter
+capacitors) with one strip's area on the drain and, on the source, the whole
+net's Metal1 area or nothing. The first extraction of the capacitors put
+127.7 um2 and 643 um of junction on each emitter node instead of the drawn
+33.7 um2 and 207.5 um, about 0.1 pF too much at zero bias, which LVS does not
+see. merge.py now gives such a device its drain's figures on its source,
+which holds for single-finger devices as drawn (tests/test_merge.py).
+
+When the trim rows grew, the cell's height moved by 5 nm and the core's via
+fills, which are centred on a 10 nm grid, fell to 2 x 2 cuts on the load and
+follower-resistor feeds, 2.86 times Via1's figure on vcf. The current-density
+table caught it. The trim rows now start on a 10 nm grid, so the cell's
+height stays on it. The fill routine itself still rounds its centres.
