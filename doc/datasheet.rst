@@ -72,7 +72,9 @@ The macro has the following ports. Logic levels are those of VDDD.
        (power bench, iref_room_v), so a PMOS reference mirror can feed it.
    * - PD
      - input
-     - Power-down, active high
+     - Power-down, active high. Hold PD high while VDD and VDDD rise, and
+       release it no sooner than 1 us after both are within their ranges
+       (VDD 2.4 V, VDDD 1.08 V); section 5
    * - CLK
      - input
      - 100 MHz clock of the code register
@@ -457,11 +459,11 @@ four times the conductance of the reference diode. They restore the kick that
 the sinks give the gate line when they leave triode at release (design review
 case C2). The follower base level is held in power-down from about 0.2 uA
 through an sg13_lv PMOS diode, 0.27 to 0.45 V under VDD, so that the
-followers restart with their emitters high and no follower sees more than
-1.5 V collector-emitter at release, cold and at 2.6 V included (cases C3 and
-S3). Each steering switch is a stack of two sg13_lv devices, which cuts
-the leakage that the held bases would otherwise draw through the loads, quads
-and lower pairs at 105 C.
+followers restart with their emitters high. On a release from a settled
+power-down no follower sees more than 1.5 V collector-emitter, cold and at
+2.6 V included (cases C3 and S3). Each steering switch is a stack of two
+sg13_lv devices, which cuts the leakage that the held bases would otherwise
+draw through the loads, quads and lower pairs at 105 C.
 
 The clock keeps running in power-down. Only the clock gate switches inside
 the logic, and the power-down current includes it. The power bench carries
@@ -548,6 +550,55 @@ of state 0000 by 1.7 and 3.0 dB ("Bias block: design failures and results", sect
 In a power bench run at typical on commit 1c5b62d (signoff sim, schematic)
 the steering lines took code 0001 at 110.5 ns, one clock after the load edge
 and before release.
+
+Hold PD high while VDD and VDDD rise, and release it no sooner than 1 us
+after both are within their ranges (VDD at 2.4 V, VDDD at 1.08 V). PD is high
+before the supplies rise, from a driver on a 1.2 V supply of the receiver's
+own, so that the macro stays in power-down even where VDD comes before VDDD.
+In power-down the follower base level is charged only by the hold of about
+0.2 uA, so after a fast rise it lags VDD, and a follower released before it
+settles takes most of VDD across it. The level lies 1.16 V (typical) and
+1.21 V (cold_high) under VDD 50 ns after 100 ns ramps, and 0.41 and 0.48 V
+1 us after 10 ns ramps, near its settled level (same runs as the table
+below).
+
+The start-up bench runs the whole top level (extracted core, the other blocks
+as schematics, the logic as kit cells held in reset until the supplies are up,
+then code 0011 loaded) with both supplies and IREF rising from zero, the
+100 ohm source and 50 fF on each output. It counts an npn13G2 that carries
+1 uA or more while the bias block's enable is high and both supplies are in
+range. Four sequences follow the rule above: both supplies in 10 ns, both in
+5 us, and VDDD first or VDD first, the second supply's 100 ns ramp starting
+1 us after the first's. A fifth
+releases PD 50 ns after 100 ns ramps, which the rule forbids. The highest
+collector-emitter voltage of a conducting npn13G2 is given below (rows
+startup_vce and the printed startup_early_release, `signoff sim
+signoff/phase_shifter.toml startup --corner C --samples 0`, run outside CI
+on commit 40f6190 in a clean clone, extracted core). Each worst value lies
+on a follower within 10 ns of the release. Waits shorter than 1 us were not
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Four sequences of the rule, worst
+     - PD released 50 ns after the ramps
+   * - typical
+     - 1.257 V
+     - 1.873 V
+   * - slow
+     - 1.317 V
+     - 1.989 V
+   * - fast
+     - 1.149 V
+     - 1.736 V
+   * - slow_hot
+     - 1.186 V
+     - 2.012 V
+   * - cold_high
+     - 1.377 V
+     - 2.023 V
 
 6. Trim
 -------

@@ -410,6 +410,11 @@ that order.
      - release Vce 1.362 V at cold_high; 1.282 V at the fast, wcs, -40 C,
        2.6 V crossing (crossings run outside CI on commit bafa01f, before the
        core's RF redraw)
+   * - Power-up
+     - closed, extracted
+     - PD held high while the supplies rise, released 1 us after both are
+       in range: 1.257, 1.317, 1.149, 1.186 and 1.377 V (startup_vce);
+       50 ns after 100 ns ramps, 1.74 to 2.02 V (commit 40f6190)
    * - S1, R13
      - closed, extracted
      - typical die at code -3; 30 samples from -13 to 4, margin 3 codes or

@@ -121,3 +121,29 @@ npn13G2 collector-emitter, highest (V)    1.280    1.312    1.305    1.256    1.
    (`signoff sim signoff/phase_shifter.toml power --corner fast --samples 0`,
    run outside CI on the tree of commit 9cda75f with the raw supply currents
    averaged, extracted core), the figure of the trace above.
+
+7. Power-up was not covered: the power bench starts every run from a settled
+   power-down, and the datasheet gave no sequence for PD while the supplies
+   rise. The follower base level is charged in power-down only by the hold of
+   about 0.2 uA, so it lags a fast supply rise. With PD released 50 ns after
+   100 ns ramps it still lay 1.16 V under VDD at typical, and a follower
+   reached 1.74 to 2.02 V collector-emitter at the five corners, against
+   1.5 V, within 5 ns of the release (start-up bench, extracted core).
+
+   The start-up bench's first version let PD follow the VDDD ramp. With VDD
+   first, the macro was then active before VDDD, and the transient stopped
+   (timestep too small) as VDDD passed about 0.7 V, at fast on the quad
+   Xvi_xq1 at 1048.7 ns and at slow_hot at 1071 ns; gmin of 1e-11 mended the
+   fast run and not the slow_hot one (runs outside CI of that first version,
+   never committed, extracted core). That sequence is not the one to state,
+   because PD then cannot be high while VDDD rises. PD is now held from before
+   the supplies rise by a driver of the receiver's own, and every sequence
+   runs at every corner.
+
+   The fix is the stated sequence, with no change to the circuit: PD high
+   while VDD and VDDD rise, released no sooner than 1 us after both are in
+   range. Both supplies in 10 ns and in 5 us, and each supply 1 us before the
+   other, hold 1.149 to 1.377 V at the five corners (rows startup_vce and
+   startup_early_release, `signoff sim signoff/phase_shifter.toml startup
+   --corner C --samples 0`, run outside CI on commit 40f6190 in a clean clone,
+   extracted core). Waits shorter than 1 us were not run.
