@@ -889,10 +889,23 @@ signoff/pending. The benches are listed below.
      - The RTL through d_cosim loads 16 (or 4) codes, one every clock at
        100 MHz, with 20 mV bursts of a 24 GHz tone that start 1.5 ns before
        each window. Each code is read in the last 3.5 ns before the next code
-       reaches the encoder. It must be held by the
-       control lines, lie within
-       3 deg of the phase of an AC run of the same code, which the bench makes
-       after the transient, and within 11.25 deg of code 0000 plus k steps
+       reaches the encoder, where the tone's envelope has a corner every
+       2 ps, so that no step of the undamped trapezoidal rule there is
+       longer. It must be held by the control lines, lie within 3 deg of the
+       phase of an AC run of the same code, which the bench makes after the
+       transient, and within 11.25 deg of code 0000 plus k steps
+   * - function_step
+     - The four-code transient with corners every 2 ps and again every 1 ps
+       in the reading windows, and the largest change of any code's phase and
+       gain between the two
+   * - startup
+     - The logic as kit cells, held in reset until the supplies are up, then
+       code 0011 loaded. VDD, VDDD and IREF rise from zero in five sequences;
+       PD is held high from the start and released 1 us after both supplies
+       are in range in four of them, and 50 ns after 100 ns ramps in the
+       fifth. The highest collector-emitter voltage of an npn13G2 that
+       carries 1 uA or more while the bias block's enable is high and both
+       supplies are in range
    * - stability
      - The macro as a 100 ohm differential two-port with its 50 fF loads, the
        output terminated through coupling capacitors: two AC sweeps from 1 to

@@ -5,7 +5,9 @@
 the macro. Each code's output phase over a window of the transient is held
 against the phase of an AC run of the same code at the same corner and
 against the ideal step. The bench writes and runs both decks itself, because
-the co-simulated logic can serve only one analysis of an ngspice session."""
+the co-simulated logic can serve only one analysis of an ngspice session.
+The step check runs the four-code transient again with the step in the
+reading windows halved, and prints the largest change of phase and gain."""
 
 import pathlib
 import sys
@@ -28,8 +30,8 @@ WINDOW_NS = (16.0, 19.5)   # after the load edge, where the phase is read
 TONE_MV = 20.0           # open-circuit differential amplitude
 TONE_LEAD_NS = 1.5       # tone fully on before each window
 TONE_RAMP_NS = 0.3
-STEP_PS = 2.5            # output spacing
-MAX_STEP_PS = 20.0
+WINDOW_STEP_PS = 2.0     # largest step inside each reading window, 21 points a period
+MAX_STEP_PS = 20.0       # largest step elsewhere
 AC_LIMIT_DEG = 3.0
 IDEAL_LIMIT_DEG = codes.STEP_DEG / 2
 
@@ -58,15 +60,26 @@ def stop_ns(schedule):
     return window_ns(len(schedule) - 1)[1] + 1.0
 
 
-def envelope_points(schedule):
+def envelope_points(schedule, window_step_ps=WINDOW_STEP_PS):
     """The tone runs only around each window. Between windows the time step
-    is free to grow, so the transient costs about half of a steady tone."""
+    is free to grow, so the transient costs about half of a steady tone.
+    Inside each window the envelope has a corner every window_step_ps, and
+    the simulator lands on each, so no step there is longer."""
     points = [(0, "0")]
     for index in range(len(schedule)):
         start, stop = window_ns(index)
+        count = int(np.ceil((stop - start) * 1e3 / window_step_ps))
+        grid = [(float(time), "1") for time in np.linspace(start, stop, count + 1)]
         points += [(start - TONE_LEAD_NS - TONE_RAMP_NS, "0"), (start - TONE_LEAD_NS, "1"),
-                   (stop, "1"), (stop + TONE_RAMP_NS, "0")]
+                   *grid, (stop + TONE_RAMP_NS, "0")]
     return points
+
+
+def pwl_lines(name, node, points, per_line=8):
+    """A piecewise-linear source over continuation lines."""
+    pairs = [f"{time:.6g}n {level}" for time, level in points]
+    rows = [" ".join(pairs[index:index + per_line]) for index in range(0, len(pairs), per_line)]
+    return [f"{name:<8} {node:<8} 0  pwl(", *(f"+ {row}" for row in rows), "+ )"]
 
 
 # ------------------------------------------------------------------------------
@@ -85,7 +98,7 @@ def _bit_source(name, schedule, bit, vddd_name="vddd"):
     return f"v{name:<7} {name:<7} 0  {simulate.pwl(points)}"
 
 
-def deck_text(name, root=simulate.ROOT):
+def deck_text(name, root=simulate.ROOT, window_step_ps=WINDOW_STEP_PS):
     """Body and control of the transient deck, which the run puts behind its
     model header and cells."""
     schedule = SCHEDULES[name]
@@ -102,7 +115,7 @@ def deck_text(name, root=simulate.ROOT):
         "vpd      pd       0  0",
         "",
         "* 24 GHz tone bursts through 100 ohm differential",
-        f"venv     envelope 0  {simulate.pwl(envelope_points(schedule))}",
+        *pwl_lines("venv", "envelope", envelope_points(schedule, window_step_ps)),
         f"bsrcp    srcp     0  v = {TONE_MV / 2:g}m * v(envelope) * sin(2 * pi * 24g * time)",
         f"bsrcn    srcn     0  v = {-TONE_MV / 2:g}m * v(envelope) * sin(2 * pi * 24g * time)",
         "rsrcp    srcp     rfin_p  50",
@@ -138,15 +151,13 @@ def deck_text(name, root=simulate.ROOT):
         "cloadp   rfout_p  0  50f",
         "cloadn   rfout_n  0  50f",
         "",
-        "* Gear integration lagged the 24 GHz tone by about 3 deg against AC, so",
-        "* this bench integrates with the trapezoidal rule, lightly damped because",
-        "* the undamped rule stalled at the fast corner.",
-        ".options method=trap xmu=0.4",
+        "* The trapezoidal rule, undamped: its error falls with the square of the",
+        "* step, which the envelope's corners bound in the windows.",
+        ".options method=trap xmu=0.5",
         "",
         ".control",
         f"save {' '.join(VECTORS[1:])}",
-        f"tran {STEP_PS:g}p {stop_ns(schedule):g}n 0 {MAX_STEP_PS:g}p",
-        f"linearize {' '.join(VECTORS[1:])}",
+        f"tran {window_step_ps:g}p {stop_ns(schedule):g}n 0 {MAX_STEP_PS:g}p",
         "set wr_vecnames",
         "set wr_singlescale",
         f"wrdata tran.txt {' '.join(VECTORS[1:])}",
@@ -168,16 +179,34 @@ def read_tran(path):
     return data
 
 
-def tran_phases(data, schedule):
+def tran_readings(data, schedule):
+    """Phase in degrees and gain in dB of the output against the input pins,
+    in each code's window."""
     pins = data["v(rfin_p)"] - data["v(rfin_n)"]
     out = data["v(rfout_p)"] - data["v(rfout_n)"]
-    phases = []
+    phases, gains = [], []
     for index in range(len(schedule)):
         start, stop = (value * 1e-9 for value in window_ns(index))
-        output = measure.tone_phase_deg(data["time"], out, simulate.FREQUENCY, start, stop)
-        source = measure.tone_phase_deg(data["time"], pins, simulate.FREQUENCY, start, stop)
-        phases.append(float(measure.wrap_deg(output - source)))
-    return phases
+        out_amplitude, out_phase = measure.tone_fit(data["time"], out, simulate.FREQUENCY, start, stop)
+        in_amplitude, in_phase = measure.tone_fit(data["time"], pins, simulate.FREQUENCY, start, stop)
+        phases.append(float(measure.wrap_deg(out_phase - in_phase)))
+        gains.append(20 * float(np.log10(out_amplitude / in_amplitude)))
+    return phases, gains
+
+
+def tran_phases(data, schedule):
+    return tran_readings(data, schedule)[0]
+
+
+def step_changes(coarse, fine):
+    """Largest change of phase (deg) and of gain (dB) over the codes between
+    two runs' readings, each a (phases, gains) pair."""
+    (phases, gains), (fine_phases, fine_gains) = coarse, fine
+    if not len(phases) == len(gains) == len(fine_phases) == len(fine_gains) > 0:
+        raise FunctionError("the two runs' readings differ in length")
+    phase = max(abs(float(measure.wrap_deg(a - b))) for a, b in zip(phases, fine_phases))
+    gain = max(abs(a - b) for a, b in zip(gains, fine_gains))
+    return phase, gain
 
 
 def applied_codes(data, schedule, vddd):
@@ -220,12 +249,32 @@ def judge(schedule, tran, ac, applied=None):
     return rows
 
 
-def run_tran(env, name):
-    folder = pathlib.Path(env["dir"])
+def run_tran(env, name, window_step_ps=WINDOW_STEP_PS, folder=None):
+    folder = pathlib.Path(folder or env["dir"])
+    folder.mkdir(parents=True, exist_ok=True)
     text = "\n".join([f"* {name}: phase codes loaded at 100 MHz through the logic",
-                      *simulate.includes(env["header"], env["netlist"]), deck_text(name), ".end", ""])
+                      *simulate.includes(env["header"], env["netlist"]),
+                      deck_text(name, window_step_ps=window_step_ps), ".end", ""])
     simulate.run(text, folder, "tran")
     return read_tran(folder / "tran.txt")
+
+
+def step_check(env):
+    """The four-code transient at the windows' step and at half of it: the
+    largest change of any code's phase and gain."""
+    schedule = SCHEDULES["function_short"]
+    readings = []
+    for label, step in (("step", WINDOW_STEP_PS), ("half", WINDOW_STEP_PS / 2)):
+        data = run_tran(env, "function_short", step, pathlib.Path(env["dir"]) / label)
+        readings.append(tran_readings(data, schedule))
+    for index, code in enumerate(schedule):
+        (phases, gains), (fine_phases, fine_gains) = readings
+        print(f"code{code:02d}_phase_change_deg = {abs(float(measure.wrap_deg(phases[index] - fine_phases[index]))):.4f}")
+        print(f"code{code:02d}_gain_change_db = {abs(gains[index] - fine_gains[index]):.4f}")
+    phase, gain = step_changes(*readings)
+    print(f"window_step_ps = {WINDOW_STEP_PS:g}")
+    print(f"phase_change_deg = {phase:.4f}")
+    print(f"gain_change_db = {gain:.4f}")
 
 
 def ac_phases(env, schedule, vddd):
@@ -246,10 +295,14 @@ def ac_phases(env, schedule, vddd):
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in SCHEDULES:
-        raise SystemExit(f"usage: python3 -m pewter_steer.function {{{'|'.join(SCHEDULES)}}}")
-    schedule = SCHEDULES[arguments[0]]
+    modes = (*SCHEDULES, "step_check")
+    if len(arguments) != 1 or arguments[0] not in modes:
+        raise SystemExit(f"usage: python3 -m pewter_steer.function {{{'|'.join(modes)}}}")
     env = simulate.environment("function")
+    if arguments[0] == "step_check":
+        step_check(env)
+        return
+    schedule = SCHEDULES[arguments[0]]
     vddd = float(env["vddd"])
     data = run_tran(env, arguments[0])
     tran = tran_phases(data, schedule)

@@ -109,9 +109,14 @@ def worst(values):
 # Transient figures
 # ------------------------------------------------------------------------------
 def tone_phase_deg(time, signal, frequency, start, stop):
-    """Phase of a tone in a window of the transient, by a least-squares fit of
-    a cosine, a sine and an offset. The window must hold at least two whole
-    periods and be sampled at least 8 times a period."""
+    """Phase of a tone in a window of the transient (see tone_fit)."""
+    return tone_fit(time, signal, frequency, start, stop)[1]
+
+
+def tone_fit(time, signal, frequency, start, stop):
+    """Amplitude and phase in degrees of a tone in a window of the transient,
+    by a least-squares fit of a cosine, a sine and an offset. The window must
+    hold at least two whole periods and be sampled at least 8 times a period."""
     time = _finite(time, "tone time")
     signal = _finite(signal, "tone signal")
     if time.shape != signal.shape:
@@ -130,8 +135,8 @@ def tone_phase_deg(time, signal, frequency, start, stop):
     (a, b, _), *_ = np.linalg.lstsq(basis, v, rcond=None)
     if math.hypot(a, b) == 0:
         raise MeasureError("tone: no tone in the window")
-    # a cos(wt) + b sin(wt) = A cos(wt + phi), with phi = atan2(-b, a)
-    return math.degrees(math.atan2(-b, a))
+    # a cos(wt) + b sin(wt) = A cos(wt + phi), with A = hypot(a, b) and phi = atan2(-b, a)
+    return math.hypot(a, b), math.degrees(math.atan2(-b, a))
 
 
 def settling_time(time, signal, start, tolerance, final_window):

@@ -120,6 +120,15 @@ def test_tone_phase_sees_a_delay_as_lag():
     assert found == pytest.approx(-360 * 24e9 * 10e-12, abs=0.5)
 
 
+def test_tone_fit_amplitude_on_uneven_samples():
+    time, _ = tone(0.0, samples=40)
+    uneven = np.sort(np.random.default_rng(5).choice(time, time.size // 2, replace=False))
+    signal = 0.02 * np.cos(2 * math.pi * 24e9 * uneven + math.radians(40.0)) + 0.3
+    amplitude, phase = measure.tone_fit(uneven, signal, 24e9, uneven[50], uneven[-50])
+    assert amplitude == pytest.approx(0.02, rel=1e-9)
+    assert phase == pytest.approx(40.0, abs=1e-6)
+
+
 def test_tone_phase_refuses_a_short_window():
     time, signal = tone(0.0)
     with pytest.raises(measure.MeasureError):

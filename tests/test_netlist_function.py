@@ -79,6 +79,42 @@ def test_tone_is_on_over_every_window_and_off_between():
     assert level(function.window_ns(0)[0] - 3.0) == 0.0
 
 
+def test_envelope_corners_bound_the_step_inside_every_window():
+    schedule = function.SCHEDULES["function_short"]
+    times = [time for time, _ in function.envelope_points(schedule, 2.0)]
+    for index in range(len(schedule)):
+        start, stop = function.window_ns(index)
+        inside = [time for time in times if start <= time <= stop]
+        assert inside[0] == pytest.approx(start) and inside[-1] == pytest.approx(stop)
+        assert max(np.diff(inside)) <= 2.0e-3 + 1e-12
+
+
+def test_envelope_source_spans_continuation_lines():
+    points = [(0.0, "0"), (1.0, "1"), (1.5, "1"), (2.0, "0")]
+    lines = function.pwl_lines("venv", "envelope", points, per_line=3)
+    assert lines[0].split() == ["venv", "envelope", "0", "pwl("]
+    assert lines[1:] == ["+ 0n 0 1n 1 1.5n 1", "+ 2n 0", "+ )"]
+
+
+def test_transient_deck_carries_the_window_step():
+    text = function.deck_text("function_short", window_step_ps=0.5)
+    assert f"tran 0.5p {function.stop_ns(function.SCHEDULES['function_short']):g}n 0 {function.MAX_STEP_PS:g}p" in text
+    start, stop = function.window_ns(0)
+    assert f"{start + 0.0005:.6g}n 1" in text
+
+
+def test_step_changes_take_the_largest_over_codes():
+    coarse = ([179.0, 10.0, 20.0], [1.00, 2.00, 3.00])
+    fine = ([-179.5, 10.1, 19.0], [1.02, 2.00, 2.90])
+    phase, gain = function.step_changes(coarse, fine)
+    assert phase == pytest.approx(1.5) and gain == pytest.approx(0.10)
+
+
+def test_step_changes_refuse_unequal_runs():
+    with pytest.raises(function.FunctionError):
+        function.step_changes(([1.0], [1.0]), ([1.0, 2.0], [1.0, 2.0]))
+
+
 def test_transient_deck_takes_the_logic_from_the_root(tmp_path):
     text = function.deck_text("function_short", root=tmp_path)
     assert f'sim_args=["{tmp_path}/build/logic/phase_logic_cosim.vvp"]' in text

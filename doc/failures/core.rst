@@ -666,8 +666,30 @@ schematic core at slow_hot the code lies 1.87 deg from its AC phase with the
 capacitors and 1.77 deg with them removed (function_short, signoff sim
 --schematic, run outside CI on commit 6c88b90, the second with a copy of the
 cell), so the capacitors themselves are not the cause, and the difference
-comes with the drawn core. The cause was not found in this revision, and the
-locked row function_corners stands in signoff/pending.
+comes with the drawn core. The cause was not found in that revision, and the
+locked row function_corners stood in signoff/pending.
+
+The cause lay in the function bench and not in the circuit. The bench
+integrated with the trapezoidal rule damped by xmu 0.4, and the simulator's
+own error control chose the steps through the tone. The damping makes the
+error first-order in the step, and the four-code transient at typical lay
+0.4 to 2.5 deg and 0.9 to 1.2 dB from AC, by an amount that follows each
+state's output network. Halving the bench's largest step, from 20 to 10 ps,
+moved no phase by more than 0.014 deg and no gain by more than 0.008 dB,
+because that bound did not set the steps. A step check that does set them,
+with a corner of the tone's envelope every 20 ps and then every 10 ps in the
+reading windows (the simulator lands on each), moved gains by up to 0.155 dB
+and phases by up to 0.137 deg, against 0.05 dB and 0.2 deg. With the undamped
+rule and corners every 4, 2 and 1 ps, code 0000 moved 0.378 deg from 4 to
+2 ps, and no code moved more than 0.090 deg and 0.022 dB from 2 to 1 ps. A
+largest step of 1 and then 0.5 ps over the whole run, undamped, moved code
+0000 by 0.244 deg, and the 0.5 ps run took 510 s against 164 s with the 2 ps
+corners. These are
+runs outside CI of the four-code transient at typical, each deck written by
+an exploration copy of the bench on the tree of commit 276c1ba, extracted
+core. The bench now runs undamped with a corner every 2 ps in each reading
+window, and the step check stands as the project rows function_step_phase
+and function_step_gain at typical.
 
 20. Extraction and drawing slips of the trim capacitors
 ========================================================
