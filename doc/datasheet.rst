@@ -158,7 +158,9 @@ levels from it.
 -----------------------------
 
 The figures below come from the signoff run of commit da8fd8f in a clean
-clone (CI check, 2026-12-21). The core is simulated as extracted from its
+clone (CI check, 2026-12-21), except those of the function benches, which
+come from the CI check of commit 16f0736 (2026-12-22), where every other row
+of the table below printed the same figure at every corner. The core is simulated as extracted from its
 layout (section 7). The filter, the bias block and the logic are schematics,
 with estimated wire loads for the routes outside the core, and the model rows
 compare the Verilog-A model with that circuit. The corners are given in the
@@ -292,7 +294,7 @@ The figures of the rows are listed below (extracted core).
      - 4
      - 4
      - 4
-     - 3 (open)
+     - 4
      - 4
    * - Model phase less transistor phase, RMS (deg)
      - at most 2
@@ -309,17 +311,14 @@ The figures of the rows are listed below (extracted core).
      - -9.3
      - -10.9
 
-The project's own rows were met in the same run, except three that stand
-in signoff/pending. The trim lies at least 6 codes from either end of its
+The project's own rows were met in the same run, except two that stand in
+signoff/pending. The trim lies at least 6 codes from either end of its
 range in all 30 mismatch samples, whose codes run from -4 to 9. The trim
 moves the 90 deg state by 0.081, 0.059 and 0.078 deg a code at typical, slow
 and fast (trim_phase_slope, at most 0.1). VDD less V(IREF) is at least 0.90 V
 (slow). The RMS phase error misses the project's 3.5 deg at four corners
 (rms_phase_error_margin, core design failures, section 18), the worst of the
-30 samples at slow misses the project's 6.5 deg (section 19), and code 1010
-of the four-code transient lies 3.24 deg from its own AC phase at slow_hot,
-0.24 deg over the locked 3 deg (section 19), while it is 1.67 deg from its
-ideal phase.
+30 samples at slow misses the project's 6.5 deg (section 19).
 The oscillation left after a 10 mV input step is at most 5e-5 of the largest
 excursion. The largest terminal-pair voltage of any MOS is 0.91 of its rating
 at the operating points of the 16 states (cold_high) and 0.96 through
@@ -335,11 +334,14 @@ more distinct shares than terms, and it holds within the bench's 1 % at
 every corner ("Behavioural model design failures").
 
 The 16-code transient at typical holds all 16 codes, the worst within
-4.75 deg of its ideal phase and 2.66 deg of its own AC phase. The four-code
-transient holds its codes within 4.34 deg of ideal (slow) at every corner,
-and within 3 deg of AC at every corner but slow_hot, where code 1010 lies
-3.24 deg from it. Both run with 20 mV bursts of the 24 GHz tone
-around each window.
+4.29 deg of its ideal phase (code 0001) and 0.15 deg of its own AC phase
+(code 1000). The four-code transient holds its codes within 5.65 deg of
+ideal (code 1010, slow) and 0.46 deg of AC (code 0101, slow_hot) at every
+corner. Both run with 20 mV bursts of the 24 GHz tone around each window,
+and with a corner of the tone's envelope every 2 ps in each reading window,
+where the simulator lands. Halving that step moves no code of the four-code
+transient at typical by more than 0.090 deg and 0.022 dB (function_step,
+project rows function_step_phase and function_step_gain).
 
 Over the 30 fixed-seed mismatch samples, each with its own trim, the RMS
 phase error reaches 5.16 deg at typical and 8.13 deg at slow, both in sample
@@ -863,8 +865,8 @@ Every row of the specification is a row of signoff/phase_shifter.toml, judged
 by `signoff run` at the five corners of section 4, with the core extracted
 from its layout. signoff/core.toml judges the drawn core alone (section 7).
 `make test` runs both configurations side by side. The CI check of commit
-da8fd8f took 1449 s of wall time on 8 cores, inside the specification's aim of
-30 minutes, and 148.0 CPU-minutes of user time (1.9 of system) for the whole
+16f0736 took 1126 s of wall time on 8 cores, inside the specification's aim of
+30 minutes, and 97.5 CPU-minutes of user time (1.3 of system) for the whole
 of CI, the build and the tests included. It ends in SIGNOFF PASS for the core
 and SIGNOFF OPEN for the macro, whose failing rows all stand in
 signoff/pending. The benches are listed below.

@@ -367,6 +367,11 @@ that order.
      - closed
      - function_short reads the control lines back in every window; the
        planted crossing of steer[0] and steer[1] is aimed at its typical run
+   * - Function step
+     - closed, extracted
+     - envelope corners every 2 ps in the reading windows, undamped; halving
+       them moves codes by 0.090 deg and 0.022 dB at most (typical); code
+       1010 at slow_hot 0.19 deg from AC (CI check of commit 16f0736)
    * - R5
      - closed
      - signoff/core.toml (kind analog) passes DRC, LVS and extraction of the

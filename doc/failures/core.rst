@@ -459,6 +459,7 @@ refuses a stack record up to TopMetal1 unless its TopVia1 is recorded apart
 
 LVS and DRC caught the drawing slips of the redraw, each mended in the
 script.
+
 - The row 1 emitter jogs ended short of the emitter's via pad, so four quad
   halves had open emitters and left a Metal4 notch (M4.b).
 - Two via arrays overlapped on the same bus (V2.a, V2.b).
@@ -689,7 +690,10 @@ runs outside CI of the four-code transient at typical, each deck written by
 an exploration copy of the bench on the tree of commit 276c1ba, extracted
 core. The bench now runs undamped with a corner every 2 ps in each reading
 window, and the step check stands as the project rows function_step_phase
-and function_step_gain at typical.
+and function_step_gain at typical. In the CI check of commit 16f0736 the
+four-code transient holds every code within 0.46 deg of its AC phase at the
+five corners, code 1010 at slow_hot within 0.19 deg, and function_corners
+holds; the step check gives 0.090 deg and 0.022 dB.
 
 20. Extraction and drawing slips of the trim capacitors
 ========================================================
