@@ -194,19 +194,19 @@ def tran_readings(data, schedule):
     return phases, gains
 
 
-def tran_phases(data, schedule):
-    return tran_readings(data, schedule)[0]
-
-
-def step_changes(coarse, fine):
-    """Largest change of phase (deg) and of gain (dB) over the codes between
-    two runs' readings, each a (phases, gains) pair."""
+def code_changes(coarse, fine):
+    """Change of each code's phase (deg) and gain (dB) between two runs'
+    readings, each a (phases, gains) pair."""
     (phases, gains), (fine_phases, fine_gains) = coarse, fine
     if not len(phases) == len(gains) == len(fine_phases) == len(fine_gains) > 0:
         raise FunctionError("the two runs' readings differ in length")
-    phase = max(abs(float(measure.wrap_deg(a - b))) for a, b in zip(phases, fine_phases))
-    gain = max(abs(a - b) for a, b in zip(gains, fine_gains))
-    return phase, gain
+    return [(abs(float(measure.wrap_deg(phase - fine_phase))), abs(gain - fine_gain))
+            for phase, gain, fine_phase, fine_gain in zip(phases, gains, fine_phases, fine_gains)]
+
+
+def largest(changes):
+    """Largest phase and largest gain change over the codes."""
+    return tuple(max(column) for column in zip(*changes))
 
 
 def applied_codes(data, schedule, vddd):
@@ -267,11 +267,11 @@ def step_check(env):
     for label, step in (("step", WINDOW_STEP_PS), ("half", WINDOW_STEP_PS / 2)):
         data = run_tran(env, "function_short", step, pathlib.Path(env["dir"]) / label)
         readings.append(tran_readings(data, schedule))
-    for index, code in enumerate(schedule):
-        (phases, gains), (fine_phases, fine_gains) = readings
-        print(f"code{code:02d}_phase_change_deg = {abs(float(measure.wrap_deg(phases[index] - fine_phases[index]))):.4f}")
-        print(f"code{code:02d}_gain_change_db = {abs(gains[index] - fine_gains[index]):.4f}")
-    phase, gain = step_changes(*readings)
+    changes = code_changes(*readings)
+    for code, (phase, gain) in zip(schedule, changes):
+        print(f"code{code:02d}_phase_change_deg = {phase:.4f}")
+        print(f"code{code:02d}_gain_change_db = {gain:.4f}")
+    phase, gain = largest(changes)
     print(f"window_step_ps = {WINDOW_STEP_PS:g}")
     print(f"phase_change_deg = {phase:.4f}")
     print(f"gain_change_db = {gain:.4f}")
@@ -305,7 +305,7 @@ def main(arguments):
     schedule = SCHEDULES[arguments[0]]
     vddd = float(env["vddd"])
     data = run_tran(env, arguments[0])
-    tran = tran_phases(data, schedule)
+    tran, _ = tran_readings(data, schedule)
     applied = applied_codes(data, schedule, vddd)
     ac = ac_phases(env, schedule, vddd)
     rows = judge(schedule, tran, ac, applied)

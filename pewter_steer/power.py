@@ -92,6 +92,11 @@ def logic_sources():
         "load": simulate.pwl(load),
     }
     sources |= {f"code{bit}": f"{{{(CODE >> bit) & 1}*vddd}}" for bit in reversed(range(4))}
+    return driven(sources)
+
+
+def driven(sources):
+    """A voltage source for each input, {name: value}, through SOURCE_OHM."""
     lines = []
     for name, value in sources.items():
         lines += [f"v{name:<7} {name + '_s':<8} 0  {value}", f"r{name:<7} {name + '_s':<8} {name:<7}  {SOURCE_OHM}"]
@@ -137,11 +142,7 @@ def deck_text():
         "",
         "* Static trim, no RF input",
         *(f"v{name:<7} {name:<7} 0  {{{level}*vddd}}" for name, level in trim.items()),
-        "rsrcp    rfin_p   0  50",
-        "rsrcn    rfin_n   0  50",
-        simulate.TOP,
-        "cloadp   rfout_p  0  50f",
-        "cloadn   rfout_n  0  50f",
+        *simulate.TOP_UNDRIVEN,
         "",
         ".control",
         "save " + " ".join(vectors),

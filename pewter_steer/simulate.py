@@ -21,6 +21,10 @@ ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\
 
 TOP = ("xdut vdd vddd 0 rfin_p rfin_n rfout_p rfout_n iref pd steer0 steer1 steer2 "
        "sign_i sign_q trim0 trim1 trim2 trim3 trim4 phase_shifter")
+# The top level with its inputs terminated in the 100 ohm source and no RF
+# drive, and 50 fF on each output
+TOP_UNDRIVEN = ("rsrcp    rfin_p   0  50", "rsrcn    rfin_n   0  50", TOP,
+                "cloadp   rfout_p  0  50f", "cloadn   rfout_n  0  50f")
 
 
 class SimulationError(RuntimeError):

@@ -33,13 +33,7 @@ AFTER_RELEASE_NS = 200.0       # run on after the release
 EDGE_NS = 0.05
 CLOCK_NS = 10.0
 CLOCK_CYCLES = 6               # after the supplies are up; the code loads on the third
-SOURCE_OHM = 100
 MAX_STEP_NS = 2.0             # 0.5 ns moved no figure by over 3 mV at typical
-# Logic cells of the top level and of the code logic, as the kit names them
-CELLS = ("qaf", "core", "gilbert_vga", "dac", "bias", "wires",
-         "sg13g2_nor2b_2", "sg13g2_nor2_2", "sg13g2_buf_2", "sg13g2_inv_2", "sg13g2_inv_1",
-         "sg13g2_a21oi_1", "sg13g2_buf_1", "sg13g2_dfrbpq_1", "sg13g2_lgcp_1", "sg13g2_mux2_1",
-         "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_or2_1", "sg13g2_xnor2_1", "sg13g2_xor2_1")
 ACT = "xdut.xbias.act"
 
 
@@ -135,20 +129,13 @@ def deck_text(name, header, cells, vdd, vddd, found, root=simulate.ROOT):
         f"virefs   irefs    0  {ramp(sequence.vdd, '{vdd}')}",
         f"iiref    irefs    iref  {ramp(sequence.vdd, '100u')}",
         "",
-        f"* PD and the logic inputs through {SOURCE_OHM} ohm, from drivers on VDDD",
-    ]
-    for port, value in inputs.items():
-        lines += [f"v{port:<7} {port + '_s':<8} 0  {value}", f"r{port:<7} {port + '_s':<8} {port:<7}  {SOURCE_OHM}"]
-    lines += [
+        f"* PD and the logic inputs through {power.SOURCE_OHM} ohm, from drivers on VDDD",
+        *power.driven(inputs),
         f"xlogic   {' '.join(power.LOGIC_PORTS)} vddd 0 phase_logic",
         "",
         "* Trim code 0, no RF input, 50 fF loads",
         *(f"v{line:<7} {line:<7} 0  {follow if level else '0'}" for line, level in codes.trim_levels(0).items()),
-        "rsrcp    rfin_p   0  50",
-        "rsrcn    rfin_n   0  50",
-        simulate.TOP,
-        "cloadp   rfout_p  0  50f",
-        "cloadn   rfout_n  0  50f",
+        *simulate.TOP_UNDRIVEN,
         "",
         ".control",
         "save " + " ".join(vectors),

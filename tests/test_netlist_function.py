@@ -106,13 +106,13 @@ def test_transient_deck_carries_the_window_step():
 def test_step_changes_take_the_largest_over_codes():
     coarse = ([179.0, 10.0, 20.0], [1.00, 2.00, 3.00])
     fine = ([-179.5, 10.1, 19.0], [1.02, 2.00, 2.90])
-    phase, gain = function.step_changes(coarse, fine)
+    phase, gain = function.largest(function.code_changes(coarse, fine))
     assert phase == pytest.approx(1.5) and gain == pytest.approx(0.10)
 
 
 def test_step_changes_refuse_unequal_runs():
     with pytest.raises(function.FunctionError):
-        function.step_changes(([1.0], [1.0]), ([1.0, 2.0], [1.0, 2.0]))
+        function.code_changes(([1.0], [1.0]), ([1.0, 2.0], [1.0, 2.0]))
 
 
 def test_transient_deck_takes_the_logic_from_the_root(tmp_path):
