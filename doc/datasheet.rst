@@ -686,7 +686,10 @@ layout/plot.py.
 
 signoff/core.toml judges the drawn core alone: DRC in the kit's deck, LVS of
 the core and of both blocks, Magic's extraction, and the share of each DAC
-steering group in the two tails (core_dac bench). The benches of the macro
+steering group in the two tails (core_dac bench). The kit's deck judges the
+latch-up rule LU.b shape by shape, passing a shape when any part of it lies
+within 20 um of a substrate tie; tests/test_layout_core.py asks it of every
+part of N+ Activ in the core and in both blocks, and finds none further. The benches of the macro
 simulate Magic's extraction of the core with the fingers of each device
 joined into the device of the schematic and the shorted dummies left out,
 with every extracted capacitor kept (pewter_steer.merge). The junction areas
@@ -739,11 +742,14 @@ The matching of the drawn parts is given in the following table.
        of group 1 and 3 plus 4 of the two group 0 subgroups (6 and 8 units).
        The upper row is the lower one turned by 180 degrees about the array
        centre, so every group and both subgroups have their centroid there.
-       The two subgroup drains join only at the group 0 switches
+       The two subgroup drains join only at the group 0 switches. A
+       substrate tie 0.3 um wide runs the length of every gap between two
+       columns, so each unit has the same tie along either side
    * - Steering switches
      - The I-side pairs left of the axis and the Q-side pairs their mirror
        image on the right. Each strip is widened over the third of its length
-       where it leaves the device
+       where it leaves the device. Substrate ties stand on the centre line,
+       between the groups and past the outer group on either side
    * - Sign quads
      - Each device is two Nx=2 halves in two rows, q1 q3 q4 q2 over q2 q4 q3
        q1, so the two halves of every device sit point-symmetric about the

@@ -195,6 +195,19 @@ DAC_STRIP_EXIT = 0.40                # exit third and on to the bus
 DAC_STRIP_MIDDLE = 0.30              # middle third
 DAC_STRIP_STAGGER = 0.15             # middle part to the neighbour's exit part
 
+# Substrate ties inside the array and beside the steering pairs. Each unit is
+# 30 um long, so a tie at its source end alone leaves its drain end 31 um from
+# a tie, and the upper steering devices end 26 um above the row of ties under
+# the switch buses, against 20 um for every part of N+ Activ in the latch-up
+# rule LU.b. A ptap1 0.3 um wide (Cnt.c around one column of contacts) stands
+# in each gap between two columns of units, 0.21 um from either unit's Activ
+# (Act.b): its pSD, 0.03 um over it (pSD.c1), then keeps 0.18 um from the N+
+# Activ (pSD.d) and 0.52 um from the thick-oxide gates (pSD.j1, 0.40 um).
+# Every unit so has a tie along either side, the same for all of them.
+DAC_TIE_WIDTH = 0.3
+DAC_TIE_X = DAC_UNIT_WIDTH + 0.21    # a gap's tie from the unit on its left
+DAC_SWITCH_TIE_OUTSIDE = 0.7         # outer tie past the tail bus's end
+
 
 def dac_row_nets():
     """Nets of the lower row's 40 active units, left to right. Each column
@@ -447,6 +460,16 @@ def draw_dac(d, labels):
         d.place(cell, tie, -half, y)
     d.box(cell, "ThickGateOx", -edge + 0.1, tie_bottom[0] - 0.3, edge - 0.1, tie_top[1] + 0.3)
 
+    # a tie in each gap between two columns of the active rows, taken on
+    # Metal1 over the gate line to the vss bar at the unit's source end
+    gap_tie = d.device("ptap1", w=f"{DAC_TIE_WIDTH}u", l=f"{DAC_UNIT_HEIGHT}u")
+    for x in origins[:-1]:
+        centre = x + DAC_TIE_X + DAC_TIE_WIDTH / 2
+        d.place(cell, gap_tie, x + DAC_TIE_X, row_low)
+        dac_strip(d, cell, centre, vss_low[1] - 0.1, row_low + 0.3)
+        d.place(cell, gap_tie, x + DAC_TIE_X, row_high)
+        dac_strip(d, cell, centre, row_high + DAC_UNIT_HEIGHT - 0.3, vss_high[0] + 0.1)
+
     rail = db.DBox(-edge, 0.0, edge, 10.0)
     d.box(cell, "Metal3", rail.left, rail.bottom, rail.right, rail.top)
     dac_via_bar(d, cell, "Metal1", "Metal3", -half, half, sum(tie_bottom) / 2)
@@ -536,6 +559,22 @@ def draw_dac(d, labels):
         d.carries(cell, tail_name, "tail bus", "Metal3", bus.width(), DAC_CURRENT["tail"])
         if labels:
             d.label(cell, "Metal1.text", tail_name, side * (inner + reach) / 2, tail + 0.6)
+
+    # Ties beside the steering pairs, from the lower devices' bottom to the
+    # top of the tallest upper device: one on the centre line, one in each
+    # gap between two groups (past the gate line's poly) and one past the
+    # tail bus's end on either side, each taken down on Metal1 to the row of
+    # ties under the switch buses, through the gaps between those buses
+    top_device = lower + DAC_RUNG + 2 * max(switch[3] for switch in DAC_SWITCHES)
+    switch_tie = d.device("ptap1", w=f"{DAC_TIE_WIDTH}u", l=f"{top_device - lower:.2f}u")
+    groups = sorted(DAC_SWITCHES, key=lambda switch: switch[4])
+    ends = [switch[4] + DAC_FINGER_PITCH * switch[2] + 0.3 for switch in groups]
+    centres = [(end + 1.15 + after[4]) / 2 for end, after in zip(ends, groups[1:])]
+    centres = [0.0] + [side * x for x in (*centres, reach + DAC_SWITCH_TIE_OUTSIDE) for side in (-1, 1)]
+    for x in centres:
+        x = round(x / 0.005) * 0.005
+        d.place(cell, switch_tie, x - DAC_TIE_WIDTH / 2, lower)
+        dac_strip(d, cell, x, tie_top[1] - 0.1, lower + 0.3)
 
     if labels:
         d.label(cell, "Metal1.text", "vss", 0.0, sum(tie_bottom) / 2)

@@ -2,6 +2,9 @@
 # test_layout_core.py   the drawn core's currents, routes and bus flow
 # ==============================================================================
 import importlib.util
+import json
+import math
+import os
 import pathlib
 import sys
 
@@ -98,3 +101,58 @@ def test_a_stack_to_topmetal1_records_its_topvia1_apart(core):
     drawer.carries_via(cell, "vcf", "feed", "Metal3", "Metal5", 4, 1.0)
     drawer.carries_via(cell, "vcf", "feed, TopVia1", "Metal5", "TopMetal1", 1, 1.0)
     assert [record["layer"] for record in drawer.currents] == ["Metal3-Metal5", "Metal5-TopMetal1"]
+
+
+# ------------------------------------------------------------------------------
+# Latch-up rule LU.b, part by part
+# ------------------------------------------------------------------------------
+# The kit's DRC deck flags an N+ Activ shape only when no part of it comes
+# within the rule's reach of a tie, so a 30 um device tied at one end passes
+# there. This check asks it of every part of the shape, as the rule reads.
+RULES = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+         / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+
+
+def latchup_reach():
+    """The rule's distance in um, from the kit's rule values."""
+    return float(json.loads(RULES.read_text())["drc_rules"]["LU_b"])
+
+
+def parts_out_of_reach(core, layout, cell, reach):
+    """Merged parts of N+ Activ in the p-well that lie further than reach
+    from every p+ substrate tie, grown in 0.5 um octagon steps as the kit's
+    deck grows them."""
+    def region(layer, datatype=0):
+        index = layout.find_layer(layer, datatype)
+        return core.db.Region() if index is None else core.db.Region(cell.begin_shapes_rec(index))
+
+    activ, psd = region(1), region(14)
+    pwell = core.db.Region(cell.bbox()) - region(31) - region(46, 21)
+    n_activ = (activ - psd - region(7, 21)) & pwell
+    grown = (activ & psd) & pwell
+    for _ in range(int(math.ceil(reach / 0.5))):
+        grown = grown.sized(core.um(0.5), 2)
+    return (n_activ - grown).merged()
+
+
+def test_a_long_device_tied_at_one_end_is_caught(core):
+    drawer = core.Drawer()
+    cell = drawer.cell("probe")
+    drawer.box(cell, "Activ", 0, 0, 1.7, 30)
+    drawer.box(cell, "Activ", 0, -1.5, 1.7, -0.7)
+    drawer.box(cell, "pSD", -0.03, -1.53, 1.73, -0.67)
+    far = parts_out_of_reach(core, drawer.layout, cell, latchup_reach())
+    assert far.count() == 1
+    assert far.bbox().bottom >= core.um(19.3)
+    drawer.box(cell, "Activ", 0, 30.7, 1.7, 31.5)
+    drawer.box(cell, "pSD", -0.03, 30.67, 1.73, 31.53)
+    assert parts_out_of_reach(core, drawer.layout, cell, latchup_reach()).is_empty()
+
+
+@pytest.mark.parametrize("block", ["dac", "gilbert_vga", "core"])
+def test_every_part_of_n_activ_within_latchup_reach_of_a_tie(core, block):
+    drawer = core.Drawer()
+    cell = core.draw_core(drawer) if block == "core" else core.BLOCKS[block](drawer, labels=False)[0]
+    far = parts_out_of_reach(core, drawer.layout, cell, latchup_reach())
+    places = [f"({box.left * 0.001:.2f}, {box.bottom * 0.001:.2f})" for box in (part.bbox() for part in far.each())]
+    assert places == []
