@@ -195,14 +195,15 @@ DAC_STRIP_EXIT = 0.40                # exit third and on to the bus
 DAC_STRIP_MIDDLE = 0.30              # middle third
 DAC_STRIP_STAGGER = 0.15             # middle part to the neighbour's exit part
 
-# Substrate ties inside the array and beside the steering pairs. Each unit is
-# 30 um long, so a tie at its source end alone leaves its drain end 31 um from
-# a tie, and the upper steering devices end 26 um above the row of ties under
-# the switch buses, against 20 um for every part of N+ Activ in the latch-up
-# rule LU.b. A ptap1 0.3 um wide (Cnt.c around one column of contacts) stands
-# in each gap between two columns of units, 0.21 um from either unit's Activ
-# (Act.b): its pSD, 0.03 um over it (pSD.c1), then keeps 0.18 um from the N+
-# Activ (pSD.d) and 0.52 um from the thick-oxide gates (pSD.j1, 0.40 um).
+# Substrate ties inside the array and beside the steering pairs. The latch-up
+# rule LU.b allows 20 um from every part of N+ Activ to a tie. A unit is 30 um
+# long, so the ties at the vss bars of its source end cannot reach its drain
+# end, and the upper steering devices end 26 um above the row of ties under
+# the switch buses. A ptap1 0.3 um wide (Cnt.c around one column of
+# contacts) stands in each gap between two columns of units, 0.21 um from
+# either unit's Activ (Act.b): its pSD, 0.03 um over it (pSD.c1), then keeps
+# 0.18 um from the N+ Activ (pSD.d) and 0.52 um from the thick-oxide gates
+# (pSD.j1, 0.40 um).
 # Every unit so has a tie along either side, the same for all of them.
 DAC_TIE_WIDTH = 0.3
 DAC_TIE_X = DAC_UNIT_WIDTH + 0.21    # a gap's tie from the unit on its left
