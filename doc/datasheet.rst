@@ -157,10 +157,8 @@ levels from it.
 4. Electrical characteristics
 -----------------------------
 
-The figures below come from the signoff run of commit da8fd8f in a clean
-clone (CI check, 2026-12-21), except those of the function benches, which
-come from the CI check of commit 16f0736 (2026-12-22), where every other row
-of the table below printed the same figure at every corner. The core is simulated as extracted from its
+The figures below come from the signoff run of commit a3224dc in a clean
+clone (CI check, 2026-12-24). The core is simulated as extracted from its
 layout (section 7). The filter, the bias block and the logic are schematics,
 with estimated wire loads for the routes outside the core, and the model rows
 compare the Verilog-A model with that circuit. The corners are given in the
@@ -256,11 +254,11 @@ The figures of the rows are listed below (extracted core).
      - 0.96
    * - Wake-up, both tails within 2 % (ns)
      - at most 50
-     - 16.8
+     - 16.9
      - 21.1
      - 17.7
      - 20.0
-     - 16.0
+     - 16.1
    * - Power-down current, VDD and VDDD, logic clocked (uA)
      - at most 5
      - 1.33
@@ -340,7 +338,7 @@ ideal (code 1010, slow) and 0.46 deg of AC (code 0101, slow_hot) at every
 corner. Both run with 20 mV bursts of the 24 GHz tone around each window,
 and with a corner of the tone's envelope every 2 ps in each reading window,
 where the simulator lands. Halving that step moves no code of the four-code
-transient at typical by more than 0.090 deg and 0.022 dB (function_step,
+transient at typical by more than 0.093 deg and 0.021 dB (function_step,
 project rows function_step_phase and function_step_gain).
 
 Over the 30 fixed-seed mismatch samples, each with its own trim, the RMS
@@ -371,7 +369,7 @@ its -7.88 deg (core design failures, section 19).
 The input P1dB stretch goal is missed by about 6 to 8 dB, because the lower
 pairs are degenerated for the gain law and not for linearity. The core
 compresses by 1 dB at about 0.2 V of differential peak drive at its follower
-bases at full share (model bench, input_limit_v 0.285 V at typical), and the
+bases at full share (model bench, input_limit_v 0.282 V at typical), and the
 model's limit moves with the cell's share as the
 tone runs at full and half share show.
 
@@ -396,7 +394,7 @@ every state holds it (code 1011 at +9.19 deg at fast is the worst).
      - 0.00
      - -4.49
      - -3.22
-     - 1.19
+     - 1.20
      - 2.79
      - -2.97
      - -3.38
@@ -418,10 +416,10 @@ every state holds it (code 1011 at +9.19 deg at fast is the worst).
      - 6.61
      - -2.41
      - -2.93
-     - 0.36
+     - 0.35
    * - slow_hot
      - 0.00
-     - -4.80
+     - -4.79
      - -0.09
      - 8.72
      - 7.76
@@ -628,7 +626,7 @@ block bench on the schematic and the states bench on the extracted core,
 all run outside CI: `python3 benches/blocks/trim_phase.py CORNER` on commit
 a7e390a, `signoff sim` on the drawing of commit 0210251 with the filter
 above resonance before its re-centring (a working tree, not committed), and
-`signoff sim` on commit 8ee9c91, and the CI check of commit da8fd8f.
+`signoff sim` on commit 8ee9c91, and the CI check of commit a3224dc.
 
 .. list-table::
    :header-rows: 1
@@ -655,7 +653,7 @@ above resonance before its re-centring (a working tree, not committed), and
      - 0.054
      - 0.074
    * - States bench, extracted, capacitors in pieces (as built, CI check of
-       commit da8fd8f)
+       commit a3224dc)
      - 0.081
      - 0.059
      - 0.078
@@ -871,9 +869,14 @@ Every row of the specification is a row of signoff/phase_shifter.toml, judged
 by `signoff run` at the five corners of section 4, with the core extracted
 from its layout. signoff/core.toml judges the drawn core alone (section 7).
 `make test` runs both configurations side by side. The CI check of commit
-16f0736 took 1126 s of wall time on 8 cores, inside the specification's aim of
-30 minutes, and 97.5 CPU-minutes of user time (1.3 of system) for the whole
-of CI, the build and the tests included. It ends in SIGNOFF PASS for the core
+a3224dc took 1778 s of wall time on 8 cores, inside the specification's aim of
+30 minutes by 22 s, and 161.9 CPU-minutes of user time (2.0 of system) for
+the whole of CI, the build and the tests included. The CI check of commit
+16f0736 took 1126 s and 97.5 CPU-minutes, also on 8 cores. The power bench
+at slow took 226 s on the extracted netlist of a3224dc and 232 s on that of
+16f0736's drawing, run side by side outside CI (signoff sim), so the
+difference does not come from the netlist; its cause was not looked into
+further. It ends in SIGNOFF PASS for the core
 and SIGNOFF OPEN for the macro, whose failing rows all stand in
 signoff/pending. The benches are listed below.
 

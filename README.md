@@ -24,7 +24,7 @@ devices.
 
 ## Results
 
-Results of the signoff run of commit 16f0736 in a clean clone beside the shared files (CI check, 2026-12-22, 1126 s of wall time on 8 cores and 97.5 CPU-minutes of user time for the whole of CI). The core (both VGAs, the loads and the DAC) is simulated as extracted from its layout; the filter, bias block and logic are schematics with estimated wire loads for the routes outside the core. Worst is the worst value over the five corners (typical, slow, fast, slow_hot and cold_high), or over the 30 fixed-seed mismatch samples at typical and at slow where the row says so. signoff/core.toml ends in SIGNOFF PASS and signoff/phase_shifter.toml in SIGNOFF OPEN: two project rows fail, and both stand in signoff/pending.
+Results of the signoff run of commit a3224dc in a clean clone beside the shared files (CI check, 2026-12-24, 1778 s of wall time on 8 cores and 161.9 CPU-minutes of user time for the whole of CI). The core (both VGAs, the loads and the DAC) is simulated as extracted from its layout; the filter, bias block and logic are schematics with estimated wire loads for the routes outside the core. Worst is the worst value over the five corners (typical, slow, fast, slow_hot and cold_high), or over the 30 fixed-seed mismatch samples at typical and at slow where the row says so. signoff/core.toml ends in SIGNOFF PASS and signoff/phase_shifter.toml in SIGNOFF OPEN: two project rows fail, and both stand in signoff/pending.
 
 | Row of the specification | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ Results of the signoff run of commit 16f0736 in a clean clone beside the shared 
 | Logic bench failures, codes checked, unknowns after reset | 0, 16, 0 | 0, 16, 0 | no corner | met |
 | Stock flow setup and hold slack, route violations | 0 ns, 0 ns, 0 | 6.63 ns, 0.088 ns, 0 | slow and fast library corners | met |
 
-The project's own rows in the same run: the trim lies 6 codes or more from either end of its range in every sample, and moves the 90 deg state by 0.081, 0.059 and 0.078 deg a code at typical, slow and fast against the project's 0.1 (the phase-neutral trim, datasheet section 6); VDD less V(IREF) is 0.90 V or more, the ringing after a small input step is 5e-5 or less of the response, the largest terminal-pair voltage of any MOS is 0.96 of its rating (the bias block's copy pair at cold_high, after release), and the model's input P1dB lies 0.18 dB from a transistor tone sweep in state 0010. Halving the step in the function benches' reading windows moves no code by more than 0.090 deg and 0.022 dB (function_step at typical). With both supplies rising from zero, PD held high and released 1 us after both are in range (datasheet, section 5), no conducting npn13G2 sees more than 1.377 V collector-emitter (cold_high, start-up bench); a release 50 ns after 100 ns ramps reaches 2.02 V, printed to show why the sequence is stated. Two project rows are missed: the RMS phase error at every corner against 3.5 deg (4.79 deg at slow_hot, after three recorded attempts, design review R19) and the worst mismatch sample at slow against 6.5 deg (8.13 deg, sample 4, where the followers' mismatch alone moves the 90 deg state by about 6 deg). The drawn core passes signoff/core.toml: zero DRC errors in the kit's deck, LVS of the core and its two blocks, extraction, and each DAC steering group's share of the tails within 0.22 of a unit at every corner. pytest finds every part of N+ Activ in the core and its blocks within the 20 um of the latch-up rule LU.b of a substrate tie, which the kit's deck asks only of each shape as a whole. The core measures 248 x 355 um (88,150 um2). Its route and current-density tables are generated from the drawing (datasheet, section 7), and every wire and via carries the largest current of any state at 105 C within the kit's figure. The mismatch contributions of each device group are tabulated in "Mismatch contributors" (make contributors). `signoff/pending` lists what is still open, and CI prints that list: the stretch P1dB row, the printed early-release row of the start-up bench, the two project rows above, and the part of design review R18 that area cannot mend under the kit's mismatch model of npn13G2. The corner crossings, run outside CI on the extracted core of commit bafa01f, before the core's RF redraw, are recorded in "Corner crossings".
+The project's own rows in the same run: the trim lies 6 codes or more from either end of its range in every sample, and moves the 90 deg state by 0.081, 0.059 and 0.078 deg a code at typical, slow and fast against the project's 0.1 (the phase-neutral trim, datasheet section 6); VDD less V(IREF) is 0.90 V or more, the ringing after a small input step is 5e-5 or less of the response, the largest terminal-pair voltage of any MOS is 0.96 of its rating (the bias block's copy pair at cold_high, after release), and the model's input P1dB lies 0.18 dB from a transistor tone sweep in state 0010. Halving the step in the function benches' reading windows moves no code by more than 0.093 deg and 0.021 dB (function_step at typical). With both supplies rising from zero, PD held high and released 1 us after both are in range (datasheet, section 5), no conducting npn13G2 sees more than 1.377 V collector-emitter (cold_high, start-up bench); a release 50 ns after 100 ns ramps reaches 2.02 V, printed to show why the sequence is stated. Two project rows are missed: the RMS phase error at every corner against 3.5 deg (4.79 deg at slow_hot, after three recorded attempts, design review R19) and the worst mismatch sample at slow against 6.5 deg (8.13 deg, sample 4, where the followers' mismatch alone moves the 90 deg state by about 6 deg). The drawn core passes signoff/core.toml: zero DRC errors in the kit's deck, LVS of the core and its two blocks, extraction, and each DAC steering group's share of the tails within 0.22 of a unit at every corner. pytest finds every part of N+ Activ in the core and its blocks within the 20 um of the latch-up rule LU.b of a substrate tie, which the kit's deck asks only of each shape as a whole. The core measures 248 x 355 um (88,150 um2). Its route and current-density tables are generated from the drawing (datasheet, section 7), and every wire and via carries the largest current of any state at 105 C within the kit's figure. The mismatch contributions of each device group are tabulated in "Mismatch contributors" (make contributors). `signoff/pending` lists what is still open, and CI prints that list: the stretch P1dB row, the printed early-release row of the start-up bench, the two project rows above, and the part of design review R18 that area cannot mend under the kit's mismatch model of npn13G2. The corner crossings, run outside CI on the extracted core of commit bafa01f, before the core's RF redraw, are recorded in "Corner crossings".
 
 ## Setting up and running
 
