@@ -169,6 +169,7 @@ DAC_SWITCHES = [
 DAC_FINGER_PITCH = 0.51              # nmos PCell finger pitch
 DAC_RUNG = 1.6                       # lower device top to upper device bottom
 DAC_STEER_LEVEL = {0: 2.0, 1: 5.0, 2: 8.0}  # steer lines over the lower device's bottom
+DAC_GATE_BUS_PAST = 1.15             # gate bus poly past a pair's outer edge
 
 # vss straps on Metal3 over the array (centre, width)
 DAC_STRAPS = [(0.0, 3.0), (17.75, 2.5), (30.75, 2.5), (42.75, 2.5), (48.75, 2.5)]
@@ -267,6 +268,12 @@ def dac_tied_gate(d, cell, x, edge, direction):
     return centre
 
 
+def dac_switch_outer(switch):
+    """Distance of a steering pair's outer edge from the centre line."""
+    _, _, fingers, _, inner, _ = switch
+    return inner + DAC_FINGER_PITCH * fingers + 0.3
+
+
 def dac_switch_strip(d, cell, x, bottom, length, down, reach):
     """One source or drain strip of a steering device, leaving it downwards
     (down) or upwards and running on to reach. Returns the width of each
@@ -291,7 +298,7 @@ def dac_switch_pair(d, cell, side, switch, bus_top, lower, tail, nets, current):
     Returns the gate line's x and the strips (x, mA) that meet the drain
     bus and the tail bus."""
     group, width, fingers, finger_width, inner, _ = switch
-    outer = inner + DAC_FINGER_PITCH * fingers + 0.3
+    outer = dac_switch_outer(switch)
     upper = lower + finger_width + DAC_RUNG
     rung = (lower + finger_width + 0.3, upper - 0.3)
 
@@ -334,7 +341,7 @@ def dac_switch_pair(d, cell, side, switch, bus_top, lower, tail, nets, current):
         for index in range(fingers):
             near = outer - 0.34 - DAC_FINGER_PITCH * index
             d.box(cell, "GatPoly", x(near), edge, x(near - 0.13), (y1 + y2) / 2)
-        d.box(cell, "GatPoly", x(outer + 1.15), y1, x(inner + 0.34), y2)
+        d.box(cell, "GatPoly", x(outer + DAC_GATE_BUS_PAST), y1, x(inner + 0.34), y2)
         d.via(cell, "GatPoly", "Metal1", gate, (y1 + y2) / 2)
         d.via(cell, "Metal1", "Metal2", gate, (y1 + y2) / 2)
     d.box(cell, "Metal2", gate - 0.25, sum(buses[0][1:]) / 2, gate + 0.25, sum(buses[1][1:]) / 2)
@@ -497,16 +504,16 @@ def draw_dac(d, labels):
     # --------------------------------------------------------------------------
     # Steering switches, I side on the left, Q side mirrored on the right
     # --------------------------------------------------------------------------
-    reach = max(switch[4] + DAC_FINGER_PITCH * switch[2] + 0.3 for switch in DAC_SWITCHES) + 1.2
+    reach = max(dac_switch_outer(switch) for switch in DAC_SWITCHES) + 1.2
     inner = min(switch[4] for switch in DAC_SWITCHES)
     ports = {"vss": ("Metal3", rail), "ndac": ("Metal2", ndac)}
     for side, tail_name, steer_name in ((-1, "tail_i", "steer"), (+1, "tail_q", "steerb")):
         tail_strips = []
         for switch in DAC_SWITCHES:
-            group, _, fingers, _, near, risers = switch
+            group, _, _, _, near, risers = switch
             net = f"g{group}"
             current = DAC_CURRENT[net]
-            far = near + DAC_FINGER_PITCH * fingers + 0.3
+            far = dac_switch_outer(switch)
             d.box(cell, "Metal1", side * near, switch_bus[0], side * far, switch_bus[1])
             d.box(cell, "Metal3", side * near, switch_bus[0], side * far, switch_bus[1])
             spans = dac_via_bar(d, cell, "Metal1", "Metal3", side * near, side * far, sum(switch_bus) / 2)
@@ -569,8 +576,8 @@ def draw_dac(d, labels):
     top_device = lower + DAC_RUNG + 2 * max(switch[3] for switch in DAC_SWITCHES)
     switch_tie = d.device("ptap1", w=f"{DAC_TIE_WIDTH}u", l=f"{top_device - lower:.2f}u")
     groups = sorted(DAC_SWITCHES, key=lambda switch: switch[4])
-    ends = [switch[4] + DAC_FINGER_PITCH * switch[2] + 0.3 for switch in groups]
-    centres = [(end + 1.15 + after[4]) / 2 for end, after in zip(ends, groups[1:])]
+    centres = [(dac_switch_outer(before) + DAC_GATE_BUS_PAST + after[4]) / 2
+               for before, after in zip(groups, groups[1:])]
     centres = [0.0] + [side * x for x in (*centres, reach + DAC_SWITCH_TIE_OUTSIDE) for side in (-1, 1)]
     for x in centres:
         x = round(x / 0.005) * 0.005
