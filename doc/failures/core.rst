@@ -711,3 +711,20 @@ fills, which are centred on a 10 nm grid, fell to 2 x 2 cuts on the load and
 follower-resistor feeds, 2.86 times Via1's figure on vcf. The current-density
 table caught it. The trim rows now start on a 10 nm grid, so the cell's
 height stays on it. The fill routine itself still rounds its centres.
+
+21. DAC parts out of reach of a substrate tie (latch-up rule LU.b)
+===================================================================
+
+The drawing of commit 75faa8a tied each 30 um DAC unit only at its source
+end, at the vss bars, so the drain half of every unit in both active rows lay
+up to 31 um from a tie, and the upper steering devices ended 26 um above the
+row of ties under the switch buses: 90 parts of N+ Activ beyond the rule's
+20 um, in the core and in the dac cell alone. The kit's deck keeps an N+
+shape when any part of it lies within reach of a tie, so signoff's DRC passed
+them. A ptap1 0.3 um wide now runs along every gap between two columns of
+units, taken on Metal1 to the vss bar, and ties stand on the centre line,
+between the steering groups and past the outer groups (commit a3224dc).
+tests/test_layout_core.py asks the rule of every part of N+ Activ in the core
+and both blocks. The drain buses carry 23 to 64 fF more wiring capacitance,
+and in the CI check of a3224dc the wake-up moved by 0.1 ns at typical and
+cold_high (extracted core).
